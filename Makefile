@@ -1,0 +1,44 @@
+PYTHON  := .venv/bin/python
+SIGNOFF := signoff
+CONFIG  := signoff/bogrel.toml
+CORNER  ?= tt
+export TMPDIR ?= /tmp
+
+.PHONY: all venv lane bench unit demux signoff test plots clean
+
+all: test
+
+venv: .venv/.done
+
+.venv/.done: requirements.txt pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	.venv/bin/pip install --quiet --disable-pip-version-check --no-deps -e .
+	touch $@
+
+# one bench at one corner, while designing: make bench BENCH=delay CORNER=ss_105c
+lane: venv
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+
+bench: venv
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+demux: venv
+	$(PYTHON) benches/demux.py
+
+signoff: venv
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit demux signoff
+	@echo "open rows (signoff/pending):"
+	@cat signoff/pending
+
+plots: venv
+	$(PYTHON) plots/channel_loss.py
+	$(PYTHON) plots/eye.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+"""Strobe path bench: sdl delay curve, dqs_rx trim on the lane seed, duty cycle, offset seeds."""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bogrel import delay  # noqa: E402
+from bogrel.lane import mismatch  # noqa: E402
+from bogrel.spice import corner_from_env, figure, note  # noqa: E402
+
+DUTY_SDL_CODE = 128
+
+
+def main() -> None:
+    corner = corner_from_env()
+    work = Path(corner.workdir)
+
+    # delay curve
+    curve = delay.sdl_curve(corner, work / "sdl")
+    mean_ps = curve["mean"] * 1e12
+    span, step = delay.curve_figures(mean_ps)
+    np.savetxt(work / "sdl_curve.txt", np.column_stack([np.arange(delay.CODES), curve["rise"] * 1e12,
+                                                       curve["fall"] * 1e12, mean_ps]),
+               fmt=["%d", "%.3f", "%.3f", "%.3f"], header="code rise_ps fall_ps mean_ps")
+    note(f"sdl delay {mean_ps[0]:.1f} ps at code 0, {mean_ps[-1]:.1f} ps at code 255")
+
+    # trim on the lane seed
+    dvt = mismatch()
+    found = delay.trim_trip(corner, work / "trim", dvt["rx_t"], dvt["rx_c"])
+    duty = delay.strobe_duty(corner, work / "duty", found["held"], DUTY_SDL_CODE, dvt["rx_t"], dvt["rx_c"])
+    at_bottom, at_top = delay.trim_limits(corner, work / "limits")
+
+    # offset seeds
+    seeds = delay.seed_figures(corner, work / "seeds")
+    with open(work / "seeds.txt", "w") as log:
+        log.write("seed offset_mv inside\n")
+        for k, (offset, inside) in enumerate(zip(seeds["offsets"], seeds["inside"])):
+            log.write(f"{k} {offset * 1e3:.2f} {int(inside)}\n")
+
+    figure("range_ps", span)
+    figure("step_max_ps", step)
+    figure("rise_fall_max_ps", float(np.max(np.abs(curve["rise"] - curve["fall"]))) * 1e12)
+    figure("delay_code0_ps", mean_ps[0])
+    figure("trim_code", found["held"])
+    figure("trim_step_mv", found["step"] * 1e3)
+    figure("trim_residual_mv", abs(found["residual"]) * 1e3)
+    figure("trim_span_low_mv", at_top * 1e3)
+    figure("trim_span_high_mv", at_bottom * 1e3)
+    figure("duty_error_ps", duty["rx"] * 1e12)
+    figure("duty_error_sdl_ps", duty["strobe"] * 1e12)
+    figure("strobe_power_uw", duty["current"] * corner.vdd * 1e6)
+    figure("trim_out_of_range", seeds["outside"])
+    figure("trim_offset_max_mv", seeds["largest"] * 1e3)
+    figure("trim_seeds", len(seeds["offsets"]))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    note(f"ngspice cpu {used.ru_utime + used.ru_stime:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

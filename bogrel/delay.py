@@ -1,0 +1,493 @@
+"""Strobe path measurements: the sdl delay curve, the dqs_rx trim and the strobe duty cycle."""
+
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import calibrate
+from .spice import Corner, SpiceError, deck_prelude, note, read_wrdata, run, write_spiceinit
+
+PERIOD = 250e-12
+CODES = 256
+TRIM_CODES = 64
+TRIM_MID = 32
+WORKERS = 2
+CHUNK = 16
+
+# sdl runs
+DRIVE_EDGE = 20e-12
+FIRST_RISE = 20e-12
+STEP = 2e-12
+MAX_STEP = 2e-12
+RETRY_STEPS = (1e-12,)
+TAIL = 40e-12
+MEASURED_EDGE = 2
+PAIRING_TOLERANCE = 50e-12
+RISE_FALL_TOLERANCE = 15e-12
+BIT_RESISTANCE = 1e3
+FANOUT = 8
+FANOUT_INPUT = 0.5e-15
+FANOUT_WIRE = 5e-15
+
+# pad strobe
+DRIVER = 40.0
+ODT = 40.0
+PAD_CAP = 0.25e-12
+PAD_EDGE = 50e-12
+DUTY_PERIODS = 8
+DUTY_SETTLE = 3
+
+# mismatch
+SIGMA = 12e-3
+SEEDS = 32
+FIRST_SEED = 1
+SWEEP_SPAN = 0.3
+SWEEP_STEP = 0.25e-3
+
+
+def code_bits(code: int, width: int) -> list[int]:
+    if not 0 <= code < 1 << width:
+        raise ValueError(f"code {code} does not fit in {width} bits")
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def bit_sources(prefix: str, code: int, width: int, vdd: float) -> str:
+    """Static code bits, each through the output resistance of a logic driver."""
+    lines = []
+    for k, bit in enumerate(code_bits(code, width)):
+        lines.append(f"V{prefix}{k} {prefix}s{k} 0 {vdd * bit:.4f}")
+        lines.append(f"R{prefix}{k} {prefix}s{k} {prefix}{k} {BIT_RESISTANCE:g}")
+    return "\n".join(lines) + "\n"
+
+
+def fanout_load(node: str) -> str:
+    """Eight deskew inputs, each taken as its gate capacitance, and the strobe wire."""
+    lines = [f"Cfan{k} {node} vss {{{FANOUT_INPUT * 1e15:g}f*cscale}}" for k in range(FANOUT)]
+    lines.append(f"Cwire {node} vss {{{FANOUT_WIRE * 1e15:g}f*cscale}}")
+    return "\n".join(lines) + "\n"
+
+
+def bias_nodeset(corner: Corner, prefix: str = "") -> str:
+    """Starting guess for the biasdac8 reference loop and outputs.
+
+    The loop has a zero-current state as well as its working point, and at ff_m20c
+    the operating point search failed from the default guess, so decks that hold a
+    biasdac8 give ngspice this guess. prefix names the level that holds xbias, vbn
+    and vbp (for instance "xstrobe." in the lane deck).
+    """
+    vdd = corner.vdd
+    nodes = {"xbias.pg": vdd - 0.13, "xbias.x": vdd - 0.12, "xbias.g": 0.30, "vbn": 0.31,
+             "vbp": vdd - 0.33}
+    return ".nodeset " + " ".join(f"v({prefix}{node})={value:.3f}" for node, value in nodes.items()) + "\n"
+
+
+def supplies(corner: Corner) -> str:
+    return f"Vdd vdd 0 {corner.vdd}\nVss vss 0 0\nVddq vddq 0 {corner.vddq}\n"
+
+
+# edge measurement
+
+def crossings(time, wave, level: float, rising: bool) -> np.ndarray:
+    """Interpolated times at which wave crosses level in one direction."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or wave.shape != time.shape or time.size < 2:
+        raise SpiceError("a waveform needs matching time and value vectors of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise SpiceError("waveform holds NaN or infinity")
+    above = wave > level
+    picked = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    i = np.flatnonzero(picked)
+    return time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
+
+
+def edge_delays(time, reference, output, level: float) -> tuple[np.ndarray, np.ndarray]:
+    """Delays of the output's rising and falling edges behind the reference's, edge by edge.
+
+    The line does not invert and starts from rest at the reference's level, so the
+    k-th output edge of a kind belongs to the k-th reference edge of that kind. The
+    delay can be several periods long, so nearest-edge pairing would be wrong.
+    """
+    if (reference[0] > level) != (output[0] > level):
+        raise SpiceError("output does not start at the reference level: inverted or not at rest")
+    delays = []
+    for rising in (True, False):
+        ref = crossings(time, reference, level, rising)
+        out = crossings(time, output, level, rising)
+        if out.size > ref.size:
+            raise SpiceError(f"{out.size} output edges for {ref.size} reference edges")
+        delays.append(out - ref[:out.size])
+    return delays[0], delays[1]
+
+
+def code_delay(time, reference, output, level: float, edge: int = MEASURED_EDGE) -> tuple[float, float]:
+    """Rising and falling delay at the given edge, checked against the first edge."""
+    rise, fall = edge_delays(time, reference, output, level)
+    if rise.size < edge or fall.size < edge:
+        raise SpiceError(f"only {rise.size} rising and {fall.size} falling output edges, "
+                         f"edge {edge} is needed")
+    for name, delays in (("rising", rise), ("falling", fall)):
+        if np.any(delays[:edge] <= 0):
+            raise SpiceError(f"{name} output edge ahead of its reference")
+        if abs(delays[edge - 1] - delays[0]) > PAIRING_TOLERANCE:
+            raise SpiceError(f"{name} delays {delays[0] * 1e12:.1f} and {delays[edge - 1] * 1e12:.1f} ps "
+                             "disagree: an edge was lost or paired with the wrong period")
+    if abs(rise[edge - 1] - fall[edge - 1]) > RISE_FALL_TOLERANCE:
+        raise SpiceError(f"rising {rise[edge - 1] * 1e12:.1f} ps and falling "
+                         f"{fall[edge - 1] * 1e12:.1f} ps delays disagree")
+    return float(rise[edge - 1]), float(fall[edge - 1])
+
+
+def curve_figures(delays_ps) -> tuple[float, float]:
+    """Range (largest minus smallest delay) and largest step between adjacent codes."""
+    delays = np.asarray(delays_ps, dtype=float)
+    if delays.ndim != 1 or delays.size < 2:
+        raise ValueError("a delay curve needs two codes or more")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("delay curve holds NaN or infinity")
+    return float(delays.max() - delays.min()), float(np.max(np.abs(np.diff(delays))))
+
+
+# sdl delay curve
+
+def sdl_stop(expected: float) -> float:
+    """Run length: the second falling input edge, the expected delay and a margin."""
+    second_fall = FIRST_RISE + 1.5 * PERIOD + DRIVE_EDGE
+    return second_fall + 1.2 * expected + TAIL
+
+
+def sdl_deck(corner: Corner, codes, stops, max_step: float = MAX_STEP) -> str:
+    vdd = corner.vdd
+    half = PERIOD / 2 - DRIVE_EDGE
+    text = deck_prelude(corner, "sdl delay curve over held bias codes") + supplies(corner)
+    text += f"""
+* driver: pwl behind a real inverter pair, sized as the gate output
+Vdrive drive_s 0 pulse(0 {vdd} {FIRST_RISE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p {half * 1e12:g}p {PERIOD * 1e12:g}p)
+Rdrive drive_s drive 100
+Ndp1 drive_b drive vdd vdd pmos_lvt l=21n nfin=2
+Ndn1 drive_b drive vss vss nmos_lvt l=21n nfin=2
+Ndp2 in drive_b vdd vdd pmos_lvt l=21n nfin=3
+Ndn2 in drive_b vss vss nmos_lvt l=21n nfin=2
+
+Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vdd vss biasdac8
+Xsdl in out vbp vbn vdd vss sdl
+"""
+    text += bit_sources("b", 0, 8, vdd) + fanout_load("out") + bias_nodeset(corner)
+    text += ".control\n"
+    for code, stop in zip(codes, stops):
+        for k, bit in enumerate(code_bits(code, 8)):
+            text += f"alter vb{k} dc = {vdd * bit:.4f}\n"
+        text += f"tran {STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {max_step * 1e12:g}p\n"
+        text += f"wrdata code{code:03d}.dat v(in) v(out)\n"
+        text += "destroy all\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+def run_tolerant(deck: str, folder: Path, name: str) -> None:
+    """Runs a deck of many short transients; a code that fails is found by its data file.
+
+    spice.run() rejects a whole deck for one failed transient, so the chunks are run
+    here and every code's file is checked, and rerun alone through run() if bad.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=3600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+
+
+def read_code(folder: Path, code: int, vdd: float, stop: float) -> tuple[float, float]:
+    try:
+        data = read_wrdata(folder / f"code{code:03d}.dat", 2)
+    except ValueError as garbled:
+        raise SpiceError(f"code {code}: unreadable data file: {garbled}") from None
+    if data[-1, 0] < 0.99 * stop:
+        raise SpiceError(f"code {code}: run stopped at {data[-1, 0] * 1e12:.0f} ps of {stop * 1e12:.0f} ps")
+    return code_delay(data[:, 0], data[:, 1], data[:, 2], vdd / 2)
+
+
+def measure_alone(corner: Corner, folder: Path, code: int, stop: float) -> tuple[float, float]:
+    """One code in its own deck, with a shorter maximum time step at each retry."""
+    failure = None
+    for max_step in RETRY_STEPS:
+        alone = folder / f"alone{code:03d}_{max_step * 1e12:g}ps"
+        try:
+            run(sdl_deck(corner, [code], [stop], max_step), alone, "alone")
+            return read_code(alone, code, corner.vdd, stop)
+        except SpiceError as error:
+            failure = error
+            note(f"sdl code {code} alone with a {max_step * 1e12:g} ps step failed: {error}")
+    raise failure
+
+
+def measure_codes(corner: Corner, folder: Path, codes, stops) -> dict:
+    """Delays of a chunk of codes; codes whose run failed are rerun alone."""
+    codes, stops = list(codes), list(stops)
+    for code in codes:
+        (folder / f"code{code:03d}.dat").unlink(missing_ok=True)
+    run_tolerant(sdl_deck(corner, codes, stops), folder, "chunk")
+    result = {}
+    for code, stop in zip(codes, stops):
+        try:
+            result[code] = read_code(folder, code, corner.vdd, stop)
+        except (SpiceError, ValueError, OSError) as failure:
+            note(f"sdl code {code}: {failure}; rerun alone")
+            result[code] = measure_alone(corner, folder, code, stop)
+    return result
+
+
+def sdl_curve(corner: Corner, folder: Path, workers: int = WORKERS) -> dict:
+    """Rising, falling and mean delay (s) of the sdl at every code, each from its own run.
+
+    Codes 0 and 255 run first at a generous length, and the other codes get a run
+    length from the 1/(1 + s n) curve through them.
+    """
+    folder = Path(folder)
+    longest = 1.5e-9
+    ends = measure_codes(corner, folder / "ends", [0, CODES - 1], [sdl_stop(longest)] * 2)
+    first, last = np.mean(ends[0]), np.mean(ends[CODES - 1])
+    # the curve lies below the chord between its ends, so the chord gives safe run lengths
+    expected = first + (last - first) * np.arange(CODES) / (CODES - 1)
+    rest = [code for code in range(1, CODES - 1)]
+    chunks = [rest[k:k + CHUNK] for k in range(0, len(rest), CHUNK)]
+    delays = dict(ends)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(measure_codes, corner, folder / f"chunk{k:02d}", chunk,
+                            [sdl_stop(expected[code]) for code in chunk])
+                for k, chunk in enumerate(chunks)]
+        for job in jobs:
+            delays.update(job.result())
+    missing = [code for code in range(CODES) if code not in delays]
+    if missing:
+        raise SpiceError(f"sdl codes without a delay: {missing}")
+    rise = np.array([delays[code][0] for code in range(CODES)])
+    fall = np.array([delays[code][1] for code in range(CODES)])
+    return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
+
+
+def sdl_curve_ps(corner: Corner, folder: Path) -> np.ndarray:
+    """Mean of rising and falling sdl delay at each of the 256 codes, in ps."""
+    return sdl_curve(corner, folder)["mean"] * 1e12
+
+
+def lane_sdl_curve(corner: Corner, folder: Path) -> np.ndarray:
+    """The same curve in seconds, as the lane's training model reads it."""
+    return sdl_curve(corner, folder)["mean"]
+
+
+# dqs_rx trim
+
+@dataclass
+class Receiver:
+    corner: Corner
+    folder: Path
+    dvt_t: float = 0.0
+    dvt_c: float = 0.0
+
+    def instance(self) -> str:
+        return (f"Xfix vddq_en vfix vddq vdd vss vfix\n"
+                f"Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 out en vdd vss dqs_rx "
+                f"dvt_t={self.dvt_t:.6f} dvt_c={self.dvt_c:.6f}\n"
+                f"Xgate out gate ck open vdd vss dqs_gate\n")
+
+    def static_deck(self, code: int, cal: bool) -> str:
+        vdd = self.corner.vdd
+        text = deck_prelude(self.corner, "dqs_rx held trim code") + supplies(self.corner)
+        text += f"Ven en 0 {vdd}\nVfixen vddq_en 0 {vdd if cal else 0}\nVcal cal 0 {vdd if cal else 0}\n"
+        text += f"Vgate gate 0 {vdd}\n"
+        text += bit_sources("t", code, 6, vdd)
+        text += self.instance()
+        return text
+
+    def decides_high(self, code: int) -> bool:
+        """dqs_rx output on vfix (cal=1) at a held trim code."""
+        vdd = self.corner.vdd
+        text = self.static_deck(code, cal=True)
+        text += "Rpad_t dqs_t vss {40*rscale}\nRpad_c dqs_c vss {40*rscale}\n"
+        text += ".control\nop\nlet held_out = v(out)\nlet held_vfix = v(vfix)\nprint held_out held_vfix\n.endc\n.end\n"
+        values = run(text, self.folder / f"hold{code:02d}", "hold", ("held_out", "held_vfix"))
+        out = values["held_out"]
+        if not -0.05 * vdd < out < 1.05 * vdd:
+            raise SpiceError(f"dqs_rx output {out:.3f} V at trim code {code} is off the rails")
+        if 0.2 * vdd < out < 0.8 * vdd:
+            note(f"dqs_rx output {out:.3f} V at trim code {code} sits between the rails")
+        return out > vdd / 2
+
+    def trip_voltage(self, code: int) -> float:
+        """Differential input (dqs_t - dqs_c) at which the output flips, cal=0, held code."""
+        vdd = self.corner.vdd
+        middle = self.corner.vddq / 4
+        text = self.static_deck(code, cal=False)
+        text += f"Vt dqs_t 0 {middle}\nVc dqs_c 0 {middle}\n"
+        text += (f".control\ndc vt {middle - SWEEP_SPAN / 2:.5f} {middle + SWEEP_SPAN / 2:.5f} "
+                 f"{SWEEP_STEP:.5f}\n"
+                 f"meas dc vtrip find v(dqs_t) when v(out)={vdd / 2:.4f} cross=1\n"
+                 "print vtrip\n.endc\n.end\n")
+        values = run(text, self.folder / f"sweep{code:02d}", "sweep", ("vtrip",))
+        trip = values["vtrip"] - middle
+        if not -SWEEP_SPAN / 2 < trip < SWEEP_SPAN / 2:
+            raise SpiceError(f"trip voltage {trip * 1e3:.1f} mV at code {code} lies outside the sweep")
+        return trip
+
+
+def bisect_trip(decides_high, low: int = 0, high: int = TRIM_CODES - 1) -> float:
+    """Fractional trip code: half a code below the lowest code that decides high.
+
+    The output must be low at the lowest code and high at the highest, else the
+    trim can't cancel the offset and SpiceError is raised.
+    """
+    if decides_high(low):
+        raise SpiceError(f"output high already at code {low}: offset beyond the trim range")
+    if not decides_high(high):
+        raise SpiceError(f"output low still at code {high}: offset beyond the trim range")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if decides_high(middle):
+            high = middle
+        else:
+            low = middle
+    return high - 0.5
+
+
+def trim_trip(corner: Corner, folder: Path, dvt_t: float, dvt_c: float) -> dict:
+    """Trip code by bisection on vfix, trim step, held code, offset and residual (V)."""
+    receiver = Receiver(corner, Path(folder), dvt_t, dvt_c)
+    trip = bisect_trip(receiver.decides_high)
+    held = calibrate.rounded_mean([trip - 0.5, trip + 0.5])
+    below, above = int(trip - 0.5), int(trip + 0.5)
+    v_below, v_above = receiver.trip_voltage(below), receiver.trip_voltage(above)
+    step = v_below - v_above
+    if step <= 0:
+        raise SpiceError(f"trim step {step * 1e3:.2f} mV at code {below} is not positive")
+    residual = v_below if held == below else v_above
+    return {"trip": trip, "held": held, "step": step, "residual": residual}
+
+
+def lane_trim_trip(corner: Corner, folder: Path, dvt: dict) -> tuple[float, float]:
+    """Trip trim code and trim step (V) for the lane's receiver pair offsets."""
+    found = trim_trip(corner, folder, dvt["rx_t"], dvt["rx_c"])
+    return found["trip"], found["step"]
+
+
+def rx_offset(corner: Corner, folder: Path, dvt_t: float, dvt_c: float) -> float:
+    """Input-referred offset (V) with the trim at mid code."""
+    return Receiver(corner, Path(folder), dvt_t, dvt_c).trip_voltage(TRIM_MID)
+
+
+def trim_limits(corner: Corner, folder: Path) -> tuple[float, float]:
+    """Offsets that the lowest and the highest trim codes cancel."""
+    receiver = Receiver(corner, Path(folder))
+    return receiver.trip_voltage(0), receiver.trip_voltage(TRIM_CODES - 1)
+
+
+def seed_offsets(seeds: int = SEEDS) -> list[tuple[float, float]]:
+    """Fixed draws of the two input-device threshold offsets, one generator per seed."""
+    return [tuple(SIGMA * np.random.default_rng(FIRST_SEED + k).standard_normal(2)) for k in range(seeds)]
+
+
+def seed_trim(corner: Corner, folder: Path, dvt_t: float, dvt_c: float) -> tuple[float, bool]:
+    """Offset at mid code, and whether the trim ends bracket it (low at code 0, high at 63)."""
+    receiver = Receiver(corner, Path(folder), dvt_t, dvt_c)
+    offset = receiver.trip_voltage(TRIM_MID)
+    inside = not receiver.decides_high(0) and receiver.decides_high(TRIM_CODES - 1)
+    return offset, inside
+
+
+def offset_figures(offsets, inside) -> tuple[int, float]:
+    """Seeds whose offset the trim can't cancel, and the largest offset magnitude."""
+    offsets = np.asarray(offsets, dtype=float)
+    inside = np.asarray(inside, dtype=bool)
+    if offsets.size == 0 or offsets.shape != inside.shape or not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets and range flags must be numbers, one of each a seed")
+    return int(np.count_nonzero(~inside)), float(np.max(np.abs(offsets)))
+
+
+def seed_figures(corner: Corner, folder: Path, seeds: int = SEEDS, workers: int = WORKERS) -> dict:
+    draws = seed_offsets(seeds)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(lambda k: seed_trim(corner, Path(folder) / f"seed{k:02d}", *draws[k]),
+                              range(seeds)))
+    offsets = [offset for offset, _ in found]
+    inside = [flag for _, flag in found]
+    outside, largest = offset_figures(offsets, inside)
+    return {"offsets": offsets, "inside": inside, "outside": outside, "largest": largest}
+
+
+# duty cycle
+
+def duty_deck(corner: Corner, trim: int, sdl_code: int, dvt_t: float, dvt_c: float,
+              stop: float) -> str:
+    vdd, vddq = corner.vdd, corner.vddq
+    high = PERIOD / 2 - PAD_EDGE
+    text = deck_prelude(corner, "strobe duty cycle after the dqs_rx trim") + supplies(corner)
+    pulse = f"{PAD_EDGE * 1e12:g}p {PAD_EDGE * 1e12:g}p {high * 1e12:g}p {PERIOD * 1e12:g}p"
+    text += f"""
+* pad drivers, odt and pad capacitance
+Vst st 0 pulse(0 {vddq} 100p {pulse})
+Vsc sc 0 pulse({vddq} 0 100p {pulse})
+Rst st dqs_t {DRIVER:g}
+Rsc sc dqs_c {DRIVER:g}
+Rodt_t dqs_t vss {{{ODT:g}*rscale}}
+Rodt_c dqs_c vss {{{ODT:g}*rscale}}
+Cpad_t dqs_t vss {{{PAD_CAP * 1e12:g}p*cscale}}
+Cpad_c dqs_c vss {{{PAD_CAP * 1e12:g}p*cscale}}
+
+Ven en 0 {vdd}
+Vfixen vddq_en 0 0
+Vcal cal 0 0
+Vgate gate 0 {vdd}
+Xfix vddq_en vfix vddq vdd vss vfix
+Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 rx en vdd vss dqs_rx dvt_t={dvt_t:.6f} dvt_c={dvt_c:.6f}
+Xgate rx gate ck open vdd vss dqs_gate
+Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vdd vss biasdac8
+Xsdl ck strobe vbp vbn vdd vss sdl
+"""
+    text += bit_sources("t", trim, 6, vdd) + bit_sources("b", sdl_code, 8, vdd) + fanout_load("strobe")
+    text += bias_nodeset(corner)
+    text += (f".control\ntran {STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p\n"
+             "wrdata duty.dat v(dqs_t) v(dqs_c) v(rx) v(strobe) i(vdd)\n.endc\n.end\n")
+    return text
+
+
+def duty_error(time, wave, level: float, start: float, periods: int) -> float:
+    """|high time - low time| / 2 over whole periods after start."""
+    rises = crossings(time, wave, level, True)
+    falls = crossings(time, wave, level, False)
+    rises = rises[rises > start]
+    if rises.size < periods + 1:
+        raise SpiceError(f"{rises.size} rising edges after {start * 1e12:.0f} ps, {periods + 1} needed")
+    rises = rises[:periods + 1]
+    highs = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise SpiceError(f"{inside.size} falling edges in the period at {begin * 1e12:.0f} ps")
+        if not 0.8 * PERIOD < end - begin < 1.2 * PERIOD:
+            raise SpiceError(f"period of {(end - begin) * 1e12:.1f} ps at {begin * 1e12:.0f} ps")
+        highs.append((inside[0] - begin, end - inside[0]))
+    highs = np.array(highs)
+    return float(abs(np.mean(highs[:, 0] - highs[:, 1])) / 2)
+
+
+def strobe_duty(corner: Corner, folder: Path, trim: int, sdl_code: int, dvt_t: float,
+                dvt_c: float) -> dict:
+    """Duty-cycle error at dqs_rx out and at sdl out, and the strobe path supply current."""
+    folder = Path(folder)
+    start = 100e-12 + DUTY_SETTLE * PERIOD
+    stop = start + 1.2e-9 + (DUTY_PERIODS + 1) * PERIOD
+    run(duty_deck(corner, trim, sdl_code, dvt_t, dvt_c, stop), folder, "duty")
+    data = read_wrdata(folder / "duty.dat", 5)
+    time = data[:, 0]
+    if time[-1] < 0.99 * stop:
+        raise SpiceError(f"duty run stopped at {time[-1] * 1e12:.0f} ps")
+    level = corner.vdd / 2
+    rx = duty_error(time, data[:, 3], level, start, DUTY_PERIODS)
+    strobe = duty_error(time, data[:, 4], level, start + 1.2e-9, DUTY_PERIODS - 2)
+    window = time > start
+    current = -np.trapezoid(data[window, 5], time[window]) / (time[window][-1] - time[window][0])
+    return {"rx": rx, "strobe": strobe, "current": float(current)}

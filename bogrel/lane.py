@@ -1,0 +1,534 @@
+"""The transistor lane: its decks, block measurements, first-cut training and the PRBS run."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import calibrate, delay, measure, stimulus
+from .spice import ROOT, Corner, SpiceError, deck_prelude, note, read_wrdata, run
+
+LEVELS = ("dq_slice", "dq_bit", "strobe_path")
+CHANNEL = ("pads", "dq_channel", "dqs_line")
+UI = stimulus.UI
+PERIOD = stimulus.STROBE_PERIOD
+WORD = 8 * UI
+
+SEED = 2027
+SIGMA = 12e-3
+DEVICES = ("rp_p", "rp_n", "rs_p", "rs_n", "fp_p", "fp_n", "fs_p", "fs_n", "rx_t", "rx_c")
+
+BITS = 288
+COMPARED = 254
+START = 5.0e-9
+DRIVER = 40.0
+GATE_R = 200.0
+FANOUT = 7
+WIRE_R = 6.0
+WIRE_C = 2.5e-15
+LOAD_BANK = 1.0e-15
+AVG_SETTLE = 50e-9
+TIMING_BITS = 24
+STEP = 2e-12
+SDL_STRIDE = 16
+DESKEW_STRIDE = 8
+
+
+def mismatch(seed: int = SEED) -> dict:
+    """Threshold offsets of the lane's input-pair devices, one fixed draw."""
+    rng = np.random.default_rng(seed)
+    return dict(zip(DEVICES, SIGMA * rng.standard_normal(len(DEVICES))))
+
+
+def bits_of(code: int, width: int) -> list[int]:
+    if not 0 <= code < 1 << width:
+        raise SpiceError(f"code {code} does not fit {width} bits")
+    return [(code >> k) & 1 for k in range(width)]
+
+
+@dataclass
+class Setting:
+    """Static inputs of the lane in mission mode: its codes."""
+    ref_r: int = 64
+    ref_f: int = 64
+    trim: int = 32
+    sdl: int = 128
+    deskew: int = 32
+
+    def controls(self) -> dict:
+        level = {"odt_en": 1, "pre_en": 1, "rx_en": 1, "avg_en": 0, "fix_en": 0,
+                 "sel_dq": 1, "sel_fix": 0, "sel_avg": 0, "cal": 0}
+        for name, code, width in (("r", self.ref_r, 8), ("f", self.ref_f, 8), ("t", self.trim, 6),
+                                  ("b", self.sdl, 8), ("c", self.deskew, 6)):
+            level.update({f"{name}{k}": bit for k, bit in enumerate(bits_of(code, width))})
+        return level
+
+
+@dataclass
+class Burst:
+    """What the bench DRAM sends on the victim and the aggressors, from its static preamble on."""
+    victim: list
+    aggressors: tuple
+    start: float = START
+
+    @property
+    def first_bit(self) -> float:
+        return stimulus.data_start(self.start)
+
+    @property
+    def last_edge(self) -> float:
+        return self.first_bit + (len(self.victim) + 2) * UI + stimulus.DQS_SKEW
+
+
+def prbs_burst(bits: int = BITS, start: float = START) -> Burst:
+    return Burst(stimulus.prbs7(bits),
+                 tuple(stimulus.prbs15(bits, seed) for seed in stimulus.AGGRESSOR_SEEDS), start)
+
+
+def pattern_burst(bits: int, start: float = START) -> Burst:
+    quiet = [0] * bits
+    return Burst([k % 2 for k in range(bits)], (quiet, quiet), start)
+
+
+NODES = {
+    "pad": "v(pad)", "in": "v(xbit.in)",
+    "ref_r": "v(xbit.xr.ref)", "ref_f": "v(xbit.xf.ref)",
+    "outp_r": "v(xbit.xr.outp)", "outn_r": "v(xbit.xr.outn)",
+    "outp_f": "v(xbit.xf.outp)", "outn_f": "v(xbit.xf.outn)",
+    "qr": "v(xbit.qr)", "qf": "v(xbit.qf)", "clk": "v(xbit.clk)", "clkb": "v(xbit.clkb)", "ck1": "v(ck1)",
+    "dr0": "v(dr0)", "dr1": "v(dr1)", "dr2": "v(dr2)", "dr3": "v(dr3)",
+    "df0": "v(df0)", "df1": "v(df1)", "df2": "v(df2)", "df3": "v(df3)",
+    "i_bit": "i(vbit)", "i_bitq": "i(vbitq)", "i_strobe": "i(vstrobe)",
+}
+
+
+def lane_deck(corner: Corner, setting: Setting, dvt: dict, burst: Burst, stop: float,
+              waves: list, title: str, step: float = STEP) -> str:
+    """One transistor lane deck: drivers, channel, pads, strobe path, fan-out and the bit.
+
+    The run starts with every node at zero (uic), because the whole deck's
+    operating point does not converge, and the burst starts once the bias DAC's
+    self-biased loop has settled (burst.start).
+    """
+    vdd, vddq = corner.vdd, corner.vddq
+    text = deck_prelude(corner, title, levels=LEVELS)
+    text += "".join(f".include {ROOT / 'channel' / (name + '.sp')}\n" for name in CHANNEL)
+
+    text += f"""
+* supplies, each measured on its own
+Vbit vdd_bit 0 {vdd}
+Vbitq vddq_bit 0 {vddq}
+Vstrobe vdd_strobe 0 {vdd}
+Vfan vdd_fan 0 {vdd}
+
+* bench DRAM drivers and the coupled channel
+"""
+    lines = {1: burst.aggressors[0], 2: burst.victim, 3: burst.aggressors[1]}
+    for k, bits in lines.items():
+        text += f"Vd{k} src{k} 0 {stimulus.nrz_pwl(bits, vddq, burst.first_bit)}\n"
+        text += f"Rd{k} src{k} n{k} {DRIVER}\nXdp{k} n{k} 0 dram_pad\n"
+    text += "Xch n1 n2 n3 far1 pad far3 0 dq_channel\nXrp2 pad 0 rx_pad\n"
+    for k in (1, 3):
+        text += f"Xrp{k} far{k} 0 rx_pad\nRodt{k} far{k} 0 {{40*rscale}}\n"
+
+    text += "\n* strobe drivers and lines\n"
+    true, complement = stimulus.strobe_pwl(len(burst.victim) // 2, vddq, burst.first_bit)
+    for name, wave in (("t", true), ("c", complement)):
+        text += (f"Vs{name} ssrc_{name} 0 {wave}\nRs{name} ssrc_{name} sn_{name} {DRIVER}\n"
+                 f"Xdps{name} sn_{name} 0 dram_pad\nXls{name} sn_{name} dqs_{name} 0 dqs_line\n"
+                 f"Xrps{name} dqs_{name} 0 rx_pad\n")
+
+    # the gate opens in the static preamble and shuts after the postamble
+    opens = burst.start + 0.5 * PERIOD
+    shuts = burst.last_edge + 0.5e-9
+    gate = f"pwl(0 0 {opens:.4e} 0 {opens + 20e-12:.4e} {vdd} {shuts:.4e} {vdd} {shuts + 20e-12:.4e} 0)"
+    text += f"\n* gate from the controller\nVgate gsrc 0 {gate}\nRgate gsrc gate {GATE_R}\n"
+
+    text += "\n* static controls and codes\n"
+    for name, bit in setting.controls().items():
+        text += f"V{name} {name} 0 {bit * vdd}\n"
+
+    text += f"""
+* strobe path
+Xstrobe dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate b0 b1 b2 b3 b4 b5 b6 b7
++ strobe shut vdd_strobe 0 strobe_path dvt_t={dvt['rx_t']:.5f} dvt_c={dvt['rx_c']:.5f}
+
+* fan-out wire to the other bits' deskew buffers, on a supply that is not counted
+* each load is a deskew input stage with its bank at mid code, so that seven whole
+* buffers do not double the deck's device count
+"""
+    node = "strobe"
+    for k in range(1, 3):
+        text += f"Rw{k} {node} w{k} {{{WIRE_R * (FANOUT + 1) / 2}*rscale}}\n"
+        text += f"Cw{k} w{k} 0 {{{WIRE_C * (FANOUT + 1) / 2}*wscale*cscale}}\n"
+        node = f"w{k}"
+    for k in range(1, FANOUT + 1):
+        text += (f"Nload{k}p load{k} w1 vdd_fan vdd_fan pmos_slvt l=21n nfin=1\n"
+                 f"Nload{k}n load{k} w1 0 0 nmos_lvt l=21n nfin=1\n"
+                 f"Cload{k} load{k} 0 {{{LOAD_BANK}*cscale}}\n")
+
+    params = " ".join(f"dvt_{name}={dvt[name]:.5f}" for name in DEVICES[:8])
+
+    text += f"""
+* the lane's bit, at the far end of the fan-out
+Xbit pad {node} shut odt_en avg_en fix_en sel_dq sel_fix sel_avg pre_en
++ r0 r1 r2 r3 r4 r5 r6 r7 f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5
++ dr0 dr1 dr2 dr3 df0 df1 df2 df3 ck1 vfix vddq_bit vdd_bit 0 dq_bit
++ {params}
+
+.option abstol=1e-10
+.control
+tran {step / 2:.3e} {stop:.4e} 0 {step:.3e} uic
+wrdata waves.txt {' '.join(NODES[name] for name in waves)}
+quit
+.endc
+.end
+"""
+    return text
+
+
+def run_lane(corner: Corner, folder: Path, setting: Setting, dvt: dict, burst: Burst, stop: float,
+             waves: list, title: str, step: float = STEP) -> dict:
+    """Runs one lane deck and returns its waves by name."""
+    wave_file = folder / "waves.txt"
+    if wave_file.exists():
+        wave_file.unlink()
+    run(lane_deck(corner, setting, dvt, burst, stop, waves, title, step), folder, "lane")
+    data = read_wrdata(wave_file, len(waves))
+    if data[-1, 0] < 0.999 * stop:
+        raise SpiceError(f"{folder}: run stopped at {data[-1, 0]:.4g} s")
+    named = {"time": data[:, 0]}
+    named.update({name: data[:, k + 1] for k, name in enumerate(waves)})
+    return named
+
+
+@dataclass
+class LaneCurves:
+    levels: calibrate.LevelCurves
+    sdl: np.ndarray
+    deskew: np.ndarray
+
+
+def refdac_curve(corner: Corner, folder: Path) -> np.ndarray:
+    """refdac8 output against code, loaded by a pre-amp input, from operating points."""
+    vdd = corner.vdd
+    text = deck_prelude(corner, "refdac8 output against code")
+    text += f"Vdd vdd 0 {vdd}\nVddq vddq 0 {corner.vddq}\n"
+    text += "".join(f"Vb{k} b{k} 0 0\n" for k in range(8))
+    text += ("Xdac b0 b1 b2 b3 b4 b5 b6 b7 ref vddq vdd 0 refdac8\n"
+             f"Vin in 0 {corner.vddq / 4}\nXpre in ref outp outn vdd vdd 0 preamp\n")
+    text += ".control\nset noaskquit\n"
+    for code in range(256):
+        text += "".join(f"alter vb{k} dc = {bit * vdd}\n" for k, bit in enumerate(bits_of(code, 8)))
+        text += f"op\nlet ref_{code} = v(ref)\nprint ref_{code}\n"
+    text += "quit\n.endc\n.end\n"
+    values = run(text, folder, "refdac", measures=[f"ref_{code}" for code in range(256)])
+    curve = np.array([values[f"ref_{code}"] for code in range(256)])
+    if not np.all(np.diff(curve) > -0.5 * corner.vddq / 256):
+        raise SpiceError("refdac8 curve is not monotonic within half an LSB")
+    return curve
+
+
+def average_level(corner: Corner, folder: Path, dvt: dict) -> float:
+    """vavg after the RC settling time on 0101, from the pad network, the tap and the mux."""
+    vdd, vddq = corner.vdd, corner.vddq
+    bits = int(AVG_SETTLE / UI) + 48
+    burst = pattern_burst(bits)
+    stop = burst.first_bit + bits * UI
+    text = deck_prelude(corner, "lane pad network on 0101, averaging tap")
+    text += "".join(f".include {ROOT / 'channel' / (name + '.sp')}\n" for name in CHANNEL)
+    text += f"Vdd vdd 0 {vdd}\nVddq vddq 0 {vddq}\nVon on 0 {vdd}\n"
+    for k, bits_k in ((1, burst.aggressors[0]), (2, burst.victim), (3, burst.aggressors[1])):
+        text += f"Vd{k} src{k} 0 {stimulus.nrz_pwl(bits_k, vddq, burst.first_bit)}\n"
+        text += f"Rd{k} src{k} n{k} {DRIVER}\nXdp{k} n{k} 0 dram_pad\n"
+    text += "Xch n1 n2 n3 far1 pad far3 0 dq_channel\nXrp2 pad 0 rx_pad\n"
+    for k in (1, 3):
+        text += f"Xrp{k} far{k} 0 rx_pad\nRodt{k} far{k} 0 {{40*rscale}}\n"
+    text += (f"Xodt pad on vdd 0 odt40\nXavg pad on vavg vdd 0 avg_tap\n"
+             f"Xfix 0 vfix vddq vdd 0 vfix\nXmux pad vfix vavg 0 0 on in vdd 0 inmux\n"
+             "Xdac 0 0 0 0 0 0 on 0 ref vddq vdd 0 refdac8\n")
+    for side in "rf":
+        text += (f"Xpre_{side} in ref outp_{side} outn_{side} on vdd 0 preamp "
+                 f"dvt_inp={dvt[side + 'p_p']:.5f} dvt_inn={dvt[side + 'p_n']:.5f}\n")
+    text += (f".control\ntran 2.5p {stop:.4e} 0 5p\n"
+             f"meas tran vavg_level avg v(vavg) from={stop - 4 * WORD:.4e} to={stop:.4e}\n"
+             f"meas tran vavg_ripple pp v(vavg) from={stop - 4 * WORD:.4e} to={stop:.4e}\n"
+             "quit\n.endc\n.end\n")
+    values = run(text, folder, "average", measures=("vavg_level", "vavg_ripple"))
+    level = values["vavg_level"]
+    if not 0.1 * vddq < level < 0.5 * vddq:
+        raise SpiceError(f"vavg {level * 1e3:.1f} mV is not near the pad's mid level")
+    return level
+
+
+def timing_wave(corner: Corner, folder: Path, setting: Setting, dvt: dict, start: float = START) -> tuple:
+    """Rising sampler input on 0101 folded over a strobe period, and the clk edge in it."""
+    burst = pattern_burst(TIMING_BITS, start)
+    stop = burst.first_bit + (TIMING_BITS + 6) * UI
+    waves = run_lane(corner, folder, setting, dvt, burst, stop,
+                     ["outp_r", "outn_r", "clk", "in", "ref_r"], "lane on 0101, timing")
+    time = waves["time"]
+    diff = waves["outp_r"] - waves["outn_r"]
+    edges = measure.crossings(time, waves["clk"], corner.vdd / 2, "rising")
+    late = edges[edges > burst.first_bit + (TIMING_BITS - 10) * UI]
+    late = late[late < burst.first_bit + TIMING_BITS * UI]
+    if late.size < 3:
+        raise SpiceError(f"timing run: {late.size} clk edges in the settled 0101")
+    window = (time >= late[0] - PERIOD) & (time <= late[-1] + PERIOD)
+    grid = np.linspace(0, PERIOD, 501)[:-1]
+    folded = np.zeros_like(grid)
+    periods = np.arange(np.floor(late[0] / PERIOD) - 1, np.floor(late[-1] / PERIOD) + 1)
+    for k in periods:
+        folded += np.interp(k * PERIOD + grid, time, diff)
+    folded /= periods.size
+    angle = 2 * np.pi * np.mod(late, PERIOD) / PERIOD
+    edge = float(np.mod(np.angle(np.mean(np.exp(1j * angle))), 2 * np.pi) / (2 * np.pi) * PERIOD)
+    swing_in = np.ptp((waves["in"] - waves["ref_r"])[window])
+    gain = float(np.ptp(diff[window]) / swing_in) if swing_in > 0 else float("nan")
+    if not np.isfinite(gain) or gain <= 0:
+        raise SpiceError("timing run: no pre-amp gain on 0101")
+    return calibrate.PeriodicWave(grid, folded, PERIOD, edge, gain), waves
+
+
+def read_words(waves: dict, vdd: float) -> tuple:
+    """Both demux4 words at every ck1 edge of the kind that sits furthest from their changes.
+
+    Returns the edge times and the words as rows of 8 bits (r0 f0 r1 f1 ...).
+    """
+    time = waves["time"]
+    names = [f"d{side}{k}" for k in range(4) for side in "rf"]
+    changes = np.sort(np.concatenate([measure.crossings(time, waves[name], vdd / 2)
+                                      for name in names]))
+    if changes.size == 0:
+        raise SpiceError("the demux4 outputs never move")
+    best = None
+    for direction in ("rising", "falling"):
+        edges = measure.crossings(time, waves["ck1"], vdd / 2, direction)
+        if edges.size < 2:
+            continue
+        index = np.clip(np.searchsorted(changes, edges), 1, changes.size - 1)
+        gap = np.minimum(np.abs(edges - changes[index - 1]), np.abs(edges - changes[index]))
+        score = float(np.median(gap))
+        if best is None or score > best[0]:
+            best = (score, edges)
+    if best is None:
+        raise SpiceError("no ck1 edges")
+    edges = best[1]
+    words = np.array([measure.bits_at(time, waves[name], edges, vdd / 2) for name in names]).T
+    return edges, words, best[0]
+
+
+def compare_prbs(waves: dict, vdd: float, burst: Burst) -> dict:
+    """PRBS7 errors in the words read wholly inside the burst, at their best alignment.
+
+    A word read at t holds bits sent 1 to 3.5 ns earlier (channel, line, sampler and
+    demux), so only words read from 3.5 ns after the first bit to 0.8 ns after the
+    last carry burst data whatever that latency is.
+    """
+    edges, words, margin = read_words(waves, vdd)
+    last_bit = burst.first_bit + len(burst.victim) * UI
+    inside = (edges > burst.first_bit + 3.5e-9) & (edges < last_bit + 0.8e-9)
+    chosen = words[inside]
+    errors, bits = measure.prbs_compare(chosen, burst.victim, COMPARED, word=8)
+    offset, order, _, _ = measure.align(chosen, burst.victim, word=8)
+    return {"errors": errors, "bits": bits, "offset": offset, "order": order,
+            "words": int(chosen.shape[0]), "ck1_margin": margin}
+
+
+def sampler_eyes(waves: dict, vdd: float, burst: Burst, window: tuple) -> dict:
+    """Eyes at both pre-amp outputs, each folded at its own slice's clock edges."""
+    time = waves["time"]
+    eyes = {}
+    for side, clock in (("r", "clk"), ("f", "clkb")):
+        edges = measure.crossings(time, waves[clock], vdd / 2, "rising")
+        edges = edges[(edges > window[0]) & (edges < window[1])]
+        diff = waves[f"outp_{side}"] - waves[f"outn_{side}"]
+        eyes[side] = measure.eye(time, diff, edges, UI, 0.0, burst.victim)
+    return eyes
+
+
+def pad_lag(waves: dict, window: tuple, step: float = 0.5e-12) -> float:
+    """Delay from the pad to the rising pre-amp output, by cross-correlation."""
+    grid = np.arange(window[0], window[1], step)
+    pad = np.interp(grid, waves["time"], waves["pad"] - waves["ref_r"])
+    diff = np.interp(grid, waves["time"], waves["outp_r"] - waves["outn_r"])
+    pad, diff = pad - pad.mean(), diff - diff.mean()
+    lags = np.arange(0, int(60e-12 / step) + 1)
+    score = [np.dot(pad[:pad.size - lag], diff[lag:]) for lag in lags]
+    return float(lags[int(np.argmax(score))] * step)
+
+
+def pad_eyes(waves: dict, vdd: float, burst: Burst, window: tuple) -> dict:
+    """Eyes at the pad against each slice's reference, at that slice's sampling phase."""
+    time = waves["time"]
+    lag = pad_lag(waves, window)
+    eyes = {}
+    for side, clock in (("r", "clk"), ("f", "clkb")):
+        edges = measure.crossings(time, waves[clock], vdd / 2, "rising")
+        edges = edges[(edges > window[0]) & (edges < window[1])] - lag
+        eyes[side] = measure.eye(time, waves["pad"] - waves[f"ref_{side}"], edges, UI, 0.0,
+                                 burst.victim)
+    return eyes
+
+
+def save_eye(path: Path, waves: dict, vdd: float, window: tuple, name: str, step: float = 1e-12) -> None:
+    """Traces of both pre-amp outputs over two UI around their own clock edges, for the plot."""
+    time = waves["time"]
+    tau = np.arange(-UI, UI + step / 2, step)
+    traces = {}
+    for side, clock in (("r", "clk"), ("f", "clkb")):
+        edges = measure.crossings(time, waves[clock], vdd / 2, "rising")
+        edges = edges[(edges > window[0]) & (edges < window[1])]
+        diff = waves[f"outp_{side}"] - waves[f"outn_{side}"]
+        traces[side] = np.array([np.interp(edge + tau, time, diff) for edge in edges])
+    np.savez(path, tau=tau, rising=traces["r"], falling=traces["f"], corner=name)
+
+
+def energy_per_bit(waves: dict, corner: Corner, edges: np.ndarray, window: tuple) -> tuple:
+    """fJ a bit from the bit's supplies and an eighth of the strobe path, over whole words."""
+    inside = edges[(edges > window[0]) & (edges < window[1])]
+    if inside.size < 9:
+        raise SpiceError(f"energy: {inside.size} word edges in the burst")
+    time = waves["time"]
+    span = (time >= inside[0]) & (time <= inside[-1])
+    rate = 1 / UI
+    parts = {"bit_vdd": measure.energy_fj_per_bit(time[span], waves["i_bit"][span], corner.vdd, rate),
+             "bit_vddq": measure.energy_fj_per_bit(time[span], waves["i_bitq"][span], corner.vddq,
+                                                   rate),
+             "strobe_eighth": measure.energy_fj_per_bit(time[span], waves["i_strobe"][span],
+                                                        corner.vdd, rate, share=1 / 8)}
+    return sum(parts.values()), parts
+
+
+SDL_PROBE = 64
+DESKEW_PROBE = 32
+TRAIN_SEED = 11
+PRBS_WAVES = ["pad", "ref_r", "ref_f", "outp_r", "outn_r", "outp_f", "outn_f", "qr", "qf",
+              "clk", "clkb", "ck1", "dr0", "dr1", "dr2", "dr3", "df0", "df1", "df2", "df3",
+              "i_bit", "i_bitq", "i_strobe"]
+
+
+def trip_codes(corner: Corner, folder: Path, dvt: dict) -> dict:
+    """Fractional trip codes of both samplers on vfix, by bisection at held codes."""
+    from . import offset
+    trips = {}
+    for side in "rf":
+        chain = offset.Chain(corner, offset.Mismatch(dvt[f"{side}p_p"], dvt[f"{side}p_n"],
+                                                     dvt[f"{side}s_p"], dvt[f"{side}s_n"]),
+                             folder / side)
+        trips[side] = offset.trip_code(chain.decide) - 0.5
+    return trips
+
+
+def trim_trip(corner: Corner, folder: Path, dvt: dict) -> tuple:
+    """dqs_rx trip trim code on vfix and its step in volts."""
+    from . import delay
+    return delay.lane_trim_trip(corner, folder, dvt)
+
+
+def sdl_curve(corner: Corner, folder: Path) -> np.ndarray:
+    """Mean sdl delay at every code, from every 16th code and the ends.
+
+    The line's delay goes as 1/(1 + s n), so its inverse is interpolated linearly
+    between measured codes; a full sweep would take most of the bench's CPU time.
+    """
+    from . import delay
+    ends = delay.measure_codes(corner, folder / "ends", [0, 255], [delay.sdl_stop(1.5e-9)] * 2)
+    first, last = np.mean(ends[0]), np.mean(ends[255])
+    codes = list(range(SDL_STRIDE, 255, SDL_STRIDE))
+    stops = [delay.sdl_stop(first + (last - first) * code / 255) for code in codes]
+    found = dict(ends)
+    found.update(delay.measure_codes(corner, folder / "inner", codes, stops))
+    measured = sorted(found)
+    inverse = [1 / np.mean(found[code]) for code in measured]
+    return 1 / np.interp(np.arange(256), measured, inverse)
+
+
+def deskew_curve(corner: Corner, folder: Path) -> np.ndarray:
+    """clk delay of the deskew at every code, from every 8th code and the top, interpolated."""
+    from . import deskew
+    codes = list(range(0, 64, DESKEW_STRIDE)) + [63]
+    for old in folder.glob("code_*.txt"):
+        old.unlink()
+    run(deskew.deck(corner, codes), folder, "deskew")
+    found = [deskew.measure_code(folder / f"code_{code:02d}.txt", corner.vdd)[0] for code in codes]
+    return np.interp(np.arange(64), codes, found)
+
+
+def measure_blocks(corner: Corner, folder: Path, dvt: dict) -> LaneCurves:
+    note("lane: block measurements")
+    trips = trip_codes(corner, folder / "offset", dvt)
+    trim, trim_step = trim_trip(corner, folder / "trim", dvt)
+    refdac = refdac_curve(corner, folder / "refdac")
+    vfix = float(np.interp(64, np.arange(256), refdac))
+    vavg = average_level(corner, folder / "average", dvt)
+    sdl = np.asarray(sdl_curve(corner, folder / "sdl"), dtype=float)
+    deskew = np.asarray(deskew_curve(corner, folder / "deskew"), dtype=float)
+    levels = calibrate.LevelCurves(refdac, vfix, vavg, trips, trim, trim_step)
+    return LaneCurves(levels, sdl, deskew)
+
+
+def write_log(path: Path, curves: LaneCurves, codes: calibrate.Codes, extra: dict) -> None:
+    lines = [f"trip codes on vfix: {curves.levels.trip_codes}",
+             f"dqs_rx trip trim code {curves.levels.trim_trip:.2f}, step {curves.levels.trim_step * 1e3:.2f} mV",
+             f"vfix {curves.levels.vfix * 1e3:.2f} mV, vavg {curves.levels.vavg * 1e3:.2f} mV",
+             f"sdl delay {curves.sdl[0] * 1e12:.1f} to {curves.sdl[-1] * 1e12:.1f} ps",
+             f"deskew delay {curves.deskew[0] * 1e12:.1f} to {curves.deskew[-1] * 1e12:.1f} ps",
+             f"flags: {codes.flags or 'none'}", f"training words {codes.words}"]
+    lines += [f"{name}: {result}" for name, result in codes.log]
+    lines += [f"{key}: {value}" for key, value in extra.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def bench(corner: Corner) -> dict:
+    """Block measurements, first-cut training and the PRBS run at one corner; returns figures."""
+    folder = corner.workdir
+    dvt = mismatch()
+    rng = np.random.default_rng(TRAIN_SEED)
+    curves = measure_blocks(corner, folder, dvt)
+
+    note("lane: training the levels")
+    codes = calibrate.train_levels(curves.levels, rng)
+    if codes.flags:
+        write_log(folder / "training.txt", curves, codes, {})
+        raise SpiceError(f"training timed out in {codes.flags}")
+    probe = Setting(codes.values["code_ref_r"], codes.values["code_ref_f"], codes.values["code_trim"],
+                    SDL_PROBE, DESKEW_PROBE)
+    note("lane: timing run on 0101")
+    wave, _ = timing_wave(corner, folder / "timing", probe, dvt)
+    codes = calibrate.train_timing(wave, curves.sdl, SDL_PROBE, curves.deskew, DESKEW_PROBE, rng, codes)
+    write_log(folder / "training.txt", curves, codes, {"pre-amp gain on 0101": wave.gain,
+                                                       "clk edge in period (ps)": wave.edge * 1e12})
+    np.savez(folder / "timing_wave.npz", time=wave.time, value=wave.value, edge=wave.edge)
+    if codes.flags:
+        raise SpiceError(f"training timed out in {codes.flags}")
+    values = codes.values
+    (folder / "codes.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+    note("lane: PRBS7 run")
+    setting = Setting(values["code_ref_r"], values["code_ref_f"], values["code_trim"],
+                      values["code_sdl"], values["code_deskew"])
+    burst = prbs_burst()
+    stop = burst.last_edge + 1.0e-9
+    waves = run_lane(corner, folder / "prbs", setting, dvt, burst, stop, PRBS_WAVES,
+                     "lane on PRBS7 with aggressors")
+    result = compare_prbs(waves, corner.vdd, burst)
+    window = (burst.first_bit + 1.5e-9, burst.first_bit + len(burst.victim) * UI)
+    eyes = sampler_eyes(waves, corner.vdd, burst, window)
+    pads = pad_eyes(waves, corner.vdd, burst, window)
+    energy, parts = energy_per_bit(
+        waves, corner, measure.crossings(waves["time"], waves["ck1"], corner.vdd / 2, "rising"), window)
+    save_eye(folder / "eye.npz", waves, corner.vdd, window, corner.name)
+    write_log(folder / "lane.txt", curves, codes,
+              {"compare": result, "sampler eyes (V, UI)": eyes, "pad eyes (V, UI)": pads,
+               "pad lag ps": pad_lag(waves, window) * 1e12, "energy parts fJ/bit": parts})
+    sampler = measure.worst(eyes.values(), key=lambda eye: eye[0])
+    pad = measure.worst(pads.values(), key=lambda eye: eye[0])
+
+    figures = {"prbs7_errors": result["errors"], "prbs7_bits": result["bits"],
+               "eye_height_mv": sampler[0] * 1e3, "eye_width_ui": min(e[1] for e in eyes.values()),
+               "energy_fj_per_bit": energy,
+               "pad_eye_height_mv": pad[0] * 1e3, "pad_eye_width_ui": min(e[1] for e in pads.values())}
+    figures.update(values)
+    figures["training_words"] = codes.words
+    return figures

@@ -1,0 +1,273 @@
+"""Measurements on ngspice waveforms: crossings, decisions, PRBS checks, eyes and energy."""
+
+import numpy as np
+
+DIRECTIONS = ("rising", "falling", "both")
+POLYNOMIALS = {7: (7, 6), 9: (9, 5), 15: (15, 14), 23: (23, 18), 31: (31, 28)}
+LOCK_LIMIT = 0.25
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise ValueError(f"time and value must be 1-D of one length, got {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds NaN or infinity")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time goes backwards")
+    if t[-1] <= t[0]:
+        raise ValueError("waveform spans no time")
+    return t, v
+
+
+def _bits(bits, name):
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise ValueError(f"{name} is empty")
+    if bits.dtype.kind == "f" and not np.all(np.isfinite(bits)):
+        raise ValueError(f"{name} holds NaN")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError(f"{name} holds values other than 0 and 1")
+    return bits.astype(np.int8)
+
+
+def _finite(value, name):
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not a number: {value}")
+    return value
+
+
+def crossings(t, v, level, direction="both"):
+    """Times at which v crosses level, linearly interpolated between samples."""
+    t, v = _waveform(t, v)
+    level = _finite(level, "level")
+    if direction not in DIRECTIONS:
+        raise ValueError(f"direction must be one of {DIRECTIONS}, not {direction!r}")
+
+    above = v > level
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    picked = {"rising": rising, "falling": falling, "both": rising | falling}[direction]
+    i = np.flatnonzero(picked)
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def bits_at(t, v, times, threshold):
+    """Decision (1 above threshold) of the waveform at each of the given times."""
+    t, v = _waveform(t, v)
+    times = np.asarray(times, dtype=float)
+    threshold = _finite(threshold, "threshold")
+    if times.ndim != 1 or times.size == 0:
+        raise ValueError("sample times must be a non-empty 1-D list")
+    if not np.all(np.isfinite(times)):
+        raise ValueError("sample times hold NaN")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("a sample time lies outside the waveform")
+    return (np.interp(times, t, v) > threshold).astype(np.int8)
+
+
+def prbs(order, count, seed=1):
+    """Fibonacci PRBS of the usual polynomial (PRBS7: x^7 + x^6 + 1), first bit out first."""
+    if order not in POLYNOMIALS:
+        raise ValueError(f"no polynomial for PRBS{order}")
+    first, second = POLYNOMIALS[order]
+    state = seed & ((1 << order) - 1)
+    if state == 0:
+        raise ValueError("a PRBS seed must not be zero")
+    out = np.empty(count, dtype=np.int8)
+    for k in range(count):
+        bit = ((state >> (first - 1)) ^ (state >> (second - 1))) & 1
+        state = ((state << 1) | bit) & ((1 << order) - 1)
+        out[k] = bit
+    return out
+
+
+def align(received, sent, word=1):
+    """Best alignment of received against sent as (offset, order, errors, bits).
+
+    Received bits come in words of `word` bits. Bit p of word w is compared with
+    sent[offset + word * w + order[p]], where order is a permutation of the word's
+    positions, so a demultiplexed stream with its outputs in any order still locks.
+    Each position takes the place in the word that it matches best; an offset at
+    which two positions would take the same place is not a candidate.
+    """
+    received = _bits(received, "received")
+    sent = _bits(sent, "sent")
+    if received.ndim == 2:
+        if word not in (1, received.shape[1]):
+            raise ValueError(f"received words are {received.shape[1]} bits wide, not {word}")
+        word = received.shape[1]
+    elif received.ndim != 1:
+        raise ValueError(f"received must be a bit list or a table of words, got shape {received.shape}")
+    if sent.ndim != 1:
+        raise ValueError("sent must be a bit list")
+    if word < 1:
+        raise ValueError("word must be at least 1")
+
+    words = received.reshape(-1)[: received.size // word * word].reshape(-1, word)
+    count = words.shape[0]
+    if count == 0:
+        raise ValueError("received holds no whole word")
+    span = word * count
+    starts = sent.size - span + 1
+    if starts < 1:
+        raise ValueError(f"sent ({sent.size} bits) is shorter than received ({span} bits)")
+
+    # errors[d, p]: position p against the sent bits from d in steps of word
+    index = np.arange(starts + word - 1)[:, None] + word * np.arange(count)[None, :]
+    strided = sent[index]
+    errors = np.stack([(strided != words[:, p][None, :]).sum(axis=1) for p in range(word)], axis=1)
+
+    best = None
+    for offset in range(starts):
+        block = errors[offset:offset + word]
+        order = block.argmin(axis=0)
+        if np.unique(order).size != word:
+            continue
+        total = int(block[order, np.arange(word)].sum())
+        if best is None or total < best[2]:
+            best = (offset, tuple(int(x) for x in order), total)
+    if best is None:
+        raise ValueError("no offset places every word position on its own sent bit")
+    return best[0], best[1], best[2], span
+
+
+def prbs_compare(received, sent, min_bits, word=1):
+    """Errors and bits compared at the best alignment of received against sent.
+
+    Raises when fewer than min_bits can be compared, or when the best alignment
+    still has more than a quarter of the bits wrong (no lock).
+    """
+    offset, order, errors, bits = align(received, sent, word)
+    if bits < min_bits:
+        raise ValueError(f"only {bits} bits to compare, {min_bits} needed")
+    if errors > LOCK_LIMIT * bits:
+        raise ValueError(f"no lock: {errors} of {bits} bits wrong at the best offset {offset}")
+    return errors, bits
+
+
+def eye(t, v, clock_edges, ui, threshold, sent, offset=None):
+    """Inner eye of v at the clock edges as (height in V, width in UI).
+
+    Each edge decides one sent bit, and edges k UI apart take every k-th sent bit.
+    The bits are aligned by the best correlation of the sampled values with them,
+    unless offset (the sent index that the first of clock_edges decides) is given.
+    Height is the lowest "1" minus the highest "0" at the edges. Width is the
+    widest window around the edges in which every bit stays on its own side of
+    the threshold, searched up to 1 UI each way. Edges without a UI of waveform
+    on each side are dropped. A closed eye gives a height of zero or less and a
+    width of zero.
+    """
+    t, v = _waveform(t, v)
+    ui = _finite(ui, "ui")
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+    threshold = _finite(threshold, "threshold")
+    sent = _bits(sent, "sent")
+    if sent.ndim != 1:
+        raise ValueError("sent must be a bit list")
+    edges = np.asarray(clock_edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("clock edges must be a 1-D list of numbers")
+    kept = np.flatnonzero((edges - ui >= t[0]) & (edges + ui <= t[-1]))
+    if kept.size and np.any(np.diff(kept) != 1):
+        raise ValueError("clock edges are not in time order")
+    first = int(kept[0]) if kept.size else 0
+    edges = edges[kept]
+    if edges.size < 8:
+        raise ValueError(f"{edges.size} clock edges with a UI of waveform on each side, 8 needed")
+    spacing = np.diff(edges)
+    stride = int(round(np.median(spacing) / ui))
+    if stride < 1 or np.any(np.abs(spacing - stride * ui) > 0.25 * ui):
+        raise ValueError("clock edges are not evenly spaced in whole UIs")
+
+    sampled = np.interp(edges, t, v)
+    span = stride * (edges.size - 1) + 1
+    if sent.size < span:
+        raise ValueError(f"sent ({sent.size} bits) is shorter than the {span} bits the edges cover")
+
+    # align by correlation, which needs no threshold and still works on a closed eye
+    if offset is None:
+        centred = sampled - sampled.mean()
+        score = [np.dot(centred, 2.0 * sent[s:s + span:stride] - 1.0) for s in range(sent.size - span + 1)]
+        offset = int(np.argmax(score))
+    else:
+        offset = int(offset) + first * stride
+        if not 0 <= offset <= sent.size - span:
+            raise ValueError(f"offset {offset} leaves the sent bits")
+    truth = sent[offset:offset + span:stride]
+    if truth.min() == truth.max():
+        raise ValueError("the aligned bits are all alike, so no eye can be formed")
+    height = sampled[truth == 1].min() - sampled[truth == 0].max()
+
+    sign = 2.0 * truth - 1.0
+    reach = []
+    for side in (1.0, -1.0):
+        limit = ui
+        for edge, s in zip(edges, sign):
+            limit = min(limit, _reach(t, v, edge, side, ui, threshold, s))
+            if limit <= 0:
+                break
+        reach.append(max(limit, 0.0))
+    return float(height), float(sum(reach) / ui)
+
+
+def _reach(t, v, edge, side, ui, threshold, sign):
+    """How far from edge, towards side, the bit stays on its own side of the threshold."""
+    margin0 = (np.interp(edge, t, v) - threshold) * sign
+    if margin0 <= 0:
+        return 0.0
+    if side > 0:
+        lo, hi = np.searchsorted(t, edge, "right"), np.searchsorted(t, edge + ui, "right")
+        times, values = t[lo:hi], v[lo:hi]
+    else:
+        lo, hi = np.searchsorted(t, edge - ui, "left"), np.searchsorted(t, edge, "left")
+        times, values = t[lo:hi][::-1], v[lo:hi][::-1]
+    margins = (values - threshold) * sign
+    low = np.flatnonzero(margins <= 0)
+    if low.size == 0:
+        return ui
+    j = low[0]
+    before_t = edge if j == 0 else times[j - 1]
+    before_m = margin0 if j == 0 else margins[j - 1]
+    crossing = before_t + before_m * (times[j] - before_t) / (before_m - margins[j])
+    return abs(crossing - edge)
+
+
+def energy_fj_per_bit(t, i_supply, v_supply, bitrate, share=1.0):
+    """Energy a bit, in fJ, drawn from one supply over the waveform's span.
+
+    ngspice reports a source's current flowing into its + terminal, so a supply
+    that delivers power shows a negative current; the sign is turned here, and a
+    supply that absorbs power on average raises, since that means a wrong sign
+    or a wrong source.
+    """
+    t, i_supply = _waveform(t, i_supply)
+    v_supply = np.broadcast_to(np.asarray(v_supply, dtype=float), t.shape)
+    if not np.all(np.isfinite(v_supply)):
+        raise ValueError("supply voltage holds NaN")
+    bitrate = _finite(bitrate, "bitrate")
+    share = _finite(share, "share")
+    if bitrate <= 0 or share <= 0:
+        raise ValueError("bitrate and share must be positive")
+
+    delivered = -i_supply * v_supply
+    power = np.sum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(t)) / (t[-1] - t[0])
+    if power < 0:
+        raise ValueError(f"the supply absorbs {-power:.3g} W on average")
+    return power / bitrate * share * 1e15
+
+
+def worst(values, key):
+    """The item with the lowest key: keys must be figures of merit, higher is better."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick the worst from")
+    scores = [float(key(value)) for value in values]
+    if not all(np.isfinite(scores)):
+        raise ValueError("a figure to compare is not a number")
+    return values[int(np.argmin(scores))]

@@ -1,0 +1,19 @@
+.subckt strobe_path dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate
++ b0 b1 b2 b3 b4 b5 b6 b7 strobe shut vdd vss dvt_t=0 dvt_c=0
+
+* receiver and gate
+Xodt_t dqs_t odt_en vdd vss odt40
+Xodt_c dqs_c odt_en vdd vss odt40
+Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 rx rx_en vdd vss dqs_rx dvt_t={dvt_t} dvt_c={dvt_c}
+Xgate rx gate gated open vdd vss dqs_gate
+
+* delay line
+Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vdd vss biasdac8
+Xsdl gated strobe vbp vbn vdd vss sdl
+
+* divider clear
+* the clear follows the gate state through a replica of the line and of a deskew
+* buffer, so the last strobe edges of a burst still in the line reach div4 before it is cleared
+Xsdl_open open opened vbp vbn vdd vss sdl
+Xinv_open opened vss vss vss vss vss vdd opened_d shut vdd vss deskew
+.ends strobe_path

@@ -1,0 +1,142 @@
+import numpy as np
+import pytest
+
+from bogrel import calibrate
+
+
+def linear_dac(step=2e-3):
+    return step * np.arange(256)
+
+
+def comparator(trip, rng, step=2e-3):
+    """A sampler whose input sits exactly on the reference at a fractional code."""
+    return calibrate.level_sampler(step * trip, linear_dac(step), 0.0, rng)
+
+
+@pytest.mark.parametrize("trip", [80.3, 41.6])
+def test_loop_converges_to_trip(trip):
+    result = calibrate.dither_loop(comparator(trip, np.random.default_rng(3)), 64, 0, 255, 5)
+    assert not result.timed_out
+    assert abs(result.code - trip) <= 1.0
+    assert len(result.turns) == calibrate.REVERSALS
+
+
+def test_loop_waits_between_steps():
+    result = calibrate.dither_loop(comparator(80.3, np.random.default_rng(3)), 64, 0, 255, 5)
+    assert result.words == result.steps * 6 + 1
+
+
+def test_loop_holds_mean_of_last_two_reversals():
+    turns = iter([1, 1, 1, 0, 0, 1, 0, 1, 0])
+    result = calibrate.dither_loop(lambda code: np.full(8, next(turns)), 10, 0, 63, 0)
+    assert result.turns == [13, 11, 12, 11]
+    assert result.code == 12
+
+
+def test_trip_outside_range_times_out():
+    result = calibrate.dither_loop(comparator(300.0, np.random.default_rng(4)), 64, 0, 255, 5)
+    assert result.timed_out
+    assert result.code == 255
+    assert result.steps == 2 * 255
+
+
+def test_trim_loop_sign():
+    rng = np.random.default_rng(5)
+    result = calibrate.dither_loop(calibrate.trim_sampler(20.4, 2.2e-3, rng), 32, 0, 63, 5, sign=-1)
+    assert not result.timed_out and abs(result.code - 20.4) <= 1.0
+    wrong = calibrate.dither_loop(calibrate.trim_sampler(20.4, 2.2e-3, rng), 32, 0, 63, 5, sign=1)
+    assert wrong.timed_out
+
+
+def test_start_outside_range_fails():
+    with pytest.raises(ValueError):
+        calibrate.dither_loop(lambda code: np.ones(8), 70, 0, 63, 3)
+
+
+def test_vote_is_strict_majority():
+    assert calibrate.vote([1, 1, 1, 1, 1, 0, 0, 0]) == 1
+    assert calibrate.vote([1, 1, 1, 1, 0, 0, 0, 0]) == 0
+    assert calibrate.vote([0, 0, 0, 1, 1, 1, 1, 1]) == 1
+
+
+def test_deskew_sign():
+    rising_curve = np.linspace(20e-12, 90e-12, 64)
+    assert calibrate.deskew_sign("rising", rising_curve) == -1
+    assert calibrate.deskew_sign("falling", rising_curve) == 1
+    assert calibrate.deskew_sign("rising", rising_curve[::-1]) == 1
+    assert calibrate.deskew_sign("falling", rising_curve[::-1]) == -1
+    with pytest.raises(ValueError):
+        calibrate.deskew_sign("flat", rising_curve)
+
+
+def square_0101(rising_at, edge=20e-12, swing=0.1):
+    """One 250 ps period of 0101 at a sampler input, rising at rising_at."""
+    time = np.linspace(0, 250e-12, 2001)[:-1]
+    phase = np.mod(time - rising_at + 62.5e-12, 250e-12) - 62.5e-12
+    return time, swing * np.clip(np.minimum(phase, 125e-12 - phase) / (edge / 2), -1, 1)
+
+
+def harmonic_curve(d0=330e-12, s=0.01, count=256):
+    return d0 / (1 + s * np.arange(count))
+
+
+@pytest.mark.parametrize("edge_kind", ["rising", "falling"])
+def test_deskew_loop_tracks_edge_with_its_sign(edge_kind):
+    rng = np.random.default_rng(6)
+    time, value = square_0101(100e-12)
+    if edge_kind == "falling":
+        value = -value
+    deskew = np.linspace(20e-12, 90e-12, 64)
+    wave = calibrate.PeriodicWave(time, value, 250e-12, 100e-12 - (deskew[40] - deskew[32]), 10.0)
+    sample = calibrate.timing_sampler(wave, lambda code: deskew[code] - deskew[32], rng)
+    sign = calibrate.deskew_sign(edge_kind, deskew)
+    result = calibrate.dither_loop(sample, 32, 0, 63, 3, sign=sign)
+    assert not result.timed_out and abs(result.code - 40) <= 2
+    wrong = calibrate.dither_loop(sample, 32, 0, 63, 3, sign=-sign)
+    assert wrong.timed_out
+
+
+def test_strobe_sweep_centres_in_delay():
+    delay = harmonic_curve()
+    time, value = square_0101(0.0)
+    # clock at 300 ps of line delay sits on the rising edge, so E1 is there and E2 is at 175 ps
+    wave = calibrate.PeriodicWave(time, value, 250e-12, -300e-12 + delay[0], 10.0)
+    sample = calibrate.timing_sampler(wave, lambda code: delay[code] - delay[0],
+                                      np.random.default_rng(7))
+    result = calibrate.strobe_sweep(sample, delay)
+    assert not result.timed_out
+    assert abs(result.e1.delay - 300e-12) < 2e-12
+    assert abs(result.e2.delay - 175e-12) < 2e-12
+    assert result.e1.kind == "rising" and result.e2.kind == "falling"
+    assert abs(delay[result.code] - 237.5e-12) < 2e-12
+    code_midpoint = int(round(0.5 * (result.e1.first + result.e2.last)))
+    assert abs(delay[code_midpoint] - 237.5e-12) > 10e-12
+
+
+def test_flicker_is_not_an_edge():
+    delay = harmonic_curve(count=40)
+    votes = [0] * 8 + [1, 0, 1, 0, 1] + [1] * 12 + [0] + [1] * 14
+    edges = calibrate.find_edges(votes, delay)
+    assert len(edges) == 1
+    expected = 0.25 * (delay[7] + delay[8] + delay[11] + delay[12])
+    assert edges[0].delay == pytest.approx(expected)
+
+
+def test_second_edge_needs_three_quarters_ui():
+    delay = np.linspace(400e-12, 0, 401)
+    votes = [0] * 100 + [1] * 50 + [0] * 80 + [1] * 171
+    result = calibrate.strobe_sweep(lambda code: np.full(8, votes[code]), delay)
+    assert result.e2.first == 230
+    assert result.centre_delay == pytest.approx(0.5 * (300.5e-12 + 170.5e-12))
+
+
+def test_sweep_without_second_edge_times_out():
+    delay = harmonic_curve()
+    votes = [0] * 30 + [1] * 226
+    result = calibrate.strobe_sweep(lambda code: np.full(8, votes[code]), delay)
+    assert result.timed_out and result.e1 is not None and result.e2 is None
+
+
+def test_sweep_rejects_garbled_curve():
+    with pytest.raises(ValueError):
+        calibrate.strobe_sweep(lambda code: np.ones(8), np.array([1e-10, np.nan, 2e-10]))

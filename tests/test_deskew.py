@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+from bogrel import deskew
+from bogrel.deskew import FIRST_RISE, PERIOD, PERIODS, STOP
+from bogrel.spice import SpiceError
+
+VDD = 0.7
+STEP = 0.25e-12
+
+
+def clock(time, delay, width=PERIOD / 2, edge=12e-12, invert=False):
+    """Trapezoid clock whose 50 % rising crossings sit at FIRST_RISE + k PERIOD + delay."""
+    phase = np.mod(time - FIRST_RISE - delay + edge / 2, PERIOD)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - width) / edge, 0, 1)
+    wave = VDD * (rise - fall)
+    wave[time < FIRST_RISE + delay - edge / 2] = 0
+    return VDD - wave if invert else wave
+
+
+def write_wrdata(path, time, *waves):
+    columns = []
+    for wave in waves:
+        columns += [time, wave]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def timebase():
+    return np.arange(0, STOP + STEP / 2, STEP)
+
+
+def test_crossings_of_a_ramp():
+    time = np.array([0, 10e-12, 20e-12, 30e-12])
+    wave = np.array([0, 0.2, 0.6, 0.7])
+    assert deskew.crossings(time, wave, 0.35, True) == pytest.approx([13.75e-12])
+    assert deskew.crossings(time, wave, 0.35, False).size == 0
+
+
+def test_edge_delay_known_answer():
+    time = timebase()
+    start = clock(time, 0)
+    out = clock(time, 37e-12)
+    delay = deskew.edge_delay(time, start, out, VDD / 2, True, True)
+    assert delay == pytest.approx(37e-12, abs=0.05e-12)
+
+
+def test_edge_delay_tells_the_edges_apart():
+    time = timebase()
+    start = clock(time, 0)
+    # output high for 140 ps: its falling edge is 15 ps later than a 50 % duty clock's
+    out = clock(time, 37e-12, width=140e-12)
+    rise = deskew.edge_delay(time, start, out, VDD / 2, True, True)
+    fall = deskew.edge_delay(time, start, out, VDD / 2, False, False)
+    assert rise == pytest.approx(37e-12, abs=0.05e-12)
+    assert fall == pytest.approx(52e-12, abs=0.05e-12)
+
+
+def test_edge_delay_fails_when_not_settled():
+    time = timebase()
+    start = clock(time, 0)
+    out = clock(time, 37e-12)
+    late = time > FIRST_RISE + (PERIODS - 0.5) * PERIOD
+    out[late] = clock(time, 39e-12)[late]
+    with pytest.raises(SpiceError):
+        deskew.edge_delay(time, start, out, VDD / 2, True, True)
+
+
+def test_edge_delay_fails_without_output_edges():
+    time = timebase()
+    with pytest.raises(SpiceError):
+        deskew.edge_delay(time, clock(time, 0), np.zeros_like(time), VDD / 2, True, True)
+
+
+def test_crossings_fail_on_nan():
+    time = timebase()
+    wave = clock(time, 0)
+    wave[100] = np.nan
+    with pytest.raises(SpiceError):
+        deskew.crossings(time, wave, VDD / 2, True)
+
+
+def test_curve_figures_known_answer():
+    delays = 50 + 1.1 * np.arange(64)
+    delays[40:] += 0.9
+    span, step = deskew.curve_figures(delays)
+    assert span == pytest.approx(1.1 * 63 + 0.9)
+    assert step == pytest.approx(2.0)
+
+
+def test_curve_figures_worst_step_in_both_orders():
+    delays = 50 + 1.0 * np.arange(64)
+    delays[1:] += 2.5
+    forward = deskew.curve_figures(delays)
+    backward = deskew.curve_figures(delays[::-1])
+    assert forward[1] == pytest.approx(3.5)
+    assert backward == pytest.approx(forward)
+    # a step backwards counts by its size
+    dip = 50 + 1.0 * np.arange(64)
+    dip[32:] -= 4.0
+    assert deskew.curve_figures(dip)[1] == pytest.approx(3.0)
+    assert deskew.curve_figures(dip[::-1])[1] == pytest.approx(3.0)
+
+
+def test_curve_figures_reject_garbage():
+    with pytest.raises(SpiceError):
+        deskew.curve_figures([50.0])
+    with pytest.raises(SpiceError):
+        deskew.curve_figures([50.0, np.nan, 52.0])
+
+
+def test_measure_code_reads_both_outputs(tmp_path):
+    time = timebase()
+    path = tmp_path / "code_00.txt"
+    start = clock(time, 0)
+    clk = clock(time, 80e-12)
+    clkb = clock(time, 81.5e-12, invert=True)
+    write_wrdata(path, time, start, clk, clkb)
+    rise, fall = deskew.measure_code(path, VDD)
+    assert rise == pytest.approx(80e-12, abs=0.05e-12)
+    # clkb rises when clk falls, half a period after its own rising edge
+    assert fall == pytest.approx(81.5e-12, abs=0.05e-12)
+    assert deskew.skew(path, VDD) == pytest.approx(1.5e-12, abs=0.05e-12)
+
+
+def test_skew_takes_the_worse_crossing_in_both_orders(tmp_path):
+    time = timebase()
+    start = clock(time, 0)
+    clk = clock(time, 80e-12)
+    # 3 ps late on the clkb falling edge, then on the clkb rising edge
+    for name, delay, width in (("fall", 83e-12, 122e-12), ("rise", 80e-12, 128e-12)):
+        clkb = VDD - clock(time, delay, width=width)
+        path = tmp_path / f"skew_{name}.txt"
+        write_wrdata(path, time, start, clk, clkb)
+        assert deskew.skew(path, VDD) == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_measure_code_fails_on_missing_or_garbled_output(tmp_path):
+    with pytest.raises(SpiceError):
+        deskew.measure_code(tmp_path / "absent.txt", VDD)
+
+    time = timebase()
+    short = tmp_path / "short.txt"
+    keep = time < STOP / 2
+    write_wrdata(short, time[keep], clock(time, 0)[keep], clock(time, 80e-12)[keep],
+                 clock(time, 80e-12, invert=True)[keep])
+    with pytest.raises(SpiceError):
+        deskew.measure_code(short, VDD)
+
+    narrow = tmp_path / "narrow.txt"
+    write_wrdata(narrow, time, clock(time, 0), clock(time, 80e-12))
+    with pytest.raises(SpiceError):
+        deskew.measure_code(narrow, VDD)
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(in)\nnot a number\n")
+    with pytest.raises(Exception):
+        deskew.measure_code(garbled, VDD)
+
+
+def test_deck_sweeps_every_code_from_its_operating_point(tmp_path):
+    corner = deskew.Corner(name="tt", header=tmp_path / "h.sp", netlist=tmp_path / "n.sp",
+                           workdir=tmp_path, vdd=VDD, vddq=0.5, rscale=1, cscale=1, temp=25,
+                           seed=None)
+    text = deskew.deck(corner)
+    assert text.count("\ntran ") == 64
+    assert text.count("\nwrdata code_") == 64
+    block = text.split("wrdata code_36.txt")[1].split("wrdata code_37.txt")[0]
+    # code 37 = 100101: c0, c2 and c5 high
+    assert "alter vc0 dc = 0.7" in block and "alter vc1 dc = 0" in block
+    assert "alter vc2 dc = 0.7" in block and "alter vc5 dc = 0.7" in block
+
+
+def test_strobe_corners_keep_their_times_past_ten_nanoseconds():
+    periods = 60
+    text = deskew.strobe_source(VDD, periods)
+    values = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()]
+    times = np.array(values[0::2])
+    levels = np.array(values[1::2])
+    assert times[-1] > 15e-9
+    assert np.all(np.diff(times) > 0)
+    rises = times[1:][np.diff(levels) > 0] - times[:-1][np.diff(levels) > 0]
+    falls = times[1:][np.diff(levels) < 0] - times[:-1][np.diff(levels) < 0]
+    assert rises.size == falls.size == periods + 1
+    assert rises == pytest.approx(np.full(rises.size, deskew.EDGE), abs=1e-16)
+    assert falls == pytest.approx(np.full(falls.size, deskew.EDGE), abs=1e-16)
+    starts = times[:-1][np.diff(levels) > 0]
+    assert starts == pytest.approx(FIRST_RISE + PERIOD * np.arange(periods + 1), abs=1e-16)

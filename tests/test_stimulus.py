@@ -1,0 +1,103 @@
+import numpy as np
+import pytest
+
+from bogrel import stimulus
+
+
+def parse_pwl(text):
+    body = text.strip()
+    assert body.startswith("pwl(") and body.endswith(")")
+    tokens = body[4:-1].replace("\n+", " ").split()
+    times = [float(token.rstrip("p")) * 1e-12 for token in tokens[0::2]]
+    values = [float(token) for token in tokens[1::2]]
+    assert np.all(np.diff(times) > 0)
+    return np.array(times), np.array(values)
+
+
+def crossing(times, values, level, after, rising):
+    """First time after `after` where the wave crosses `level` in the given direction."""
+    grid = np.arange(after, times[-1], 0.05e-12)
+    wave = np.interp(grid, times, values)
+    above = wave >= level if rising else wave <= level
+    index = np.argmax(above)
+    assert above[index], "no crossing"
+    return grid[index]
+
+
+def test_prbs7_period_and_first_bits():
+    bits = stimulus.prbs7(3 * 127, seed=0x7F)
+    assert bits[:127] == bits[127:254] == bits[254:]
+    assert sum(bits[:127]) == 64
+    assert "".join(map(str, bits[:28])) == "0000001" "0000011" "0000101" "0001111"
+
+    # every bit is the sum of the bits 7 and 6 places back, seed included
+    history = [1] * 7 + bits
+    assert all(history[n] == history[n - 7] ^ history[n - 6] for n in range(7, len(history)))
+
+
+def test_prbs15_period():
+    period = 32767
+    bits = np.array(stimulus.prbs15(2 * period, seed=0x7FFF))
+    assert np.array_equal(bits[:period], bits[period:])
+    assert bits[:period].sum() == 16384
+
+    # 32767 = 7 * 31 * 151, so no shorter period divides one of these
+    for shorter in (period // 7, period // 31, period // 151):
+        assert not np.array_equal(bits[:shorter], bits[shorter:2 * shorter])
+
+
+def test_aggressor_seeds_differ():
+    first, second = (stimulus.prbs15(256, seed) for seed in stimulus.AGGRESSOR_SEEDS)
+    assert first != second
+    with pytest.raises(ValueError):
+        stimulus.prbs7(8, seed=0)
+
+
+def test_nrz_levels_and_edges():
+    bits = [1, 0, 0, 1, 1, 0, 1, 0]
+    high, start, ui = 0.5, 200e-12, stimulus.UI
+    times, values = parse_pwl(stimulus.nrz_pwl(bits, high, start, preamble=[0, 1]))
+    pattern = [0, 1] + bits
+
+    middles = start + (np.arange(len(pattern)) + 0.5) * ui
+    assert np.allclose(np.interp(middles, times, values), high * np.array(pattern))
+    assert np.interp(start - ui, times, values) == 0
+    assert np.interp(start + (len(pattern) + 1) * ui, times, values) == 0
+
+    # the rising edge into preamble bit 1 and the falling edge out of it
+    boundary = start + ui
+    low_mark = crossing(times, values, 0.2 * high, boundary - ui / 2, rising=True)
+    high_mark = crossing(times, values, 0.8 * high, boundary - ui / 2, rising=True)
+    assert high_mark - low_mark == pytest.approx(30e-12, abs=2e-12)
+    assert (low_mark + high_mark) / 2 == pytest.approx(boundary, abs=1e-12)
+
+    boundary = start + 2 * ui
+    fall_high = crossing(times, values, 0.8 * high, boundary - ui / 2, rising=False)
+    fall_low = crossing(times, values, 0.2 * high, boundary - ui / 2, rising=False)
+    assert fall_low - fall_high == pytest.approx(30e-12, abs=2e-12)
+
+
+def test_strobe_preamble_edges_and_skew():
+    high, static, toggle, post, cycles = 0.5, 2, 2, 1, 4
+    period, ui = stimulus.STROBE_PERIOD, stimulus.UI
+    first_bit = stimulus.data_start(100e-12, static, toggle)
+    true_text, complement_text = stimulus.strobe_pwl(cycles, high, first_bit, static, toggle, post)
+    times, true = parse_pwl(true_text)
+    complement = np.interp(times, *parse_pwl(complement_text))
+    assert np.allclose(true + complement, high)
+
+    # held low for the static preamble, then rising on each cycle boundary
+    first_edge = first_bit + stimulus.DQS_SKEW - toggle * period
+    assert first_edge - static * period == pytest.approx(100e-12)
+    assert np.all(np.interp(np.linspace(0, first_edge - 30e-12, 50), times, true) == 0)
+    rises = [crossing(times, true, high / 2, t - ui / 2, rising=True)
+             for t in first_edge + period * np.arange(toggle + cycles + post)]
+    falls = [crossing(times, true, high / 2, t - ui / 2, rising=False)
+             for t in first_edge + ui + period * np.arange(toggle + cycles + post)]
+    expected = first_edge + period * np.arange(toggle + cycles + post)
+    assert np.allclose(rises, expected, atol=0.1e-12)
+    assert np.allclose(falls, expected + ui, atol=0.1e-12)
+
+    # rising at the first data bit plus the skew, low after the postamble
+    assert rises[toggle] - first_bit == pytest.approx(20e-12, abs=0.1e-12)
+    assert true[-1] == 0 and len(rises) == toggle + cycles + post
