@@ -30,7 +30,7 @@ RISE_FALL_TOLERANCE = 15e-12
 BIT_RESISTANCE = 1e3
 FANOUT = 8
 FANOUT_INPUT = 0.5e-15
-FANOUT_WIRE = 5e-15
+FANOUT_WIRE = 20e-15
 
 # pad strobe
 DRIVER = 40.0
@@ -64,9 +64,14 @@ def bit_sources(prefix: str, code: int, width: int, vdd: float) -> str:
 
 
 def fanout_load(node: str) -> str:
-    """Eight deskew inputs, each taken as its gate capacitance, and the strobe wire."""
+    """Eight deskew inputs, each taken as its gate capacitance, and the strobe wire.
+
+    The wire is the lane's fan-out across the byte, two sections of 10 fF: with
+    only 5 fF here the bench passed a line whose output stage could not swing
+    the lane's strobe at ss_105c.
+    """
     lines = [f"Cfan{k} {node} vss {{{FANOUT_INPUT * 1e15:g}f*cscale}}" for k in range(FANOUT)]
-    lines.append(f"Cwire {node} vss {{{FANOUT_WIRE * 1e15:g}f*cscale}}")
+    lines.append(f"Cwire {node} vss {{{FANOUT_WIRE * 1e15:g}f*wscale*cscale}}")
     return "\n".join(lines) + "\n"
 
 

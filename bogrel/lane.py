@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, delay, measure, stimulus
+from . import calibrate, delay, deskew, measure, offset, stimulus
 from .spice import ROOT, Corner, SpiceError, deck_prelude, note, read_wrdata, run
 
 LEVELS = ("dq_slice", "dq_bit", "strobe_path")
@@ -410,7 +410,6 @@ PRBS_WAVES = ["pad", "ref_r", "ref_f", "outp_r", "outn_r", "outp_f", "outn_f", "
 
 def trip_codes(corner: Corner, folder: Path, dvt: dict) -> dict:
     """Fractional trip codes of both samplers on vfix, by bisection at held codes."""
-    from . import offset
     trips = {}
     for side in "rf":
         chain = offset.Chain(corner, offset.Mismatch(dvt[f"{side}p_p"], dvt[f"{side}p_n"],
@@ -422,7 +421,6 @@ def trip_codes(corner: Corner, folder: Path, dvt: dict) -> dict:
 
 def trim_trip(corner: Corner, folder: Path, dvt: dict) -> tuple:
     """dqs_rx trip trim code on vfix and its step in volts."""
-    from . import delay
     return delay.lane_trim_trip(corner, folder, dvt)
 
 
@@ -432,7 +430,6 @@ def sdl_curve(corner: Corner, folder: Path) -> np.ndarray:
     The line's delay goes as 1/(1 + s n), so its inverse is interpolated linearly
     between measured codes; a full sweep would take most of the bench's CPU time.
     """
-    from . import delay
     ends = delay.measure_codes(corner, folder / "ends", [0, 255], [delay.sdl_stop(1.5e-9)] * 2)
     first, last = np.mean(ends[0]), np.mean(ends[255])
     codes = list(range(SDL_STRIDE, 255, SDL_STRIDE))
@@ -446,7 +443,6 @@ def sdl_curve(corner: Corner, folder: Path) -> np.ndarray:
 
 def deskew_curve(corner: Corner, folder: Path) -> np.ndarray:
     """clk delay of the deskew at every code, from every 8th code and the top, interpolated."""
-    from . import deskew
     codes = list(range(0, 64, DESKEW_STRIDE)) + [63]
     for old in folder.glob("code_*.txt"):
         old.unlink()
@@ -463,9 +459,9 @@ def measure_blocks(corner: Corner, folder: Path, dvt: dict) -> LaneCurves:
     vfix = float(np.interp(64, np.arange(256), refdac))
     vavg = average_level(corner, folder / "average", dvt)
     sdl = np.asarray(sdl_curve(corner, folder / "sdl"), dtype=float)
-    deskew = np.asarray(deskew_curve(corner, folder / "deskew"), dtype=float)
+    deskew_delay = np.asarray(deskew_curve(corner, folder / "deskew"), dtype=float)
     levels = calibrate.LevelCurves(refdac, vfix, vavg, trips, trim, trim_step)
-    return LaneCurves(levels, sdl, deskew)
+    return LaneCurves(levels, sdl, deskew_delay)
 
 
 def write_log(path: Path, curves: LaneCurves, codes: calibrate.Codes, extra: dict) -> None:

@@ -133,8 +133,8 @@ Nsn32 n32 vbn vss vss nmos_lvt l=21n nfin=1 $ pull-down starve, mirrors the bias
 * output buffer
 Nbp1 b1 s32 vdd vdd pmos_lvt l=21n nfin=2 $ squares up the starved edge
 Nbn1 b1 s32 vss vss nmos_lvt l=21n nfin=2 $ squares up the starved edge
-Nbp2 out b1 vdd vdd pmos_lvt l=21n nfin=6 $ drives eight deskew inputs and the wire
-Nbn2 out b1 vss vss nmos_lvt l=21n nfin=6 $ drives eight deskew inputs and the wire
+Nbp2 out b1 vdd vdd pmos_lvt l=21n nfin=12 $ drives eight deskew inputs and 20 ff of fan-out wire at ss_105c
+Nbn2 out b1 vss vss nmos_lvt l=21n nfin=12 $ drives eight deskew inputs and 20 ff of fan-out wire at ss_105c
 
 * wire load
 Cw_s1 s1 vss {0.15f*wscale*cscale}
