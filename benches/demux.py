@@ -10,7 +10,8 @@ import numpy as np
 
 from bogrel import deskew
 from bogrel.corners import local_corner
-from bogrel.deskew import FIRST_RISE, PERIOD, crossings
+from bogrel.deskew import FIRST_RISE, PERIOD
+from bogrel.measure import crossings, edge_kind
 from bogrel.spice import ROOT, SpiceError, deck_prelude, figure, note, read_wrdata, run
 from bogrel.stimulus import prbs7
 
@@ -149,13 +150,13 @@ def run_case(name: str, amplitude: float, workdir: Path) -> dict:
     if time[-1] < 0.999 * stop:
         raise SpiceError(f"{name}: run stopped at {time[-1]:.4g} s")
     level = corner.vdd / 2
-    edges = crossings(time, waves[:, 1], level, True)
+    edges = crossings(time, waves[:, 1], level, "rising")
     edges = edges[edges > release + 2 * PERIOD]
     if edges.size < 4:
         raise SpiceError(f"{name}: only {edges.size} ck1 rising edges after the release")
 
     # words as held at each ck1 rise, and how close any output moves to it
-    changes = np.sort(np.concatenate([crossings(time, waves[:, 2 + k], level, rising)
+    changes = np.sort(np.concatenate([crossings(time, waves[:, 2 + k], level, edge_kind(rising))
                                       for k in range(len(OUTPUTS)) for rising in (True, False)]))
     if changes.size == 0:
         raise SpiceError(f"{name}: no demux4 output moved")

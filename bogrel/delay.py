@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import calibrate
+from .measure import crossings, curve_figures
 from .spice import Corner, SpiceError, deck_prelude, note, read_wrdata, run, write_spiceinit
 
 PERIOD = 250e-12
@@ -95,18 +96,6 @@ def supplies(corner: Corner) -> str:
 
 # edge measurement
 
-def crossings(time, wave, level: float, rising: bool) -> np.ndarray:
-    """Interpolated times at which wave crosses level in one direction."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or wave.shape != time.shape or time.size < 2:
-        raise SpiceError("a waveform needs matching time and value vectors of two samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise SpiceError("waveform holds NaN or infinity")
-    above = wave > level
-    picked = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
-    i = np.flatnonzero(picked)
-    return time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
 
 
 def edge_delays(time, reference, output, level: float) -> tuple[np.ndarray, np.ndarray]:
@@ -119,9 +108,9 @@ def edge_delays(time, reference, output, level: float) -> tuple[np.ndarray, np.n
     if (reference[0] > level) != (output[0] > level):
         raise SpiceError("output does not start at the reference level: inverted or not at rest")
     delays = []
-    for rising in (True, False):
-        ref = crossings(time, reference, level, rising)
-        out = crossings(time, output, level, rising)
+    for direction in ("rising", "falling"):
+        ref = crossings(time, reference, level, direction)
+        out = crossings(time, output, level, direction)
         if out.size > ref.size:
             raise SpiceError(f"{out.size} output edges for {ref.size} reference edges")
         delays.append(out - ref[:out.size])
@@ -146,14 +135,6 @@ def code_delay(time, reference, output, level: float, edge: int = MEASURED_EDGE)
     return float(rise[edge - 1]), float(fall[edge - 1])
 
 
-def curve_figures(delays_ps) -> tuple[float, float]:
-    """Range (largest minus smallest delay) and largest step between adjacent codes."""
-    delays = np.asarray(delays_ps, dtype=float)
-    if delays.ndim != 1 or delays.size < 2:
-        raise ValueError("a delay curve needs two codes or more")
-    if not np.all(np.isfinite(delays)):
-        raise ValueError("delay curve holds NaN or infinity")
-    return float(delays.max() - delays.min()), float(np.max(np.abs(np.diff(delays))))
 
 
 # sdl delay curve
@@ -224,7 +205,7 @@ def measure_alone(corner: Corner, folder: Path, code: int, stop: float) -> tuple
         try:
             run(sdl_deck(corner, [code], [stop], max_step), alone, "alone")
             return read_code(alone, code, corner.vdd, stop)
-        except SpiceError as error:
+        except (SpiceError, ValueError) as error:
             failure = error
             note(f"sdl code {code} alone with a {max_step * 1e12:g} ps step failed: {error}")
     raise failure
@@ -461,8 +442,8 @@ Xsdl ck strobe vbp vbn vdd vss sdl
 
 def duty_error(time, wave, level: float, start: float, periods: int) -> float:
     """|high time - low time| / 2 over whole periods after start."""
-    rises = crossings(time, wave, level, True)
-    falls = crossings(time, wave, level, False)
+    rises = crossings(time, wave, level, "rising")
+    falls = crossings(time, wave, level, "falling")
     rises = rises[rises > start]
     if rises.size < periods + 1:
         raise SpiceError(f"{rises.size} rising edges after {start * 1e12:.0f} ps, {periods + 1} needed")

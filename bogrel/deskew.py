@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import crossings, curve_figures, edge_kind
 from .spice import Corner, SpiceError, deck_prelude, read_wrdata, run
 
 PERIOD = 250e-12
@@ -23,22 +24,6 @@ RSHUNT = 1e9
 OPTIONS = f".option method=gear rshunt={RSHUNT:.0e} noopiter gminsteps=0"
 
 
-def crossings(time: np.ndarray, wave: np.ndarray, level: float, rising: bool) -> np.ndarray:
-    """Times at which wave crosses level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise SpiceError("crossings: time and wave must be equal 1-d arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise SpiceError("crossings: waveform holds a non-finite value")
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = wave[index], wave[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def edge_delay(time, reference, output, level: float, reference_rising: bool,
@@ -48,8 +33,8 @@ def edge_delay(time, reference, output, level: float, reference_rising: bool,
     Edges pair by count from the start of the run, which holds because the run
     starts from its operating point with both nodes at rest.
     """
-    ref = crossings(time, reference, level, reference_rising)
-    out = crossings(time, output, level, output_rising)
+    ref = crossings(time, reference, level, edge_kind(reference_rising))
+    out = crossings(time, output, level, edge_kind(output_rising))
     if out.size < settled or ref.size < out.size or ref.size > out.size + 1:
         raise SpiceError(f"edge_delay: {ref.size} reference edges against {out.size} output edges")
     delays = out - ref[:out.size]
@@ -61,12 +46,6 @@ def edge_delay(time, reference, output, level: float, reference_rising: bool,
     return float(np.mean(last))
 
 
-def curve_figures(delays_ps) -> tuple[float, float]:
-    """Range and largest step between adjacent codes of a delay curve."""
-    delays = np.asarray(delays_ps, dtype=float)
-    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
-        raise SpiceError("curve_figures: need a finite curve of two codes or more")
-    return float(np.ptp(delays)), float(np.max(np.abs(np.diff(delays))))
 
 
 def code_bits(code: int) -> list[int]:
@@ -157,8 +136,8 @@ def skew(path: Path, vdd: float) -> float:
     level = vdd / 2
     worst = 0.0
     for clk_rising in (True, False):
-        a = crossings(time, clk, level, clk_rising)
-        b = crossings(time, clkb, level, not clk_rising)
+        a = crossings(time, clk, level, edge_kind(clk_rising))
+        b = crossings(time, clkb, level, edge_kind(not clk_rising))
         count = min(a.size, b.size)
         if count < SETTLED:
             raise SpiceError(f"{path}: too few clk and clkb edges")

@@ -56,6 +56,11 @@ def crossings(t, v, level, direction="both"):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
+def edge_kind(rising):
+    """The direction name that crossings() takes, from a rising flag."""
+    return "rising" if rising else "falling"
+
+
 def bits_at(t, v, times, threshold):
     """Decision (1 above threshold) of the waveform at each of the given times."""
     t, v = _waveform(t, v)
@@ -260,6 +265,16 @@ def energy_fj_per_bit(t, i_supply, v_supply, bitrate, share=1.0):
     if power < 0:
         raise ValueError(f"the supply absorbs {-power:.3g} W on average")
     return power / bitrate * share * 1e15
+
+
+def curve_figures(delays):
+    """Range (largest minus smallest) and largest step between adjacent codes of a delay curve."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2:
+        raise ValueError("a delay curve needs two codes or more")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("delay curve holds NaN or infinity")
+    return float(delays.max() - delays.min()), float(np.max(np.abs(np.diff(delays))))
 
 
 def worst(values, key):

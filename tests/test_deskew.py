@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bogrel import deskew
+from bogrel import deskew, measure
 from bogrel.deskew import FIRST_RISE, PERIOD, PERIODS, STOP
 from bogrel.spice import SpiceError
 
@@ -33,8 +33,8 @@ def timebase():
 def test_crossings_of_a_ramp():
     time = np.array([0, 10e-12, 20e-12, 30e-12])
     wave = np.array([0, 0.2, 0.6, 0.7])
-    assert deskew.crossings(time, wave, 0.35, True) == pytest.approx([13.75e-12])
-    assert deskew.crossings(time, wave, 0.35, False).size == 0
+    assert measure.crossings(time, wave, 0.35, "rising") == pytest.approx([13.75e-12])
+    assert measure.crossings(time, wave, 0.35, "falling").size == 0
 
 
 def test_edge_delay_known_answer():
@@ -76,8 +76,8 @@ def test_crossings_fail_on_nan():
     time = timebase()
     wave = clock(time, 0)
     wave[100] = np.nan
-    with pytest.raises(SpiceError):
-        deskew.crossings(time, wave, VDD / 2, True)
+    with pytest.raises(ValueError):
+        measure.crossings(time, wave, VDD / 2, "rising")
 
 
 def test_curve_figures_known_answer():
@@ -103,9 +103,9 @@ def test_curve_figures_worst_step_in_both_orders():
 
 
 def test_curve_figures_reject_garbage():
-    with pytest.raises(SpiceError):
+    with pytest.raises(ValueError):
         deskew.curve_figures([50.0])
-    with pytest.raises(SpiceError):
+    with pytest.raises(ValueError):
         deskew.curve_figures([50.0, np.nan, 52.0])
 
 
