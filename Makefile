@@ -36,9 +36,11 @@ test: unit demux signoff
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 
+# the eye comes from the last `make lane`
 plots: venv
 	$(PYTHON) plots/channel_loss.py
-	$(PYTHON) plots/eye.py
+	$(PYTHON) plots/eye.py build/signoff/bogrel.sim.lane/spec/lane/tt/eye.npz plots/eye_tt.png \
+		--title "signoff sim lane, tt: PRBS7 with aggressors, trained codes, seed 2027"
 
 clean:
 	rm -rf build

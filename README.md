@@ -27,7 +27,7 @@ transistor-measured block curves. They do not yet come from the logic running on
 
  DQS_t/DQS_c -- dram_pad -- dqs_line x2 -- rx_pad -- odt40 x2 -- dqs_rx (6-bit trim, vfix switch)
    -- dqs_gate -- sdl (biasdac8) -- fan-out to 8 bits -- deskew (per bit) -- clk, clkb -- div4 -- ck2, ck1
-                 `- sdl replica of the gate state -- div4 clear
+                 `- gate state through an sdl and deskew replica -- div4 clear
 ```
 
 Each leaf block is one subcircuit in `cells/`, named after it, with the reason for each device's size beside
@@ -58,39 +58,39 @@ threshold offset (`delvtrand`) drawn with a 12 mV sigma from a fixed seed.
 
 ## Results
 
-The figures below come from the first whole sign-off run (`signoff run signoff/bogrel.toml`, 2026-12-19),
-on schematic netlists with estimated wire loads. That run had the delay line's first output stage (6 fins),
-which could not swing the lane's strobe fan-out at ss_105c. The stage was then doubled and the delay bench's
-fan-out load raised to the lane's, so the delay and lane figures of the next run will differ. Every figure
-is from transistors in ngspice. None is from the model, which is not built yet, and none from an extracted
-layout.
+The figures below come from one run of `.ci/run` on a clean clone of commit e54cb38 (2026-12-19), that is
+`signoff run signoff/bogrel.toml` on schematic netlists with estimated wire loads. Every figure is from
+transistors in ngspice. None is from the model, which is not built yet, and none from an extracted layout.
+The PRBS runs are short: they show that about 270 bits were received without error, not an error rate.
 
 | row (limit) | tt | ss_105c | ss_m20c_rlo | ff_m20c |
 |---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s, trained codes, aggressors (0) | 0 | no run (1) | 0 | (2) |
-| PRBS7 bits compared (254 or more) | 272 | no run (1) | 264 | (2) |
-| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 147.5 mV | no run (1) | 9.6 mV (3) | (2) |
-| eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.72 UI | no run (1) | 0.73 UI | (2) |
-| pad eye height, worse slice (printed) | 70.4 mV | no run (1) | 4.1 mV (3) | (2) |
-| read-path energy, termination excluded (120 fJ/bit, stretch 80) | 25.0 fJ/bit | | | |
+| PRBS7 errors at 8 Gb/s, trained codes, aggressors (0) | 0 | 0 | 0 | 0 |
+| PRBS7 bits compared (254 or more) | 272 | 264 | 272 | 272 |
+| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 175.3 mV | 112.6 mV | 120.5 mV | 217.2 mV |
+| eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.72 UI | 0.65 UI | 0.73 UI | 0.74 UI |
+| pad eye height, worse slice (printed) | 84.9 mV | 80.4 mV | 66.7 mV | 84.3 mV |
+| pad eye width, worse slice (printed) | 0.54 UI | 0.51 UI | 0.54 UI | 0.55 UI |
+| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 25.0 fJ/bit | 20.5 fJ/bit | 21.9 fJ/bit | 31.9 fJ/bit |
 | residual sampler offset after trim, worst of 32 seeds (8 mV or less) | 1.84 mV | 2.28 mV | 1.91 mV | 1.91 mV |
 | sampler offset before trim, worst of 32 seeds (printed) | 63.8 mV | 66.0 mV | 64.3 mV | 63.0 mV |
-| strobe delay range (150 ps or more) | 297.3 ps | 295.5 ps | 260.8 ps | 264.0 ps |
-| largest strobe delay step (3 ps or less) | 2.60 ps | 2.60 ps | 2.23 ps | 2.35 ps |
-| strobe duty-cycle error after the dqs_rx trim, lane seed (printed) | 0.41 ps | 1.03 ps | 1.68 ps | 1.16 ps |
-| seeds of 32 outside the dqs_rx trim (0) | 0 | 0 | 0 | 2 |
+| strobe delay range (150 ps or more) | 298.6 ps | 296.8 ps | 262.0 ps | 265.1 ps |
+| largest strobe delay step (3 ps or less) | 2.61 ps | 2.61 ps | 2.24 ps | 2.37 ps |
+| strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | 0.41 ps | 1.03 ps | 1.68 ps | 1.16 ps |
+| strobe duty-cycle error at the delay line's output, code 128 (printed) | 3.46 ps | 6.38 ps | 3.69 ps | 2.50 ps |
+| seeds of 32 outside the dqs_rx trim (0, the project's own row) | 0 | 0 | 0 | 2 |
 | per-bit deskew range (40 ps or more) | 74.6 ps | 89.4 ps | 98.7 ps | 51.2 ps |
 | largest per-bit deskew step (4 ps or less) | 2.19 ps | 2.05 ps | 2.05 ps | 1.76 ps |
 
-(1) The lane bench stopped in its timing run: the delay line's output swung only 0 to 0.53 V into the
-fan-out load, and no clock reached the samplers (doc/failures/lane-ss105c-strobe.md).
-(2) Not finished when this table was written.
-(3) The falling slice samples near the edge of its eye, because the same weak output stage stretched the
-strobe's low phase. The rising slice's eye was 174 mV high there.
+The eye height is read at the instant that the trained clock edge samples, so it carries the centring error
+of the first-cut training as well as ISI, crosstalk and the reference ripple from sampler kickback. The
+duty-cycle error at the delay line's output exceeds the 3 ps that the plan gives each side at three corners.
+It skews the falling slice, which training does not centre on its own. Its eye at ss_105c was 112.6 mV high
+against 140 mV for the rising slice.
 
 At tt the energy splits into 21.4 fJ/bit from the bit's VDD, 1.3 fJ/bit from its VDDQ (the two reference
 DACs) and 2.3 fJ/bit for an eighth of the strobe path. The trained codes at tt were 34 for the dqs_rx trim,
-58 and 52 for the offset step, 57 and 49 for VREF, 87 for the strobe delay and 33 for the deskew.
+58 and 52 for the offset step, 57 and 49 for VREF, 73 for the strobe delay and 33 for the deskew.
 
 ![eye at the sampler inputs, tt](plots/eye_tt.png)
 
@@ -125,7 +125,7 @@ sign-off tool of this workplace, which runs the benches at every corner and judg
 specification's limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing row is an open item in `signoff/pending`.
 
-Set up and run the lane at tt (about 35 CPU minutes):
+Set up and run the lane at tt (about 30 CPU minutes):
 
     make lane
 
@@ -133,7 +133,8 @@ Set up and run the tests, the demux bench and the whole sign-off (this is what C
 
     make test
 
-`make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner. `make plots` redraws the two plots.
+`make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner. `make plots` redraws the two plots,
+the eye from the last `make lane`.
 The locked limits are `signoff/bogrel.limits.toml`, an exact copy that the project never edits. Its own rows
 and benches are in `signoff/bogrel.toml`.
 
@@ -144,8 +145,10 @@ ngspice, python3-venv, make and rsync only where they are missing, and runs `mak
 the demux bench and `signoff run signoff/bogrel.toml`, which also plants the circuit fault of
 `tests/faults/deskew_msb_on_c4.patch` (the deskew bank's largest capacitor switched by c4) in a copy and
 requires the deskew step row to fail. It passes with an empty HOME and prints `signoff/pending` at the end.
-The whole sign-off runs about 330 CPU minutes of ngspice, so CI takes about an hour on 8 cores, twice
-the 30 minutes aimed at; the lane bench at one corner, about 36 CPU minutes on one core, sets the floor.
+The run that made the figures above took 55 minutes on 8 cores (23:56 to 00:51), nearly twice the 30
+minutes aimed at. About 40 of them are the sign-off's benches side by side and 7 the planted fault, which
+reruns the deskew bench at every corner. The lane bench at one corner, about 30 CPU minutes on one core,
+sets the floor.
 
 ## Benches
 
@@ -154,7 +157,7 @@ the 30 minutes aimed at; the lane bench at one corner, about 36 CPU minutes on o
 | offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away, the residual by bisection of the input | 12 to 17 min |
 | delay | sdl and biasdac8 at all 256 codes, each from its operating point; the dqs_rx trim on the lane's seed and the duty-cycle error; the dqs_rx offset of 32 seeds against its trim range | 20 to 27 min |
 | deskew | deskew loaded by two strongarms and div4, all 64 codes | 5 to 8 min |
-| lane | block curves for the lane's seed, the first-cut calibration, a 0101 timing run, then PRBS7 with aggressors through the channel, about 300 bits | about 36 min |
+| lane | block curves for the lane's seed, the first-cut calibration, a 0101 timing run, then PRBS7 with aggressors through the channel, about 300 bits | about 30 min |
 
 The demux bench (`make demux`, in CI but not in signoff) checks the capture of both slices through rlatch,
 demux4 and div4 at ff_m20c with a large input and at ss_105c with 25 mV at the sampler. Unit tests in
@@ -168,8 +171,9 @@ yet, each with its reason. CI prints it at the end of every run.
 
 At this release the logic, the model, cocotb, the OpenROAD flow, IBIS, the AMI model, the datasheet, the
 wire-load report, the burst test of the divider clear and three of the four faults are not built. The
-rows that need them are open, as are the PRBS and eye rows at the corners where the lane has not yet run
-cleanly and the dqs_rx trim range at ff_m20c.
+rows that need them are open. The dqs_rx trim range is open too: at ff_m20c its span is about ±55 mV,
+and 2 of the 32 seeds fall outside it. Until the logic exists, the lane's codes come from the loops in the
+lane bench rather than from the logic on the model.
 
 ## Layout of the repository
 
