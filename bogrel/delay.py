@@ -97,7 +97,6 @@ def supplies(corner: Corner) -> str:
 # edge measurement
 
 
-
 def edge_delays(time, reference, output, level: float) -> tuple[np.ndarray, np.ndarray]:
     """Delays of the output's rising and falling edges behind the reference's, edge by edge.
 
@@ -133,8 +132,6 @@ def code_delay(time, reference, output, level: float, edge: int = MEASURED_EDGE)
         raise SpiceError(f"rising {rise[edge - 1] * 1e12:.1f} ps and falling "
                          f"{fall[edge - 1] * 1e12:.1f} ps delays disagree")
     return float(rise[edge - 1]), float(fall[edge - 1])
-
-
 
 
 # sdl delay curve

@@ -24,8 +24,6 @@ RSHUNT = 1e9
 OPTIONS = f".option method=gear rshunt={RSHUNT:.0e} noopiter gminsteps=0"
 
 
-
-
 def edge_delay(time, reference, output, level: float, reference_rising: bool,
                output_rising: bool, settled: int = SETTLED) -> float:
     """Delay from reference edges to the output edges they cause, over the last settled pairs.
@@ -44,8 +42,6 @@ def edge_delay(time, reference, output, level: float, reference_rising: bool,
     if np.ptp(last) > SETTLE_TOLERANCE:
         raise SpiceError(f"edge_delay: not settled, last delays {last * 1e12} ps")
     return float(np.mean(last))
-
-
 
 
 def code_bits(code: int) -> list[int]:
