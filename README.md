@@ -143,7 +143,7 @@ and benches are in `signoff/bogrel.toml`.
 `.ci/run` builds the project's Python venv from `requirements.txt` (pinned versions), installs Debian's
 ngspice, python3-venv, make and rsync only where they are missing, and runs `make test`: the unit tests,
 the demux bench and `signoff run signoff/bogrel.toml`, which also plants the circuit fault of
-`tests/faults/deskew_msb_on_c4.patch` (the deskew bank's largest capacitor switched by c4) in a copy and
+`tests/cases/deskew_msb_on_c4.patch` (the deskew bank's largest capacitor switched by c4) in a copy and
 requires the deskew step row to fail. It passes with an empty HOME and prints `signoff/pending` at the end.
 The run that made the figures above took 55 minutes on 8 cores (23:56 to 00:51), nearly twice the 30
 minutes aimed at. About 40 of them are the sign-off's benches side by side and 7 the planted fault, which
@@ -185,6 +185,6 @@ lane bench rather than from the logic on the model.
 | bogrel | Python: ngspice runs, stimulus, measurements, block benches, calibration, the lane |
 | benches | the command benches that signoff runs |
 | signoff | configuration, locked limits, pending list |
-| tests | unit tests; tests/faults holds the planted circuit fault |
+| tests | unit tests; tests/cases holds the planted circuit fault |
 | plots | the plots and the scripts that draw them |
 | doc | design review table and design failure notes |
