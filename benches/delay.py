@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bogrel import delay  # noqa: E402
+from bogrel import delay, receiver  # noqa: E402
 from bogrel.lane import mismatch  # noqa: E402
 from bogrel.spice import corner_from_env, figure, note  # noqa: E402
 
@@ -30,12 +30,12 @@ def main() -> None:
 
     # trim on the lane seed
     dvt = mismatch()
-    found = delay.trim_trip(corner, work / "trim", dvt["rx_t"], dvt["rx_c"])
+    found = receiver.trim_trip(corner, work / "trim", dvt["rx_t"], dvt["rx_c"])
     duty = delay.strobe_duty(corner, work / "duty", found["held"], DUTY_SDL_CODE, dvt["rx_t"], dvt["rx_c"])
-    at_bottom, at_top = delay.trim_limits(corner, work / "limits")
+    at_bottom, at_top = receiver.trim_limits(corner, work / "limits")
 
     # offset seeds
-    seeds = delay.seed_figures(corner, work / "seeds")
+    seeds = receiver.seed_figures(corner, work / "seeds")
     with open(work / "seeds.txt", "w") as log:
         log.write("seed offset_mv inside\n")
         for k, (offset, inside) in enumerate(zip(seeds["offsets"], seeds["inside"])):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, delay, deskew, measure, offset, stimulus
+from . import calibrate, delay, deskew, measure, offset, receiver, stimulus
 from .spice import ROOT, Corner, SpiceError, deck_prelude, note, read_wrdata, run
 
 LEVELS = ("dq_slice", "dq_bit", "strobe_path")
@@ -421,7 +421,7 @@ def trip_codes(corner: Corner, folder: Path, dvt: dict) -> dict:
 
 def trim_trip(corner: Corner, folder: Path, dvt: dict) -> tuple:
     """dqs_rx trip trim code on vfix and its step in volts."""
-    return delay.lane_trim_trip(corner, folder, dvt)
+    return receiver.lane_trim_trip(corner, folder, dvt)
 
 
 def sdl_curve(corner: Corner, folder: Path) -> np.ndarray:

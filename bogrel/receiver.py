@@ -1,0 +1,158 @@
+"""dqs_rx offset trim: trip code by bisection at held codes, trim span and mismatch seeds."""
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import calibrate
+from .delay import bit_sources, supplies
+from .spice import Corner, SpiceError, deck_prelude, note, run
+
+TRIM_CODES = 64
+TRIM_MID = 32
+WORKERS = 2
+
+# mismatch
+SIGMA = 12e-3
+SEEDS = 32
+FIRST_SEED = 1
+SWEEP_SPAN = 0.3
+SWEEP_STEP = 0.25e-3
+
+
+@dataclass
+class Receiver:
+    corner: Corner
+    folder: Path
+    dvt_t: float = 0.0
+    dvt_c: float = 0.0
+
+    def instance(self) -> str:
+        return (f"Xfix vddq_en vfix vddq vdd vss vfix\n"
+                f"Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 out en vdd vss dqs_rx "
+                f"dvt_t={self.dvt_t:.6f} dvt_c={self.dvt_c:.6f}\n"
+                f"Xgate out gate ck open vdd vss dqs_gate\n")
+
+    def static_deck(self, code: int, cal: bool) -> str:
+        vdd = self.corner.vdd
+        text = deck_prelude(self.corner, "dqs_rx held trim code") + supplies(self.corner)
+        text += f"Ven en 0 {vdd}\nVfixen vddq_en 0 {vdd if cal else 0}\nVcal cal 0 {vdd if cal else 0}\n"
+        text += f"Vgate gate 0 {vdd}\n"
+        text += bit_sources("t", code, 6, vdd)
+        text += self.instance()
+        return text
+
+    def decides_high(self, code: int) -> bool:
+        """dqs_rx output on vfix (cal=1) at a held trim code."""
+        vdd = self.corner.vdd
+        text = self.static_deck(code, cal=True)
+        text += "Rpad_t dqs_t vss {40*rscale}\nRpad_c dqs_c vss {40*rscale}\n"
+        text += ".control\nop\nlet held_out = v(out)\nlet held_vfix = v(vfix)\nprint held_out held_vfix\n.endc\n.end\n"
+        values = run(text, self.folder / f"hold{code:02d}", "hold", ("held_out", "held_vfix"))
+        out = values["held_out"]
+        if not -0.05 * vdd < out < 1.05 * vdd:
+            raise SpiceError(f"dqs_rx output {out:.3f} V at trim code {code} is off the rails")
+        if 0.2 * vdd < out < 0.8 * vdd:
+            note(f"dqs_rx output {out:.3f} V at trim code {code} sits between the rails")
+        return out > vdd / 2
+
+    def trip_voltage(self, code: int) -> float:
+        """Differential input (dqs_t - dqs_c) at which the output flips, cal=0, held code."""
+        vdd = self.corner.vdd
+        middle = self.corner.vddq / 4
+        text = self.static_deck(code, cal=False)
+        text += f"Vt dqs_t 0 {middle}\nVc dqs_c 0 {middle}\n"
+        text += (f".control\ndc vt {middle - SWEEP_SPAN / 2:.5f} {middle + SWEEP_SPAN / 2:.5f} "
+                 f"{SWEEP_STEP:.5f}\n"
+                 f"meas dc vtrip find v(dqs_t) when v(out)={vdd / 2:.4f} cross=1\n"
+                 "print vtrip\n.endc\n.end\n")
+        values = run(text, self.folder / f"sweep{code:02d}", "sweep", ("vtrip",))
+        trip = values["vtrip"] - middle
+        if not -SWEEP_SPAN / 2 < trip < SWEEP_SPAN / 2:
+            raise SpiceError(f"trip voltage {trip * 1e3:.1f} mV at code {code} lies outside the sweep")
+        return trip
+
+
+def bisect_trip(decides_high, low: int = 0, high: int = TRIM_CODES - 1) -> float:
+    """Fractional trip code: half a code below the lowest code that decides high.
+
+    The output must be low at the lowest code and high at the highest, else the
+    trim can't cancel the offset and SpiceError is raised.
+    """
+    if decides_high(low):
+        raise SpiceError(f"output high already at code {low}: offset beyond the trim range")
+    if not decides_high(high):
+        raise SpiceError(f"output low still at code {high}: offset beyond the trim range")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if decides_high(middle):
+            high = middle
+        else:
+            low = middle
+    return high - 0.5
+
+
+def trim_trip(corner: Corner, folder: Path, dvt_t: float, dvt_c: float) -> dict:
+    """Trip code by bisection on vfix, trim step, held code, offset and residual (V)."""
+    receiver = Receiver(corner, Path(folder), dvt_t, dvt_c)
+    trip = bisect_trip(receiver.decides_high)
+    held = calibrate.rounded_mean([trip - 0.5, trip + 0.5])
+    below, above = int(trip - 0.5), int(trip + 0.5)
+    v_below, v_above = receiver.trip_voltage(below), receiver.trip_voltage(above)
+    step = v_below - v_above
+    if step <= 0:
+        raise SpiceError(f"trim step {step * 1e3:.2f} mV at code {below} is not positive")
+    residual = v_below if held == below else v_above
+    return {"trip": trip, "held": held, "step": step, "residual": residual}
+
+
+def lane_trim_trip(corner: Corner, folder: Path, dvt: dict) -> tuple[float, float]:
+    """Trip trim code and trim step (V) for the lane's receiver pair offsets."""
+    found = trim_trip(corner, folder, dvt["rx_t"], dvt["rx_c"])
+    return found["trip"], found["step"]
+
+
+def rx_offset(corner: Corner, folder: Path, dvt_t: float, dvt_c: float) -> float:
+    """Input-referred offset (V) with the trim at mid code."""
+    return Receiver(corner, Path(folder), dvt_t, dvt_c).trip_voltage(TRIM_MID)
+
+
+def trim_limits(corner: Corner, folder: Path) -> tuple[float, float]:
+    """Offsets that the lowest and the highest trim codes cancel."""
+    receiver = Receiver(corner, Path(folder))
+    return receiver.trip_voltage(0), receiver.trip_voltage(TRIM_CODES - 1)
+
+
+def seed_offsets(seeds: int = SEEDS) -> list[tuple[float, float]]:
+    """Fixed draws of the two input-device threshold offsets, one generator per seed."""
+    return [tuple(SIGMA * np.random.default_rng(FIRST_SEED + k).standard_normal(2)) for k in range(seeds)]
+
+
+def seed_trim(corner: Corner, folder: Path, dvt_t: float, dvt_c: float) -> tuple[float, bool]:
+    """Offset at mid code, and whether the trim ends bracket it (low at code 0, high at 63)."""
+    receiver = Receiver(corner, Path(folder), dvt_t, dvt_c)
+    offset = receiver.trip_voltage(TRIM_MID)
+    inside = not receiver.decides_high(0) and receiver.decides_high(TRIM_CODES - 1)
+    return offset, inside
+
+
+def offset_figures(offsets, inside) -> tuple[int, float]:
+    """Seeds whose offset the trim can't cancel, and the largest offset magnitude."""
+    offsets = np.asarray(offsets, dtype=float)
+    inside = np.asarray(inside, dtype=bool)
+    if offsets.size == 0 or offsets.shape != inside.shape or not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets and range flags must be numbers, one of each a seed")
+    return int(np.count_nonzero(~inside)), float(np.max(np.abs(offsets)))
+
+
+def seed_figures(corner: Corner, folder: Path, seeds: int = SEEDS, workers: int = WORKERS) -> dict:
+    draws = seed_offsets(seeds)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(lambda k: seed_trim(corner, Path(folder) / f"seed{k:02d}", *draws[k]),
+                              range(seeds)))
+    offsets = [offset for offset, _ in found]
+    inside = [flag for _, flag in found]
+    outside, largest = offset_figures(offsets, inside)
+    return {"offsets": offsets, "inside": inside, "outside": outside, "largest": largest}
