@@ -28,34 +28,21 @@ def main() -> None:
                fmt=["%d", "%.3f", "%.3f", "%.3f"], header="code rise_ps fall_ps mean_ps")
     note(f"sdl delay {mean_ps[0]:.1f} ps at code 0, {mean_ps[-1]:.1f} ps at code 255")
 
-    # trim on the lane seed
+    # receiver on the lane seed and the offset seeds
     dvt = mismatch()
-    found = receiver.trim_trip(corner, work / "trim", dvt["rx_t"], dvt["rx_c"])
-    duty = delay.strobe_duty(corner, work / "duty", found["held"], DUTY_SDL_CODE, dvt["rx_t"], dvt["rx_c"])
-    at_bottom, at_top = receiver.trim_limits(corner, work / "limits")
-
-    # offset seeds
-    seeds = receiver.seed_figures(corner, work / "seeds")
-    with open(work / "seeds.txt", "w") as log:
-        log.write("seed offset_mv inside\n")
-        for k, (offset, inside) in enumerate(zip(seeds["offsets"], seeds["inside"])):
-            log.write(f"{k} {offset * 1e3:.2f} {int(inside)}\n")
+    receiver_figures = receiver.bench_figures(corner, work, dvt["rx_t"], dvt["rx_c"])
+    duty = delay.strobe_duty(corner, work / "duty", receiver_figures["trim_code"], DUTY_SDL_CODE,
+                             dvt["rx_t"], dvt["rx_c"])
 
     figure("range_ps", span)
     figure("step_max_ps", step)
     figure("rise_fall_max_ps", float(np.max(np.abs(curve["rise"] - curve["fall"]))) * 1e12)
     figure("delay_code0_ps", mean_ps[0])
-    figure("trim_code", found["held"])
-    figure("trim_step_mv", found["step"] * 1e3)
-    figure("trim_residual_mv", abs(found["residual"]) * 1e3)
-    figure("trim_span_low_mv", at_top * 1e3)
-    figure("trim_span_high_mv", at_bottom * 1e3)
     figure("duty_error_ps", duty["rx"] * 1e12)
     figure("duty_error_sdl_ps", duty["strobe"] * 1e12)
     figure("strobe_power_uw", duty["current"] * corner.vdd * 1e6)
-    figure("trim_out_of_range", seeds["outside"])
-    figure("trim_offset_max_mv", seeds["largest"] * 1e3)
-    figure("trim_seeds", len(seeds["offsets"]))
+    for name, value in receiver_figures.items():
+        figure(name, value)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     note(f"ngspice cpu {used.ru_utime + used.ru_stime:.0f} s")
 

@@ -156,3 +156,19 @@ def seed_figures(corner: Corner, folder: Path, seeds: int = SEEDS, workers: int 
     inside = [flag for _, flag in found]
     outside, largest = offset_figures(offsets, inside)
     return {"offsets": offsets, "inside": inside, "outside": outside, "largest": largest}
+
+
+def bench_figures(corner: Corner, work: Path, dvt_t: float, dvt_c: float) -> dict:
+    """The receiver's figures for the delay bench: trim on the lane seed, trim span, seeds."""
+    found = trim_trip(corner, work / "trim", dvt_t, dvt_c)
+    at_bottom, at_top = trim_limits(corner, work / "limits")
+    seeds = seed_figures(corner, work / "seeds")
+    with open(work / "seeds.txt", "w") as log:
+        log.write("seed offset_mv inside\n")
+        for k, (offset, inside) in enumerate(zip(seeds["offsets"], seeds["inside"])):
+            log.write(f"{k} {offset * 1e3:.2f} {int(inside)}\n")
+    return {"trim_code": found["held"], "trim_step_mv": found["step"] * 1e3,
+            "trim_residual_mv": abs(found["residual"]) * 1e3,
+            "trim_span_low_mv": at_top * 1e3, "trim_span_high_mv": at_bottom * 1e3,
+            "trim_out_of_range": seeds["outside"], "trim_offset_max_mv": seeds["largest"] * 1e3,
+            "trim_seeds": len(seeds["offsets"])}
