@@ -4,7 +4,7 @@ CONFIG  := signoff/bogrel.toml
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all venv lane bench unit demux signoff test plots clean
+.PHONY: all venv lane bench bursts unit demux signoff test plots clean
 
 all: test
 
@@ -22,6 +22,10 @@ lane: venv
 
 bench: venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the burst run at the end codes of the line and the deskew, outside CI: make bursts CORNER=ss_105c
+bursts: venv
+	$(PYTHON) benches/bursts.py --corner $(CORNER)
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

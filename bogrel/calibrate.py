@@ -157,12 +157,18 @@ def trim_sampler(trip, step, rng, noise=NOISE):
 
 @dataclass
 class PeriodicWave:
-    """A periodic sampler input (preamp outp-outn) around one clock edge."""
+    """A periodic sampler input (preamp outp-outn) around one clock edge.
+
+    The sampler takes its input `aperture` after the clock crossing and decides
+    against its own `threshold` (both measured on the sampler alone).
+    """
     time: np.ndarray
     value: np.ndarray
     period: float
     edge: float
     gain: float
+    aperture: float = 0.0
+    threshold: float = 0.0
 
     def at(self, t):
         return np.interp(np.mod(t, self.period), self.time, self.value, period=self.period)
@@ -171,8 +177,8 @@ class PeriodicWave:
 def timing_sampler(wave: PeriodicWave, shift, rng, noise=NOISE, jitter=JITTER):
     """Decisions of a clocked sampler whose edge moves by shift(code) from the measured edge."""
     def sample(code):
-        t = wave.edge + shift(code) + jitter * rng.standard_normal(SAMPLES)
-        return (wave.at(t) + wave.gain * noise * rng.standard_normal(SAMPLES)) > 0
+        t = wave.edge + wave.aperture + shift(code) + jitter * rng.standard_normal(SAMPLES)
+        return (wave.at(t) - wave.threshold + wave.gain * noise * rng.standard_normal(SAMPLES)) > 0
     return sample
 
 

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, delay, deskew, measure, offset, receiver, stimulus
+from . import calibrate, delay, deskew, measure, offset, receiver, sampler, stimulus
 from .spice import ROOT, Corner, SpiceError, deck_prelude, note, read_wrdata, run
 
 LEVELS = ("dq_slice", "dq_bit", "strobe_path")
-CHANNEL = ("pads", "dq_channel", "dqs_line")
+CHANNEL = ("pads", "dq_channel", "dqs_line", "fanout")
 UI = stimulus.UI
 PERIOD = stimulus.STROBE_PERIOD
 WORD = 8 * UI
@@ -19,14 +19,14 @@ SIGMA = 12e-3
 DEVICES = ("rp_p", "rp_n", "rs_p", "rs_n", "fp_p", "fp_n", "fs_p", "fs_n", "rx_t", "rx_c")
 
 BITS = 288
-COMPARED = 254
+BURST_BITS = 16
+LONE_IDLE = 6e-9
+IDLE = 4e-9
 START = 5.0e-9
 DRIVER = 40.0
 GATE_R = 200.0
-FANOUT = 7
-WIRE_R = 6.0
-WIRE_C = 2.5e-15
-LOAD_BANK = 1.0e-15
+GATE_AFTER = 0.5e-9
+VDD_DROP = 10e-3
 AVG_SETTLE = 50e-9
 TIMING_BITS = 24
 STEP = 2e-12
@@ -70,10 +70,16 @@ class Burst:
     victim: list
     aggressors: tuple
     start: float = START
+    data_shift: float = 0.0
 
     @property
     def first_bit(self) -> float:
         return stimulus.data_start(self.start)
+
+    @property
+    def data_start(self) -> float:
+        """The first DQ bit's start, moved by data_shift against the strobe."""
+        return self.first_bit + self.data_shift
 
     @property
     def last_edge(self) -> float:
@@ -90,8 +96,20 @@ def pattern_burst(bits: int, start: float = START) -> Burst:
     return Burst([k % 2 for k in range(bits)], (quiet, quiet), start)
 
 
+def read_bursts(start: float = START, bits: int = BURST_BITS) -> list:
+    """A lone burst, then two more with IDLE between them, each a new stretch of the same patterns."""
+    victim = stimulus.prbs7(3 * bits)
+    aggressors = [stimulus.prbs15(3 * bits, seed) for seed in stimulus.AGGRESSOR_SEEDS]
+    bursts = []
+    for k in range(3):
+        part = slice(k * bits, (k + 1) * bits)
+        bursts.append(Burst(victim[part], tuple(bits_k[part] for bits_k in aggressors), start))
+        start = bursts[-1].last_edge + (LONE_IDLE if k == 0 else IDLE)
+    return bursts
+
+
 NODES = {
-    "pad": "v(pad)", "in": "v(xbit.in)",
+    "pad": "v(pad)", "dqs_t": "v(dqs_t)", "dqs_c": "v(dqs_c)", "in": "v(xbit.in)",
     "ref_r": "v(xbit.xr.ref)", "ref_f": "v(xbit.xf.ref)",
     "outp_r": "v(xbit.xr.outp)", "outn_r": "v(xbit.xr.outn)",
     "outp_f": "v(xbit.xf.outp)", "outn_f": "v(xbit.xf.outn)",
@@ -102,13 +120,14 @@ NODES = {
 }
 
 
-def lane_deck(corner: Corner, setting: Setting, dvt: dict, burst: Burst, stop: float,
-              waves: list, title: str, step: float = STEP) -> str:
+def lane_deck(corner: Corner, setting: Setting, dvt: dict, bursts: list, stop: float,
+              waves: list, title: str, step: float = STEP, vdd_drop: float = 0.0) -> str:
     """One transistor lane deck: drivers, channel, pads, strobe path, fan-out and the bit.
 
     The run starts with every node at zero (uic), because the whole deck's
-    operating point does not converge, and the burst starts once the bias DAC's
-    self-biased loop has settled (burst.start).
+    operating point does not converge, and the first burst starts once the bias
+    DAC's self-biased loop has settled (START). vdd_drop lowers the bit's and the
+    strobe path's supplies, for the strobe delay's supply sensitivity.
     """
     vdd, vddq = corner.vdd, corner.vddq
     text = deck_prelude(corner, title, levels=LEVELS)
@@ -116,33 +135,38 @@ def lane_deck(corner: Corner, setting: Setting, dvt: dict, burst: Burst, stop: f
 
     text += f"""
 * supplies, each measured on its own
-Vbit vdd_bit 0 {vdd}
+Vbit vdd_bit 0 {vdd - vdd_drop}
 Vbitq vddq_bit 0 {vddq}
-Vstrobe vdd_strobe 0 {vdd}
-Vfan vdd_fan 0 {vdd}
+Vstrobe vdd_strobe 0 {vdd - vdd_drop}
+Vfan vdd_fan 0 {vdd - vdd_drop}
 
 * bench DRAM drivers and the coupled channel
 """
-    lines = {1: burst.aggressors[0], 2: burst.victim, 3: burst.aggressors[1]}
-    for k, bits in lines.items():
-        text += f"Vd{k} src{k} 0 {stimulus.nrz_pwl(bits, vddq, burst.first_bit)}\n"
+    lines = {1: [(burst.aggressors[0], burst.data_start) for burst in bursts],
+             2: [(burst.victim, burst.data_start) for burst in bursts],
+             3: [(burst.aggressors[1], burst.data_start) for burst in bursts]}
+    for k, segments in lines.items():
+        text += f"Vd{k} src{k} 0 {stimulus.bursts_pwl(segments, vddq)}\n"
         text += f"Rd{k} src{k} n{k} {DRIVER}\nXdp{k} n{k} 0 dram_pad\n"
     text += "Xch n1 n2 n3 far1 pad far3 0 dq_channel\nXrp2 pad 0 rx_pad\n"
     for k in (1, 3):
         text += f"Xrp{k} far{k} 0 rx_pad\nRodt{k} far{k} 0 {{40*rscale}}\n"
 
     text += "\n* strobe drivers and lines\n"
-    true, complement = stimulus.strobe_pwl(len(burst.victim) // 2, vddq, burst.first_bit)
+    true, complement = stimulus.strobe_bursts_pwl([(len(burst.victim) // 2, burst.first_bit)
+                                                   for burst in bursts], vddq)
     for name, wave in (("t", true), ("c", complement)):
         text += (f"Vs{name} ssrc_{name} 0 {wave}\nRs{name} ssrc_{name} sn_{name} {DRIVER}\n"
                  f"Xdps{name} sn_{name} 0 dram_pad\nXls{name} sn_{name} dqs_{name} 0 dqs_line\n"
                  f"Xrps{name} dqs_{name} 0 rx_pad\n")
 
-    # the gate opens in the static preamble and shuts after the postamble
-    opens = burst.start + 0.5 * PERIOD
-    shuts = burst.last_edge + 0.5e-9
-    gate = f"pwl(0 0 {opens:.4e} 0 {opens + 20e-12:.4e} {vdd} {shuts:.4e} {vdd} {shuts + 20e-12:.4e} 0)"
-    text += f"\n* gate from the controller\nVgate gsrc 0 {gate}\nRgate gsrc gate {GATE_R}\n"
+    # the gate opens in each static preamble and shuts after each postamble
+    points = ["0 0"]
+    for burst in bursts:
+        opens, shuts = burst.start + 0.5 * PERIOD, burst.last_edge + GATE_AFTER
+        points += [f"{opens:.5e} 0", f"{opens + 20e-12:.5e} {vdd}", f"{shuts:.5e} {vdd}",
+                   f"{shuts + 20e-12:.5e} 0"]
+    text += f"\n* gate from the controller\nVgate gsrc 0 pwl({' '.join(points)})\nRgate gsrc gate {GATE_R}\n"
 
     text += "\n* static controls and codes\n"
     for name, bit in setting.controls().items():
@@ -153,19 +177,10 @@ Vfan vdd_fan 0 {vdd}
 Xstrobe dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate b0 b1 b2 b3 b4 b5 b6 b7
 + strobe shut vdd_strobe 0 strobe_path dvt_t={dvt['rx_t']:.5f} dvt_c={dvt['rx_c']:.5f}
 
-* fan-out wire to the other bits' deskew buffers, on a supply that is not counted
-* each load is a deskew input stage with its bank at mid code, so that seven whole
-* buffers do not double the deck's device count
+* fan-out wire and the other bits' deskew inputs, on a supply that is not counted
+Xfan strobe far vdd_fan 0 strobe_fanout
 """
-    node = "strobe"
-    for k in range(1, 3):
-        text += f"Rw{k} {node} w{k} {{{WIRE_R * (FANOUT + 1) / 2}*rscale}}\n"
-        text += f"Cw{k} w{k} 0 {{{WIRE_C * (FANOUT + 1) / 2}*wscale*cscale}}\n"
-        node = f"w{k}"
-    for k in range(1, FANOUT + 1):
-        text += (f"Nload{k}p load{k} w1 vdd_fan vdd_fan pmos_slvt l=21n nfin=1\n"
-                 f"Nload{k}n load{k} w1 0 0 nmos_lvt l=21n nfin=1\n"
-                 f"Cload{k} load{k} 0 {{{LOAD_BANK}*cscale}}\n")
+    node = "far"
 
     params = " ".join(f"dvt_{name}={dvt[name]:.5f}" for name in DEVICES[:8])
 
@@ -187,13 +202,13 @@ quit
     return text
 
 
-def run_lane(corner: Corner, folder: Path, setting: Setting, dvt: dict, burst: Burst, stop: float,
-             waves: list, title: str, step: float = STEP) -> dict:
+def run_lane(corner: Corner, folder: Path, setting: Setting, dvt: dict, bursts: list, stop: float,
+             waves: list, title: str, step: float = STEP, vdd_drop: float = 0.0) -> dict:
     """Runs one lane deck and returns its waves by name."""
     wave_file = folder / "waves.txt"
     if wave_file.exists():
         wave_file.unlink()
-    run(lane_deck(corner, setting, dvt, burst, stop, waves, title, step), folder, "lane")
+    run(lane_deck(corner, setting, dvt, bursts, stop, waves, title, step, vdd_drop), folder, "lane")
     data = read_wrdata(wave_file, len(waves))
     if data[-1, 0] < 0.999 * stop:
         raise SpiceError(f"{folder}: run stopped at {data[-1, 0]:.4g} s")
@@ -203,10 +218,25 @@ def run_lane(corner: Corner, folder: Path, setting: Setting, dvt: dict, burst: B
 
 
 @dataclass
+class SamplerTiming:
+    """The StrongARM's aperture delay after its clock crossing (s) and each slice's threshold (V)."""
+    aperture: float
+    threshold: dict
+
+
+def sampler_timing(corner: Corner, folder: Path, dvt: dict) -> SamplerTiming:
+    aperture = sampler.aperture(corner, folder / "aperture")["mean"]
+    threshold = {side: sampler.threshold(corner, folder / f"threshold_{side}", dvt[f"{side}s_p"],
+                                         dvt[f"{side}s_n"]) for side in "rf"}
+    return SamplerTiming(aperture, threshold)
+
+
+@dataclass
 class LaneCurves:
     levels: calibrate.LevelCurves
     sdl: np.ndarray
     deskew: np.ndarray
+    sampler: SamplerTiming
 
 
 def refdac_curve(corner: Corner, folder: Path) -> np.ndarray:
@@ -261,12 +291,13 @@ def average_level(corner: Corner, folder: Path, dvt: dict) -> float:
     return level
 
 
-def timing_wave(corner: Corner, folder: Path, setting: Setting, dvt: dict, start: float = START) -> tuple:
-    """Rising sampler input on 0101 folded over a strobe period, and the clk edge in it."""
+def timing_wave(corner: Corner, folder: Path, setting: Setting, dvt: dict, sampler: "SamplerTiming",
+                start: float = START) -> tuple:
+    """Rising sampler input on 0101 folded over a strobe period, the clk edge in it, and the waves."""
     burst = pattern_burst(TIMING_BITS, start)
     stop = burst.first_bit + (TIMING_BITS + 6) * UI
-    waves = run_lane(corner, folder, setting, dvt, burst, stop,
-                     ["outp_r", "outn_r", "clk", "in", "ref_r"], "lane on 0101, timing")
+    waves = run_lane(corner, folder, setting, dvt, [burst], stop,
+                     ["outp_r", "outn_r", "clk", "in", "ref_r", "dqs_t", "dqs_c"], "lane on 0101, timing")
     time = waves["time"]
     diff = waves["outp_r"] - waves["outn_r"]
     edges = measure.crossings(time, waves["clk"], corner.vdd / 2, "rising")
@@ -287,63 +318,70 @@ def timing_wave(corner: Corner, folder: Path, setting: Setting, dvt: dict, start
     gain = float(np.ptp(diff[window]) / swing_in) if swing_in > 0 else float("nan")
     if not np.isfinite(gain) or gain <= 0:
         raise SpiceError("timing run: no pre-amp gain on 0101")
-    return calibrate.PeriodicWave(grid, folded, PERIOD, edge, gain), waves
+    wave = calibrate.PeriodicWave(grid, folded, PERIOD, edge, gain, sampler.aperture, sampler.threshold["r"])
+    return wave, waves, burst
 
 
-def read_words(waves: dict, vdd: float) -> tuple:
-    """Both demux4 words at every ck1 edge of the kind that sits furthest from their changes.
-
-    Returns the edge times and the words as rows of 8 bits (r0 f0 r1 f1 ...).
-    """
+def strobe_delay(waves: dict, vdd: float, burst: Burst) -> float:
+    """Pad to clk delay of the burst's first strobe edge: the receiver pad's first rising
+    differential crossing after the static preamble begins, to the first clk rise after it."""
     time = waves["time"]
-    names = [f"d{side}{k}" for k in range(4) for side in "rf"]
+    pad = measure.crossings(time, waves["dqs_t"] - waves["dqs_c"], 0.0, "rising")
+    pad = pad[pad > burst.start]
+    if pad.size == 0:
+        raise SpiceError("no strobe edge at the receiver pad")
+    clk = measure.crossings(time, waves["clk"], vdd / 2, "rising")
+    early = clk[(clk > burst.start) & (clk <= pad[0])]
+    if early.size:
+        raise SpiceError(f"clk rose at {early[0]:.4g} s, before the burst's first strobe edge")
+    after = clk[clk > pad[0]]
+    if after.size == 0:
+        raise SpiceError("no clk edge after the burst's first strobe edge")
+    return float(after[0] - pad[0])
+
+
+def burst_words(waves: dict, vdd: float, bursts: list) -> tuple:
+    """Both demux4 words (r0 f0 r1 f1 ...) at every ck1 rise, grouped by burst, and the
+    smallest gap between a ck1 rise and a change of any demux4 output."""
+    time = waves["time"]
+    edges = measure.crossings(time, waves["ck1"], vdd / 2, "rising")
+    if edges.size == 0:
+        raise SpiceError("ck1 never rises")
     changes = np.sort(np.concatenate([measure.crossings(time, waves[name], vdd / 2)
-                                      for name in names]))
-    if changes.size == 0:
-        raise SpiceError("the demux4 outputs never move")
-    best = None
-    for direction in ("rising", "falling"):
-        edges = measure.crossings(time, waves["ck1"], vdd / 2, direction)
-        if edges.size < 2:
-            continue
-        index = np.clip(np.searchsorted(changes, edges), 1, changes.size - 1)
-        gap = np.minimum(np.abs(edges - changes[index - 1]), np.abs(edges - changes[index]))
-        score = float(np.median(gap))
-        if best is None or score > best[0]:
-            best = (score, edges)
-    if best is None:
-        raise SpiceError("no ck1 edges")
-    edges = best[1]
-    words = np.array([measure.bits_at(time, waves[name], edges, vdd / 2) for name in names]).T
-    return edges, words, best[0]
+                                      for name in WORD_ORDER]))
+    margin = float(np.min(np.abs(edges[:, None] - changes[None, :]))) if changes.size else float(PERIOD)
+    groups = []
+    for k, burst in enumerate(bursts):
+        end = bursts[k + 1].start if k + 1 < len(bursts) else time[-1]
+        chosen = edges[(edges > burst.start) & (edges < end)]
+        if chosen.size == 0:
+            raise SpiceError(f"no ck1 rise in burst {k}")
+        groups.append(np.array([measure.bits_at(time, waves[name], chosen, vdd / 2)
+                                for name in WORD_ORDER]).T)
+    return groups, margin
 
 
-def compare_prbs(waves: dict, vdd: float, burst: Burst) -> dict:
-    """PRBS7 errors in the words read wholly inside the burst, at their best alignment.
-
-    A word read at t holds bits sent 1 to 3.5 ns earlier (channel, line, sampler and
-    demux), so only words read from 3.5 ns after the first bit to 0.8 ns after the
-    last carry burst data whatever that latency is.
-    """
-    edges, words, margin = read_words(waves, vdd)
-    last_bit = burst.first_bit + len(burst.victim) * UI
-    inside = (edges > burst.first_bit + 3.5e-9) & (edges < last_bit + 0.8e-9)
-    chosen = words[inside]
-    errors, bits = measure.prbs_compare(chosen, burst.victim, COMPARED, word=8)
-    offset, order, _, _ = measure.align(chosen, burst.victim, word=8)
-    return {"errors": errors, "bits": bits, "offset": offset, "order": order,
-            "words": int(chosen.shape[0]), "ck1_margin": margin}
+WORD_ORDER = ["dr0", "df0", "dr1", "df1", "dr2", "df2", "dr3", "df3"]
 
 
-def sampler_eyes(waves: dict, vdd: float, burst: Burst, window: tuple) -> dict:
-    """Eyes at both pre-amp outputs, each folded at its own slice's clock edges."""
+def compare_bursts(waves: dict, vdd: float, bursts: list) -> dict:
+    """Every bit of every burst, from its first, against the words in fixed order at one slip."""
+    groups, margin = burst_words(waves, vdd, bursts)
+    errors, bits, slip = measure.compare_bursts(groups, [burst.victim for burst in bursts])
+    return {"errors": errors, "bits": bits, "slip": slip, "words": [len(group) for group in groups],
+            "ck1_margin": margin}
+
+
+def sampler_eyes(waves: dict, vdd: float, burst: Burst, window: tuple, sampler: "SamplerTiming") -> dict:
+    """Eyes at both pre-amp outputs, each read at its own slice's sampling instants (clock
+    crossing plus the sampler's aperture delay) around that sampler's threshold."""
     time = waves["time"]
     eyes = {}
     for side, clock in (("r", "clk"), ("f", "clkb")):
-        edges = measure.crossings(time, waves[clock], vdd / 2, "rising")
+        edges = measure.crossings(time, waves[clock], vdd / 2, "rising") + sampler.aperture
         edges = edges[(edges > window[0]) & (edges < window[1])]
         diff = waves[f"outp_{side}"] - waves[f"outn_{side}"]
-        eyes[side] = measure.eye(time, diff, edges, UI, 0.0, burst.victim)
+        eyes[side] = measure.eye(time, diff, edges, UI, sampler.threshold[side], burst.victim)
     return eyes
 
 
@@ -371,15 +409,17 @@ def pad_eyes(waves: dict, vdd: float, burst: Burst, window: tuple) -> dict:
     return eyes
 
 
-def save_eye(path: Path, waves: dict, vdd: float, window: tuple, name: str, step: float = 1e-12) -> None:
-    """Traces of both pre-amp outputs over two UI around their own clock edges, for the plot."""
+def save_eye(path: Path, waves: dict, vdd: float, window: tuple, name: str, timing: SamplerTiming,
+             step: float = 1e-12) -> None:
+    """Traces of both pre-amp outputs, less their thresholds, over two UI around their own
+    sampling instants, for the plot."""
     time = waves["time"]
     tau = np.arange(-UI, UI + step / 2, step)
     traces = {}
     for side, clock in (("r", "clk"), ("f", "clkb")):
-        edges = measure.crossings(time, waves[clock], vdd / 2, "rising")
+        edges = measure.crossings(time, waves[clock], vdd / 2, "rising") + timing.aperture
         edges = edges[(edges > window[0]) & (edges < window[1])]
-        diff = waves[f"outp_{side}"] - waves[f"outn_{side}"]
+        diff = waves[f"outp_{side}"] - waves[f"outn_{side}"] - timing.threshold[side]
         traces[side] = np.array([np.interp(edge + tau, time, diff) for edge in edges])
     np.savez(path, tau=tau, rising=traces["r"], falling=traces["f"], corner=name)
 
@@ -400,9 +440,9 @@ def energy_per_bit(waves: dict, corner: Corner, edges: np.ndarray, window: tuple
     return sum(parts.values()), parts
 
 
-SDL_PROBE = 64
 DESKEW_PROBE = 32
 TRAIN_SEED = 11
+BURST_WAVES = ["clk", "dqs_t", "dqs_c", "ck1", "dr0", "dr1", "dr2", "dr3", "df0", "df1", "df2", "df3"]
 PRBS_WAVES = ["pad", "ref_r", "ref_f", "outp_r", "outn_r", "outp_f", "outn_f", "qr", "qf",
               "clk", "clkb", "ck1", "dr0", "dr1", "dr2", "dr3", "df0", "df1", "df2", "df3",
               "i_bit", "i_bitq", "i_strobe"]
@@ -460,8 +500,9 @@ def measure_blocks(corner: Corner, folder: Path, dvt: dict) -> LaneCurves:
     vavg = average_level(corner, folder / "average", dvt)
     sdl = np.asarray(sdl_curve(corner, folder / "sdl"), dtype=float)
     deskew_delay = np.asarray(deskew_curve(corner, folder / "deskew"), dtype=float)
+    timing = sampler_timing(corner, folder / "sampler", dvt)
     levels = calibrate.LevelCurves(refdac, vfix, vavg, trips, trim, trim_step)
-    return LaneCurves(levels, sdl, deskew_delay)
+    return LaneCurves(levels, sdl, deskew_delay, timing)
 
 
 def write_log(path: Path, curves: LaneCurves, codes: calibrate.Codes, extra: dict) -> None:
@@ -477,7 +518,7 @@ def write_log(path: Path, curves: LaneCurves, codes: calibrate.Codes, extra: dic
 
 
 def bench(corner: Corner) -> dict:
-    """Block measurements, first-cut training and the PRBS run at one corner; returns figures."""
+    """Block measurements, first-cut training, the burst run and the PRBS run at one corner."""
     folder = corner.workdir
     dvt = mismatch()
     rng = np.random.default_rng(TRAIN_SEED)
@@ -488,11 +529,15 @@ def bench(corner: Corner) -> dict:
     if codes.flags:
         write_log(folder / "training.txt", curves, codes, {})
         raise SpiceError(f"training timed out in {codes.flags}")
+
+    # the timing run sits at the line's shortest delay, which it also measures
+    fastest = int(np.argmin(curves.sdl))
     probe = Setting(codes.values["code_ref_r"], codes.values["code_ref_f"], codes.values["code_trim"],
-                    SDL_PROBE, DESKEW_PROBE)
+                    fastest, DESKEW_PROBE)
     note("lane: timing run on 0101")
-    wave, _ = timing_wave(corner, folder / "timing", probe, dvt)
-    codes = calibrate.train_timing(wave, curves.sdl, SDL_PROBE, curves.deskew, DESKEW_PROBE, rng, codes)
+    wave, timing_waves, timing_burst = timing_wave(corner, folder / "timing", probe, dvt, curves.sampler)
+    shortest = strobe_delay(timing_waves, corner.vdd, timing_burst)
+    codes = calibrate.train_timing(wave, curves.sdl, fastest, curves.deskew, DESKEW_PROBE, rng, codes)
     write_log(folder / "training.txt", curves, codes, {"pre-amp gain on 0101": wave.gain,
                                                        "clk edge in period (ps)": wave.edge * 1e12})
     np.savez(folder / "timing_wave.npz", time=wave.time, value=wave.value, edge=wave.edge)
@@ -500,31 +545,100 @@ def bench(corner: Corner) -> dict:
         raise SpiceError(f"training timed out in {codes.flags}")
     values = codes.values
     (folder / "codes.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
-
-    note("lane: PRBS7 run")
     setting = Setting(values["code_ref_r"], values["code_ref_f"], values["code_trim"],
                       values["code_sdl"], values["code_deskew"])
+
+    note("lane: read bursts")
+    bursts = read_bursts()
+    waves = run_lane(corner, folder / "bursts", setting, dvt, bursts, bursts[-1].last_edge + 1.5e-9,
+                     BURST_WAVES, "lane on three BL16 read bursts with aggressors")
+    burst_result = compare_bursts(waves, corner.vdd, bursts)
+    trained = strobe_delay(waves, corner.vdd, bursts[0])
+
+    note("lane: strobe delay with the supply 10 mV low")
+    drop_burst = pattern_burst(TIMING_BITS)
+    drop_waves = run_lane(corner, folder / "supply", setting, dvt, [drop_burst],
+                          drop_burst.first_bit + 8 * UI, ["clk", "dqs_t", "dqs_c"],
+                          "lane on 0101, supply 10 mV low", vdd_drop=VDD_DROP)
+    lowered = strobe_delay(drop_waves, corner.vdd - VDD_DROP, drop_burst)
+
+    note("lane: PRBS7 run")
     burst = prbs_burst()
-    stop = burst.last_edge + 1.0e-9
-    waves = run_lane(corner, folder / "prbs", setting, dvt, burst, stop, PRBS_WAVES,
+    stop = burst.last_edge + 1.5e-9
+    waves = run_lane(corner, folder / "prbs", setting, dvt, [burst], stop, PRBS_WAVES,
                      "lane on PRBS7 with aggressors")
-    result = compare_prbs(waves, corner.vdd, burst)
+    result = compare_bursts(waves, corner.vdd, [burst])
     window = (burst.first_bit + 1.5e-9, burst.first_bit + len(burst.victim) * UI)
-    eyes = sampler_eyes(waves, corner.vdd, burst, window)
+    eyes = sampler_eyes(waves, corner.vdd, burst, window, curves.sampler)
     pads = pad_eyes(waves, corner.vdd, burst, window)
     energy, parts = energy_per_bit(
         waves, corner, measure.crossings(waves["time"], waves["ck1"], corner.vdd / 2, "rising"), window)
-    save_eye(folder / "eye.npz", waves, corner.vdd, window, corner.name)
+    save_eye(folder / "eye.npz", waves, corner.vdd, window, corner.name, curves.sampler)
     write_log(folder / "lane.txt", curves, codes,
-              {"compare": result, "sampler eyes (V, UI)": eyes, "pad eyes (V, UI)": pads,
+              {"bursts": burst_result, "prbs": result, "sampler eyes (V, UI)": eyes, "pad eyes (V, UI)": pads,
+               "aperture ps": curves.sampler.aperture * 1e12,
+               "thresholds mV": {side: value * 1e3 for side, value in curves.sampler.threshold.items()},
                "pad lag ps": pad_lag(waves, window) * 1e12, "energy parts fJ/bit": parts})
-    sampler = measure.worst(eyes.values(), key=lambda eye: eye[0])
+    sampler_eye = measure.worst(eyes.values(), key=lambda eye: eye[0])
     pad = measure.worst(pads.values(), key=lambda eye: eye[0])
 
     figures = {"prbs7_errors": result["errors"], "prbs7_bits": result["bits"],
-               "eye_height_mv": sampler[0] * 1e3, "eye_width_ui": min(e[1] for e in eyes.values()),
+               "burst_errors": burst_result["errors"], "burst_bits": burst_result["bits"],
+               "burst_slip": burst_result["slip"], "prbs7_slip": result["slip"],
+               "ck1_margin_ps": min(result["ck1_margin"], burst_result["ck1_margin"]) * 1e12,
+               "eye_height_mv": sampler_eye[0] * 1e3, "eye_width_ui": min(e[1] for e in eyes.values()),
                "energy_fj_per_bit": energy,
-               "pad_eye_height_mv": pad[0] * 1e3, "pad_eye_width_ui": min(e[1] for e in pads.values())}
+               "pad_eye_height_mv": pad[0] * 1e3, "pad_eye_width_ui": min(e[1] for e in pads.values()),
+               "strobe_delay_shortest_ps": shortest * 1e12, "strobe_delay_ps": trained * 1e12,
+               "strobe_delay_per_10mv_ps": (lowered - trained) * 1e12 * 10e-3 / VDD_DROP,
+               "aperture_ps": curves.sampler.aperture * 1e12,
+               "threshold_r_mv": curves.sampler.threshold["r"] * 1e3,
+               "threshold_f_mv": curves.sampler.threshold["f"] * 1e3}
     figures.update(values)
     figures["training_words"] = codes.words
     return figures
+
+
+def extreme_bursts(corner: Corner, workers: int = 4) -> list:
+    """The burst run at the line's and the deskew's end codes, for the divider's delayed clear.
+
+    The levels and the strobe code are trained as in the bench. Each run then moves
+    the DQ lines against the strobe by the change of the path's delay (from the
+    block curves), so every strobe edge still samples the bit that it samples at
+    the trained codes and only the strobe side's timing moves.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    folder = corner.workdir
+    dvt = mismatch()
+    rng = np.random.default_rng(TRAIN_SEED)
+    curves = measure_blocks(corner, folder, dvt)
+    codes = calibrate.train_levels(curves.levels, rng)
+    fastest = int(np.argmin(curves.sdl))
+    probe = Setting(codes.values["code_ref_r"], codes.values["code_ref_f"], codes.values["code_trim"],
+                    fastest, DESKEW_PROBE)
+    wave, _, _ = timing_wave(corner, folder / "timing", probe, dvt, curves.sampler)
+    codes = calibrate.train_timing(wave, curves.sdl, fastest, curves.deskew, DESKEW_PROBE, rng, codes)
+    if codes.flags:
+        raise SpiceError(f"training timed out in {codes.flags}")
+    values = codes.values
+    trained = curves.sdl[values["code_sdl"]] + curves.deskew[values["code_deskew"]]
+    slowest = int(np.argmax(curves.sdl))
+
+    def one(case):
+        sdl_code, deskew_code = case
+        shift = curves.sdl[sdl_code] + curves.deskew[deskew_code] - trained
+        setting = Setting(values["code_ref_r"], values["code_ref_f"], values["code_trim"], sdl_code,
+                          deskew_code)
+        bursts = [Burst(burst.victim, burst.aggressors, burst.start, shift) for burst in read_bursts()]
+        waves = run_lane(corner, folder / f"bursts_{sdl_code}_{deskew_code}", setting, dvt, bursts,
+                         bursts[-1].last_edge + 1.5e-9, BURST_WAVES,
+                         f"lane on three BL16 read bursts, sdl code {sdl_code}, deskew code {deskew_code}")
+        result = compare_bursts(waves, corner.vdd, bursts)
+        result.update({"sdl": sdl_code, "deskew": deskew_code, "shift_ps": shift * 1e12})
+        return result
+
+    cases = [(values["code_sdl"], values["code_deskew"]), (fastest, 0), (fastest, deskew.CODES - 1),
+             (slowest, 0), (slowest, deskew.CODES - 1)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, cases))

@@ -91,68 +91,38 @@ def prbs(order, count, seed=1):
     return out
 
 
-def align(received, sent, word=1):
-    """Best alignment of received against sent as (offset, order, errors, bits).
+def compare_bursts(received, sent, word=8):
+    """Errors, bits compared and slip of received bursts against the bits sent, in fixed order.
 
-    Received bits come in words of `word` bits. Bit p of word w is compared with
-    sent[offset + word * w + order[p]], where order is a permutation of the word's
-    positions, so a demultiplexed stream with its outputs in any order still locks.
-    Each position takes the place in the word that it matches best; an offset at
-    which two positions would take the same place is not a candidate.
+    received holds one table of words (rows of `word` bits, as read) for each burst
+    and sent one bit list for each burst. Bit k of a burst is compared with bit
+    slip + k of that burst's received stream, its words one after another, with
+    one slip for every burst: the slip with the fewest errors in all. Raises when
+    no slip fits every burst, or when the best slip still has more than a quarter
+    of the bits wrong (no lock).
     """
-    received = _bits(received, "received")
-    sent = _bits(sent, "sent")
-    if received.ndim == 2:
-        if word not in (1, received.shape[1]):
-            raise ValueError(f"received words are {received.shape[1]} bits wide, not {word}")
-        word = received.shape[1]
-    elif received.ndim != 1:
-        raise ValueError(f"received must be a bit list or a table of words, got shape {received.shape}")
-    if sent.ndim != 1:
-        raise ValueError("sent must be a bit list")
-    if word < 1:
-        raise ValueError("word must be at least 1")
+    received = [_bits(words, "received") for words in received]
+    sent = [_bits(bits, "sent") for bits in sent]
+    if not received or len(received) != len(sent):
+        raise ValueError(f"{len(received)} received bursts against {len(sent)} sent")
+    streams = []
+    for words in received:
+        if words.ndim != 2 or words.shape[1] != word:
+            raise ValueError(f"received words must be rows of {word} bits, got shape {words.shape}")
+        streams.append(words.reshape(-1))
+    if any(bits.ndim != 1 for bits in sent):
+        raise ValueError("sent bursts must be bit lists")
+    slips = min(stream.size - bits.size for stream, bits in zip(streams, sent)) + 1
+    if slips < 1:
+        raise ValueError("a received burst is shorter than the bits sent in it")
 
-    words = received.reshape(-1)[: received.size // word * word].reshape(-1, word)
-    count = words.shape[0]
-    if count == 0:
-        raise ValueError("received holds no whole word")
-    span = word * count
-    starts = sent.size - span + 1
-    if starts < 1:
-        raise ValueError(f"sent ({sent.size} bits) is shorter than received ({span} bits)")
-
-    # errors[d, p]: position p against the sent bits from d in steps of word
-    index = np.arange(starts + word - 1)[:, None] + word * np.arange(count)[None, :]
-    strided = sent[index]
-    errors = np.stack([(strided != words[:, p][None, :]).sum(axis=1) for p in range(word)], axis=1)
-
-    best = None
-    for offset in range(starts):
-        block = errors[offset:offset + word]
-        order = block.argmin(axis=0)
-        if np.unique(order).size != word:
-            continue
-        total = int(block[order, np.arange(word)].sum())
-        if best is None or total < best[2]:
-            best = (offset, tuple(int(x) for x in order), total)
-    if best is None:
-        raise ValueError("no offset places every word position on its own sent bit")
-    return best[0], best[1], best[2], span
-
-
-def prbs_compare(received, sent, min_bits, word=1):
-    """Errors and bits compared at the best alignment of received against sent.
-
-    Raises when fewer than min_bits can be compared, or when the best alignment
-    still has more than a quarter of the bits wrong (no lock).
-    """
-    offset, order, errors, bits = align(received, sent, word)
-    if bits < min_bits:
-        raise ValueError(f"only {bits} bits to compare, {min_bits} needed")
-    if errors > LOCK_LIMIT * bits:
-        raise ValueError(f"no lock: {errors} of {bits} bits wrong at the best offset {offset}")
-    return errors, bits
+    total = sum(bits.size for bits in sent)
+    errors = [sum(int(np.count_nonzero(stream[slip:slip + bits.size] != bits))
+                  for stream, bits in zip(streams, sent)) for slip in range(slips)]
+    slip = int(np.argmin(errors))
+    if errors[slip] > LOCK_LIMIT * total:
+        raise ValueError(f"no lock: {errors[slip]} of {total} bits wrong at the best slip {slip}")
+    return errors[slip], total, slip
 
 
 def eye(t, v, clock_edges, ui, threshold, sent, offset=None):

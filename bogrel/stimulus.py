@@ -68,11 +68,19 @@ def nrz_pwl(bits, high, start, preamble=(), ui=UI, edge=EDGE):
     Bit k of preamble + bits fills [start + k ui, start + (k + 1) ui], and every
     edge is linear over `edge` (0 to 100 %) and centred on its bit boundary.
     """
-    pattern = list(preamble) + list(bits)
-    if any(bit not in (0, 1) for bit in pattern):
-        raise ValueError("bits must be 0 or 1")
-    levels = [0] + pattern + [0]
-    edges = [0.0] + [start + k * ui for k in range(len(pattern) + 1)]
+    return bursts_pwl([(list(preamble) + list(bits), start)], high, ui, edge)
+
+
+def bursts_pwl(segments, high, ui=UI, edge=EDGE):
+    """PWL text of NRZ bursts, each (bits, start) in time order, idle low around each."""
+    levels, edges = [0], [0.0]
+    for bits, start in segments:
+        if any(bit not in (0, 1) for bit in bits):
+            raise ValueError("bits must be 0 or 1")
+        if start < edges[-1]:
+            raise ValueError("bursts overlap or are out of order")
+        levels += list(bits) + [0]
+        edges += [start + k * ui for k in range(len(bits) + 1)]
     return _pwl(_waveform(levels, edges, high, edge))
 
 
@@ -91,12 +99,20 @@ def strobe_pwl(cycles, high, first_bit, static=2, toggle=2, postamble=1, skew=DQ
     after the burst it toggles for `postamble` cycles and stays low. DQS_c is
     the complement with the same edge times.
     """
-    first_edge = first_bit + skew - toggle * STROBE_PERIOD
-    if first_edge - static * STROBE_PERIOD < 0:
-        raise ValueError("the static preamble would start before time zero")
-    count = 2 * (toggle + cycles + postamble)
-    edges = [0.0] + [first_edge + k * ui for k in range(count)]
-    true = [0] + [1 - k % 2 for k in range(count)]
+    return strobe_bursts_pwl([(cycles, first_bit)], high, static, toggle, postamble, skew, ui, edge)
+
+
+def strobe_bursts_pwl(bursts, high, static=2, toggle=2, postamble=1, skew=DQS_SKEW, ui=UI,
+                      edge=EDGE):
+    """DQS_t and DQS_c for read bursts, each (cycles, first_bit) in time order."""
+    true, edges = [0], [0.0]
+    for cycles, first_bit in bursts:
+        first_edge = first_bit + skew - toggle * STROBE_PERIOD
+        if first_edge - static * STROBE_PERIOD < edges[-1]:
+            raise ValueError("a static preamble would start before time zero or inside the last burst")
+        count = 2 * (toggle + cycles + postamble)
+        edges += [first_edge + k * ui for k in range(count)]
+        true += [1 - k % 2 for k in range(count)]
     complement = [1 - level for level in true]
     return (_pwl(_waveform(true, edges, high, edge)),
             _pwl(_waveform(complement, edges, high, edge)))

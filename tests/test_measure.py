@@ -84,57 +84,81 @@ def test_prbs7_period_and_balance():
     assert bits[:127].sum() == 64
 
 
-def test_prbs_compare_finds_offset_and_planted_errors():
-    sent = measure.prbs(7, 500)
-    received = sent[83:83 + 300].copy()
-    received[[10, 150, 299]] ^= 1
-    assert measure.prbs_compare(received, sent, 254) == (3, 300)
-    offset, order, errors, bits = measure.align(received, sent)
-    assert (offset, order, errors, bits) == (83, (0,), 3, 300)
+def bursts_received(sent, slip, extra=8, word=8, seed=3):
+    """Each burst's bits behind `slip` stale bits and ahead of `extra` more, cut into words."""
+    rng = np.random.default_rng(seed)
+    tables = []
+    for bits in sent:
+        stream = np.concatenate([rng.integers(0, 2, slip), bits, rng.integers(0, 2, extra)])
+        stream = stream[:stream.size // word * word]
+        tables.append(stream.reshape(-1, word).copy())
+    return tables
 
 
-def test_prbs_compare_finds_word_order():
-    sent = measure.prbs(7, 600)
+def test_compare_bursts_finds_slip_and_planted_errors():
+    sent = [measure.prbs(7, 16, seed) for seed in (1, 9, 77)]
+    received = bursts_received(sent, slip=5, extra=11)
+    received[0][0, 5] ^= 1
+    received[2][2, 4] ^= 1
+    assert measure.compare_bursts(received, sent) == (2, 48, 5)
+    long = measure.prbs(7, 288)
+    assert measure.compare_bursts(bursts_received([long], slip=3, extra=5), [long]) == (0, 288, 3)
+
+
+def test_compare_bursts_compares_the_first_bit():
+    sent = [measure.prbs(7, 16, 5)]
+    received = bursts_received(sent, slip=2)
+    received[0][0, 2] ^= 1
+    assert measure.compare_bursts(received, sent)[0] == 1
+
+
+def test_compare_bursts_rejects_a_scrambled_word_order():
+    sent = [measure.prbs(7, 288)]
+    received = bursts_received(sent, slip=4)
     order = [3, 1, 0, 2, 7, 5, 6, 4]
-    words = np.array([[sent[45 + 8 * w + order[p]] for p in range(8)] for w in range(40)])
-    words[5, 2] ^= 1
-    words[30, 7] ^= 1
-    assert measure.prbs_compare(words, sent, 300, word=8) == (2, 320)
-    assert measure.prbs_compare(words.reshape(-1), sent, 300, word=8) == (2, 320)
-    offset, found, errors, bits = measure.align(words, sent, word=8)
-    assert (offset, found) == (45, tuple(order))
+    with pytest.raises(ValueError, match="lock"):
+        measure.compare_bursts([received[0][:, order]], sent)
 
 
-def test_prbs_compare_fails_without_lock():
-    sent = measure.prbs(7, 600)
+def test_compare_bursts_counts_two_swapped_outputs():
+    sent = [measure.prbs(7, 288)]
+    received = bursts_received(sent, slip=4)
+    swapped = received[0][:, [0, 1, 3, 2, 4, 5, 6, 7]]
+    errors, bits, _ = measure.compare_bursts([swapped], sent)
+    assert bits == 288
+    assert errors >= bits / 16
+
+
+def test_compare_bursts_needs_one_slip_for_every_burst():
+    sent = [measure.prbs(7, 16, seed) for seed in (1, 9)]
+    first = bursts_received(sent[:1], slip=2)
+    second = bursts_received(sent[1:], slip=3)
+    errors, bits, _ = measure.compare_bursts(first + second, sent)
+    assert errors > 0
+
+
+def test_compare_bursts_fails_without_lock():
+    sent = [measure.prbs(7, 288)]
     rng = np.random.default_rng(7)
     with pytest.raises(ValueError, match="lock"):
-        measure.prbs_compare(rng.integers(0, 2, 300), sent, 254)
-    with pytest.raises(ValueError):
-        measure.prbs_compare(rng.integers(0, 2, 320), sent, 254, word=8)
-    copied = np.repeat(sent[45:45 + 320:8][:, None], 8, axis=1)
-    with pytest.raises(ValueError):
-        measure.prbs_compare(copied, sent, 254, word=8)
+        measure.compare_bursts([rng.integers(0, 2, (40, 8))], sent)
+    inverted = 1 - bursts_received(sent, slip=0)[0]
     with pytest.raises(ValueError, match="lock"):
-        measure.prbs_compare(1 - sent[20:320], sent, 254)
-    many = sent[20:320].copy()
-    many[::3] ^= 1
-    with pytest.raises(ValueError, match="lock"):
-        measure.prbs_compare(many, sent, 254)
+        measure.compare_bursts([inverted], sent)
 
 
-def test_prbs_compare_fails_on_short_or_garbled_input():
-    sent = measure.prbs(7, 600)
-    with pytest.raises(ValueError, match="needed"):
-        measure.prbs_compare(sent[10:110], sent, 254)
+def test_compare_bursts_fails_on_short_or_garbled_input():
+    sent = [measure.prbs(7, 16)]
+    with pytest.raises(ValueError, match="shorter"):
+        measure.compare_bursts([np.zeros((1, 8), dtype=int)], sent)
     with pytest.raises(ValueError):
-        measure.prbs_compare([], sent, 1)
+        measure.compare_bursts([], [])
     with pytest.raises(ValueError):
-        measure.prbs_compare([0, 1, 2, 1], sent, 1)
+        measure.compare_bursts([np.full((3, 8), 2)], sent)
     with pytest.raises(ValueError):
-        measure.prbs_compare([0.0, np.nan, 1.0], sent, 1)
+        measure.compare_bursts([np.zeros((3, 4), dtype=int)], sent)
     with pytest.raises(ValueError):
-        measure.prbs_compare(sent, sent[:100], 1)
+        measure.compare_bursts([np.zeros((3, 8))], sent + sent)
 
 
 # eye

@@ -101,3 +101,26 @@ def test_strobe_preamble_edges_and_skew():
     # rising at the first data bit plus the skew, low after the postamble
     assert rises[toggle] - first_bit == pytest.approx(20e-12, abs=0.1e-12)
     assert true[-1] == 0 and len(rises) == toggle + cycles + post
+
+
+def test_two_bursts_count_their_own_edges_and_idle_low():
+    high, ui = 0.5, stimulus.UI
+    firsts = [stimulus.data_start(100e-12), stimulus.data_start(6e-9)]
+    true_text, _ = stimulus.strobe_bursts_pwl([(8, firsts[0]), (8, firsts[1])], high)
+    times, true = parse_pwl(true_text)
+    grid = np.arange(0, times[-1] + 1e-9, 0.1e-12)
+    wave = np.interp(grid, times, true) > high / 2
+    rises = grid[1:][~wave[:-1] & wave[1:]]
+    assert rises.size == 2 * (2 + 8 + 1)
+    assert np.all((rises < firsts[0] + 20 * ui) | (rises > 6e-9))
+
+    bits = [[1, 0, 1, 1], [0, 1, 1, 0]]
+    times, values = parse_pwl(stimulus.bursts_pwl([(bits[0], 1e-9), (bits[1], 3e-9)], high))
+    for segment, start in zip(bits, (1e-9, 3e-9)):
+        middles = start + (np.arange(4) + 0.5) * ui
+        assert np.allclose(np.interp(middles, times, values), high * np.array(segment))
+    assert np.interp(2e-9, times, values) == 0
+    with pytest.raises(ValueError):
+        stimulus.bursts_pwl([(bits[0], 3e-9), (bits[1], 1e-9)], high)
+    with pytest.raises(ValueError):
+        stimulus.strobe_bursts_pwl([(8, firsts[0]), (8, firsts[0] + 1e-9)], high)
