@@ -1,4 +1,4 @@
-"""The transistor lane: its decks, block measurements, first-cut training and the PRBS run."""
+"""The transistor lane: its decks, block measurements, first-cut training, bursts and the PRBS run."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,9 +18,8 @@ SEED = 2027
 SIGMA = 12e-3
 DEVICES = ("rp_p", "rp_n", "rs_p", "rs_n", "fp_p", "fp_n", "fs_p", "fs_n", "rx_t", "rx_c")
 
-BITS = 288
+BITS = 256
 BURST_BITS = 16
-LONE_IDLE = 6e-9
 IDLE = 4e-9
 START = 5.0e-9
 DRIVER = 40.0
@@ -97,14 +96,14 @@ def pattern_burst(bits: int, start: float = START) -> Burst:
 
 
 def read_bursts(start: float = START, bits: int = BURST_BITS) -> list:
-    """A lone burst, then two more with IDLE between them, each a new stretch of the same patterns."""
+    """A lone burst and two more, IDLE apart, each a new stretch of the same patterns."""
     victim = stimulus.prbs7(3 * bits)
     aggressors = [stimulus.prbs15(3 * bits, seed) for seed in stimulus.AGGRESSOR_SEEDS]
     bursts = []
     for k in range(3):
         part = slice(k * bits, (k + 1) * bits)
         bursts.append(Burst(victim[part], tuple(bits_k[part] for bits_k in aggressors), start))
-        start = bursts[-1].last_edge + (LONE_IDLE if k == 0 else IDLE)
+        start = bursts[-1].last_edge + IDLE
     return bursts
 
 
@@ -164,8 +163,8 @@ Vfan vdd_fan 0 {vdd - vdd_drop}
     points = ["0 0"]
     for burst in bursts:
         opens, shuts = burst.start + 0.5 * PERIOD, burst.last_edge + GATE_AFTER
-        points += [f"{opens:.5e} 0", f"{opens + 20e-12:.5e} {vdd}", f"{shuts:.5e} {vdd}",
-                   f"{shuts + 20e-12:.5e} 0"]
+        points += [f"{opens:.12g} 0", f"{opens + 20e-12:.12g} {vdd}", f"{shuts:.12g} {vdd}",
+                   f"{shuts + 20e-12:.12g} 0"]
     text += f"\n* gate from the controller\nVgate gsrc 0 pwl({' '.join(points)})\nRgate gsrc gate {GATE_R}\n"
 
     text += "\n* static controls and codes\n"
