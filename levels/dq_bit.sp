@@ -18,7 +18,7 @@ Xlat qr clk qrl vdd vss rlatch
 
 * clocks and words
 Xdesk strobe c0 c1 c2 c3 c4 c5 clk clkb vdd vss deskew
-Xdiv clk rst ck2 ck2b ck1 ck1b vdd vss div4
-Xdr qrl ck2 ck2b ck1 dr0 dr1 dr2 dr3 vdd vss demux4
-Xdf qf ck2 ck2b ck1 df0 df1 df2 df3 vdd vss demux4
+Xdiv clk rst ckd ckdb ck1 ck1b vdd vss div4
+Xdr qrl ckd ckdb dr0 dr1 dr2 dr3 vdd vss demux4
+Xdf qf ckd ckdb df0 df1 df2 df3 vdd vss demux4
 .ends dq_bit
