@@ -190,7 +190,7 @@ Xbit pad {node} shut odt_en avg_en fix_en sel_dq sel_fix sel_avg pre_en
 + dr0 dr1 dr2 dr3 df0 df1 df2 df3 ck1 vfix vddq_bit vdd_bit 0 dq_bit
 + {params}
 
-.option abstol=1e-10
+.option abstol=1e-10 rshunt=1e9
 .control
 tran {step / 2:.3e} {stop:.4e} 0 {step:.3e} uic
 wrdata waves.txt {' '.join(NODES[name] for name in waves)}
