@@ -1,13 +1,12 @@
 """StrongARM aperture delay after the clk crossing and threshold at its inputs."""
 
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bogrel import lane, sampler
-from bogrel.spice import corner_from_env, figure, note
+from bogrel.spice import corner_from_env, cpu_minutes, figure
 
 
 def main() -> int:
@@ -37,8 +36,7 @@ def main() -> int:
     figure("threshold_r_mv", levels["r"] * 1e3)
     figure("threshold_f_mv", levels["f"] * 1e3)
     figure("threshold_zero_mv", levels["zero"] * 1e3)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    note(f"ngspice cpu {used.ru_utime + used.ru_stime:.0f} s")
+    figure("cpu_min", cpu_minutes())
     return 0
 
 

@@ -174,7 +174,8 @@ Vfan vdd_fan 0 {vdd - vdd_drop}
     text += f"""
 * strobe path
 Xstrobe dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate b0 b1 b2 b3 b4 b5 b6 b7
-+ strobe shut vdd_strobe 0 strobe_path dvt_t={dvt['rx_t']:.5f} dvt_c={dvt['rx_c']:.5f}
++ strobe shut rx_mon vdd_strobe 0 strobe_path dvt_t={dvt['rx_t']:.5f} dvt_c={dvt['rx_c']:.5f}
+Crx_mon rx_mon 0 {{1f*cscale}}
 
 * fan-out wire and the other bits' deskew inputs, on a supply that is not counted
 Xfan strobe far vdd_fan 0 strobe_fanout
@@ -190,7 +191,7 @@ Xbit pad {node} shut odt_en avg_en fix_en sel_dq sel_fix sel_avg pre_en
 + dr0 dr1 dr2 dr3 df0 df1 df2 df3 ck1 vfix vddq_bit vdd_bit 0 dq_bit
 + {params}
 
-.option abstol=1e-10 rshunt=1e9
+.option abstol=1e-10 rshunt=1e9 method=gear
 .control
 tran {step / 2:.3e} {stop:.4e} 0 {step:.3e} uic
 wrdata waves.txt {' '.join(NODES[name] for name in waves)}

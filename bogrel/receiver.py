@@ -20,6 +20,7 @@ SEEDS = 32
 FIRST_SEED = 1
 SWEEP_SPAN = 0.3
 SWEEP_STEP = 0.25e-3
+MONITOR_LOAD = 1e-15
 
 
 @dataclass
@@ -30,33 +31,30 @@ class Receiver:
     dvt_c: float = 0.0
 
     def instance(self) -> str:
+        # no dqs_gate on out: its latch is bistable while ck sits near mid-supply, and the
+        # dc sweep through the trip then failed to converge at ss_m20c_rlo
         return (f"Xfix vddq_en vfix vddq vdd vss vfix\n"
-                f"Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 out en vdd vss dqs_rx "
+                f"Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 out mon en vdd vss dqs_rx "
                 f"dvt_t={self.dvt_t:.6f} dvt_c={self.dvt_c:.6f}\n"
-                f"Xgate out gate ck open vdd vss dqs_gate\n")
+                f"Cmon mon vss {{{MONITOR_LOAD * 1e15:g}f*cscale}}\n")
 
     def static_deck(self, code: int, cal: bool) -> str:
         vdd = self.corner.vdd
         text = deck_prelude(self.corner, "dqs_rx held trim code") + supplies(self.corner)
         text += f"Ven en 0 {vdd}\nVfixen vddq_en 0 {vdd if cal else 0}\nVcal cal 0 {vdd if cal else 0}\n"
-        text += f"Vgate gate 0 {vdd}\n"
         text += bit_sources("t", code, 6, vdd)
         text += self.instance()
         return text
 
     def decides_high(self, code: int) -> bool:
-        """dqs_rx output on vfix (cal=1) at a held trim code."""
+        """dqs_rx trim monitor on vfix (cal=1) at a held trim code, as the trim loop reads it."""
         vdd = self.corner.vdd
         text = self.static_deck(code, cal=True)
         text += "Rpad_t dqs_t vss {40*rscale}\nRpad_c dqs_c vss {40*rscale}\n"
-        text += ".control\nop\nlet held_out = v(out)\nlet held_vfix = v(vfix)\nprint held_out held_vfix\n.endc\n.end\n"
-        values = run(text, self.folder / f"hold{code:02d}", "hold", ("held_out", "held_vfix"))
-        out = values["held_out"]
-        if not -0.05 * vdd < out < 1.05 * vdd:
-            raise SpiceError(f"dqs_rx output {out:.3f} V at trim code {code} is off the rails")
-        if 0.2 * vdd < out < 0.8 * vdd:
-            note(f"dqs_rx output {out:.3f} V at trim code {code} sits between the rails")
-        return out > vdd / 2
+        text += (".control\nop\nlet held_out = v(out)\nlet held_mon = v(mon)\nlet held_vfix = v(vfix)\n"
+                 "print held_out held_mon held_vfix\n.endc\n.end\n")
+        values = run(text, self.folder / f"hold{code:02d}", "hold", ("held_out", "held_mon", "held_vfix"))
+        return held_level(values["held_mon"], values["held_out"], vdd, code)
 
     def trip_voltage(self, code: int) -> float:
         """Differential input (dqs_t - dqs_c) at which the output flips, cal=0, held code."""
@@ -73,6 +71,26 @@ class Receiver:
         if not -SWEEP_SPAN / 2 < trip < SWEEP_SPAN / 2:
             raise SpiceError(f"trip voltage {trip * 1e3:.1f} mV at code {code} lies outside the sweep")
         return trip
+
+
+def held_level(monitor: float, out: float, vdd: float, code: int) -> bool:
+    """Logic level of the trim monitor, which must agree with the receiver's output.
+
+    Next to the trip code the mirror stage can hold i1 near mid-supply, where the
+    output and the monitor, which trip at different levels, may read apart. Only
+    a disagreement with both at the rails is an error.
+    """
+    between = False
+    for name, level in (("trim monitor", monitor), ("output", out)):
+        if not -0.05 * vdd < level < 1.05 * vdd:
+            raise SpiceError(f"dqs_rx {name} {level:.3f} V at trim code {code} is off the rails")
+        if 0.2 * vdd < level < 0.8 * vdd:
+            note(f"dqs_rx {name} {level:.3f} V at trim code {code} sits between the rails")
+            between = True
+    if (monitor > vdd / 2) != (out > vdd / 2) and not between:
+        raise SpiceError(f"dqs_rx trim monitor {monitor:.3f} V and output {out:.3f} V disagree "
+                         f"at trim code {code}")
+    return monitor > vdd / 2
 
 
 def bisect_trip(decides_high, low: int = 0, high: int = TRIM_CODES - 1) -> float:

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -127,3 +128,9 @@ def figure(name: str, value: float, digits: int = 4) -> None:
 def note(text: str) -> None:
     """Progress goes to stderr, so that stdout carries figures only."""
     print(text, file=os.sys.stderr, flush=True)
+
+
+def cpu_minutes() -> float:
+    """CPU time of this process and of every child it has waited for (ngspice runs), in minutes."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60

@@ -1,10 +1,10 @@
 .subckt strobe_path dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate
-+ b0 b1 b2 b3 b4 b5 b6 b7 strobe shut vdd vss dvt_t=0 dvt_c=0
++ b0 b1 b2 b3 b4 b5 b6 b7 strobe shut rx_mon vdd vss dvt_t=0 dvt_c=0
 
 * receiver and gate
 Xodt_t dqs_t odt_en vdd vss odt40
 Xodt_c dqs_c odt_en vdd vss odt40
-Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 rx rx_en vdd vss dqs_rx dvt_t={dvt_t} dvt_c={dvt_c}
+Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 rx rx_mon rx_en vdd vss dqs_rx dvt_t={dvt_t} dvt_c={dvt_c}
 Xgate rx gate gated open vdd vss dqs_gate
 
 * delay line

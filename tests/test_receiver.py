@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bogrel import receiver
-from bogrel.spice import SpiceError
+from bogrel.spice import ROOT, Corner, SpiceError
 
 
 @pytest.mark.parametrize("trip", [0.5, 17.5, 31.5, 62.5])
@@ -40,3 +40,37 @@ def test_seed_draws_fixed():
     first, again = receiver.seed_offsets(4), receiver.seed_offsets(4)
     assert first == again
     assert len(set(first)) == 4
+
+
+@pytest.mark.parametrize("level, high", [(0.69, True), (0.01, False)])
+def test_held_level_reads_the_monitor(level, high):
+    assert receiver.held_level(level, level, 0.70, 32) is high
+
+
+@pytest.mark.parametrize("monitor, out", [(0.69, 0.01), (0.01, 0.69)])
+def test_held_level_disagreement_fails(monitor, out):
+    with pytest.raises(SpiceError):
+        receiver.held_level(monitor, out, 0.70, 32)
+
+
+@pytest.mark.parametrize("monitor, out, high", [(0.40, 0.20, True), (0.30, 0.50, False)])
+def test_held_level_near_the_trip_follows_the_monitor(monitor, out, high):
+    assert receiver.held_level(monitor, out, 0.70, 32) is high
+
+
+@pytest.mark.parametrize("monitor, out", [(0.90, 0.90), (-0.10, -0.10), (np.nan, 0.01), (0.01, np.nan)])
+def test_held_level_off_the_rails_fails(monitor, out):
+    with pytest.raises(SpiceError):
+        receiver.held_level(monitor, out, 0.70, 32)
+
+
+def test_instance_matches_cell_ports(tmp_path):
+    header = (ROOT / "cells" / "dqs_rx.sp").read_text().splitlines()[0].split()
+    ports = [word for word in header[2:] if "=" not in word]
+    corner = Corner("tt", tmp_path, tmp_path, tmp_path, 0.7, 0.5, 1, 1, 25, None)
+    line = next(text for text in receiver.Receiver(corner, tmp_path).instance().splitlines()
+                if text.startswith("Xrx"))
+    words = line.split()
+    nodes = words[1:words.index("dqs_rx")]
+    assert len(nodes) == len(ports)
+    assert nodes[ports.index("mon")] == "mon" and nodes[ports.index("out")] == "out"
