@@ -25,6 +25,7 @@ START = 5.0e-9
 DRIVER = 40.0
 GATE_R = 200.0
 GATE_AFTER = 0.5e-9
+GATE_SHIFT = 1.234e-12
 VDD_DROP = 10e-3
 AVG_SETTLE = 50e-9
 TIMING_BITS = 24
@@ -159,10 +160,11 @@ Vfan vdd_fan 0 {vdd - vdd_drop}
                  f"Xdps{name} sn_{name} 0 dram_pad\nXls{name} sn_{name} dqs_{name} 0 dqs_line\n"
                  f"Xrps{name} dqs_{name} 0 rx_pad\n")
 
-    # the gate opens in each static preamble and shuts after each postamble
+    # the gate opens in each static preamble and shuts after each postamble; GATE_SHIFT keeps
+    # its corners off the strobe's grid, where ngspice once stopped with a time step too small
     points = ["0 0"]
     for burst in bursts:
-        opens, shuts = burst.start + 0.5 * PERIOD, burst.last_edge + GATE_AFTER
+        opens, shuts = burst.start + 0.4 * PERIOD + GATE_SHIFT, burst.last_edge + GATE_AFTER + GATE_SHIFT
         points += [f"{opens:.12g} 0", f"{opens + 20e-12:.12g} {vdd}", f"{shuts:.12g} {vdd}",
                    f"{shuts + 20e-12:.12g} 0"]
     text += f"\n* gate from the controller\nVgate gsrc 0 pwl({' '.join(points)})\nRgate gsrc gate {GATE_R}\n"
@@ -191,7 +193,7 @@ Xbit pad {node} shut odt_en avg_en fix_en sel_dq sel_fix sel_avg pre_en
 + dr0 dr1 dr2 dr3 df0 df1 df2 df3 ck1 vfix vddq_bit vdd_bit 0 dq_bit
 + {params}
 
-.option abstol=1e-10 rshunt=1e9 method=gear
+.option abstol=1e-10 rshunt=1e9
 .control
 tran {step / 2:.3e} {stop:.4e} 0 {step:.3e} uic
 wrdata waves.txt {' '.join(NODES[name] for name in waves)}
@@ -200,6 +202,60 @@ quit
 .end
 """
     return text
+
+
+def strobe_deck(corner: Corner, setting: Setting, dvt: dict, burst: Burst, stop: float,
+                vdd_drop: float = 0.0) -> str:
+    """The strobe side of the lane alone: drivers, lines, pads, strobe path, fan-out, and the bit's
+    deskew loaded by its samplers and rlatch, for the pad to clk delay."""
+    vdd = corner.vdd - vdd_drop
+    text = deck_prelude(corner, "strobe path from the pads to the bit's clk", levels=LEVELS)
+    text += "".join(f".include {ROOT / 'channel' / (name + '.sp')}\n" for name in ("pads", "dqs_line", "fanout"))
+    true, complement = stimulus.strobe_bursts_pwl([(len(burst.victim) // 2, burst.first_bit)],
+                                                  corner.vddq)
+    opens = burst.start + 0.4 * PERIOD + GATE_SHIFT
+    text += f"Vdd vdd 0 {vdd}\n"
+    for name, wave in (("t", true), ("c", complement)):
+        text += (f"Vs{name} ssrc_{name} 0 {wave}\nRs{name} ssrc_{name} sn_{name} {DRIVER}\n"
+                 f"Xdps{name} sn_{name} 0 dram_pad\nXls{name} sn_{name} dqs_{name} 0 dqs_line\n"
+                 f"Xrps{name} dqs_{name} 0 rx_pad\n")
+    text += f"Vgate gsrc 0 pwl(0 0 {opens:.12g} 0 {opens + 20e-12:.12g} {vdd})\nRgate gsrc gate {GATE_R}\n"
+    for name, bit in setting.controls().items():
+        text += f"V{name} {name} 0 {bit * vdd}\n"
+    text += f"""Xstrobe dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate b0 b1 b2 b3 b4 b5 b6 b7
++ strobe shut rx_mon vdd 0 strobe_path dvt_t={dvt['rx_t']:.5f} dvt_c={dvt['rx_c']:.5f}
+Crx_mon rx_mon 0 {{1f*cscale}}
+Vfix vfix 0 0
+Xfan strobe far vdd 0 strobe_fanout
+Xdesk far c0 c1 c2 c3 c4 c5 clk clkb vdd 0 deskew
+Vcm cm 0 {corner.vddq / 4}
+Xsr cm cm clk qr qrb vdd 0 strongarm
+Xsf cm cm clkb qf qfb vdd 0 strongarm
+Xlat qr clk qrl vdd 0 rlatch
+Xdiv clk shut ckd ckdb ck1 ck1b vdd 0 div4
+.option abstol=1e-10 rshunt=1e9
+.control
+tran {STEP / 2:.3e} {stop:.4e} 0 {STEP:.3e} uic
+wrdata strobe.txt v(dqs_t) v(dqs_c) v(clk)
+quit
+.endc
+.end
+"""
+    return text
+
+
+def strobe_only_delay(corner: Corner, folder: Path, setting: Setting, dvt: dict,
+                      vdd_drop: float = 0.0) -> float:
+    """Pad to clk delay of a burst's first strobe edge in the strobe-only deck."""
+    burst = pattern_burst(8)
+    stop = burst.first_bit + 8 * UI
+    (folder / "strobe.txt").unlink(missing_ok=True)
+    run(strobe_deck(corner, setting, dvt, burst, stop, vdd_drop), folder, "strobe")
+    data = read_wrdata(folder / "strobe.txt", 3)
+    if data[-1, 0] < 0.999 * stop:
+        raise SpiceError(f"{folder}: run stopped at {data[-1, 0]:.4g} s")
+    waves = {"time": data[:, 0], "dqs_t": data[:, 1], "dqs_c": data[:, 2], "clk": data[:, 3]}
+    return strobe_delay(waves, corner.vdd - vdd_drop, burst)
 
 
 def run_lane(corner: Corner, folder: Path, setting: Setting, dvt: dict, bursts: list, stop: float,
@@ -340,7 +396,7 @@ def strobe_delay(waves: dict, vdd: float, burst: Burst) -> float:
     return float(after[0] - pad[0])
 
 
-def burst_words(waves: dict, vdd: float, bursts: list) -> tuple:
+def burst_words(waves: dict, vdd: float, bursts: list, end: float | None = None) -> tuple:
     """Both demux4 words (r0 f0 r1 f1 ...) at every ck1 rise, grouped by burst, and the
     smallest gap between a ck1 rise and a change of any demux4 output."""
     time = waves["time"]
@@ -352,8 +408,8 @@ def burst_words(waves: dict, vdd: float, bursts: list) -> tuple:
     margin = float(np.min(np.abs(edges[:, None] - changes[None, :]))) if changes.size else float(PERIOD)
     groups = []
     for k, burst in enumerate(bursts):
-        end = bursts[k + 1].start if k + 1 < len(bursts) else time[-1]
-        chosen = edges[(edges > burst.start) & (edges < end)]
+        until = bursts[k + 1].start if k + 1 < len(bursts) else (end or time[-1])
+        chosen = edges[(edges > burst.start) & (edges < until)]
         if chosen.size == 0:
             raise SpiceError(f"no ck1 rise in burst {k}")
         groups.append(np.array([measure.bits_at(time, waves[name], chosen, vdd / 2)
@@ -364,9 +420,10 @@ def burst_words(waves: dict, vdd: float, bursts: list) -> tuple:
 WORD_ORDER = ["dr0", "df0", "dr1", "df1", "dr2", "df2", "dr3", "df3"]
 
 
-def compare_bursts(waves: dict, vdd: float, bursts: list) -> dict:
-    """Every bit of every burst, from its first, against the words in fixed order at one slip."""
-    groups, margin = burst_words(waves, vdd, bursts)
+def compare_bursts(waves: dict, vdd: float, bursts: list, end: float | None = None) -> dict:
+    """Every bit of every burst, from its first, against the words in fixed order at one slip.
+    Words read after `end` belong to none of these bursts."""
+    groups, margin = burst_words(waves, vdd, bursts, end)
     errors, bits, slip = measure.compare_bursts(groups, [burst.victim for burst in bursts])
     return {"errors": errors, "bits": bits, "slip": slip, "words": [len(group) for group in groups],
             "ck1_margin": margin}
@@ -443,7 +500,7 @@ def energy_per_bit(waves: dict, corner: Corner, edges: np.ndarray, window: tuple
 DESKEW_PROBE = 32
 TRAIN_SEED = 11
 BURST_WAVES = ["clk", "dqs_t", "dqs_c", "ck1", "dr0", "dr1", "dr2", "dr3", "df0", "df1", "df2", "df3"]
-PRBS_WAVES = ["pad", "ref_r", "ref_f", "outp_r", "outn_r", "outp_f", "outn_f", "qr", "qf",
+PRBS_WAVES = ["dqs_t", "dqs_c", "pad", "ref_r", "ref_f", "outp_r", "outn_r", "outp_f", "outn_f", "qr", "qf",
               "clk", "clkb", "ck1", "dr0", "dr1", "dr2", "dr3", "df0", "df1", "df2", "df3",
               "i_bit", "i_bitq", "i_strobe"]
 
@@ -548,26 +605,19 @@ def bench(corner: Corner) -> dict:
     setting = Setting(values["code_ref_r"], values["code_ref_f"], values["code_trim"],
                       values["code_sdl"], values["code_deskew"])
 
-    note("lane: read bursts")
+    note("lane: three BL16 read bursts and the PRBS7 burst")
     bursts = read_bursts()
-    waves = run_lane(corner, folder / "bursts", setting, dvt, bursts, bursts[-1].last_edge + 1.5e-9,
-                     BURST_WAVES, "lane on three BL16 read bursts with aggressors")
-    burst_result = compare_bursts(waves, corner.vdd, bursts)
+    burst = prbs_burst(start=bursts[-1].last_edge + IDLE)
+    waves = run_lane(corner, folder / "read", setting, dvt, bursts + [burst], burst.last_edge + 1.5e-9,
+                     PRBS_WAVES, "lane on three BL16 read bursts and a PRBS7 burst, with aggressors")
+    burst_result = compare_bursts(waves, corner.vdd, bursts, end=burst.start)
+    result = compare_bursts(waves, corner.vdd, [burst])
     trained = strobe_delay(waves, corner.vdd, bursts[0])
 
-    note("lane: strobe delay with the supply 10 mV low")
-    drop_burst = pattern_burst(TIMING_BITS)
-    drop_waves = run_lane(corner, folder / "supply", setting, dvt, [drop_burst],
-                          drop_burst.first_bit + 8 * UI, ["clk", "dqs_t", "dqs_c"],
-                          "lane on 0101, supply 10 mV low", vdd_drop=VDD_DROP)
-    lowered = strobe_delay(drop_waves, corner.vdd - VDD_DROP, drop_burst)
+    note("lane: strobe path alone, at the supply and 10 mV below it")
+    nominal = strobe_only_delay(corner, folder / "strobe", setting, dvt)
+    lowered = strobe_only_delay(corner, folder / "strobe_low", setting, dvt, VDD_DROP)
 
-    note("lane: PRBS7 run")
-    burst = prbs_burst()
-    stop = burst.last_edge + 1.5e-9
-    waves = run_lane(corner, folder / "prbs", setting, dvt, [burst], stop, PRBS_WAVES,
-                     "lane on PRBS7 with aggressors")
-    result = compare_bursts(waves, corner.vdd, [burst])
     window = (burst.first_bit + 1.5e-9, burst.first_bit + len(burst.victim) * UI)
     eyes = sampler_eyes(waves, corner.vdd, burst, window, curves.sampler)
     pads = pad_eyes(waves, corner.vdd, burst, window)
@@ -590,7 +640,7 @@ def bench(corner: Corner) -> dict:
                "energy_fj_per_bit": energy,
                "pad_eye_height_mv": pad[0] * 1e3, "pad_eye_width_ui": min(e[1] for e in pads.values()),
                "strobe_delay_shortest_ps": shortest * 1e12, "strobe_delay_ps": trained * 1e12,
-               "strobe_delay_per_10mv_ps": (lowered - trained) * 1e12 * 10e-3 / VDD_DROP,
+               "strobe_delay_per_10mv_ps": (lowered - nominal) * 1e12 * 10e-3 / VDD_DROP,
                "aperture_ps": curves.sampler.aperture * 1e12,
                "threshold_r_mv": curves.sampler.threshold["r"] * 1e3,
                "threshold_f_mv": curves.sampler.threshold["f"] * 1e3}
