@@ -17,7 +17,13 @@ def main() -> int:
     span, step = deskew.curve_figures(curve["clkb_ps"])
     figure("clkb_range_ps", span)
     figure("clkb_step_max_ps", step)
-    figure("skew_max_ps", float(curve["skew_ps"].max()))
+
+    spread, worst = deskew.skew_figures(curve["clk_ps"], curve["clkb_ps"])
+    figure("clkb_skew_spread_ps", spread)
+    figure("clkb_skew_max_ps", worst)
+    figure("backward_step_max_ps", max(deskew.backward_step(curve["clk_ps"]),
+                                       deskew.backward_step(curve["clkb_ps"])))
+    figure("delay_code32_ps", float(curve["clk_ps"][32]))
     return 0
 
 

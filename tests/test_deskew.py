@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bogrel import deskew, measure
-from bogrel.deskew import FIRST_RISE, PERIOD, PERIODS, STOP
+from bogrel.deskew import FIRST_RISE, HOLD, PERIOD, PERIODS, SKIPPED, STOP
 from bogrel.spice import SpiceError
 
 VDD = 0.7
@@ -120,19 +120,6 @@ def test_measure_code_reads_both_outputs(tmp_path):
     assert rise == pytest.approx(80e-12, abs=0.05e-12)
     # clkb rises when clk falls, half a period after its own rising edge
     assert fall == pytest.approx(81.5e-12, abs=0.05e-12)
-    assert deskew.skew(path, VDD) == pytest.approx(1.5e-12, abs=0.05e-12)
-
-
-def test_skew_takes_the_worse_crossing_in_both_orders(tmp_path):
-    time = timebase()
-    start = clock(time, 0)
-    clk = clock(time, 80e-12)
-    # 3 ps late on the clkb falling edge, then on the clkb rising edge
-    for name, delay, width in (("fall", 83e-12, 122e-12), ("rise", 80e-12, 128e-12)):
-        clkb = VDD - clock(time, delay, width=width)
-        path = tmp_path / f"skew_{name}.txt"
-        write_wrdata(path, time, start, clk, clkb)
-        assert deskew.skew(path, VDD) == pytest.approx(3e-12, abs=0.05e-12)
 
 
 def test_measure_code_fails_on_missing_or_garbled_output(tmp_path):
@@ -186,3 +173,119 @@ def test_strobe_corners_keep_their_times_past_ten_nanoseconds():
     assert falls == pytest.approx(np.full(falls.size, deskew.EDGE), abs=1e-16)
     starts = times[:-1][np.diff(levels) > 0]
     assert starts == pytest.approx(FIRST_RISE + PERIOD * np.arange(periods + 1), abs=1e-16)
+
+
+def square(time, rises, falls, edge=12e-12):
+    """Wave that rises through VDD/2 at each of rises and falls through it at each of falls."""
+    wave = np.zeros_like(time)
+    for when in rises:
+        wave += np.clip((time - when) / edge + 0.5, 0, 1)
+    for when in falls:
+        wave -= np.clip((time - when) / edge + 0.5, 0, 1)
+    return VDD * wave
+
+
+def sweep_waves(clk_delays, clkb_delays):
+    """Reference, clk and clkb of a sweep whose places have the given delays, one per period."""
+    count = len(clk_delays) // HOLD
+    time = np.arange(0, deskew.sweep_stop(count), STEP)
+    rises = FIRST_RISE + PERIOD * np.arange(count * HOLD + 1)
+    falls = rises + PERIOD / 2
+    reference = square(time, rises, falls)
+    clk_rises = rises[:-1] + np.asarray(clk_delays)
+    clkb_rises = falls[:-1] + np.asarray(clkb_delays)
+    clk = square(time, clk_rises, clk_rises + PERIOD / 2)
+    clkb = VDD - square(time, clkb_rises - PERIOD / 2, clkb_rises)
+    return time, reference, clk, clkb
+
+
+def test_sweep_delays_known_answer():
+    clk = np.repeat([40e-12, 47e-12, 61e-12], HOLD)
+    clkb = np.repeat([41e-12, 46e-12, 63.5e-12], HOLD)
+    # the first periods of each hold settle and are not read
+    for late in range(SKIPPED):
+        clk[late::HOLD] += 9e-12
+        clkb[late::HOLD] -= 9e-12
+    time, reference, out, outb = sweep_waves(clk, clkb)
+    rise = deskew.sweep_delays(time, reference, out, VDD / 2, True, True, 3)
+    fall = deskew.sweep_delays(time, reference, outb, VDD / 2, False, True, 3)
+    assert rise.shape == (3, HOLD - SKIPPED)
+    assert rise.mean(axis=1) == pytest.approx([40e-12, 47e-12, 61e-12], abs=0.05e-12)
+    assert fall.mean(axis=1) == pytest.approx([41e-12, 46e-12, 63.5e-12], abs=0.05e-12)
+
+
+def test_sweep_delays_fail_when_a_hold_has_not_settled():
+    clk = np.repeat([40e-12, 47e-12], HOLD)
+    clk[-1] += 1e-12
+    time, reference, out, _ = sweep_waves(clk, clk)
+    with pytest.raises(SpiceError):
+        deskew.sweep_delays(time, reference, out, VDD / 2, True, True, 2)
+
+
+def test_sweep_delays_fail_on_missing_or_extra_edges():
+    clk = np.repeat([40e-12, 47e-12], HOLD)
+    time, reference, out, _ = sweep_waves(clk, clk)
+    with pytest.raises(SpiceError):
+        deskew.sweep_delays(time, reference, out, VDD / 2, True, True, 3)
+    glitch = out.copy()
+    inside = (time > FIRST_RISE + 1.6 * PERIOD) & (time < FIRST_RISE + 1.62 * PERIOD)
+    glitch[inside] = VDD - glitch[inside]
+    with pytest.raises(SpiceError):
+        deskew.sweep_delays(time, reference, glitch, VDD / 2, True, True, 2)
+    with pytest.raises(SpiceError):
+        deskew.sweep_delays(time, reference, np.zeros_like(time), VDD / 2, True, True, 2)
+
+
+def test_sweep_deck_steps_every_code_in_one_run(tmp_path):
+    corner = deskew.Corner(name="tt", header=tmp_path / "h.sp", netlist=tmp_path / "n.sp",
+                           workdir=tmp_path, vdd=VDD, vddq=0.5, rscale=1, cscale=1, temp=25,
+                           seed=None)
+    text = deskew.sweep_deck(corner)
+    assert text.count("\ntran ") == 1
+    assert text.count("\nwrdata ") == 1
+    steps = deskew.code_steps([36, 37], VDD)
+    # 100100 to 100101: only c0 moves, half a period into the second hold
+    change = deskew.hold_start(1)
+    assert change == pytest.approx(FIRST_RISE + (HOLD + 0.5) * PERIOD)
+    lines = {line.split()[0]: line for line in steps.splitlines()}
+    values = [float(word) for word in lines["Vc0"].split("pwl(")[1].rstrip(")").split()]
+    assert values == pytest.approx([0, 0, change - deskew.CODE_EDGE / 2, 0,
+                                    change + deskew.CODE_EDGE / 2, VDD])
+    assert lines["Vc5"].endswith(f"dc {VDD}")
+    assert lines["Vc1"].endswith("dc 0")
+    with pytest.raises(SpiceError):
+        deskew.code_steps([3, 64], VDD)
+
+
+def test_backward_step_known_answer_in_both_orders():
+    delays = 50 + 1.2 * np.arange(64)
+    assert deskew.backward_step(delays) == 0
+    delays[32:] -= 1.2 + 0.45
+    assert deskew.backward_step(delays) == pytest.approx(0.45)
+    # a falling curve steps backwards when it rises
+    assert deskew.backward_step(delays[::-1]) == pytest.approx(0.45)
+    delays[16:] -= 1.2 + 0.8
+    assert deskew.backward_step(delays) == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        deskew.backward_step(np.full(64, 50.0))
+    with pytest.raises(ValueError):
+        deskew.backward_step([50.0, np.nan, 52.0])
+
+
+def test_skew_figures_known_answer():
+    clk = 50 + 1.0 * np.arange(64)
+    clkb = clk + np.linspace(-3.7, 1.3, 64)
+    spread, worst = deskew.skew_figures(clk, clkb)
+    assert spread == pytest.approx(5.0)
+    assert worst == pytest.approx(3.7)
+    # clkb late by more than it is ever early, and the curves swapped
+    spread, worst = deskew.skew_figures(clkb, clk)
+    assert spread == pytest.approx(5.0)
+    assert worst == pytest.approx(3.7)
+    spread, worst = deskew.skew_figures(clk, clk + 2.5)
+    assert spread == pytest.approx(0.0)
+    assert worst == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        deskew.skew_figures(clk, clkb[:63])
+    with pytest.raises(ValueError):
+        deskew.skew_figures(clk, np.where(np.arange(64) == 9, np.nan, clkb))
