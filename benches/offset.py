@@ -1,5 +1,6 @@
 """Sampler offset before and after the trim loop, over the fixed mismatch seeds."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -22,6 +23,10 @@ def main() -> None:
     spice.figure("residual_mv", max(r.residual for r in results) * 1e3)
     spice.figure("before_mv", max(r.before for r in results) * 1e3)
     spice.figure("seeds", len(results))
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.note(f"offset: {sum(r.runs for r in results)} ngspice runs, "
+               f"{(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes in the workers")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Sampler offset on transistors: trip code, trim loop and residual for one mismatch draw."""
 
+import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,17 +16,26 @@ CODES = 256
 CODE_FIX = 64
 START_DISTANCE = 8
 RESOLUTION = 0.1e-3
-WINDOW = 2e-3
+FIX_HALF = 1.59e-3
+FIX_SHIFT = -0.5e-3
+TRIP_HALF = 4
+PREAMP_GAIN = 1.7
+LSB = 0.5 / CODES
 
 PERIOD = 250e-12
 FIRST_EDGE = 30e-12
 CLOCK_EDGE = 15e-12
 READ_AFTER = 120e-12
 LEAD_IN = 1
-STEP = 4e-12
+STEPS = (5e-12, 4e-12, 2e-12)
 SOURCE_OHMS = 1e3
 DQ_OHMS = 50.0
 UNDECIDED = 0.25
+LATCH_NODES = ("q", "qb", "qr")
+LATCH_MATCH = 0.05
+WORD_ABOVE = 4
+WORD_BELOW = 6
+WORD_BELOW_ONES = 5
 
 
 @dataclass(frozen=True)
@@ -47,13 +57,16 @@ class Held:
     vfix: float
     reference: float
     input: float
+    first: int | None = None
 
 
 def read_held(values: dict, edges: int, vdd: float, lead_in: int = LEAD_IN) -> Held:
     """Decisions after the lead-in edges and the levels of one held run, from its measures.
 
     A q between the rails means the sampler did not decide or the run went
-    wrong, and is never read as a bit.
+    wrong, and is never read as a bit. The first decision after the
+    operating point is kept apart, and left as None when it sits between
+    the rails.
     """
     samples = []
     for n in range(lead_in, edges):
@@ -71,7 +84,61 @@ def read_held(values: dict, edges: int, vdd: float, lead_in: int = LEAD_IN) -> H
         if key not in values or not np.isfinite(values[key]) or not (0 <= values[key] <= vdd):
             raise spice.SpiceError(f"{key} is missing or not a level")
         levels.append(values[key])
-    return Held(samples, *levels)
+    first = values["q0"] / vdd if "q0" in values else np.nan
+    first = int(first > 0.5) if abs(first - 0.5) >= UNDECIDED else None
+    return Held(samples, *levels, first)
+
+
+NODE_ROW = re.compile(r"^(\S+)\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+
+
+def read_operating_point(text: str) -> dict:
+    """Node voltages of the initial transient solution in an ngspice batch log.
+
+    Branch currents are left out. A row that does not parse raises, so a
+    garbled table never seeds the next run.
+    """
+    lines = [line.strip() for line in text.splitlines()]
+    try:
+        start = lines.index("Initial Transient Solution")
+        header = next(n for n in range(start, len(lines))
+                      if lines[n].split()[:2] == ["Node", "Voltage"])
+    except (ValueError, StopIteration):
+        raise spice.SpiceError("no initial transient solution in the log") from None
+    points = {}
+    for line in lines[header + 1:]:
+        if not line:
+            break
+        if set(line) <= set("- "):
+            continue
+        found = NODE_ROW.match(line)
+        if not found:
+            raise spice.SpiceError(f"unparsed operating point row '{line}'")
+        if "#" not in found.group(1):
+            points[found.group(1).lower()] = float(found.group(2))
+    if not points:
+        raise spice.SpiceError("the initial transient solution has no nodes")
+    return points
+
+
+def nodeset(points: dict) -> str:
+    """A .nodeset card for the nodes that no source fixes."""
+    cards = [f"v({node})={value:.6g}" for node, value in points.items()
+             if node not in ("vdd", "vddq") and not node.endswith("_src")]
+    lines = [" ".join(cards[n:n + 6]) for n in range(0, len(cards), 6)]
+    return ".nodeset " + "\n+ ".join(lines)
+
+
+def same_latch(points: dict, start: dict) -> bool:
+    """True when the output latch nodes of two operating points agree."""
+    return all(abs(points.get(node, np.inf) - start[node]) < LATCH_MATCH
+               for node in LATCH_NODES if node in start)
+
+
+def settled(samples, size: int = SAMPLES) -> bool:
+    """True when the samples still to come can no longer turn the vote of the whole word."""
+    ones = int(np.count_nonzero(samples))
+    return 2 * ones > size or 2 * (len(samples) - ones) >= size
 
 
 def clock_pwl(edges: int, vdd: float) -> str:
@@ -88,7 +155,10 @@ class Chain:
 
     Every run starts from its own operating point with the code, select and
     dq level already in place, so the reference and the preamp are settled
-    by construction and no settling time is simulated.
+    by construction and no settling time is simulated. The first run at a
+    code finds its operating point by gmin stepping. Later runs at that code
+    start Newton from the stored solution nearest in level, which takes
+    about 10 iterations against about 160.
     """
 
     def __init__(self, corner: spice.Corner, mismatch: Mismatch, folder: Path, levels=()):
@@ -98,13 +168,17 @@ class Chain:
         self.levels = levels
         self.runs = 0
         self.cache = {}
+        self.points = {}
+        self.step = 0
+        self.firsts = {}
         # rlatch is not among the cells that the configuration hands this bench, so the
         # project's own file is read unless the netlist already holds it
         netlist = corner.netlist.read_text().lower() if corner.netlist.exists() else ""
         self.rlatch = "" if ".subckt rlatch" in netlist else \
             f".include {spice.ROOT / 'cells' / 'rlatch.sp'}\n"
 
-    def deck(self, code: int, dq: float | None, edges: int, step: float = STEP) -> str:
+    def deck(self, code: int, dq: float | None, edges: int, step: float = STEPS[0],
+             start: dict | None = None) -> str:
         c, m = self.corner, self.mismatch
         bits = [(code >> k) & 1 for k in range(8)]
         select = (1, 0) if dq is None else (0, 1)
@@ -147,7 +221,7 @@ class Chain:
         lines.append("Xnext q clk qr vdd 0 rlatch")
         lines.append("")
 
-        # a 4 ps step keeps trip levels within 0.1 mV of a 2 ps step at 40 % less CPU time
+        # a 5 ps step keeps trip levels within 0.1 mV of a 2 ps step at half the CPU time
         lines.append(f".tran {step * 1e12:g}p {stop * 1e12:.3f}p")
         for n in range(edges):
             at = FIRST_EDGE + n * PERIOD + READ_AFTER
@@ -155,6 +229,9 @@ class Chain:
         lines.append(f".meas tran vfix_level find v(vfix) at={FIRST_EDGE * 1e12 / 2:.3f}p")
         lines.append(f".meas tran ref_level find v(ref) at={FIRST_EDGE * 1e12 / 2:.3f}p")
         lines.append(f".meas tran inp_level find v(in) at={FIRST_EDGE * 1e12 / 2:.3f}p")
+        # a cold start goes straight to gmin stepping, because plain Newton from
+        # zero never converged on this chain and only cost 100 iterations first
+        lines.append(nodeset(start) if start else ".option noopiter")
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
@@ -171,35 +248,78 @@ class Chain:
             if not 0 <= code < CODES:
                 raise ValueError(f"code {code} is outside the reference DAC")
             edges = lead_in + count
-            name = f"run{self.runs:03d}"
-            self.runs += 1
             measures = [f"q{n}" for n in range(edges)] + ["vfix_level", "ref_level", "inp_level"]
-            try:
-                values = spice.run(self.deck(code, dq, edges), self.folder / name, "chain",
-                                   measures)
-            except spice.SpiceError as error:
-                # a few runs at ff_m20c stop on a too small time step at the first clock
-                # edge; the same run at half the step goes through
-                log = self.folder / name / "chain.log"
-                text = str(error) + (log.read_text() if log.exists() else "")
-                if "Timestep too small" not in text:
-                    raise
-                values = spice.run(self.deck(code, dq, edges, STEP / 2),
-                                   self.folder / f"{name}_fine", "chain", measures)
+            start = self.nearest(code, dq)
+            values, points = self.simulate(code, dq, edges, measures, start)
+            if start is not None and not same_latch(points, start):
+                # a warm start that leaves the latch state it started from is run
+                # again from scratch
+                values, points = self.simulate(code, dq, edges, measures, None)
+            self.points[key[:2]] = points
             self.cache[key] = read_held(values, edges, self.corner.vdd, lead_in)
+            if dq is None and self.cache[key].first is not None:
+                self.firsts[code] = self.cache[key].first
         return self.cache[key]
+
+    def nearest(self, code: int, dq: float | None) -> dict | None:
+        """The stored operating point at the same code, same select and nearest level first.
+
+        A point at another code is never used, because Newton from there did
+        not converge in any run tried and fell back to gmin stepping after 100
+        wasted iterations.
+        """
+        keys = [key for key in self.points if key[0] == code]
+        if not keys:
+            return None
+
+        def distance(key):
+            other = key[1]
+            if (other is None) != (dq is None):
+                return (1, 0.0)
+            return (0, 0.0 if dq is None else abs(other - dq))
+
+        return self.points[min(keys, key=distance)]
+
+    def simulate(self, code: int, dq: float | None, edges: int, measures: list,
+                 start: dict | None) -> tuple:
+        name = f"run{self.runs:03d}"
+        self.runs += 1
+        folder = self.folder / name
+        while True:
+            try:
+                values = spice.run(self.deck(code, dq, edges, STEPS[self.step], start), folder,
+                                   "chain", measures)
+                break
+            except spice.SpiceError as error:
+                # at ff_m20c most runs stop at the first clock edge on a too small
+                # time step at 5 ps, and a few at 4 ps; the run is repeated at the
+                # next smaller step, which the chain then keeps
+                log = folder / "chain.log"
+                text = str(error) + (log.read_text() if log.exists() else "")
+                if "Timestep too small" not in text or self.step + 1 == len(STEPS):
+                    raise
+                self.step += 1
+                folder = self.folder / f"{name}_step{self.step}"
+        log = folder / "chain.log"
+        if not log.exists():
+            raise spice.SpiceError(f"{name}: no log")
+        return values, read_operating_point(log.read_text())
 
     def decide(self, code: int, dq: float | None = None) -> int:
         """The sampler's decision in a short held run: 1 when its input is above the reference."""
         return self.held(code, dq).samples[-1]
 
-    def word(self, code: int) -> list:
-        """The 8 samples of one word on vfix with the code held.
+    def word(self, code: int, edges: int = SAMPLES) -> list:
+        """The samples of one word on vfix with the code held, up to where its vote is settled.
 
         A word has no lead-in: its first sample comes from the DC solution,
-        and the other seven outvote it.
+        and the other seven outvote it. A run of `edges` samples whose vote
+        can still turn is run again with the whole word.
         """
-        return self.held(code, None, SAMPLES, lead_in=0).samples
+        samples = self.held(code, None, edges, lead_in=0).samples
+        if edges < SAMPLES and not settled(samples):
+            samples = self.held(code, None, SAMPLES, lead_in=0).samples
+        return samples
 
 
 def bisect(rises, low, high, resolution, floor=-np.inf, ceiling=np.inf, widen: int = 8):
@@ -207,18 +327,25 @@ def bisect(rises, low, high, resolution, floor=-np.inf, ceiling=np.inf, widen: i
 
     The ends of the first window are run only when the bisection reaches
     them. A window that misses the flip is moved outwards with its width
-    doubled each time, never past floor or ceiling.
+    doubled each time, never past floor or ceiling, and its far end is run
+    before anything inside it, so a flip far outside costs one run a window.
     """
     integer = isinstance(low, (int, np.integer)) and isinstance(high, (int, np.integer))
     width = high - low
     known_low = known_high = False
-    for _ in range(widen):
+
+    def narrow():
+        nonlocal low, high, known_low, known_high
         while high - low > resolution:
             middle = (low + high) // 2 if integer else 0.5 * (low + high)
             if rises(middle):
                 high, known_high = middle, True
             else:
                 low, known_low = middle, True
+
+    for _ in range(widen):
+        if known_low == known_high:
+            narrow()
         if not known_low:
             if rises(low):
                 if low <= floor:
@@ -235,6 +362,7 @@ def bisect(rises, low, high, resolution, floor=-np.inf, ceiling=np.inf, widen: i
                 low, known_low, high = high, True, min(ceiling, high + width)
                 continue
             known_high = True
+        narrow()
         return low, high
     raise spice.SpiceError(f"no flip found after {widen} windows")
 
@@ -246,6 +374,31 @@ def trip_code(decide, guess: int = CODE_FIX, half: int = 32) -> int:
     """
     low, high = max(0, guess - half), min(CODES - 1, guess + half)
     return int(bisect(lambda code: 1 - decide(code), low, high, 1, 0, CODES - 1)[1])
+
+
+def guess_code(mismatch: Mismatch) -> int:
+    """Trip code expected from the pairs' threshold offsets, to centre the first bracket.
+
+    The StrongARM's pair is referred to the input through the preamp gain.
+    """
+    volts = (mismatch.preamp_inp - mismatch.preamp_inn
+             + (mismatch.strongarm_inp - mismatch.strongarm_inn) / PREAMP_GAIN)
+    return int(np.clip(np.floor(CODE_FIX + 1 - volts / LSB), 0, CODES - 1))
+
+
+def word_edges(code: int, trip: int, firsts: dict) -> int:
+    """Samples to run for a word so that its vote is settled in most cases.
+
+    Above the trip four 0s settle it. Below, the first sample after the
+    operating point is 1 far from the trip and 0 close to it, so five
+    samples are run where a code at or above this one, still below the
+    trip, has already given a first 1, and six otherwise.
+    """
+    if code >= trip:
+        return WORD_ABOVE
+    if any(first == 1 for other, first in firsts.items() if code <= other < trip):
+        return WORD_BELOW_ONES
+    return WORD_BELOW
 
 
 def trim_loop(word, start: int, wait: int = WAIT_REFDAC) -> LoopResult:
@@ -290,9 +443,13 @@ def measure(corner: spice.Corner, mismatch: Mismatch, folder: Path, seed: int = 
     DAC(64) are read from the chain's own runs.
     """
     chain = chain or Chain(corner, mismatch, folder, levels)
-    trip = trip_code(chain.decide)
+    trip = trip_code(chain.decide, guess_code(mismatch), TRIP_HALF)
     start = int(np.clip(trip + start_side * START_DISTANCE, 0, CODES - 1))
-    loop = trim_loop(chain.word, start)
+
+    def word(code):
+        return chain.word(code, word_edges(code, trip, chain.firsts))
+
+    loop = trim_loop(word, start)
     if loop.timed_out:
         raise spice.SpiceError(f"seed {seed}: the trim loop timed out at code {loop.code}")
 
@@ -301,16 +458,26 @@ def measure(corner: spice.Corner, mismatch: Mismatch, folder: Path, seed: int = 
     def decide_trimmed(level):
         return chain.decide(loop.code, level)
 
-    level_trimmed = trip_level(decide_trimmed, fix.vfix, WINDOW)
+    # the trip at the held code lies within a step of vfix, on the side set by
+    # where the code sits against the trip code, and vfix is the level of code 64
+    step = fix.vfix / CODE_FIX
+    centre = fix.vfix + (loop.code - trip + 0.5) * step
+    level_trimmed = trip_level(decide_trimmed, centre, 0.8 * step)
 
-    # the offset seen at the trimmed code places the window at code 64
-    at_fix = chain.held(CODE_FIX)
-    guess = at_fix.reference + level_trimmed - fix.reference
-
+    # the offset seen at the trimmed code places the window at code 64, and
+    # DAC(64) is read from the window's first run, which holds the centre.
+    # The trip at code 64 came out below that guess on nearly every seed at
+    # tt and ss_105c, by up to 2 mV at ss_105c, so the window is moved down
+    # and made as wide as five runs allow.
     def decide_fix(level):
         return chain.decide(CODE_FIX, level)
 
-    level_fix = trip_level(decide_fix, guess, WINDOW / 2)
+    if loop.code == CODE_FIX:
+        at_fix, level_fix = fix, level_trimmed
+    else:
+        centre = level_trimmed + (CODE_FIX - loop.code) * step + FIX_SHIFT
+        level_fix = trip_level(decide_fix, centre, FIX_HALF)
+        at_fix = chain.held(CODE_FIX, centre)
     return SeedResult(seed, mismatch, trip, start, loop, fix.vfix, at_fix.reference,
                       abs(level_trimmed - fix.vfix), abs(level_fix - at_fix.reference),
                       level_trimmed, level_fix, chain.runs)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from bogrel import offset
+from bogrel.calibrate import vote
 from bogrel.spice import SpiceError
 
 LSB = 0.5 / 256
@@ -16,6 +17,7 @@ class Comparator:
         self.vfix = vfix
         self.lsb = lsb
         self.runs = 0
+        self.firsts = {}
 
     def reference(self, code):
         return code * self.lsb
@@ -29,8 +31,8 @@ class Comparator:
     def decide(self, code, dq=None):
         return self.held(code, dq).samples[-1]
 
-    def word(self, code):
-        return self.held(code, None, offset.SAMPLES, 0).samples
+    def word(self, code, edges=offset.SAMPLES):
+        return self.held(code, None, edges, 0).samples
 
 
 def run_measure(volts, side=1):
@@ -60,11 +62,47 @@ def test_trip_code_takes_few_runs():
     assert chain.runs <= 7
 
 
+@pytest.mark.parametrize("volts", [7.3e-3, -7.3e-3, 0.0])
+def test_trip_code_from_a_good_guess_takes_fewer_runs(volts):
+    chain = Comparator(volts)
+    guess = offset.guess_code(offset.Mismatch(preamp_inp=volts))
+    assert offset.trip_code(chain.decide, guess, offset.TRIP_HALF) == offset.trip_code(
+        Comparator(volts).decide)
+    assert chain.runs <= 4
+
+
+@pytest.mark.parametrize("guess", [40, 90])
+def test_trip_code_from_a_wrong_guess_widens(guess):
+    assert offset.trip_code(Comparator(7.3e-3).decide, guess, offset.TRIP_HALF) == 61
+
+
+def test_guess_refers_the_strongarm_through_the_preamp():
+    assert offset.guess_code(offset.Mismatch()) == 65
+    assert offset.guess_code(offset.Mismatch(preamp_inp=7.3e-3)) == 61
+    assert offset.guess_code(offset.Mismatch(preamp_inn=7.3e-3)) == 68
+    assert offset.guess_code(offset.Mismatch(strongarm_inp=offset.PREAMP_GAIN * 7.3e-3)) == 61
+    assert offset.guess_code(offset.Mismatch(strongarm_inn=offset.PREAMP_GAIN * 7.3e-3)) == 68
+    assert offset.guess_code(offset.Mismatch(preamp_inn=1.0)) == offset.CODES - 1
+
+
 # trip level
 @pytest.mark.parametrize("trip", [0.125, 0.1263, 0.131, 0.110])
 def test_trip_level_to_resolution(trip):
     found = offset.trip_level(lambda level: int(level > trip), 0.125, 2e-3)
     assert abs(found - trip) <= offset.RESOLUTION / 2
+
+
+@pytest.mark.parametrize("trip", [0.118, 0.132])
+def test_trip_level_far_outside_the_window_costs_one_run_a_window(trip):
+    levels = []
+
+    def decide(level):
+        levels.append(level)
+        return int(level > trip)
+
+    found = offset.trip_level(decide, 0.125, 1e-3)
+    assert abs(found - trip) <= offset.RESOLUTION / 2
+    assert len(levels) <= 16
 
 
 def test_trip_level_with_a_swapped_sign_raises():
@@ -89,6 +127,49 @@ def test_loop_votes_by_majority():
     def word(code):
         return [1, 1, 1, 0, 0, 0, 0, 0] if code >= 70 else [1, 1, 1, 1, 1, 0, 0, 0]
     assert offset.trim_loop(word, 62).code == 70
+
+
+# words cut short
+@pytest.mark.parametrize("samples, done", [
+    ([0, 0, 0, 0], True), ([1, 0, 0, 0], False), ([1, 0, 0, 0, 0], True),
+    ([0, 1, 1, 1, 1], False), ([0, 1, 1, 1, 1, 1], True), ([1, 1, 1, 1, 1], True),
+    ([0, 1, 0, 1, 0, 1], False), ([0, 1, 0, 1, 0, 1, 0, 1], True)])
+def test_settled_only_when_the_rest_cannot_turn_the_vote(samples, done):
+    assert offset.settled(samples) == done
+    if done:
+        for rest in ([0] * (8 - len(samples)), [1] * (8 - len(samples))):
+            assert vote(samples) == vote(samples + rest)
+
+
+def short_chain(tmp_path, pattern):
+    chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path)
+    counts = []
+
+    def held(code, dq=None, count=1, lead_in=1):
+        counts.append(count)
+        return offset.Held(pattern[:count], 0.125, 0.125, 0.125)
+
+    chain.held = held
+    return chain, counts
+
+
+def test_word_stops_where_the_vote_is_settled(tmp_path):
+    chain, counts = short_chain(tmp_path, [0, 1, 1, 1, 1, 1, 1, 1])
+    assert chain.word(60, 6) == [0, 1, 1, 1, 1, 1]
+    assert counts == [6]
+
+
+def test_word_runs_whole_when_the_vote_can_still_turn(tmp_path):
+    chain, counts = short_chain(tmp_path, [0, 1, 0, 1, 0, 1, 0, 1])
+    assert chain.word(64, 4) == [0, 1, 0, 1, 0, 1, 0, 1]
+    assert counts == [4, 8]
+
+
+def test_loop_with_short_words_holds_the_trip_code():
+    for side in (1, -1):
+        chain = Comparator(-11.9e-3)
+        result = offset.measure(None, offset.Mismatch(), None, 0, side, chain=chain)
+        assert result.loop.code == result.trip
 
 
 # whole seed on paper
@@ -126,6 +207,19 @@ def test_read_held_refuses_an_undecided_or_garbled_q(levels):
         offset.read_held(values(levels), 2, 0.7)
 
 
+@pytest.mark.parametrize("level, first", [(0.0, 0), (0.7, 1), (0.35, None)])
+def test_read_held_keeps_the_first_decision_apart(level, first):
+    held = offset.read_held(values([level, 0.7]), 2, 0.7)
+    assert held.samples == [1] and held.first == first
+
+
+@pytest.mark.parametrize("code, firsts, edges", [
+    (62, {}, 4), (61, {61: 0}, 4), (60, {}, 6), (60, {61: 0}, 6), (60, {60: 1}, 5),
+    (55, {58: 1}, 5), (58, {55: 1}, 6), (55, {61: 1}, 6), (55, {62: 1}, 6)])
+def test_word_edges(code, firsts, edges):
+    assert offset.word_edges(code, 61, firsts) == edges
+
+
 def test_read_held_refuses_missing_output():
     found = values([0.0, 0.7])
     del found["q1"]
@@ -160,22 +254,107 @@ def fake_corner(tmp_path):
                                0.7, 0.5, 1.0, 1.0, 25.0, None)
 
 
-def test_held_retries_a_too_small_time_step_at_half_the_step(tmp_path, monkeypatch):
-    decks = []
+TABLE = """Initial Transient Solution
+--------------------------
 
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+b0_src                                       0
+b0                                 1.17224e-09
+xsa.an                              5.7487e-09
+q                                     {q}
+qb                                    0.337137
+qr                                    0.338164
+vdd#branch                        -0.000104952
+
+ Reference value :  3.28000e-11
+"""
+
+
+def logged_run(decks, q=(0.337137,), fail=()):
+    """A stand-in for spice.run that leaves an ngspice log with an operating point."""
     def run(deck, folder, name, measures=()):
         decks.append(deck)
-        if len(decks) == 1:
-            folder.mkdir(parents=True)
-            (folder / "chain.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.78e-11")
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(decks) in fail:
+            (folder / "chain.log").write_text("doAnalyses: TRAN:  Timestep too small")
             raise SpiceError("chain: ngspice exit code 1, see chain.log")
+        level = q[min(len(decks), len(q)) - 1]
+        (folder / "chain.log").write_text(TABLE.format(q=level))
         return values([0.0, 0.7])
+    return run
 
-    monkeypatch.setattr(offset.spice, "run", run)
+
+def test_read_operating_point():
+    points = offset.read_operating_point(TABLE.format(q=0.337137))
+    assert points == {"vdd": 0.7, "b0_src": 0.0, "b0": 1.17224e-09, "xsa.an": 5.7487e-09,
+                      "q": 0.337137, "qb": 0.337137, "qr": 0.338164}
+
+
+@pytest.mark.parametrize("text", ["", "Initial Transient Solution\n",
+                                  TABLE.format(q="0.33x"), TABLE.format(q="")])
+def test_read_operating_point_refuses_a_missing_or_garbled_table(text):
+    with pytest.raises(SpiceError):
+        offset.read_operating_point(text)
+
+
+def test_nodeset_leaves_out_the_sources():
+    card = offset.nodeset(offset.read_operating_point(TABLE.format(q=0.337137)))
+    assert card.startswith(".nodeset v(b0)=1.17224e-09 v(xsa.an)=5.7487e-09 v(q)=0.337137")
+    assert "vdd" not in card and "_src" not in card
+
+
+def test_second_run_at_a_code_starts_from_the_first(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(offset.spice, "run", logged_run(decks))
+    chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path)
+    chain.held(64)
+    chain.held(64, 0.126)
+    chain.held(65)
+    assert ".option noopiter" in decks[0] and ".nodeset" not in decks[0]
+    assert ".nodeset" in decks[1] and "v(q)=0.337137" in decks[1]
+    assert ".option noopiter" in decks[2] and ".nodeset" not in decks[2]
+
+
+def test_same_latch():
+    start = {"q": 0.337, "qb": 0.337, "qr": 0.338, "outp": 0.16}
+    assert offset.same_latch({"q": 0.34, "qb": 0.33, "qr": 0.338, "outp": 0.3}, start)
+    assert not offset.same_latch({"q": 0.0, "qb": 0.7, "qr": 0.0}, start)
+    assert not offset.same_latch({"q": 0.337, "qb": 0.337}, start)
+
+
+def test_warm_start_on_another_latch_state_is_run_again_cold(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(offset.spice, "run", logged_run(decks, q=(0.337137, 0.7, 0.337137)))
+    chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path)
+    chain.held(64)
+    chain.held(64, 0.126)
+    assert len(decks) == 3
+    assert ".nodeset" in decks[1] and ".option noopiter" in decks[2]
+    assert chain.points[(64, 0.126)]["q"] == pytest.approx(0.337137)
+
+
+def test_held_retries_a_too_small_time_step_at_the_next_step_and_keeps_it(tmp_path,
+                                                                         monkeypatch):
+    decks = []
+    monkeypatch.setattr(offset.spice, "run", logged_run(decks, fail=(1,)))
     chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path)
     assert chain.held(64).samples == [1]
-    assert f".tran {offset.STEP * 1e12:g}p" in decks[0]
-    assert f".tran {offset.STEP * 0.5e12:g}p" in decks[1]
+    chain.held(70)
+    assert [deck.count(".tran 5p") for deck in decks] == [1, 0, 0]
+    assert [deck.count(".tran 4p") for deck in decks] == [0, 1, 1]
+    assert (tmp_path / "run000_step1" / "chain.log").exists()
+
+
+def test_held_gives_up_after_the_smallest_step(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(offset.spice, "run", logged_run(decks, fail=(1, 2, 3, 4)))
+    chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path)
+    with pytest.raises(SpiceError):
+        chain.held(64)
+    assert len(decks) == len(offset.STEPS)
+    assert ".tran 2p" in decks[-1]
 
 
 def test_held_passes_other_ngspice_failures_on(tmp_path, monkeypatch):
