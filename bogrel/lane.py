@@ -509,10 +509,9 @@ def trip_codes(corner: Corner, folder: Path, dvt: dict) -> dict:
     """Fractional trip codes of both samplers on vfix, by bisection at held codes."""
     trips = {}
     for side in "rf":
-        chain = offset.Chain(corner, offset.Mismatch(dvt[f"{side}p_p"], dvt[f"{side}p_n"],
-                                                     dvt[f"{side}s_p"], dvt[f"{side}s_n"]),
-                             folder / side)
-        trips[side] = offset.trip_code(chain.decide) - 0.5
+        mismatch = offset.Mismatch(dvt[f"{side}p_p"], dvt[f"{side}p_n"], dvt[f"{side}s_p"], dvt[f"{side}s_n"])
+        chain = offset.Chain(corner, mismatch, folder / side)
+        trips[side] = offset.trip_code(chain.decide, offset.guess_code(mismatch), offset.TRIP_HALF) - 0.5
     return trips
 
 
