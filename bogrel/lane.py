@@ -21,6 +21,7 @@ DEVICES = ("rp_p", "rp_n", "rs_p", "rs_n", "fp_p", "fp_n", "fs_p", "fs_n", "rx_t
 BITS = 256
 BURST_BITS = 16
 IDLE = 4e-9
+PRBS_GAP = 2e-9
 START = 5.0e-9
 DRIVER = 40.0
 GATE_R = 200.0
@@ -606,7 +607,7 @@ def bench(corner: Corner) -> dict:
 
     note("lane: three BL16 read bursts and the PRBS7 burst")
     bursts = read_bursts()
-    burst = prbs_burst(start=bursts[-1].last_edge + IDLE)
+    burst = prbs_burst(start=bursts[-1].last_edge + PRBS_GAP)
     waves = run_lane(corner, folder / "read", setting, dvt, bursts + [burst], burst.last_edge + 1.5e-9,
                      PRBS_WAVES, "lane on three BL16 read bursts and a PRBS7 burst, with aggressors")
     burst_result = compare_bursts(waves, corner.vdd, bursts, end=burst.start)
