@@ -8,12 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from .measure import crossings, curve_figures
-from .spice import Corner, SpiceError, deck_prelude, note, read_wrdata, run, write_spiceinit
+from .spice import ROOT, Corner, SpiceError, deck_prelude, note, read_wrdata, run, write_spiceinit
 
 PERIOD = 250e-12
 CODES = 256
 WORKERS = 2
-CHUNK = 16
 
 # sdl runs
 DRIVE_EDGE = 20e-12
@@ -26,9 +25,18 @@ MEASURED_EDGE = 2
 PAIRING_TOLERANCE = 50e-12
 RISE_FALL_TOLERANCE = 15e-12
 BIT_RESISTANCE = 1e3
-FANOUT = 8
-FANOUT_INPUT = 0.5e-15
-FANOUT_WIRE = 20e-15
+FAR_BANK = 1e-15
+
+# code sweep
+BIT_EDGE = 20e-12
+SETTLE = 60e-12
+CARRY_SETTLES = {2: 250e-12, 3: 500e-12, 5: 1e-9}
+SLOT_MARGIN = 1.05
+SWEEP_MAX_STEPS = (4e-12, 2e-12)
+ENDS_PERIODS = 8
+SWEEP_CHUNKS = 2
+SUPPLY_DROP = 10e-3
+SENSITIVITY_CODES = (0, 128)
 
 # pad strobe
 DRIVER = 40.0
@@ -37,7 +45,6 @@ PAD_CAP = 0.25e-12
 PAD_EDGE = 50e-12
 DUTY_PERIODS = 8
 DUTY_SETTLE = 3
-
 
 
 def code_bits(code: int, width: int) -> list[int]:
@@ -55,16 +62,36 @@ def bit_sources(prefix: str, code: int, width: int, vdd: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-def fanout_load(node: str) -> str:
-    """Eight deskew inputs, each taken as its gate capacitance, and the strobe wire.
-
-    The wire is the lane's fan-out across the byte, two sections of 10 fF: with
-    only 5 fF here the bench passed a line whose output stage could not swing
-    the lane's strobe at ss_105c.
-    """
-    lines = [f"Cfan{k} {node} vss {{{FANOUT_INPUT * 1e15:g}f*cscale}}" for k in range(FANOUT)]
-    lines.append(f"Cwire {node} vss {{{FANOUT_WIRE * 1e15:g}f*wscale*cscale}}")
+def stepped_bit_sources(prefix: str, codes, changes, width: int, vdd: float) -> str:
+    """Code bits that step through codes, the k-th change at changes[k - 1]."""
+    codes = list(codes)
+    if len(changes) != len(codes) - 1:
+        raise ValueError(f"{len(codes)} codes need {len(codes) - 1} change times, not {len(changes)}")
+    bits = [code_bits(code, width) for code in codes]
+    lines = []
+    for k in range(width):
+        points = [(0.0, bits[0][k])]
+        for change, before, after in zip(changes, bits, bits[1:]):
+            if before[k] != after[k]:
+                points += [(change, before[k]), (change + BIT_EDGE, after[k])]
+        pwl = " ".join(f"{time * 1e12:.1f}p {vdd * bit:.4f}" for time, bit in points)
+        lines.append(f"V{prefix}{k} {prefix}s{k} 0 pwl({pwl})")
+        lines.append(f"R{prefix}{k} {prefix}s{k} {prefix}{k} {BIT_RESISTANCE:g}")
     return "\n".join(lines) + "\n"
+
+
+def lane_load(node: str) -> str:
+    """The lane's strobe fan-out on node, with the bit's own deskew input at its far end.
+
+    The far deskew is its input inverter loaded by its first bank at mid code, as
+    strobe_fanout models the seven others. With the whole deskew cell there the
+    operating point failed at ff_m20c and ss_m20c_rlo whatever its code and options.
+    """
+    return (f".include {ROOT / 'channel' / 'fanout.sp'}\n"
+            f"Xfan {node} far vdd vss strobe_fanout\n"
+            "Nfarp far_b far vdd vdd pmos_slvt l=21n nfin=1\n"
+            "Nfarn far_b far vss vss nmos_lvt l=21n nfin=1\n"
+            f"Cfar far_b vss {{{FAR_BANK * 1e15:g}f*cscale}}\n")
 
 
 def bias_nodeset(corner: Corner, prefix: str = "") -> str:
@@ -125,7 +152,213 @@ def code_delay(time, reference, output, level: float, edge: int = MEASURED_EDGE)
     return float(rise[edge - 1]), float(fall[edge - 1])
 
 
+def slot_delays(time, reference, output, level: float, starts, stop: float,
+                settle=SETTLE, adjacent: bool = True) -> tuple[np.ndarray, np.ndarray]:
+    """Rising and falling delay of each code slot of a stepped-code run.
+
+    A slot's delay is taken from its last edge pair of each kind that left the
+    input at least settle after the slot's code change and reached the output
+    before the next one, so that the whole flight saw one code. starts holds the
+    code-change times (the first slot starts at 0), and settle is one time or one
+    a slot. For adjacent codes a jump of the delay between slots means a lost edge.
+    """
+    starts = np.asarray(starts, dtype=float)
+    settles = np.broadcast_to(np.asarray(settle, dtype=float), starts.shape)
+    if starts.ndim != 1 or starts.size == 0 or np.any(np.diff(starts) <= 0) or starts[-1] >= stop:
+        raise ValueError("slot starts must rise and end before the run does")
+    ends = np.append(starts[1:], stop)
+    found = []
+    for direction in ("rising", "falling"):
+        ref = crossings(time, reference, level, direction)
+        out = crossings(time, output, level, direction)
+        if (reference[0] > level) != (output[0] > level):
+            raise SpiceError("output does not start at the reference level: inverted or not at rest")
+        if out.size > ref.size:
+            raise SpiceError(f"{out.size} output {direction} edges for {ref.size} reference edges")
+        launch, delays = ref[:out.size], out - ref[:out.size]
+        if np.any(delays <= 0):
+            raise SpiceError(f"{direction} output edge ahead of its reference")
+        picked = np.empty(starts.size)
+        for k, (begin, end) in enumerate(zip(starts, ends)):
+            after = begin + settles[k] if k else begin
+            clean = (launch >= after) & (launch + delays <= end)
+            if not np.any(clean):
+                raise SpiceError(f"slot {k} at {begin * 1e12:.0f} ps holds no whole {direction} flight")
+            inside = delays[clean]
+            if np.ptp(inside) > PAIRING_TOLERANCE:
+                raise SpiceError(f"{direction} delays in slot {k} spread over {np.ptp(inside) * 1e12:.1f} ps: "
+                                 "an edge was lost or paired with the wrong period")
+            picked[k] = inside[-1]
+        jumps = np.abs(np.diff(picked))
+        if adjacent and jumps.size and jumps.max() > PAIRING_TOLERANCE:
+            k = int(np.argmax(jumps))
+            raise SpiceError(f"{direction} delay jumps by {jumps[k] * 1e12:.1f} ps from slot {k} to "
+                             f"{k + 1}: an edge was lost")
+        found.append(picked)
+    if np.max(np.abs(found[0] - found[1])) > RISE_FALL_TOLERANCE:
+        k = int(np.argmax(np.abs(found[0] - found[1])))
+        raise SpiceError(f"slot {k}: rising {found[0][k] * 1e12:.1f} ps and falling "
+                         f"{found[1][k] * 1e12:.1f} ps delays disagree")
+    return found[0], found[1]
+
+
 # sdl delay curve
+
+def slot_settles(codes) -> np.ndarray:
+    """Settling time after each code change; a carry through several bits kicks vbn hard."""
+    codes = [int(code) for code in codes]
+    settles = [SETTLE]
+    for before, after in zip(codes, codes[1:]):
+        toggles = bin(before ^ after).count("1")
+        settles.append(max([SETTLE] + [time for bits, time in CARRY_SETTLES.items() if toggles >= bits]))
+    return np.array(settles)
+
+
+def slot_periods(expected: float, settle: float = SETTLE) -> int:
+    """Whole strobe periods a code is held: settling, a rising and a falling flight.
+
+    The code changes SETTLE ahead of a rising input edge, so a longer settle skips
+    whole periods to the first rising edge after it.
+    """
+    first = SETTLE + np.ceil((settle - SETTLE) / PERIOD - 1e-9) * PERIOD
+    return int(np.ceil((first + PERIOD / 2 + SLOT_MARGIN * expected + DRIVE_EDGE) / PERIOD))
+
+
+def slot_starts(periods) -> np.ndarray:
+    """Code-change times for slots of the given lengths, settle ahead of a rising input edge."""
+    periods = np.asarray(periods, dtype=int)
+    if np.any(periods < 1):
+        raise ValueError("a slot lasts one period or more")
+    boundaries = np.cumsum(periods)[:-1]
+    return np.concatenate([[0.0], FIRST_RISE - SETTLE + boundaries * PERIOD])
+
+
+def sweep_deck(corner: Corner, codes, starts, stop: float, drop: float = 0.0,
+               max_step: float = SWEEP_MAX_STEPS[0]) -> str:
+    """The line under the lane's load, its bias DAC stepping through codes.
+
+    drop lowers the supply of the line and its bias DAC against the rest.
+    """
+    vdd = corner.vdd
+    half = PERIOD / 2 - DRIVE_EDGE
+    text = deck_prelude(corner, "sdl delay over stepped bias codes") + supplies(corner)
+    text += f"""Vline vline 0 {vdd - drop:.4f}
+
+* driver: pwl behind a real inverter pair, sized as the gate output
+Vdrive drive_s 0 pulse(0 {vdd} {FIRST_RISE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p {half * 1e12:g}p {PERIOD * 1e12:g}p)
+Rdrive drive_s drive 100
+Ndp1 drive_b drive vdd vdd pmos_lvt l=21n nfin=2
+Ndn1 drive_b drive vss vss nmos_lvt l=21n nfin=2
+Ndp2 in drive_b vdd vdd pmos_lvt l=21n nfin=3
+Ndn2 in drive_b vss vss nmos_lvt l=21n nfin=2
+
+Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vline vss biasdac8
+Xsdl in out vbp vbn vline vss sdl
+"""
+    text += stepped_bit_sources("b", codes, list(starts[1:]), 8, vdd)
+    text += lane_load("out") + bias_nodeset(corner)
+    text += (f".control\ntran {STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {max_step * 1e12:g}p\n"
+             "wrdata sweep.dat v(in) v(out)\nquit\n.endc\n.end\n")
+    return text
+
+
+def sweep_codes(corner: Corner, folder: Path, codes, expected, drop: float = 0.0) -> dict:
+    """Rising and falling delay at each code from one stepped-code run."""
+    codes = list(codes)
+    adjacent = bool(np.all(np.abs(np.diff(codes)) == 1))
+    settles = slot_settles(codes)
+    periods = [slot_periods(value, settle) for value, settle in zip(expected, settles)]
+    starts = slot_starts(periods)
+    stop = FIRST_RISE - SETTLE + sum(periods) * PERIOD
+    # a run that stops with "Timestep too small" (seen at ff_m20c) is repeated whole
+    # at a shorter maximum step, so that every code of a run shares one step
+    for max_step in SWEEP_MAX_STEPS:
+        (folder / "sweep.dat").unlink(missing_ok=True)
+        try:
+            run(sweep_deck(corner, codes, starts, stop, drop, max_step), folder, "sweep")
+            break
+        except SpiceError as failure:
+            if max_step == SWEEP_MAX_STEPS[-1]:
+                raise
+            note(f"{folder.name}: {failure}; rerun with a {SWEEP_MAX_STEPS[-1] * 1e12:g} ps step")
+    data = read_wrdata(folder / "sweep.dat", 2)
+    if data[-1, 0] < 0.999 * stop:
+        raise SpiceError(f"{folder}: run stopped at {data[-1, 0] * 1e12:.0f} ps of {stop * 1e12:.0f} ps")
+    level = (corner.vdd - drop / 2) / 2
+    rise, fall = slot_delays(data[:, 0], data[:, 1], data[:, 2], level, starts, stop, settles,
+                             adjacent)
+    return {code: (float(r), float(f)) for code, r, f in zip(codes, rise, fall)}
+
+
+def sdl_curve(corner: Corner, folder: Path, workers: int = WORKERS) -> dict:
+    """Rising, falling and mean delay (s) of the sdl at every code under the lane's load.
+
+    Codes 0 and 255 run first, each in its own run, because after a full-scale
+    step the bias takes many nanoseconds to settle. The other codes step upwards
+    in a few long runs whose slots are sized from the chord between the ends,
+    which lies above the 1/(1 + s (255 - n)) curve.
+    """
+    folder = Path(folder)
+    ends = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(sweep_codes, corner, folder / f"end{code}", [code], [ENDS_PERIODS * PERIOD])
+                for code in (0, CODES - 1)]
+        for job in jobs:
+            ends.update(job.result())
+    first, last = np.mean(ends[0]), np.mean(ends[CODES - 1])
+    expected = first + (last - first) * np.arange(CODES) / (CODES - 1)
+    size = -(-CODES // SWEEP_CHUNKS)
+    chunks = [list(range(k, min(k + size, CODES))) for k in range(0, CODES, size)]
+    delays = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(sweep_codes, corner, folder / f"chunk{k}", chunk, expected[chunk])
+                for k, chunk in enumerate(chunks)]
+        for job in jobs:
+            delays.update(job.result())
+    missing = [code for code in range(CODES) if code not in delays]
+    if missing:
+        raise SpiceError(f"sdl codes without a delay: {missing}")
+    rise = np.array([delays[code][0] for code in range(CODES)])
+    fall = np.array([delays[code][1] for code in range(CODES)])
+    return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2,
+            "ends": {code: float(np.mean(value)) for code, value in ends.items()}}
+
+
+def supply_sensitivity(corner: Corner, folder: Path, workers: int = WORKERS) -> dict:
+    """Delay change (s) at each of SENSITIVITY_CODES for a SUPPLY_DROP drop of the line's supply.
+
+    Every code and supply has its own run, since a large code step needs long settling.
+    """
+    folder = Path(folder)
+    cases = [(code, drop) for code in SENSITIVITY_CODES for drop in (0.0, SUPPLY_DROP)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(sweep_codes, corner, folder / f"code{code}_{drop * 1e3:.0f}mv", [code],
+                            [ENDS_PERIODS * PERIOD / 2], drop) for code, drop in cases]
+        found = {case: np.mean(job.result()[case[0]]) for case, job in zip(cases, jobs)}
+    return {code: float(found[code, SUPPLY_DROP] - found[code, 0.0]) for code in SENSITIVITY_CODES}
+
+
+def duty_errors(rise, fall) -> np.ndarray:
+    """The line's own duty-cycle error at each code, |fall - rise| / 2."""
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    if rise.shape != fall.shape or rise.ndim != 1 or rise.size == 0:
+        raise ValueError("rising and falling delays must be 1-D of one length")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise ValueError("a delay is not a number")
+    return np.abs(fall - rise) / 2
+
+
+def sdl_curve_ps(corner: Corner, folder: Path) -> np.ndarray:
+    """Mean of rising and falling sdl delay at each of the 256 codes, in ps."""
+    return sdl_curve(corner, folder)["mean"] * 1e12
+
+
+def lane_sdl_curve(corner: Corner, folder: Path) -> np.ndarray:
+    """The same curve in seconds, as the lane's training model reads it."""
+    return sdl_curve(corner, folder)["mean"]
+
+
+# held codes, one transient each
 
 def sdl_stop(expected: float) -> float:
     """Run length: the second falling input edge, the expected delay and a margin."""
@@ -149,7 +382,7 @@ Ndn2 in drive_b vss vss nmos_lvt l=21n nfin=2
 Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vdd vss biasdac8
 Xsdl in out vbp vbn vdd vss sdl
 """
-    text += bit_sources("b", 0, 8, vdd) + fanout_load("out") + bias_nodeset(corner)
+    text += bit_sources("b", 0, 8, vdd) + lane_load("out") + bias_nodeset(corner)
     text += ".control\n"
     for code, stop in zip(codes, stops):
         for k, bit in enumerate(code_bits(code, 8)):
@@ -200,7 +433,7 @@ def measure_alone(corner: Corner, folder: Path, code: int, stop: float) -> tuple
 
 
 def measure_codes(corner: Corner, folder: Path, codes, stops) -> dict:
-    """Delays of a chunk of codes; codes whose run failed are rerun alone."""
+    """Delays of a few held codes, one transient each; codes whose run failed are rerun alone."""
     codes, stops = list(codes), list(stops)
     for code in codes:
         (folder / f"code{code:03d}.dat").unlink(missing_ok=True)
@@ -213,45 +446,6 @@ def measure_codes(corner: Corner, folder: Path, codes, stops) -> dict:
             note(f"sdl code {code}: {failure}; rerun alone")
             result[code] = measure_alone(corner, folder, code, stop)
     return result
-
-
-def sdl_curve(corner: Corner, folder: Path, workers: int = WORKERS) -> dict:
-    """Rising, falling and mean delay (s) of the sdl at every code, each from its own run.
-
-    Codes 0 and 255 run first at a generous length, and the other codes get a run
-    length from the 1/(1 + s n) curve through them.
-    """
-    folder = Path(folder)
-    longest = 1.5e-9
-    ends = measure_codes(corner, folder / "ends", [0, CODES - 1], [sdl_stop(longest)] * 2)
-    first, last = np.mean(ends[0]), np.mean(ends[CODES - 1])
-    # the curve lies below the chord between its ends, so the chord gives safe run lengths
-    expected = first + (last - first) * np.arange(CODES) / (CODES - 1)
-    rest = [code for code in range(1, CODES - 1)]
-    chunks = [rest[k:k + CHUNK] for k in range(0, len(rest), CHUNK)]
-    delays = dict(ends)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(measure_codes, corner, folder / f"chunk{k:02d}", chunk,
-                            [sdl_stop(expected[code]) for code in chunk])
-                for k, chunk in enumerate(chunks)]
-        for job in jobs:
-            delays.update(job.result())
-    missing = [code for code in range(CODES) if code not in delays]
-    if missing:
-        raise SpiceError(f"sdl codes without a delay: {missing}")
-    rise = np.array([delays[code][0] for code in range(CODES)])
-    fall = np.array([delays[code][1] for code in range(CODES)])
-    return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
-
-
-def sdl_curve_ps(corner: Corner, folder: Path) -> np.ndarray:
-    """Mean of rising and falling sdl delay at each of the 256 codes, in ps."""
-    return sdl_curve(corner, folder)["mean"] * 1e12
-
-
-def lane_sdl_curve(corner: Corner, folder: Path) -> np.ndarray:
-    """The same curve in seconds, as the lane's training model reads it."""
-    return sdl_curve(corner, folder)["mean"]
 
 
 # duty cycle
@@ -278,12 +472,12 @@ Vfixen vddq_en 0 0
 Vcal cal 0 0
 Vgate gate 0 {vdd}
 Xfix vddq_en vfix vddq vdd vss vfix
-Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 rx en vdd vss dqs_rx dvt_t={dvt_t:.6f} dvt_c={dvt_c:.6f}
+Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 rx rx_mon en vdd vss dqs_rx dvt_t={dvt_t:.6f} dvt_c={dvt_c:.6f}
 Xgate rx gate ck open vdd vss dqs_gate
 Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vdd vss biasdac8
 Xsdl ck strobe vbp vbn vdd vss sdl
 """
-    text += bit_sources("t", trim, 6, vdd) + bit_sources("b", sdl_code, 8, vdd) + fanout_load("strobe")
+    text += bit_sources("t", trim, 6, vdd) + bit_sources("b", sdl_code, 8, vdd) + lane_load("strobe")
     text += bias_nodeset(corner)
     text += (f".control\ntran {STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p\n"
              "wrdata duty.dat v(dqs_t) v(dqs_c) v(rx) v(strobe) i(vdd)\n.endc\n.end\n")

@@ -5,7 +5,7 @@ Nrp2 pg pg vdd vdd pmos_lvt l=21n nfin=1 m=192 $ reference diode, one fin a dac 
 Nrp1 x pg vdd vdd pmos_lvt l=21n nfin=1 m=192 $ copy of the reference into the sense device
 Nrn1 x g vss vss nmos_lvt l=21n nfin=1 $ its gate-source voltage sets the current through rref
 Nrn2 pg x g vss nmos_lvt l=21n nfin=2 $ follower closing the loop onto rref
-Rref g vss {95k*rscale}
+Rref g vss {70k*rscale} $ base current near 2.9 ua, each starved stage under 32 ps at ss_105c and code 255
 * the loop also has a zero-current state, and rstart pulls x up out of it
 Rstart vdd x {2meg*rscale}
 Cpg pg vdd {20f*cscale}
@@ -29,37 +29,37 @@ Nbp7 bb7 b7 vdd vdd pmos_lvt l=21n nfin=2 $ two fins, so the operating point can
 Nbn7 bb7 b7 vss vss nmos_lvt l=21n nfin=2 $ two fins, so the operating point can not settle with a bit half driven
 
 * base current
-Nu0 d0 pg vdd vdd pmos_lvt l=21n nfin=1 m=192 $ base current, 192 units
-Nw0 vbn vdd d0 vss nmos_lvt l=21n nfin=1 m=192 $ always on, same drop as the bit switches
+Nu0 d0 pg vdd vdd pmos_lvt l=21n nfin=1 m=128 $ base current, 128 units, so code 0 carries three times code 255
+Nw0 vbn vdd d0 vss nmos_lvt l=21n nfin=1 m=128 $ always on, same drop as the bit switches
 
 * binary steps
 Nu1 d1 pg vdd vdd pmos_lvt l=21n nfin=1 m=1 $ one unit
-Nw1 vbn b0 d1 vss nmos_lvt l=21n nfin=1 m=1 $ one switch fin a unit, so every unit sees the same drop
-Nx1 dump bb0 d1 vss nmos_lvt l=21n nfin=1 m=1 $ steers the unit to the dump while the bit is low
+Nw1 vbn bb0 d1 vss nmos_lvt l=21n nfin=1 m=1 $ one switch fin a unit, on while the bit is low
+Nx1 dump b0 d1 vss nmos_lvt l=21n nfin=1 m=1 $ steers the unit to the dump while the bit is high
 Nu2 d2 pg vdd vdd pmos_lvt l=21n nfin=1 m=2 $ two units
-Nw2 vbn b1 d2 vss nmos_lvt l=21n nfin=1 m=2 $ one switch fin a unit
-Nx2 dump bb1 d2 vss nmos_lvt l=21n nfin=1 m=2 $ steers the unit to the dump while the bit is low
+Nw2 vbn bb1 d2 vss nmos_lvt l=21n nfin=1 m=2 $ one switch fin a unit, on while the bit is low
+Nx2 dump b1 d2 vss nmos_lvt l=21n nfin=1 m=2 $ steers the unit to the dump while the bit is high
 Nu3 d3 pg vdd vdd pmos_lvt l=21n nfin=1 m=4 $ four units
-Nw3 vbn b2 d3 vss nmos_lvt l=21n nfin=1 m=4 $ one switch fin a unit
-Nx3 dump bb2 d3 vss nmos_lvt l=21n nfin=1 m=4 $ steers the unit to the dump while the bit is low
+Nw3 vbn bb2 d3 vss nmos_lvt l=21n nfin=1 m=4 $ one switch fin a unit, on while the bit is low
+Nx3 dump b2 d3 vss nmos_lvt l=21n nfin=1 m=4 $ steers the unit to the dump while the bit is high
 Nu4 d4 pg vdd vdd pmos_lvt l=21n nfin=1 m=8 $ eight units
-Nw4 vbn b3 d4 vss nmos_lvt l=21n nfin=1 m=8 $ one switch fin a unit
-Nx4 dump bb3 d4 vss nmos_lvt l=21n nfin=1 m=8 $ steers the unit to the dump while the bit is low
+Nw4 vbn bb3 d4 vss nmos_lvt l=21n nfin=1 m=8 $ one switch fin a unit, on while the bit is low
+Nx4 dump b3 d4 vss nmos_lvt l=21n nfin=1 m=8 $ steers the unit to the dump while the bit is high
 Nu5 d5 pg vdd vdd pmos_lvt l=21n nfin=1 m=16 $ 16 units
-Nw5 vbn b4 d5 vss nmos_lvt l=21n nfin=1 m=16 $ one switch fin a unit
-Nx5 dump bb4 d5 vss nmos_lvt l=21n nfin=1 m=16 $ steers the unit to the dump while the bit is low
+Nw5 vbn bb4 d5 vss nmos_lvt l=21n nfin=1 m=16 $ one switch fin a unit, on while the bit is low
+Nx5 dump b4 d5 vss nmos_lvt l=21n nfin=1 m=16 $ steers the unit to the dump while the bit is high
 Nu6 d6 pg vdd vdd pmos_lvt l=21n nfin=1 m=32 $ 32 units
-Nw6 vbn b5 d6 vss nmos_lvt l=21n nfin=1 m=32 $ one switch fin a unit
-Nx6 dump bb5 d6 vss nmos_lvt l=21n nfin=1 m=32 $ steers the unit to the dump while the bit is low
+Nw6 vbn bb5 d6 vss nmos_lvt l=21n nfin=1 m=32 $ one switch fin a unit, on while the bit is low
+Nx6 dump b5 d6 vss nmos_lvt l=21n nfin=1 m=32 $ steers the unit to the dump while the bit is high
 Nu7 d7 pg vdd vdd pmos_lvt l=21n nfin=1 m=64 $ 64 units
-Nw7 vbn b6 d7 vss nmos_lvt l=21n nfin=1 m=64 $ one switch fin a unit
-Nx7 dump bb6 d7 vss nmos_lvt l=21n nfin=1 m=64 $ steers the unit to the dump while the bit is low
+Nw7 vbn bb6 d7 vss nmos_lvt l=21n nfin=1 m=64 $ one switch fin a unit, on while the bit is low
+Nx7 dump b6 d7 vss nmos_lvt l=21n nfin=1 m=64 $ steers the unit to the dump while the bit is high
 Nu8 d8 pg vdd vdd pmos_lvt l=21n nfin=1 m=128 $ 128 units
-Nw8 vbn b7 d8 vss nmos_lvt l=21n nfin=1 m=128 $ one switch fin a unit
-Nx8 dump bb7 d8 vss nmos_lvt l=21n nfin=1 m=128 $ steers the unit to the dump while the bit is low
+Nw8 vbn bb7 d8 vss nmos_lvt l=21n nfin=1 m=128 $ one switch fin a unit, on while the bit is low
+Nx8 dump b7 d8 vss nmos_lvt l=21n nfin=1 m=128 $ steers the unit to the dump while the bit is high
 
 * dump held near vbn
-Nu9 dump pg vdd vdd pmos_lvt l=21n nfin=1 m=192 $ base current into the dump, so dump and vbn differ by under 2x in current
+Nu9 dump pg vdd vdd pmos_lvt l=21n nfin=1 m=192 $ steady current into the dump, so its voltage stays near vbn's
 Ndd dump dump vss vss nmos_lvt l=21n nfin=1 $ same as the vbn diode, so a bit that turns on barely moves vbn
 
 * bias outputs

@@ -173,3 +173,120 @@ def test_duty_error_known_answer():
     time = np.arange(0, 3e-9, DT)
     wave = square(time, 20e-12, high=delay.PERIOD / 2 + 6e-12)
     assert delay.duty_error(time, wave, LEVEL, 100e-12, 8) == pytest.approx(6e-12, abs=0.02e-12)
+
+
+# stepped-code runs
+
+def stepped(delays_rise, delays_fall, periods, stop_extra=0.0):
+    """Clock and a copy whose delay changes at each slot start, as a stepped-code run."""
+    starts = delay.slot_starts(periods)
+    stop = delay.FIRST_RISE - delay.SETTLE + sum(periods) * delay.PERIOD + stop_extra
+    time = np.arange(0, stop, DT)
+    reference = square(time, delay.FIRST_RISE)
+    launches = delay.FIRST_RISE + np.arange(0, stop / delay.PERIOD + 1) * delay.PERIOD
+    slot = np.searchsorted(starts, launches, side="right") - 1
+    output = np.zeros_like(time)
+    for launch, k in zip(launches, slot):
+        rise, fall = launch + delays_rise[k], launch + delay.PERIOD / 2 + delays_fall[k]
+        output += VDD * (np.clip((time - rise) / EDGE, 0, 1) - np.clip((time - fall) / EDGE, 0, 1))
+    return time, reference, output, starts, stop
+
+
+def test_slot_delays_known_answer():
+    rise = np.array([200e-12, 202.5e-12, 205e-12])
+    fall = np.array([201e-12, 203e-12, 209e-12])
+    time, reference, output, starts, stop = stepped(rise, fall, [3, 3, 3])
+    got_rise, got_fall = delay.slot_delays(time, reference, output, LEVEL, starts, stop)
+    assert got_rise == pytest.approx(rise, abs=0.02e-12)
+    assert got_fall == pytest.approx(fall, abs=0.02e-12)
+
+
+def test_slot_too_short_for_the_flight_fails():
+    rise = fall = np.array([200e-12, 400e-12])
+    time, reference, output, starts, stop = stepped(rise, fall, [3, 1])
+    with pytest.raises(SpiceError):
+        delay.slot_delays(time, reference, output, LEVEL, starts, stop)
+
+
+def test_lost_pulse_between_slots_caught():
+    rise = fall = np.array([200e-12, 201e-12, 202e-12])
+    time, reference, output, starts, stop = stepped(rise, fall, [3, 3, 3])
+    lost = (time > starts[1] + 200e-12) & (time < starts[1] + 450e-12)
+    output[lost] = 0
+    with pytest.raises(SpiceError):
+        delay.slot_delays(time, reference, output, LEVEL, starts, stop)
+
+
+def test_slot_rise_fall_disagreement_caught():
+    rise = np.array([200e-12, 200e-12])
+    fall = rise + 2 * delay.RISE_FALL_TOLERANCE
+    time, reference, output, starts, stop = stepped(rise, fall, [3, 3])
+    with pytest.raises(SpiceError):
+        delay.slot_delays(time, reference, output, LEVEL, starts, stop)
+
+
+def test_slot_starts_fall_settle_before_a_rising_edge():
+    starts = delay.slot_starts([2, 3])
+    assert starts[0] == 0
+    assert starts[1] == pytest.approx(delay.FIRST_RISE - delay.SETTLE + 2 * delay.PERIOD)
+
+
+def test_slot_periods_cover_settling_and_both_flights():
+    periods = delay.slot_periods(300e-12)
+    needed = delay.SETTLE + delay.PERIOD / 2 + 300e-12
+    assert needed < periods * delay.PERIOD < needed + delay.PERIOD + delay.SLOT_MARGIN * 300e-12
+
+
+def test_stepped_bits_change_only_where_a_bit_flips():
+    text = delay.stepped_bit_sources("b", [1, 2, 3], [1e-9, 2e-9], 2, VDD)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert "1000.0p 0.7000 1020.0p 0.0000" in lines["Vb0"]
+    assert "2000.0p 0.0000 2020.0p 0.7000" in lines["Vb0"]
+    assert "1000.0p 0.0000 1020.0p 0.7000" in lines["Vb1"]
+    assert "2000.0p" not in lines["Vb1"]
+
+
+def test_stepped_bits_need_one_change_per_step():
+    with pytest.raises(ValueError):
+        delay.stepped_bit_sources("b", [1, 2, 3], [1e-9], 2, VDD)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_duty_errors_known_answer_in_both_orders(reverse):
+    rise = np.array([300e-12, 310e-12, 320e-12])
+    fall = np.array([301e-12, 305e-12, 320e-12])
+    if reverse:
+        rise, fall = rise[::-1], fall[::-1]
+    errors = delay.duty_errors(rise, fall)
+    assert np.max(errors) == pytest.approx(2.5e-12)
+    assert errors[1] == pytest.approx(2.5e-12)
+
+
+def test_duty_errors_reject_nan():
+    with pytest.raises(ValueError):
+        delay.duty_errors([300e-12, np.nan], [300e-12, 301e-12])
+
+
+def test_carry_slots_settle_longer():
+    settles = delay.slot_settles([126, 127, 128, 129, 130, 131, 132])
+    assert settles[0] == delay.SETTLE
+    assert settles[1] == delay.SETTLE
+    assert settles[2] == delay.CARRY_SETTLES[5]
+    assert settles[3] == delay.SETTLE
+    assert settles[4] == delay.CARRY_SETTLES[2]
+    assert settles[5] == delay.SETTLE
+    assert settles[6] == delay.CARRY_SETTLES[3]
+
+
+def test_slot_delays_skip_edges_inside_a_long_settle():
+    rise = fall = np.array([200e-12, 230e-12])
+    time, reference, output, starts, stop = stepped(rise, fall, [3, 8])
+    late = delay.slot_delays(time, reference, output, LEVEL, starts, stop, [delay.SETTLE, 1e-9],
+                             adjacent=False)
+    assert late[0] == pytest.approx(rise, abs=0.02e-12)
+
+
+def test_slot_periods_skip_to_the_first_rising_edge_after_settling():
+    short = delay.slot_periods(300e-12)
+    long = delay.slot_periods(300e-12, delay.SETTLE + 10e-12)
+    assert long == short + 1
