@@ -109,7 +109,12 @@ def find_edges(votes, delay, persist=PERSIST) -> list:
 
 
 def strobe_sweep(sample, delay, wait=WAIT_SDL, ui=UI) -> SweepResult:
-    """Sweeps the delay code from 0 up and centres between E1 and E2 in delay."""
+    """Sweeps the delay code from 0 up and centres between E1 and E2 in delay.
+
+    A line shorter than 2 UI can hold a single data edge. The centre is then half a
+    UI from E1 in delay, past it where the line reaches that far and before it
+    otherwise, and E2 stays None.
+    """
     delay = np.asarray(delay, dtype=float)
     if delay.size < 2 or not np.all(np.isfinite(delay)):
         raise ValueError("the delay curve is empty or not finite")
@@ -122,9 +127,13 @@ def strobe_sweep(sample, delay, wait=WAIT_SDL, ui=UI) -> SweepResult:
         return SweepResult(0, True, words, edges, None, None, float("nan"))
     e1 = edges[0]
     e2 = next((edge for edge in edges[1:] if abs(edge.delay - e1.delay) >= 0.75 * ui), None)
-    if e2 is None:
-        return SweepResult(0, True, words, edges, e1, None, float("nan"))
-    centre = 0.5 * (e1.delay + e2.delay)
+    if e2 is not None:
+        centre = 0.5 * (e1.delay + e2.delay)
+    else:
+        onward = np.sign(delay[-1] - delay[0])
+        centre = e1.delay + onward * ui / 2
+        if not delay.min() <= centre <= delay.max():
+            centre = e1.delay - onward * ui / 2
     code = int(np.argmin(np.abs(delay - centre)))
     return SweepResult(code, False, words, edges, e1, e2, centre)
 
@@ -263,12 +272,13 @@ def train_timing(wave: PeriodicWave, sdl_delay, sdl_code, deskew_delay, deskew_c
     if sweep.timed_out:
         codes.flags.append("strobe")
         return codes
-    park = int(np.argmin(np.abs(sdl_delay - sweep.e2.delay)))
+    parked = sweep.e2 or sweep.e1
+    park = int(np.argmin(np.abs(sdl_delay - parked.delay)))
 
     def shift_deskew(code):
         return (sdl_delay[park] - sdl_delay[sdl_code]) + deskew_delay[code] - deskew_delay[deskew_code]
 
-    sign = deskew_sign(sweep.e2.kind, deskew_delay)
+    sign = deskew_sign(parked.kind, deskew_delay)
     loop = dither_loop(timing_sampler(wave, shift_deskew, rng), 32, 0, deskew_delay.size - 1,
                        WAIT_DESKEW, sign=sign)
     codes.words += loop.words + 1

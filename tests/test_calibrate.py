@@ -130,11 +130,24 @@ def test_second_edge_needs_three_quarters_ui():
     assert result.centre_delay == pytest.approx(0.5 * (300.5e-12 + 170.5e-12))
 
 
-def test_sweep_without_second_edge_times_out():
-    delay = harmonic_curve()
+def test_lone_edge_centres_half_a_ui_from_it():
+    delay = np.linspace(200e-12, 380e-12, 256)
     votes = [0] * 30 + [1] * 226
     result = calibrate.strobe_sweep(lambda code: np.full(8, votes[code]), delay)
-    assert result.timed_out and result.e1 is not None and result.e2 is None
+    assert not result.timed_out and result.e2 is None
+    assert result.centre_delay == pytest.approx(result.e1.delay + 62.5e-12)
+
+    # too near the end of the line: the centre goes before the edge
+    votes = [0] * 220 + [1] * 36
+    result = calibrate.strobe_sweep(lambda code: np.full(8, votes[code]), delay)
+    assert result.centre_delay == pytest.approx(result.e1.delay - 62.5e-12)
+    assert abs(delay[result.code] - result.centre_delay) < 1e-12
+
+
+def test_sweep_without_any_edge_times_out():
+    delay = harmonic_curve()
+    result = calibrate.strobe_sweep(lambda code: np.ones(8), delay)
+    assert result.timed_out and result.e1 is None and result.e2 is None
 
 
 def test_sweep_rejects_garbled_curve():
