@@ -522,20 +522,22 @@ def trim_trip(corner: Corner, folder: Path, dvt: dict) -> tuple:
 
 
 def sdl_curve(corner: Corner, folder: Path) -> np.ndarray:
-    """Mean sdl delay at every code, from every 16th code and the ends.
+    """Mean sdl delay at every code, from both ends and every SDL_STRIDE-th code.
 
-    The line's delay goes as 1/(1 + s n), so its inverse is interpolated linearly
-    between measured codes; a full sweep would take most of the bench's CPU time.
+    The line's delay goes as 1/(1 + s (255 - n)), so its inverse is interpolated
+    linearly between measured codes; the whole sweep is the delay bench's.
     """
-    ends = delay.measure_codes(corner, folder / "ends", [0, 255], [delay.sdl_stop(1.5e-9)] * 2)
-    first, last = np.mean(ends[0]), np.mean(ends[255])
-    codes = list(range(SDL_STRIDE, 255, SDL_STRIDE))
-    stops = [delay.sdl_stop(first + (last - first) * code / 255) for code in codes]
-    found = dict(ends)
-    found.update(delay.measure_codes(corner, folder / "inner", codes, stops))
+    found = {}
+    for code in (0, delay.CODES - 1):
+        found.update(delay.sweep_codes(corner, folder / f"end{code}", [code],
+                                       [delay.ENDS_PERIODS * delay.PERIOD]))
+    first, last = np.mean(found[0]), np.mean(found[delay.CODES - 1])
+    codes = list(range(SDL_STRIDE, delay.CODES - 1, SDL_STRIDE))
+    found.update(delay.sweep_codes(corner, folder / "inner", codes,
+                                   [first + (last - first) * code / (delay.CODES - 1) for code in codes]))
     measured = sorted(found)
     inverse = [1 / np.mean(found[code]) for code in measured]
-    return 1 / np.interp(np.arange(256), measured, inverse)
+    return 1 / np.interp(np.arange(delay.CODES), measured, inverse)
 
 
 def deskew_curve(corner: Corner, folder: Path) -> np.ndarray:
