@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bogrel import delay, receiver  # noqa: E402
 from bogrel.lane import mismatch  # noqa: E402
-from bogrel.spice import corner_from_env, figure, note  # noqa: E402
+from bogrel.spice import corner_from_env, cpu_minutes, figure, note  # noqa: E402
 
 DUTY_SDL_CODE = 128
 
@@ -59,6 +59,7 @@ def main() -> None:
     for name, value in receiver_figures.items():
         figure(name, value)
     figure("sdl_cpu_s", line_cpu)
+    figure("cpu_min", cpu_minutes())
     note(f"ngspice cpu {cpu_seconds():.0f} s, {line_cpu:.0f} s of it for the line")
 
 

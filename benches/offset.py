@@ -23,6 +23,7 @@ def main() -> None:
     spice.figure("residual_mv", max(r.residual for r in results) * 1e3)
     spice.figure("before_mv", max(r.before for r in results) * 1e3)
     spice.figure("seeds", len(results))
+    spice.figure("cpu_min", spice.cpu_minutes())
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.note(f"offset: {sum(r.runs for r in results)} ngspice runs, "

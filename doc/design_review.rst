@@ -125,3 +125,124 @@ which would carry the test (the logic, the model) is not built, and the case sta
      - medium
      - 6-bit trim of about ±70 mV with a step under 3 mV.
      - delay bench (``delay.trim_out_of_range`` over 32 seeds, a row of the project's configuration)
+
+Review of the built lane
+------------------------
+
+The first lane (every cell on transistors, the channel, the block benches and the first-cut calibration)
+was read against its netlists, its benches and the waveforms of one clean-clone CI run, with short
+single-block runs where a question needed one. Each finding below has its failing case, its fix and the
+run that covers it. B6 (its logic part), B7, B8 (the model's phase) and B9 belong to the logic and the
+model, which are not built yet, so they are marked as not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - The delay line alone took 498 ps at its slowest code at tt and 627 ps at ss_105c, and the whole
+       strobe path 0.65 to 0.93 ns, so the first delayed strobe edge of a burst reached the samplers when
+       receiver bit 2.6 (tt) or 6.2 (ss_105c) was there, and the first 3 to 6 bits of every burst were lost.
+     - high
+     - The delay line has 14 more strongly starved stages with slvt switches instead of 32, biasdac8 a
+       base of 128 units instead of 192, and code 0 is now the largest current and the shortest delay.
+       The strobe sweep runs from code 0 up, so it centres on the first data eye above the path's
+       shortest delay, and the first delayed preamble edge reaches the samplers no later than the first
+       data bit. The line's range is short of 2 UI at ff_m20c (the project's row ``delay_range_2ui`` is
+       open), so the first-cut training centres half a UI from a lone data edge.
+     - lane bench: ``lane.burst_errors`` and ``lane.burst_bits`` (a lone BL16 and two more 4 ns apart,
+       every bit from the first) at every corner; ``lane.strobe_delay_shortest_ps``,
+       ``lane.strobe_delay_ps`` and ``lane.strobe_delay_per_10mv_ps`` printed at every corner
+   * - B2
+     - With 2 preamble, 8 data and 1 postamble strobe cycles, ck1 rose 3 times and only one 4-bit word a
+       slice was complete when the strobe stopped, so about 14 of the 16 bits of a lone BL16 burst left with
+       the next burst's preamble.
+     - high
+     - demux4 is a four-stage shift register on a buffered clk, and div4 a 2-bit counter cleared between
+       bursts whose ck1 rises half a period after every fourth shift. A burst of 4k - 1 strobe cycles (11
+       for BL16, 19 for BL32) gives k words a bit, the last taken on the burst's own last falling edge.
+     - demux bench (``make demux``, in CI): a lone BL16 and two BL16 bursts with 4 ns of idle, every
+       sample at a fixed word and place; the lane's burst rows at every corner
+   * - B3
+     - The deskew's banks matched rise and fall only at tt: at ss_105c clkb minus clk was -3.7 ps at code
+       0, +1.0 ps at 32 and +19.3 ps at 63, and the clk curve stepped back by 0.58 ps at code 15 to 16.
+     - high
+     - FIX_B3
+     - deskew bench: ``deskew.clkb_skew_max_ps``, ``deskew.clkb_skew_spread_ps``,
+       ``deskew.clkb_range_ps``, ``deskew.clkb_step_max_ps`` and ``deskew.backward_step_max_ps`` at every
+       corner
+   * - B4
+     - The PRBS count let each of the 8 word positions pick its own slot, read words at either ck1 edge,
+       left the offset free and the burst's head out, so a slice swap or a reordered demux output passed.
+     - high
+     - Words are read on ck1 rising only, in the fixed order r0 f0 r1 f1 r2 f2 r3 f3, and every bit of a
+       burst is compared from its first at one whole-bit slip shared by every burst in the run. The slip
+       and order that the logic finds replace the search once the logic exists.
+     - ``tests/test_measure.py`` (a scrambled order and two swapped demux outputs must fail); the lane's
+       PRBS and burst rows
+   * - B5
+     - The StrongARM decides 8 ps (tt) to 13 ps (ss_105c) after clk's half-supply crossing, and with the
+       lane's seed its threshold sits about 16 mV from zero, but the eye was read at the crossing around
+       0 V and the first-cut training centred that crossing.
+     - medium
+     - The sampler bench measures the aperture delay (a ±20 mV step's time, by bisection) and each
+       sampler's threshold (by bisection of a held input). The lane bench measures both for its own seed,
+       reads the eye at clk crossing plus the aperture around each sampler's threshold, and its training
+       decides at the same instant and threshold.
+     - sampler bench (``sampler.aperture_ps``, ``sampler.threshold_r_mv``, ``sampler.threshold_f_mv``) at
+       every corner; the lane's eye rows
+   * - B6
+     - The plan's trim step in the offset step stopped every clock; strobe_path had no port for dqs_rx's
+       output, the watchdog would fire during the trim, the logic could not request the gate, and the trim
+       span followed temperature (2 of 32 seeds outside it at ff_m20c).
+     - high
+     - dqs_rx's trim unit is set by a replica of its input pair held at a fixed differential voltage, so it
+       follows the pair's gm, and strobe_path brings out rx_mon, a separately buffered copy of the
+       receiver's output. The sequencer's part (the gate request, the watchdog armed after the trim) is
+       for the logic.
+     - delay bench (``delay.trim_out_of_range`` over 32 seeds) at every corner; the logic part is not yet
+       covered
+   * - B7
+     - A peak-distortion eye with 1e-12 tails, or an AMI eye with one centred clock, differs from the
+       transistor lane's deterministic eye by 24 to 39 % with no modelling error at all.
+     - high
+     - The compared figure is defined as the same sequences superposed from the measured pulses, through
+       the measured pre-amp, at each slice's instants, worse slice, no noise.
+     - not yet covered (model and AMI model)
+   * - B8
+     - Block benches give delay differences between codes but not the strobe's phase against the data, and
+       the delay bench loaded the line with less than half the lane's fan-out.
+     - high
+     - One fan-out load (``channel/fanout.sp``, the wire and the seven other deskew inputs) serves the
+       delay and the lane benches. The model's phase, anchored to a transistor 0101 run, is for the model.
+     - the fan-out part by the delay and lane benches; the model part is not yet covered
+   * - B9
+     - Align ends on an odd slip for about half of all strobe phases, and a retrain without reset then votes
+       each slice's loops on the other slice's samples.
+     - high
+     - The sequencer clears every slip and sets the reference deskew to mid-range at the start of training.
+     - not yet covered (logic bench)
+   * - B10
+     - The first clean-clone CI took 55 minutes on 8 cores, about 400 CPU minutes, against 120 minutes on a
+       machine that may have only 2 cores.
+     - high
+     - The delay bench sweeps its 256 codes in two stepped-code runs and the deskew bench its 64 codes in
+       one, the offset bench cuts each word short once its vote is settled and reuses operating points,
+       and the lane runs its three bursts and the PRBS7 burst in one deck.
+     - ``.ci/run`` prints its CPU time; every bench prints ``cpu_min``, and the README gives each bench's
+       CPU minutes a corner
+   * - B11
+     - The duty-cycle error at the delay line's output was 2.5 to 6.4 ps at code 128 and 6.5 ps at codes 0
+       and 255 at ss_105c, against 3 ps a side.
+     - medium
+     - The line's last stage has 2-fin starve devices and its output buffer's first inverter trips at
+       the line's own crossing (3 PMOS to 4 NMOS fins), so the line's own duty-cycle error stays under
+       2 ps over all codes. The trimmed strobe at the line's output still carries up to 4.6 ps at ss_105c
+       from the receiver and gate edges that drive the first stage (the project's row ``strobe_duty`` is
+       open).
+     - delay bench (``delay.duty_error_sdl_max_ps``, the worst over all 256 codes) at every corner

@@ -1,4 +1,4 @@
-"""Eye at the sampler inputs from a lane run's eye.npz."""
+"""Eye at the sampler inputs from a lane run's eye.npz, about each sampler's instant and threshold."""
 
 import argparse
 from pathlib import Path
@@ -23,9 +23,9 @@ def plot(source: Path, target: Path, title: str) -> None:
         axis.axvline(0, color="black", linewidth=0.6)
         axis.axhline(0, color="black", linewidth=0.6)
         axis.set_title(label, fontsize=8)
-        axis.set_xlabel("time from clock edge (ps)", fontsize=8)
+        axis.set_xlabel("time from the sampling instant (ps)", fontsize=8)
         axis.tick_params(labelsize=7)
-    axes[0].set_ylabel("outp - outn (mV)", fontsize=8)
+    axes[0].set_ylabel("outp - outn - threshold (mV)", fontsize=8)
     fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(target, dpi=80)
