@@ -17,10 +17,10 @@ SETTLE_TOLERANCE = 0.5e-12
 STEP = 1e-12
 STOP = FIRST_RISE + (PERIODS + 0.75) * PERIOD
 
-# The sweep holds each code for HOLD periods and reads the last two. A code
-# change at ss_105c still moves the first period after it by 2 ps.
-HOLD = 4
-SKIPPED = 2
+# The sweep holds each code for HOLD periods and reads the last two. The code
+# changes while one strobe edge is inside the banks, so that period is not read.
+HOLD = 3
+SKIPPED = 1
 CODE_EDGE = 10e-12
 
 LOADS = """

@@ -222,6 +222,12 @@ def test_sweep_delays_fail_when_a_hold_has_not_settled():
         deskew.sweep_delays(time, reference, out, VDD / 2, True, True, 2)
 
 
+def test_sweep_reads_at_least_two_periods_a_code():
+    # with one read period the settling check would compare a delay with itself
+    assert HOLD - SKIPPED >= 2
+    assert SKIPPED >= 1
+
+
 def test_sweep_delays_fail_on_missing_or_extra_edges():
     clk = np.repeat([40e-12, 47e-12], HOLD)
     time, reference, out, _ = sweep_waves(clk, clk)
