@@ -23,14 +23,20 @@ def main() -> int:
     results = lane.extreme_bursts(corner, args.workers)
 
     print(f"corner {args.corner}: three BL16 bursts, data moved against the strobe by the path's change")
-    print("sdl deskew shift_ps words errors bits slip ck1_margin_ps")
+    print("sdl deskew shift_ps strobe_edges clk_edges words errors bits slip ck1_margin_ps")
     failed = False
     for result in results:
-        print(f"{result['sdl']} {result['deskew']} {result['shift_ps']:.1f} "
-              f"{'/'.join(map(str, result['words']))} {result['errors']} {result['bits']} {result['slip']} "
-              f"{result['ck1_margin'] * 1e12:.1f}")
-        failed |= result["errors"] > 0 or result["slip"] != results[0]["slip"]
-    note("every run must have no error and the trained codes' slip" if failed else "all runs match")
+        head = (f"{result['sdl']} {result['deskew']} {result['shift_ps']:.1f} {result['strobe_edges']} "
+                f"{result['clk_edges']}")
+        if "failure" in result:
+            print(f"{head} failed: {result['failure']}")
+            failed = True
+            continue
+        print(f"{head} {'/'.join(map(str, result['words']))} {result['errors']} {result['bits']} "
+              f"{result['slip']} {result['ck1_margin'] * 1e12:.1f}")
+        failed |= result["errors"] > 0 or result["slip"] != results[0].get("slip")
+    note("every run must have every clk edge, no error and the trained codes' slip" if failed
+         else "all runs match")
     return 1 if failed else 0
 
 

@@ -25,7 +25,6 @@ MEASURED_EDGE = 2
 PAIRING_TOLERANCE = 50e-12
 RISE_FALL_TOLERANCE = 15e-12
 BIT_RESISTANCE = 1e3
-FAR_BANK = 1e-15
 
 # code sweep
 BIT_EDGE = 20e-12
@@ -83,15 +82,13 @@ def stepped_bit_sources(prefix: str, codes, changes, width: int, vdd: float) -> 
 def lane_load(node: str) -> str:
     """The lane's strobe fan-out on node, with the bit's own deskew input at its far end.
 
-    The far deskew is its input inverter loaded by its first bank at mid code, as
-    strobe_fanout models the seven others. With the whole deskew cell there the
-    operating point failed at ff_m20c and ss_m20c_rlo whatever its code and options.
+    The far deskew is its input split, as strobe_fanout models the seven others.
+    With the whole deskew cell there the operating point failed at ff_m20c and
+    ss_m20c_rlo whatever its code and options.
     """
     return (f".include {ROOT / 'channel' / 'fanout.sp'}\n"
             f"Xfan {node} far vdd vss strobe_fanout\n"
-            "Nfarp far_b far vdd vdd pmos_slvt l=21n nfin=1\n"
-            "Nfarn far_b far vss vss nmos_lvt l=21n nfin=1\n"
-            f"Cfar far_b vss {{{FAR_BANK * 1e15:g}f*cscale}}\n")
+            "Xfarin far vdd vss deskew_input\n")
 
 
 def bias_nodeset(corner: Corner, prefix: str = "") -> str:

@@ -686,8 +686,15 @@ def extreme_bursts(corner: Corner, workers: int = 4) -> list:
         waves = run_lane(corner, folder / f"bursts_{sdl_code}_{deskew_code}", setting, dvt, bursts,
                          bursts[-1].last_edge + 1.5e-9, BURST_WAVES,
                          f"lane on three BL16 read bursts, sdl code {sdl_code}, deskew code {deskew_code}")
-        result = compare_bursts(waves, corner.vdd, bursts)
-        result.update({"sdl": sdl_code, "deskew": deskew_code, "shift_ps": shift * 1e12})
+        time = waves["time"]
+        pad = measure.crossings(time, waves["dqs_t"] - waves["dqs_c"], 0.0, "rising")
+        clk = measure.crossings(time, waves["clk"], corner.vdd / 2, "rising")
+        result = {"sdl": sdl_code, "deskew": deskew_code, "shift_ps": shift * 1e12,
+                  "strobe_edges": pad.size, "clk_edges": clk.size}
+        try:
+            result.update(compare_bursts(waves, corner.vdd, bursts))
+        except (ValueError, SpiceError) as failure:
+            result["failure"] = str(failure)
         return result
 
     cases = [(values["code_sdl"], values["code_deskew"]), (fastest, 0), (fastest, deskew.CODES - 1),
