@@ -172,7 +172,9 @@ model, which are not built yet, so they are marked as not yet covered.
      - The deskew's banks matched rise and fall only at tt: at ss_105c clkb minus clk was -3.7 ps at code
        0, +1.0 ps at 32 and +19.3 ps at 63, and the clk curve stepped back by 0.58 ps at code 15 to 16.
      - high
-     - FIX_B3
+     - clk and clkb come from two equal bank chains fed from a split strobe, each timed on its bank
+       pull-downs and started from a stretched pulse, so their delays track at every code and corner and
+       do not depend on the strobe's duty cycle.
      - deskew bench: ``deskew.clkb_skew_max_ps``, ``deskew.clkb_skew_spread_ps``,
        ``deskew.clkb_range_ps``, ``deskew.clkb_step_max_ps`` and ``deskew.backward_step_max_ps`` at every
        corner

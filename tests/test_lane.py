@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from bogrel import lane
+from bogrel.spice import SpiceError
+
+VDD = 0.7
+STEP = 1e-12
+
+
+def square(time, first, period, high=VDD, width=None, edge=10e-12):
+    """Trapezoid clock whose rising half-level crossings sit at first + k period, low before first."""
+    width = period / 2 if width is None else width
+    phase = np.mod(time - first + edge / 2, period)
+    wave = high * (np.clip(phase / edge, 0, 1) - np.clip((phase - width) / edge, 0, 1))
+    wave[time < first - edge / 2] = 0
+    return wave
+
+
+def strobe_waves(delay, clk_first=None, stop=12e-9):
+    burst = lane.pattern_burst(16, start=2e-9)
+    first_edge = burst.first_bit + 20e-12 - 2 * lane.PERIOD
+    time = np.arange(0, stop, STEP)
+    dqs_t = square(time, first_edge, lane.PERIOD, 0.5)
+    dqs_t[time > burst.last_edge + 0.1e-9] = 0
+    clk = square(time, first_edge + delay if clk_first is None else clk_first, lane.PERIOD)
+    return {"time": time, "dqs_t": dqs_t, "dqs_c": 0.5 - dqs_t, "clk": clk}, burst
+
+
+@pytest.mark.parametrize("delay", [180e-12, 430e-12, 560e-12])
+def test_strobe_delay_longer_than_a_period(delay):
+    waves, burst = strobe_waves(delay)
+    assert lane.strobe_delay(waves, VDD, burst) == pytest.approx(delay, abs=0.2e-12)
+
+
+def test_strobe_delay_fails_on_an_early_or_missing_clock():
+    waves, burst = strobe_waves(300e-12, clk_first=2.2e-9)
+    with pytest.raises(SpiceError):
+        lane.strobe_delay(waves, VDD, burst)
+    waves, burst = strobe_waves(300e-12)
+    waves["clk"] = np.zeros_like(waves["clk"])
+    with pytest.raises(SpiceError):
+        lane.strobe_delay(waves, VDD, burst)
+
+
+def word_waves(words_by_burst, bursts, period=1e-9):
+    """ck1 rising once a word, 0.5 ns into each word slot, and the demux outputs holding each word."""
+    time = np.arange(0, bursts[-1].last_edge + 3e-9, STEP)
+    ck1 = np.zeros_like(time)
+    outputs = {name: np.zeros_like(time) for name in lane.WORD_ORDER}
+    for words, burst in zip(words_by_burst, bursts):
+        for k, word in enumerate(words):
+            begin = burst.start + 0.5e-9 + k * period
+            inside = (time >= begin) & (time < begin + period)
+            for name, bit in zip(lane.WORD_ORDER, word):
+                outputs[name][inside] = VDD * bit
+            ck1[(time >= begin + 0.5 * period) & (time < begin + 0.75 * period)] = VDD
+    waves = {"time": time, "ck1": ck1}
+    waves.update(outputs)
+    return waves
+
+
+def test_burst_words_grouped_by_burst_in_fixed_order():
+    bursts = lane.read_bursts()
+    rng = np.random.default_rng(5)
+    words = [rng.integers(0, 2, (3, 8)) for _ in bursts]
+    groups, margin = lane.burst_words(word_waves(words, bursts), VDD, bursts)
+    assert [group.shape for group in groups] == [(3, 8)] * 3
+    for group, sent in zip(groups, words):
+        assert np.array_equal(group, sent)
+    assert margin == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_burst_words_fail_without_ck1():
+    bursts = lane.read_bursts()
+    waves = word_waves([np.zeros((3, 8), dtype=int)] * 3, bursts)
+    waves["ck1"] = np.zeros_like(waves["ck1"])
+    with pytest.raises(SpiceError):
+        lane.burst_words(waves, VDD, bursts)
+
+
+def test_read_bursts_are_apart_by_the_idle():
+    bursts = lane.read_bursts()
+    assert len(bursts) == 3 and all(len(burst.victim) == 16 for burst in bursts)
+    for before, after in zip(bursts[:-1], bursts[1:]):
+        assert after.start - before.last_edge == pytest.approx(lane.IDLE)
+    assert bursts[0].victim != bursts[1].victim
