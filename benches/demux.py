@@ -37,8 +37,9 @@ RELEASE_LEAD = PERIOD
 ASSERT_LAG = 1.5 * PERIOD
 TAIL = 1.5 * PERIOD
 # steps of up to 2 ps keep the bench within its cpu time; second-order gear then
-# stopped at ff_m20c on a step below the minimum, and backward euler does not
-MAX_STEP = 2e-12
+# stopped at ff_m20c on a step below the minimum, and backward euler does not.
+# a run that still stops there is repeated whole at 1 ps
+MAX_STEPS = (2e-12, 1e-12)
 
 
 @dataclass
@@ -206,7 +207,8 @@ def edge_margin(edges: np.ndarray, changes: np.ndarray) -> float:
     return float(np.min(np.abs(edges[:, None] - changes[None, :])))
 
 
-def deck(corner, bursts: list[Burst], bits, times: np.ndarray, amplitude: float, stop: float) -> str:
+def deck(corner, bursts: list[Burst], bits, times: np.ndarray, amplitude: float, stop: float,
+         max_step: float = MAX_STEPS[0]) -> str:
     vdd = corner.vdd
     return deck_prelude(corner, "read bursts into demux4 and div4 behind both slices' samplers") + f"""
 {deskew.OPTIONS}
@@ -239,7 +241,7 @@ Nfwp fw ck1 vdd vdd pmos_lvt l=21n nfin=4
 Nfwn fw ck1 vss vss nmos_lvt l=21n nfin=4
 
 .control
-tran 0.5p {stop:.6g} 0 {MAX_STEP:.3g}
+tran 0.5p {stop:.6g} 0 {max_step:.3g}
 wrdata words.txt v(clk) v(ck1) {' '.join(f'v({name})' for name in OUTPUTS)} i(vclock) i(vword) v(ckd) v(qrl) v(qf)
 quit
 .endc
@@ -310,9 +312,16 @@ def read_run(path: Path, vdd: float, bursts: list[Burst], streams, times, label:
 def run_case(corner, rise: float, fall: float, run_name: str, amplitude: float, workdir: Path) -> dict:
     bursts, streams, times = bursts_and_bits(run_name, rise, fall)
     folder = workdir / run_name
-    (folder / "words.txt").unlink(missing_ok=True)
-    run(deck(corner, bursts, np.concatenate(streams), np.concatenate(times), amplitude,
-             stop_time(bursts)), folder, "demux")
+    for max_step in MAX_STEPS:
+        (folder / "words.txt").unlink(missing_ok=True)
+        try:
+            run(deck(corner, bursts, np.concatenate(streams), np.concatenate(times), amplitude,
+                     stop_time(bursts), max_step), folder, "demux")
+            break
+        except SpiceError as failure:
+            if max_step == MAX_STEPS[-1]:
+                raise
+            note(f"{corner.name} {run_name}: {failure}; rerun at {MAX_STEPS[-1] * 1e12:g} ps")
     return read_run(folder / "words.txt", corner.vdd, bursts, streams, times,
                     f"{corner.name} {run_name}")
 
