@@ -3,7 +3,7 @@
 import sys
 
 from bogrel import deskew
-from bogrel.spice import corner_from_env, figure
+from bogrel.spice import corner_from_env, cpu_minutes, figure
 
 
 def main() -> int:
@@ -24,6 +24,7 @@ def main() -> int:
     figure("backward_step_max_ps", max(deskew.backward_step(curve["clk_ps"]),
                                        deskew.backward_step(curve["clkb_ps"])))
     figure("delay_code32_ps", float(curve["clk_ps"][32]))
+    figure("cpu_min", cpu_minutes())
     return 0
 
 
