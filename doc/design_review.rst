@@ -243,8 +243,8 @@ model, which are not built yet, so they are marked as not yet covered.
        and 255 at ss_105c, against 3 ps a side.
      - medium
      - The line's last stage has 2-fin starve devices and its output buffer's first inverter trips at
-       the line's own crossing (3 PMOS to 4 NMOS fins), so the line's own duty-cycle error stays under
-       2 ps over all codes. The trimmed strobe at the line's output still carries up to 4.6 ps at ss_105c
-       from the receiver and gate edges that drive the first stage (the project's row ``strobe_duty`` is
-       open).
+       the line's own crossing (3 PMOS to 4 NMOS fins). Under the fan-out of one-fin inverters the line's
+       own error stayed under 2 ps over all codes, but under the split deskew inputs it reaches 3.95 ps at
+       ss_105c, and the trimmed strobe at the line's output carries 9.4 ps there (the project's rows
+       ``delay_duty_line`` and ``strobe_duty`` are open).
      - delay bench (``delay.duty_error_sdl_max_ps``, the worst over all 256 codes) at every corner

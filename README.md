@@ -8,11 +8,12 @@ reference DAC, the strobe receiver has its own 6-bit offset trim, and every trim
 by its own sampler's output until it dithers. The same rule finds the reference level, the strobe delay and
 the per-bit deskew.
 
-This release carries the first lane: every block of the data and strobe paths as transistors, a bench
-channel, and first-cut calibration in the lane bench. The SystemVerilog logic, the Python model, the
-IBIS-AMI model and the datasheet are not built yet (see Open items). Until the logic exists, the lane's
-codes come from the calibration loops in the lane bench, which follow the logic's rule on this corner's
-transistor-measured block curves. They do not yet come from the logic running on the model.
+This release carries the lane on transistors with read bursts: every block of the data and strobe paths, a
+bench channel, first-cut calibration in the lane bench, and bursts that arrive whole from their first bit.
+The SystemVerilog logic, the Python model, the IBIS-AMI model and the datasheet are not built yet (see Open
+items). Until the logic exists, the lane's codes come from the calibration loops in the lane bench, which
+follow the logic's rule on this corner's transistor-measured block curves. They do not yet come from the
+logic running on the model.
 
 ## Block diagram
 
@@ -23,20 +24,22 @@ transistor-measured block curves. They do not yet come from the logic running on
  agg2 --+                                                 +----------- pad -----+-- inmux -- in
                                                                 vfix ----------+
    slice R: in -> preamp(+) / refdac8(-) -> strongarm(clk)  -> rlatch -> demux4 -> dr0..dr3
-   slice F: in -> preamp(+) / refdac8(-) -> strongarm(clkb) ----------> demux4 -> df0..df3   (1 GHz, ck1)
+   slice F: in -> preamp(+) / refdac8(-) -> strongarm(clkb) ----------> demux4 -> df0..df3   (words on ck1)
 
- DQS_t/DQS_c -- dram_pad -- dqs_line x2 -- rx_pad -- odt40 x2 -- dqs_rx (6-bit trim, vfix switch)
-   -- dqs_gate -- sdl (biasdac8) -- fan-out to 8 bits -- deskew (per bit) -- clk, clkb -- div4 -- ck2, ck1
+ DQS_t/DQS_c -- dram_pad -- dqs_line x2 -- rx_pad -- odt40 x2 -- dqs_rx (6-bit trim, vfix switch) -- rx_mon
+   -- dqs_gate -- sdl (biasdac8) -- strobe_fanout to 8 bits -- deskew (per bit) -- clk, clkb -- div4 -- ckd, ck1
                  `- gate state through an sdl and deskew replica -- div4 clear
 ```
 
 Each leaf block is one subcircuit in `cells/`, named after it, with the reason for each device's size beside
 it. The levels above the cells are in `levels/`: `dq_slice` (refdac8, preamp, strongarm), `dq_bit` (odt40,
 avg_tap, vfix, inmux, two slices, rlatch, deskew, div4, two demux4) and `strobe_path` (two odt40, dqs_rx,
-dqs_gate, biasdac8, sdl and the replica that clears div4). The channel, the pads and the driver are bench
-models in `channel/`. Every internal net carries a wire capacitor of 0.15 fF × wscale × cscale. Resistors and
-capacitors are ideal and scale with the corner's rscale and cscale. Each input-pair device takes a
-threshold offset (`delvtrand`) drawn with a 12 mV sigma from a fixed seed.
+dqs_gate, biasdac8, sdl and the replica that clears div4, and rx_mon, a buffered copy of the receiver's
+output for the trim loop). The channel, the pads, the driver and the strobe fan-out load (the wire across
+the byte and the other seven bits' deskew inputs, `strobe_fanout`, which the delay and lane benches share)
+are bench models in `channel/`. Every internal net carries a wire capacitor of 0.15 fF × wscale × cscale.
+Resistors and capacitors are ideal and scale with the corner's rscale and cscale. Each input-pair device
+takes a threshold offset (`delvtrand`) drawn with a 12 mV sigma from a fixed seed.
 
 | cell | function |
 |---|---|
@@ -47,76 +50,144 @@ threshold offset (`delvtrand`) drawn with a 12 mV sigma from a fixed seed.
 | refdac8 | 8-bit R-2R reference from VDDQ, one per sampler |
 | preamp | PMOS-input pre-amp with cascode and resistor loads |
 | strongarm | PMOS-input StrongARM sampler with an SR output latch |
-| rlatch | latch after the rising sampler, so both slices' bits move after the falling edge |
-| demux4 | 1:4 demultiplexer of one slice's 4 Gb/s stream into 1 GHz words |
-| div4 | strobe divider, 2 GHz both phases and the 1 GHz word clock, cleared between bursts |
+| rlatch | latch after the rising sampler, so both slices' samples are stable at the next clk rise |
+| demux4 | four-stage shift register of one slice's 4 Gb/s samples on the buffered strobe, read as 1 GHz words on ck1 rising |
+| div4 | buffered clk for demux4, a 2-bit counter cleared between bursts, ck1 rising half a period after every fourth shift |
 | deskew | per-bit switched-capacitor clock buffer with a 6-bit bank, makes clk and clkb |
-| dqs_rx | PMOS-input strobe receiver with an input switch to vfix and a 6-bit offset trim |
+| dqs_rx | PMOS-input strobe receiver with an input switch to vfix, a 6-bit offset trim whose step follows the input pair's gm, and a trim monitor output |
 | dqs_gate | gating latch that opens and shuts only while the strobe is low |
-| sdl | 32-stage current-starved inverter delay line |
-| biasdac8 | 8-bit bias DAC for sdl, base current plus binary steps |
+| sdl | 14-stage current-starved inverter delay line with slvt switches |
+| biasdac8 | 8-bit bias DAC for sdl: a base current of 128 units plus binary steps, code 0 the largest current and the shortest delay |
+
+## Read bursts
+
+A read burst is DQS held low for a static preamble, 2 toggling preamble cycles, 8 data cycles for BL16 or
+16 for BL32, 1 postamble cycle and DQS low again. The controller opens the gate in the static preamble and
+shuts it after the postamble. div4 is held cleared while the gate is shut, through a replica of the delay
+line and of a deskew buffer, so the clear is released before the first delayed edge and asserted after the
+last one, and every burst starts its words on the same edge.
+
+A burst needs 4k - 1 strobe cycles (11 for BL16, 19 for BL32). Every sample reaches demux4's outputs one clk
+rise after its decision, and ck1 rises on the 3rd, 7th, 11th and every fourth clk falling edge after the
+clear, so the last word leaves on the burst's own last falling edge. Each bit gives 3 words for a BL16 and 5
+for a BL32, each holding r0 f0 r1 f1 r2 f2 r3 f3 on dr0 df0 dr1 df1 dr2 df2 dr3 df3. The FIFO must drop, in
+the first word, dr0 df0 dr1 df1 (the previous burst's last two samples of each slice) and the 0 to 4 bits
+that follow them (preamble samples, their number set by the trained strobe delay and found by the align
+step), and after the data, the postamble samples to the end of the last word. The samples taken on the
+burst's last strobe edge never leave demux4.
+
+The strobe path's delay from the receiver pad to clk must be short enough for the first delayed preamble
+edge to reach the samplers no later than the first data bit. Code 0 of the delay line is its shortest
+delay, and the strobe training sweeps from code 0 up, so it centres on the first data eye above the path's
+shortest delay. The lane bench prints this delay at the shortest and at the trained code, and its change for
+a 10 mV drop of the supply.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e54cb38 (2026-12-19), that is
+The figures below come from one run of `.ci/run` on a clean clone of commit 21eae13 (2026-12-20), that is
 `signoff run signoff/bogrel.toml` on schematic netlists with estimated wire loads. Every figure is from
 transistors in ngspice. None is from the model, which is not built yet, and none from an extracted layout.
-The PRBS runs are short: they show that about 270 bits were received without error, not an error rate.
+The PRBS and burst runs are short: they show that 256 and 48 bits were received without error, not an error
+rate. The commits after 21eae13 change only documents, the pending list and one printed CPU figure of the
+deskew bench.
 
 | row (limit) | tt | ss_105c | ss_m20c_rlo | ff_m20c |
 |---|---|---|---|---|
 | PRBS7 errors at 8 Gb/s, trained codes, aggressors (0) | 0 | 0 | 0 | 0 |
-| PRBS7 bits compared (254 or more) | 272 | 264 | 272 | 272 |
-| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 175.3 mV | 112.6 mV | 120.5 mV | 217.2 mV |
-| eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.72 UI | 0.65 UI | 0.73 UI | 0.74 UI |
-| pad eye height, worse slice (printed) | 84.9 mV | 80.4 mV | 66.7 mV | 84.3 mV |
-| pad eye width, worse slice (printed) | 0.54 UI | 0.51 UI | 0.54 UI | 0.55 UI |
-| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 25.0 fJ/bit | 20.5 fJ/bit | 21.9 fJ/bit | 31.9 fJ/bit |
-| residual sampler offset after trim, worst of 32 seeds (8 mV or less) | 1.84 mV | 2.28 mV | 1.91 mV | 1.91 mV |
+| PRBS7 bits compared, from the burst's first (254 or more) | 256 | 256 | 256 | 256 |
+| errors in three BL16 read bursts, every bit from the first (0, the project's row) | 0 | 0 | 0 | 0 |
+| bits compared in them (48 or more, the project's row) | 48 | 48 | 48 | 48 |
+| bits before the first data bit in a burst's stream, 4 of them stale (printed) | 5 | 4 | 4 | 5 |
+| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 164.4 mV | 106.4 mV | 148.0 mV | 200.7 mV |
+| eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.75 UI | 0.74 UI | 0.75 UI | 0.76 UI |
+| pad eye height, worse slice (printed) | 86.3 mV | 64.7 mV | 81.2 mV | 91.8 mV |
+| pad eye width, worse slice (printed) | 0.55 UI | 0.51 UI | 0.57 UI | 0.56 UI |
+| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.3 fJ/bit | 23.7 fJ/bit | 24.5 fJ/bit | 35.5 fJ/bit |
+| strobe path delay, pad to clk, shortest code (printed) | 342 ps | 458 ps | 401 ps | 266 ps |
+| strobe path delay, pad to clk, trained code (printed) | 423 ps | 547 ps | 543 ps | 423 ps |
+| its change for a 10 mV supply drop, trained code (printed) | 2.7 ps | 5.1 ps | 9.0 ps | 1.0 ps |
+| sampler aperture delay after the clock crossing (printed) | 9.6 ps | 13.1 ps | 11.7 ps | 7.2 ps |
+| sampler thresholds, lane seed, rising and falling (printed) | 16.1 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.2 mV |
+| residual sampler offset after trim, worst of 32 seeds (8 mV or less) | 1.91 mV | 2.35 mV | 1.89 mV | 2.24 mV |
 | sampler offset before trim, worst of 32 seeds (printed) | 63.8 mV | 66.0 mV | 64.3 mV | 63.0 mV |
-| strobe delay range (150 ps or more) | 298.6 ps | 296.8 ps | 262.0 ps | 265.1 ps |
-| largest strobe delay step (3 ps or less) | 2.61 ps | 2.61 ps | 2.24 ps | 2.37 ps |
-| strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | 0.41 ps | 1.03 ps | 1.68 ps | 1.16 ps |
-| strobe duty-cycle error at the delay line's output, code 128 (printed) | 3.46 ps | 6.38 ps | 3.69 ps | 2.50 ps |
-| seeds of 32 outside the dqs_rx trim (0, the project's own row) | 0 | 0 | 0 | 2 |
-| per-bit deskew range (40 ps or more) | 74.6 ps | 89.4 ps | 98.7 ps | 51.2 ps |
-| largest per-bit deskew step (4 ps or less) | 2.19 ps | 2.05 ps | 2.05 ps | 1.76 ps |
+| strobe delay range (150 ps or more; 250 ps at ff_m20c, the project's row) | 194.1 ps | 193.3 ps | 154.3 ps | 178.0 ps |
+| largest strobe delay step (3 ps or less) | 2.63 ps | 2.84 ps | 1.95 ps | 2.38 ps |
+| delay line alone at codes 0 and 255, lane load (printed) | 204 / 398 ps | 262 / 455 ps | 228 / 383 ps | 163 / 341 ps |
+| delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | 0.67 ps | 3.95 ps | 2.10 ps | 0.82 ps |
+| strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | 0.81 ps | 0.62 ps | 0.20 ps | 0.97 ps |
+| strobe duty-cycle error at the delay line's output, code 128 (3 ps, the project's row) | 3.30 ps | 9.37 ps | 4.68 ps | 1.29 ps |
+| seeds of 32 outside the dqs_rx trim (0, the project's row) | 0 | 0 | 0 | 0 |
+| dqs_rx trim span (printed) | -88 to +78 mV | -106 to +73 mV | -82 to +60 mV | -86 to +89 mV |
+| per-bit deskew range (40 ps or more) | 61.6 ps | 90.8 ps | 83.3 ps | 42.2 ps |
+| largest per-bit deskew step (4 ps or less) | 2.64 ps | 3.60 ps | 2.67 ps | 2.44 ps |
+| largest gap between clkb's and clk's delay over codes (3 ps, the project's row) | 0.73 ps | 2.19 ps | 1.26 ps | 0.42 ps |
+| largest backward deskew step (printed) | 0.00 ps | 0.00 ps | 0.30 ps | 0.00 ps |
+| deskew delay at code 32 (printed) | 88.9 ps | 126.5 ps | 113.6 ps | 65.1 ps |
 
-The eye height is read at the instant that the trained clock edge samples, so it carries the centring error
-of the first-cut training as well as ISI, crosstalk and the reference ripple from sampler kickback. The
-duty-cycle error at the delay line's output exceeds the 3 ps that the plan gives each side at three corners.
-It skews the falling slice, which training does not centre on its own. Its eye at ss_105c was 112.6 mV high
-against 140 mV for the rising slice.
+The trained codes were 36, 34, 34 and 37 for the dqs_rx trim (tt, ss_105c, ss_m20c_rlo, ff_m20c), 56/49,
+58/52, 52/44 and 54/45 for the two reference DACs, 176, 183, 246 and 246 for the strobe delay and 34, 33, 33
+and 31 for the deskew. The burst streams start with 4 stale bits and then one preamble bit at tt and ff_m20c
+and none at the slow corners, where the first delayed preamble edge samples the first data bit. At
+ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the strobe code sits half a UI from it.
 
-At tt the energy splits into 21.4 fJ/bit from the bit's VDD, 1.3 fJ/bit from its VDDQ (the two reference
-DACs) and 2.3 fJ/bit for an eighth of the strobe path. The trained codes at tt were 34 for the dqs_rx trim,
-58 and 52 for the offset step, 57 and 49 for VREF, 73 for the strobe delay and 33 for the deskew.
+The delay line's own duty-cycle error reaches 3.95 ps at ss_105c (at its slow codes), and the trimmed strobe
+at its output carries 9.4 ps at ss_105c, 4.7 ps at ss_m20c_rlo and 3.3 ps at tt, against 3 ps. At ss_105c the
+trimmed strobe's error at the line's output was 4.6 ps under the earlier fan-out load of one-fin inverters
+(delay bench runs in design folders) and is 9.4 ps under the split deskew inputs. The falling slice's
+sampling instant moves with it.
 
 ![eye at the sampler inputs, tt](plots/eye_tt.png)
 
 ![channel loss](plots/channel_loss.png)
 
+### Bursts at the end codes
+
+`make bursts CORNER=ss_105c` (outside CI, run on commit 0929625, whose cells are those of this release) runs
+the lane's three BL16 bursts at the delay line's and the deskew's end codes, with the DQ lines moved against
+the strobe by the path's change in delay, so that every strobe edge samples the bit that it samples at the
+trained codes.
+
+| line code | deskew code | strobe edges reaching clk | words a burst | errors / bits |
+|---|---|---|---|---|
+| 183 (trained) | 33 (trained) | 35 of 35 | 3 | 0 / 48 |
+| 0 | 0 | 35 of 35 | 3 | 0 / 48 |
+| 0 | 63 | 35 of 35 | 2 | no lock |
+| 255 | 0 | 29 of 35 | 2 | 3 / 48 |
+| 255 | 63 | 23 of 35 | 1 | too few bits |
+
+At its slowest codes the line loses the first two strobe pulses of every burst, and at deskew code 63 the
+first ck1 rise of a burst is missing. Neither is fixed yet, and both are open items.
 
 ## Calibration
 
 The lane bench measures its blocks on transistors at the corner, for the lane's own mismatch seed: both
 samplers' trip codes on vfix and the dqs_rx trip trim code (by bisection at held codes), the refdac8 curve,
-the average level of a 0101 burst at vavg, the sdl curve (every 16th code and both ends, interpolated in
-inverse delay) and the deskew curve (every 8th code). It then trains in the order below, with the logic's
-rule: each loop votes on the majority of a word's 8 samples, waits W words after a step, is done after 4
-reversals and holds the rounded mean of the codes at its last two reversals. Decisions carry 3 mV rms of
-input-referred noise and 2 ps rms of jitter from a fixed-seed generator.
+the average level of a 0101 burst at vavg, the sdl curve (both ends and every 16th code, interpolated in
+inverse delay), the deskew curve (every 8th code), and the StrongARM's aperture delay and both samplers'
+thresholds. It then trains in the order below, with the logic's rule: each loop votes on the majority of a
+word's 8 samples, waits W words after a step, is done after 4 reversals and holds the rounded mean of the
+codes at its last two reversals. Decisions carry 3 mV rms of input-referred noise and 2 ps rms of jitter
+from a fixed-seed generator, and each sampler decides at its aperture delay after its clock crossing,
+against its own threshold.
 
 | step | what moves | input | W |
 |---|---|---|---|
-| trim | dqs_rx trim from code 32, on its own output, gate shut | both dqs_rx inputs on vfix | 5 |
+| trim | dqs_rx trim from code 32, on rx_mon, gate shut | both dqs_rx inputs on vfix | 5 |
 | offset | both reference DACs from code 64 | inmux on vfix, strobe running | 5 |
 | VREF | the same DACs from their offset codes | inmux on vavg, 0101 | 5 |
-| strobe | delay code swept from 0, rising sampler | 0101 | 11 |
+| strobe | delay code swept from 0 (the shortest delay) up, rising sampler | 0101 | 11 |
 | deskew | deskew code from 32, signed by the edge kind at E2 | 0101 | 3 |
 | centre | delay code at the midpoint of E1 and E2 in delay | | |
 
-The dqs_rx trim runs first and alone, because with its inputs on vfix no strobe reaches the samplers.
+The dqs_rx trim runs first and alone, because with its inputs on vfix no strobe reaches the samplers. The
+delay line's range is short of 2 UI at some corners, so the sweep can find a single data edge. The centre is
+then half a UI from it in delay, past it where the line reaches that far and before it otherwise, and the
+deskew loop parks on it.
+
+The eye figures are read on the pre-amp outputs (the sampler inputs) at each slice's own sampling instants,
+the clk or clkb crossing plus the aperture delay, around that sampler's threshold, over the PRBS7 burst. The
+bursts are compared in the fixed order r0 f0 r1 f1 and so on, with words read on ck1 rising only, every bit
+of a burst from its first, at one whole-bit slip shared by every burst of the run.
 
 ## Running it
 
@@ -133,10 +204,11 @@ Set up and run the tests, the demux bench and the whole sign-off (this is what C
 
     make test
 
-`make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner. `make plots` redraws the two plots,
-the eye from the last `make lane`.
-The locked limits are `signoff/bogrel.limits.toml`, an exact copy that the project never edits. Its own rows
-and benches are in `signoff/bogrel.toml`.
+`make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner. `make bursts CORNER=tt` runs the
+lane's bursts at the delay line's and the deskew's end codes (outside CI, see Results). `make plots`
+redraws the two plots, the eye from the last `make lane`. The locked limits are
+`signoff/bogrel.limits.toml`, an exact copy that the project never edits. Its own rows and benches are in
+`signoff/bogrel.toml`.
 
 ## CI
 
@@ -144,25 +216,39 @@ and benches are in `signoff/bogrel.toml`.
 ngspice, python3-venv, make and rsync only where they are missing, and runs `make test`: the unit tests,
 the demux bench and `signoff run signoff/bogrel.toml`, which also plants the circuit fault of
 `tests/cases/deskew_msb_on_c4.patch` (the deskew bank's largest capacitor switched by c4) in a copy and
-requires the deskew step row to fail. It passes with an empty HOME and prints `signoff/pending` at the end.
-The run that made the figures above took 55 minutes on 8 cores (23:56 to 00:51), nearly twice the 30
-minutes aimed at. About 40 of them are the sign-off's benches side by side and 7 the planted fault, which
-reruns the deskew bench at every corner. The lane bench at one corner, about 30 CPU minutes on one core,
-sets the floor.
+requires the deskew step row to fail. It passes with an empty HOME, prints `signoff/pending` at the end and
+then the wall and CPU time that it used, CPU time counted by the kernel for every process that it waited for.
+CI has 120 minutes and a machine may have only 2 cores, so the whole run must stay under 200 CPU minutes.
+
+The run on 21eae13 took 51 minutes on 8 cores (07:01 to 07:52), against the 30 minutes aimed at, and
+ended in SIGNOFF FAIL only because the row ``delay_duty_line``, met at three corners, missed at ss_105c and
+was not yet listed as open (it is now). Its CPU time was not printed, because that version of `.ci/run`
+printed it only after a passing `make test`. The benches' own `cpu_min` figures add up to about 205 CPU
+minutes (offset 31, delay 46, lane 123, demux 6), and the deskew bench and its planted fault, which print
+none there, take about 24 each from their runs alone, so the whole run took about 250 CPU minutes, over
+the budget of 200. The lane, at about 30 CPU minutes a corner, is most of it, and the budget is an open
+item.
 
 ## Benches
 
+The CPU minutes a corner are those that each bench printed (`cpu_min`) in the run on 21eae13, with
+eight benches side by side on 8 cores, except where a row says otherwise.
+
 | bench | runs | CPU a corner |
 |---|---|---|
-| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away, the residual by bisection of the input | 12 to 17 min |
-| delay | sdl and biasdac8 at all 256 codes, each from its operating point; the dqs_rx trim on the lane's seed and the duty-cycle error; the dqs_rx offset of 32 seeds against its trim range | 20 to 27 min |
-| deskew | deskew loaded by two strongarms and div4, all 64 codes | 5 to 8 min |
-| lane | block curves for the lane's seed, the first-cut calibration, a 0101 timing run, then PRBS7 with aggressors through the channel, about 300 bits | about 30 min |
+| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away, the residual by bisection of the input | 6.9 to 8.7 min |
+| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 and the supply sensitivity in runs of their own; the dqs_rx trim on the lane's seed and the duty-cycle error; the dqs_rx offset of 32 seeds against its trim range | 10.2 to 14.0 min |
+| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run | 5.1 to 6.4 min (bench runs alone, `signoff sim`) |
+| sampler | one strongarm behind pre-amp-like sources with a deskew-like clock: the aperture delay by bisection of a ±20 mV step's time, the threshold by bisection of a held input, at no mismatch and for the lane's two samplers | under 1 min (run alone; `signoff run` skips it, because no row reads it) |
+| lane | block curves and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, one run of three BL16 bursts and a 256-bit PRBS7 burst with aggressors through the channel, and the strobe path alone at its supply and 10 mV below | 29.9 to 31.1 min |
 
-The demux bench (`make demux`, in CI but not in signoff) checks the capture of both slices through rlatch,
-demux4 and div4 at ff_m20c with a large input and at ss_105c with 25 mV at the sampler. Unit tests in
-`tests/` check the measurement code (crossings, PRBS compare, eye, energy, curve figures, the loop rule) on
-signals with known answers.
+The demux bench (`make demux`, in CI but not in signoff) runs read bursts through both slices' samplers,
+rlatch, demux4 and div4: a lone BL16 burst and two BL16 bursts with 4 ns of idle between them, with the
+clear released in each static preamble and asserted after the last edge, at ff_m20c with 200 mV and at
+ss_105c with 25 mV at the samplers. Every sample is compared at its fixed word and place, and a ck1 rise
+outside a word fails the run. It takes about 3 CPU minutes. Unit tests in `tests/` check the measurement
+code (crossings, the burst compare, eye, energy, curve figures, the loop rule, the sweeps) on signals with
+known answers.
 
 ## Open items
 
@@ -170,10 +256,14 @@ signals with known answers.
 yet, each with its reason. CI prints it at the end of every run.
 
 At this release the logic, the model, cocotb, the OpenROAD flow, IBIS, the AMI model, the datasheet, the
-wire-load report, the burst test of the divider clear and three of the four faults are not built. The
-rows that need them are open. The dqs_rx trim range is open too: at ff_m20c its span is about ±55 mV,
-and 2 of the 32 seeds fall outside it. Until the logic exists, the lane's codes come from the loops in the
-lane bench rather than from the logic on the model.
+wire-load report and three of the four faults are not built, and the rows that need them are open. Of the
+lane's own figures, three are open. The delay line's range at ff_m20c is 177.9 ps, short of 2 UI, so the
+first-cut training centres half a UI from a lone data edge where the line holds only one. The trimmed strobe
+carries up to 9.4 ps of duty-cycle error at the delay line's output at ss_105c, and the line's own error
+reaches 3.95 ps there, against 3 ps for each. At the end codes of the delay line and the deskew, the first
+strobe pulses of a burst are lost at ss_105c (see Results), while every burst arrives whole at the trained
+codes of every corner. Until the logic exists, the lane's codes come from the loops in the lane bench
+rather than from the logic on the model.
 
 ## Layout of the repository
 
@@ -181,9 +271,9 @@ lane bench rather than from the logic on the model.
 |---|---|
 | cells | one leaf block a file |
 | levels | dq_slice, dq_bit, strobe_path |
-| channel | coupled channel, strobe lines and pads (generated by make_channel.py) |
+| channel | coupled channel, strobe lines and pads (generated by make_channel.py), the strobe fan-out load |
 | bogrel | Python: ngspice runs, stimulus, measurements, block benches, calibration, the lane |
-| benches | the command benches that signoff runs |
+| benches | the command benches that signoff runs, the demux bench and the end-code burst run |
 | signoff | configuration, locked limits, pending list |
 | tests | unit tests; tests/cases holds the planted circuit fault |
 | plots | the plots and the scripts that draw them |
