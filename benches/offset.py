@@ -11,7 +11,7 @@ from bogrel import offset, spice
 
 def main() -> None:
     corner = spice.corner_from_env()
-    results = offset.measure_seeds(corner, range(offset.SEEDS), workers=2)
+    results = offset.measure_seeds(corner, range(offset.SEEDS))
 
     log = corner.workdir / "offset_seeds.txt"
     with log.open("w") as out:

@@ -1,27 +1,23 @@
 """Strobe path measurements: the sdl delay curve, the dqs_rx trim and the strobe duty cycle."""
 
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .measure import crossings, curve_figures
-from .spice import ROOT, Corner, SpiceError, deck_prelude, note, read_wrdata, run, write_spiceinit
+from .spice import ROOT, Corner, SpiceError, deck_prelude, note, read_wrdata, run
 
 PERIOD = 250e-12
 CODES = 256
-WORKERS = 2
+# signoff runs a command bench on one core, so its runs go one at a time
+WORKERS = 1
 
 # sdl runs
 DRIVE_EDGE = 20e-12
 FIRST_RISE = 20e-12
 STEP = 2e-12
 MAX_STEP = 2e-12
-RETRY_STEPS = (1e-12,)
-TAIL = 40e-12
-MEASURED_EDGE = 2
 PAIRING_TOLERANCE = 50e-12
 RISE_FALL_TOLERANCE = 15e-12
 BIT_RESISTANCE = 1e3
@@ -110,43 +106,6 @@ def supplies(corner: Corner) -> str:
 
 
 # edge measurement
-
-
-def edge_delays(time, reference, output, level: float) -> tuple[np.ndarray, np.ndarray]:
-    """Delays of the output's rising and falling edges behind the reference's, edge by edge.
-
-    The line does not invert and starts from rest at the reference's level, so the
-    k-th output edge of a kind belongs to the k-th reference edge of that kind. The
-    delay can be several periods long, so nearest-edge pairing would be wrong.
-    """
-    if (reference[0] > level) != (output[0] > level):
-        raise SpiceError("output does not start at the reference level: inverted or not at rest")
-    delays = []
-    for direction in ("rising", "falling"):
-        ref = crossings(time, reference, level, direction)
-        out = crossings(time, output, level, direction)
-        if out.size > ref.size:
-            raise SpiceError(f"{out.size} output edges for {ref.size} reference edges")
-        delays.append(out - ref[:out.size])
-    return delays[0], delays[1]
-
-
-def code_delay(time, reference, output, level: float, edge: int = MEASURED_EDGE) -> tuple[float, float]:
-    """Rising and falling delay at the given edge, checked against the first edge."""
-    rise, fall = edge_delays(time, reference, output, level)
-    if rise.size < edge or fall.size < edge:
-        raise SpiceError(f"only {rise.size} rising and {fall.size} falling output edges, "
-                         f"edge {edge} is needed")
-    for name, delays in (("rising", rise), ("falling", fall)):
-        if np.any(delays[:edge] <= 0):
-            raise SpiceError(f"{name} output edge ahead of its reference")
-        if abs(delays[edge - 1] - delays[0]) > PAIRING_TOLERANCE:
-            raise SpiceError(f"{name} delays {delays[0] * 1e12:.1f} and {delays[edge - 1] * 1e12:.1f} ps "
-                             "disagree: an edge was lost or paired with the wrong period")
-    if abs(rise[edge - 1] - fall[edge - 1]) > RISE_FALL_TOLERANCE:
-        raise SpiceError(f"rising {rise[edge - 1] * 1e12:.1f} ps and falling "
-                         f"{fall[edge - 1] * 1e12:.1f} ps delays disagree")
-    return float(rise[edge - 1]), float(fall[edge - 1])
 
 
 def slot_delays(time, reference, output, level: float, starts, stop: float,
@@ -343,106 +302,6 @@ def duty_errors(rise, fall) -> np.ndarray:
     if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
         raise ValueError("a delay is not a number")
     return np.abs(fall - rise) / 2
-
-
-def sdl_curve_ps(corner: Corner, folder: Path) -> np.ndarray:
-    """Mean of rising and falling sdl delay at each of the 256 codes, in ps."""
-    return sdl_curve(corner, folder)["mean"] * 1e12
-
-
-def lane_sdl_curve(corner: Corner, folder: Path) -> np.ndarray:
-    """The same curve in seconds, as the lane's training model reads it."""
-    return sdl_curve(corner, folder)["mean"]
-
-
-# held codes, one transient each
-
-def sdl_stop(expected: float) -> float:
-    """Run length: the second falling input edge, the expected delay and a margin."""
-    second_fall = FIRST_RISE + 1.5 * PERIOD + DRIVE_EDGE
-    return second_fall + 1.2 * expected + TAIL
-
-
-def sdl_deck(corner: Corner, codes, stops, max_step: float = MAX_STEP) -> str:
-    vdd = corner.vdd
-    half = PERIOD / 2 - DRIVE_EDGE
-    text = deck_prelude(corner, "sdl delay curve over held bias codes") + supplies(corner)
-    text += f"""
-* driver: pwl behind a real inverter pair, sized as the gate output
-Vdrive drive_s 0 pulse(0 {vdd} {FIRST_RISE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p {half * 1e12:g}p {PERIOD * 1e12:g}p)
-Rdrive drive_s drive 100
-Ndp1 drive_b drive vdd vdd pmos_lvt l=21n nfin=2
-Ndn1 drive_b drive vss vss nmos_lvt l=21n nfin=2
-Ndp2 in drive_b vdd vdd pmos_lvt l=21n nfin=3
-Ndn2 in drive_b vss vss nmos_lvt l=21n nfin=2
-
-Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vdd vss biasdac8
-Xsdl in out vbp vbn vdd vss sdl
-"""
-    text += bit_sources("b", 0, 8, vdd) + lane_load("out") + bias_nodeset(corner)
-    text += ".control\n"
-    for code, stop in zip(codes, stops):
-        for k, bit in enumerate(code_bits(code, 8)):
-            text += f"alter vb{k} dc = {vdd * bit:.4f}\n"
-        text += f"tran {STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {max_step * 1e12:g}p\n"
-        text += f"wrdata code{code:03d}.dat v(in) v(out)\n"
-        text += "destroy all\n"
-    text += ".endc\n.end\n"
-    return text
-
-
-def run_tolerant(deck: str, folder: Path, name: str) -> None:
-    """Runs a deck of many short transients; a code that fails is found by its data file.
-
-    spice.run() rejects a whole deck for one failed transient, so the chunks are run
-    here and every code's file is checked, and rerun alone through run() if bad.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=3600)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-
-
-def read_code(folder: Path, code: int, vdd: float, stop: float) -> tuple[float, float]:
-    try:
-        data = read_wrdata(folder / f"code{code:03d}.dat", 2)
-    except ValueError as garbled:
-        raise SpiceError(f"code {code}: unreadable data file: {garbled}") from None
-    if data[-1, 0] < 0.99 * stop:
-        raise SpiceError(f"code {code}: run stopped at {data[-1, 0] * 1e12:.0f} ps of {stop * 1e12:.0f} ps")
-    return code_delay(data[:, 0], data[:, 1], data[:, 2], vdd / 2)
-
-
-def measure_alone(corner: Corner, folder: Path, code: int, stop: float) -> tuple[float, float]:
-    """One code in its own deck, with a shorter maximum time step at each retry."""
-    failure = None
-    for max_step in RETRY_STEPS:
-        alone = folder / f"alone{code:03d}_{max_step * 1e12:g}ps"
-        try:
-            run(sdl_deck(corner, [code], [stop], max_step), alone, "alone")
-            return read_code(alone, code, corner.vdd, stop)
-        except (SpiceError, ValueError) as error:
-            failure = error
-            note(f"sdl code {code} alone with a {max_step * 1e12:g} ps step failed: {error}")
-    raise failure
-
-
-def measure_codes(corner: Corner, folder: Path, codes, stops) -> dict:
-    """Delays of a few held codes, one transient each; codes whose run failed are rerun alone."""
-    codes, stops = list(codes), list(stops)
-    for code in codes:
-        (folder / f"code{code:03d}.dat").unlink(missing_ok=True)
-    run_tolerant(sdl_deck(corner, codes, stops), folder, "chunk")
-    result = {}
-    for code, stop in zip(codes, stops):
-        try:
-            result[code] = read_code(folder, code, corner.vdd, stop)
-        except (SpiceError, ValueError, OSError) as failure:
-            note(f"sdl code {code}: {failure}; rerun alone")
-            result[code] = measure_alone(corner, folder, code, stop)
-    return result
 
 
 # duty cycle

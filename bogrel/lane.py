@@ -121,6 +121,41 @@ NODES = {
 }
 
 
+def strobe_drivers(bursts: list, vddq: float) -> str:
+    """The bench DRAM's DQS_t and DQS_c drivers, their pads and lines to the receiver's pads."""
+    true, complement = stimulus.strobe_bursts_pwl([(len(burst.victim) // 2, burst.first_bit)
+                                                   for burst in bursts], vddq)
+    text = ""
+    for name, wave in (("t", true), ("c", complement)):
+        text += (f"Vs{name} ssrc_{name} 0 {wave}\nRs{name} ssrc_{name} sn_{name} {DRIVER}\n"
+                 f"Xdps{name} sn_{name} 0 dram_pad\nXls{name} sn_{name} dqs_{name} 0 dqs_line\n"
+                 f"Xrps{name} dqs_{name} 0 rx_pad\n")
+    return text
+
+
+def gate_source(bursts: list, vdd: float, shut: bool = True) -> str:
+    """The controller's gate, opened in each static preamble and shut after each postamble.
+
+    GATE_SHIFT keeps the gate's corners off the strobe's grid, where ngspice once
+    stopped with a time step too small.
+    """
+    points = ["0 0"]
+    for burst in bursts:
+        opens = burst.start + 0.4 * PERIOD + GATE_SHIFT
+        points += [f"{opens:.12g} 0", f"{opens + 20e-12:.12g} {vdd}"]
+        if shut:
+            shuts = burst.last_edge + GATE_AFTER + GATE_SHIFT
+            points += [f"{shuts:.12g} {vdd}", f"{shuts + 20e-12:.12g} 0"]
+    return f"Vgate gsrc 0 pwl({' '.join(points)})\nRgate gsrc gate {GATE_R}\n"
+
+
+def strobe_path(supply: str, dvt: dict) -> str:
+    """The strobe path on its supply, with the receiver's mismatch and the trim monitor's load."""
+    return (f"Xstrobe dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate b0 b1 b2 b3 b4 b5 b6 b7\n"
+            f"+ strobe shut rx_mon {supply} 0 strobe_path dvt_t={dvt['rx_t']:.5f} dvt_c={dvt['rx_c']:.5f}\n"
+            "Crx_mon rx_mon 0 {1f*cscale}")
+
+
 def lane_deck(corner: Corner, setting: Setting, dvt: dict, bursts: list, stop: float,
               waves: list, title: str, step: float = STEP, vdd_drop: float = 0.0) -> str:
     """One transistor lane deck: drivers, channel, pads, strobe path, fan-out and the bit.
@@ -153,22 +188,8 @@ Vfan vdd_fan 0 {vdd - vdd_drop}
     for k in (1, 3):
         text += f"Xrp{k} far{k} 0 rx_pad\nRodt{k} far{k} 0 {{40*rscale}}\n"
 
-    text += "\n* strobe drivers and lines\n"
-    true, complement = stimulus.strobe_bursts_pwl([(len(burst.victim) // 2, burst.first_bit)
-                                                   for burst in bursts], vddq)
-    for name, wave in (("t", true), ("c", complement)):
-        text += (f"Vs{name} ssrc_{name} 0 {wave}\nRs{name} ssrc_{name} sn_{name} {DRIVER}\n"
-                 f"Xdps{name} sn_{name} 0 dram_pad\nXls{name} sn_{name} dqs_{name} 0 dqs_line\n"
-                 f"Xrps{name} dqs_{name} 0 rx_pad\n")
-
-    # the gate opens in each static preamble and shuts after each postamble; GATE_SHIFT keeps
-    # its corners off the strobe's grid, where ngspice once stopped with a time step too small
-    points = ["0 0"]
-    for burst in bursts:
-        opens, shuts = burst.start + 0.4 * PERIOD + GATE_SHIFT, burst.last_edge + GATE_AFTER + GATE_SHIFT
-        points += [f"{opens:.12g} 0", f"{opens + 20e-12:.12g} {vdd}", f"{shuts:.12g} {vdd}",
-                   f"{shuts + 20e-12:.12g} 0"]
-    text += f"\n* gate from the controller\nVgate gsrc 0 pwl({' '.join(points)})\nRgate gsrc gate {GATE_R}\n"
+    text += "\n* strobe drivers and lines\n" + strobe_drivers(bursts, vddq)
+    text += "\n* gate from the controller\n" + gate_source(bursts, vdd)
 
     text += "\n* static controls and codes\n"
     for name, bit in setting.controls().items():
@@ -176,9 +197,7 @@ Vfan vdd_fan 0 {vdd - vdd_drop}
 
     text += f"""
 * strobe path
-Xstrobe dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate b0 b1 b2 b3 b4 b5 b6 b7
-+ strobe shut rx_mon vdd_strobe 0 strobe_path dvt_t={dvt['rx_t']:.5f} dvt_c={dvt['rx_c']:.5f}
-Crx_mon rx_mon 0 {{1f*cscale}}
+{strobe_path("vdd_strobe", dvt)}
 
 * fan-out wire and the other bits' deskew inputs, on a supply that is not counted
 Xfan strobe far vdd_fan 0 strobe_fanout
@@ -212,20 +231,11 @@ def strobe_deck(corner: Corner, setting: Setting, dvt: dict, burst: Burst, stop:
     vdd = corner.vdd - vdd_drop
     text = deck_prelude(corner, "strobe path from the pads to the bit's clk", levels=LEVELS)
     text += "".join(f".include {ROOT / 'channel' / (name + '.sp')}\n" for name in ("pads", "dqs_line", "fanout"))
-    true, complement = stimulus.strobe_bursts_pwl([(len(burst.victim) // 2, burst.first_bit)],
-                                                  corner.vddq)
-    opens = burst.start + 0.4 * PERIOD + GATE_SHIFT
-    text += f"Vdd vdd 0 {vdd}\n"
-    for name, wave in (("t", true), ("c", complement)):
-        text += (f"Vs{name} ssrc_{name} 0 {wave}\nRs{name} ssrc_{name} sn_{name} {DRIVER}\n"
-                 f"Xdps{name} sn_{name} 0 dram_pad\nXls{name} sn_{name} dqs_{name} 0 dqs_line\n"
-                 f"Xrps{name} dqs_{name} 0 rx_pad\n")
-    text += f"Vgate gsrc 0 pwl(0 0 {opens:.12g} 0 {opens + 20e-12:.12g} {vdd})\nRgate gsrc gate {GATE_R}\n"
+    text += f"Vdd vdd 0 {vdd}\n" + strobe_drivers([burst], corner.vddq)
+    text += gate_source([burst], vdd, shut=False)
     for name, bit in setting.controls().items():
         text += f"V{name} {name} 0 {bit * vdd}\n"
-    text += f"""Xstrobe dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate b0 b1 b2 b3 b4 b5 b6 b7
-+ strobe shut rx_mon vdd 0 strobe_path dvt_t={dvt['rx_t']:.5f} dvt_c={dvt['rx_c']:.5f}
-Crx_mon rx_mon 0 {{1f*cscale}}
+    text += f"""{strobe_path("vdd", dvt)}
 Vfix vfix 0 0
 Xfan strobe far vdd 0 strobe_fanout
 Xdesk far c0 c1 c2 c3 c4 c5 clk clkb vdd 0 deskew
@@ -331,8 +341,8 @@ def average_level(corner: Corner, folder: Path, dvt: dict) -> float:
     text += "Xch n1 n2 n3 far1 pad far3 0 dq_channel\nXrp2 pad 0 rx_pad\n"
     for k in (1, 3):
         text += f"Xrp{k} far{k} 0 rx_pad\nRodt{k} far{k} 0 {{40*rscale}}\n"
-    text += (f"Xodt pad on vdd 0 odt40\nXavg pad on vavg vdd 0 avg_tap\n"
-             f"Xfix 0 vfix vddq vdd 0 vfix\nXmux pad vfix vavg 0 0 on in vdd 0 inmux\n"
+    text += ("Xodt pad on vdd 0 odt40\nXavg pad on vavg vdd 0 avg_tap\n"
+             "Xfix 0 vfix vddq vdd 0 vfix\nXmux pad vfix vavg 0 0 on in vdd 0 inmux\n"
              "Xdac 0 0 0 0 0 0 on 0 ref vddq vdd 0 refdac8\n")
     for side in "rf":
         text += (f"Xpre_{side} in ref outp_{side} outn_{side} on vdd 0 preamp "

@@ -489,7 +489,7 @@ def _measure_seed(args):
     return measure(corner, draw(seed), corner.workdir / f"seed{seed:02d}", seed, side, levels)
 
 
-def measure_seeds(corner: spice.Corner, seeds=range(SEEDS), workers: int = 2, levels=()) -> list:
+def measure_seeds(corner: spice.Corner, seeds=range(SEEDS), workers: int = 1, levels=()) -> list:
     """Every seed's result; even seeds start the loop 8 codes above the trip, odd ones below."""
     jobs = [(corner, seed, levels) for seed in seeds]
     with ProcessPoolExecutor(max_workers=workers) as pool:

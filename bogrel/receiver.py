@@ -12,7 +12,8 @@ from .spice import Corner, SpiceError, deck_prelude, note, run
 
 TRIM_CODES = 64
 TRIM_MID = 32
-WORKERS = 2
+# signoff runs a command bench on one core, so its runs go one at a time
+WORKERS = 1
 
 # mismatch
 SIGMA = 12e-3

@@ -29,25 +29,24 @@ def pair(delay_rise, delay_fall=None, stop=2e-9):
     return time, reference, output
 
 
-def write_wrdata(path, time, *waves):
-    columns = []
-    for wave in waves:
-        columns += [time, wave]
-    np.savetxt(path, np.column_stack(columns))
+def one_slot(time, reference, output):
+    """Rising and falling delay of a run that holds one code throughout."""
+    rise, fall = delay.slot_delays(time, reference, output, LEVEL, [0.0], time[-1])
+    return rise[0], fall[0]
 
 
 # known answers
 
 def test_delay_longer_than_a_period():
     time, reference, output = pair(612.3e-12)
-    rise, fall = delay.code_delay(time, reference, output, LEVEL)
+    rise, fall = one_slot(time, reference, output)
     assert rise == pytest.approx(612.3e-12, abs=0.02e-12)
     assert fall == pytest.approx(612.3e-12, abs=0.02e-12)
 
 
 def test_rise_and_fall_kept_apart():
     time, reference, output = pair(400e-12, 404e-12)
-    rise, fall = delay.code_delay(time, reference, output, LEVEL)
+    rise, fall = one_slot(time, reference, output)
     assert rise == pytest.approx(400e-12, abs=0.02e-12)
     assert fall == pytest.approx(404e-12, abs=0.02e-12)
 
@@ -66,7 +65,7 @@ def test_doubled_output_frequency_caught():
     reference = square(time, 20e-12)
     output = square(time, 100e-12, period=delay.PERIOD / 2)
     with pytest.raises(SpiceError):
-        delay.code_delay(time, reference, output, LEVEL)
+        one_slot(time, reference, output)
 
 
 def test_halved_output_frequency_caught():
@@ -74,31 +73,31 @@ def test_halved_output_frequency_caught():
     reference = square(time, 20e-12)
     output = square(time, 300e-12, period=2 * delay.PERIOD, high=delay.PERIOD)
     with pytest.raises(SpiceError):
-        delay.code_delay(time, reference, output, LEVEL)
+        one_slot(time, reference, output)
 
 
 def test_inverted_output_caught():
     time, reference, output = pair(300e-12)
     with pytest.raises(SpiceError):
-        delay.code_delay(time, reference, VDD - output, LEVEL)
+        one_slot(time, reference, VDD - output)
 
 
 def test_swapped_reference_and_output_caught():
     time, reference, output = pair(300e-12)
     with pytest.raises(SpiceError):
-        delay.code_delay(time, output, reference, LEVEL)
+        one_slot(time, output, reference)
 
 
 def test_rise_fall_disagreement_caught():
     time, reference, output = pair(400e-12, 400e-12 + 2 * delay.RISE_FALL_TOLERANCE)
     with pytest.raises(SpiceError):
-        delay.code_delay(time, reference, output, LEVEL)
+        one_slot(time, reference, output)
 
 
-def test_too_few_edges_caught():
-    time, reference, output = pair(600e-12, stop=900e-12)
+def test_no_whole_flight_caught():
+    time, reference, output = pair(600e-12, stop=600e-12)
     with pytest.raises(SpiceError):
-        delay.code_delay(time, reference, output, LEVEL)
+        one_slot(time, reference, output)
 
 
 # worst picked in either order
@@ -130,34 +129,6 @@ def test_curve_with_nan_fails():
     delays[5] = np.nan
     with pytest.raises(ValueError):
         delay.curve_figures(delays)
-
-
-# missing or garbled ngspice output
-
-def test_missing_data_file_fails(tmp_path):
-    with pytest.raises(SpiceError):
-        delay.read_code(tmp_path, 7, VDD, 1e-9)
-
-
-def test_garbled_data_file_fails(tmp_path):
-    (tmp_path / "code007.dat").write_text("doAnalyses: TRAN: Timestep too small\n 1e-12 0.3 x\n")
-    with pytest.raises(SpiceError):
-        delay.read_code(tmp_path, 7, VDD, 1e-9)
-
-
-def test_run_that_stopped_early_fails(tmp_path):
-    time, reference, output = pair(300e-12, stop=1.2e-9)
-    write_wrdata(tmp_path / "code007.dat", time, reference, output)
-    with pytest.raises(SpiceError):
-        delay.read_code(tmp_path, 7, VDD, 2e-9)
-
-
-def test_complete_data_file_reads(tmp_path):
-    time, reference, output = pair(300e-12, stop=1.2e-9)
-    write_wrdata(tmp_path / "code007.dat", time, reference, output)
-    rise, fall = delay.read_code(tmp_path, 7, VDD, 1.19e-9)
-    assert rise == pytest.approx(300e-12, abs=0.02e-12)
-    assert fall == pytest.approx(300e-12, abs=0.02e-12)
 
 
 def test_missing_duty_edges_fail():

@@ -145,10 +145,14 @@ def test_measure_code_fails_on_missing_or_garbled_output(tmp_path):
         deskew.measure_code(garbled, VDD)
 
 
-def test_deck_sweeps_every_code_from_its_operating_point(tmp_path):
-    corner = deskew.Corner(name="tt", header=tmp_path / "h.sp", netlist=tmp_path / "n.sp",
-                           workdir=tmp_path, vdd=VDD, vddq=0.5, rscale=1, cscale=1, temp=25,
-                           seed=None)
+@pytest.fixture
+def tt_corner(tmp_path):
+    return deskew.Corner(name="tt", header=tmp_path / "h.sp", netlist=tmp_path / "n.sp", workdir=tmp_path,
+                         vdd=VDD, vddq=0.5, rscale=1, cscale=1, temp=25, seed=None)
+
+
+def test_deck_sweeps_every_code_from_its_operating_point(tt_corner):
+    corner = tt_corner
     text = deskew.deck(corner)
     assert text.count("\ntran ") == 64
     assert text.count("\nwrdata code_") == 64
@@ -242,10 +246,8 @@ def test_sweep_delays_fail_on_missing_or_extra_edges():
         deskew.sweep_delays(time, reference, np.zeros_like(time), VDD / 2, True, True, 2)
 
 
-def test_sweep_deck_steps_every_code_in_one_run(tmp_path):
-    corner = deskew.Corner(name="tt", header=tmp_path / "h.sp", netlist=tmp_path / "n.sp",
-                           workdir=tmp_path, vdd=VDD, vddq=0.5, rscale=1, cscale=1, temp=25,
-                           seed=None)
+def test_sweep_deck_steps_every_code_in_one_run(tt_corner):
+    corner = tt_corner
     text = deskew.sweep_deck(corner)
     assert text.count("\ntran ") == 1
     assert text.count("\nwrdata ") == 1

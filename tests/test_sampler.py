@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bogrel import sampler
-from bogrel.sampler import EDGES, FIRST_EDGE, PERIOD, READ_AFTER, STOP, Run
+from bogrel.sampler import EDGES, FIRST_EDGE, PERIOD, STOP, Run
 from bogrel.spice import SpiceError
 
 VDD = 0.7
