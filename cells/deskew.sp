@@ -6,6 +6,14 @@
 * the bank drivers pull up hard, so every bank node is back at vdd before its
 * next timed edge and the delay does not depend on the strobe's duty cycle
 
+* an output falls on the fast pull-ups, so the code's delay comes off its high
+* time. the first strobe pulse after the static low preamble is a burst's shortest
+* (85 ps at the line's output at ss_105c), so the clk chain stretches it by eight
+* gate delays and keeps clk's first pulse wide enough for div4 at code 63. the clkb
+* chain keeps four, because it must recover within that same pulse. with a strobe
+* low for only 127 ps the clk chain's first bank then starts 18 mV short of vdd at
+* code 63 and ss_105c, which takes 3.5 ps off that code
+
 * the three small bits switch the bottom plate, because a pass gate's own plate
 * capacitance is larger than their weight; the three large bits use pass gates,
 * so that no plate with a large swing floats while its bit is off
@@ -32,8 +40,11 @@ Nybp ia ib vdd vdd pmos_lvt l=21n nfin=1 $ weak, pulls the two legs' crossings t
 Nybn ia ib vss vss nmos_lvt l=21n nfin=1 $ weak, pulls the two legs' crossings together
 
 * pulse stretch, clk chain
-* xa rises with the strobe edge that times clk and falls four gate delays after
-* the opposite edge, which leaves every bank enough time for its slow timed fall
+* xa rises with the strobe edge that times clk and falls eight gate delays after
+* the opposite edge, which leaves every bank enough time for its slow timed fall.
+* the last stage is a nor with da0, because a strobe pulse shorter than the
+* stretch would otherwise end xa early and start it again when da7 falls, which
+* split a 33 ps first pulse at line code 255 and tt into two clk pulses
 Nda0p da0 ib vdd vdd pmos_lvt l=21n nfin=1 $ delay only
 Nda0n da0 ib vss vss nmos_lvt l=21n nfin=1 $ delay only
 Nda1p da1 da0 vdd vdd pmos_lvt l=21n nfin=1 $ delay only
@@ -42,10 +53,20 @@ Nda2p da2 da1 vdd vdd pmos_lvt l=21n nfin=1 $ delay only
 Nda2n da2 da1 vss vss nmos_lvt l=21n nfin=1 $ delay only
 Nda3p da3 da2 vdd vdd pmos_lvt l=21n nfin=1 $ delay only
 Nda3n da3 da2 vss vss nmos_lvt l=21n nfin=1 $ delay only
+Nda4p da4 da3 vdd vdd pmos_lvt l=21n nfin=1 $ delay only
+Nda4n da4 da3 vss vss nmos_lvt l=21n nfin=1 $ delay only
+Nda5p da5 da4 vdd vdd pmos_lvt l=21n nfin=1 $ delay only
+Nda5n da5 da4 vss vss nmos_lvt l=21n nfin=1 $ delay only
+Nda6p da6 da5 vdd vdd pmos_lvt l=21n nfin=1 $ delay only
+Nda6n da6 da5 vss vss nmos_lvt l=21n nfin=1 $ delay only
+Nda7p1 da7_u da6 vdd vdd pmos_lvt l=21n nfin=2 $ nor, stacked pull-up doubled
+Nda7p2 da7 da0 da7_u vdd pmos_lvt l=21n nfin=2 $ nor, stacked pull-up doubled
+Nda7n1 da7 da6 vss vss nmos_lvt l=21n nfin=1 $ nor, ends the stretch
+Nda7n2 da7 da0 vss vss nmos_lvt l=21n nfin=1 $ nor, clears the stretch two gates after the strobe rises
 Nxap1 xa ib vdd vdd pmos_slvt l=21n nfin=2 $ timed edge, slvt for a short insertion delay
-Nxap2 xa da3 vdd vdd pmos_lvt l=21n nfin=1 $ untimed, holds the pulse while the delay catches up
+Nxap2 xa da7 vdd vdd pmos_lvt l=21n nfin=1 $ untimed, holds the pulse while the delay catches up
 Nxan1 xa ib xas vss nmos_lvt l=21n nfin=2 $ ends the pulse
-Nxan2 xas da3 vss vss nmos_lvt l=21n nfin=2 $ ends the pulse
+Nxan2 xas da7 vss vss nmos_lvt l=21n nfin=2 $ ends the pulse
 
 * clk chain, bank 1
 Nia1p ba1 xa vdd vdd pmos_slvt l=21n nfin=3 $ untimed pull-up, back at vdd within the pulse gap at ss
@@ -209,6 +230,11 @@ Cw_da0 da0 vss {0.15f*wscale*cscale}
 Cw_da1 da1 vss {0.15f*wscale*cscale}
 Cw_da2 da2 vss {0.15f*wscale*cscale}
 Cw_da3 da3 vss {0.15f*wscale*cscale}
+Cw_da4 da4 vss {0.15f*wscale*cscale}
+Cw_da5 da5 vss {0.15f*wscale*cscale}
+Cw_da6 da6 vss {0.15f*wscale*cscale}
+Cw_da7 da7 vss {0.15f*wscale*cscale}
+Cw_da7_u da7_u vss {0.15f*wscale*cscale}
 Cw_xa xa vss {0.15f*wscale*cscale}
 Cw_xas xas vss {0.15f*wscale*cscale}
 Cw_ba1 ba1 vss {0.15f*wscale*cscale}

@@ -19,7 +19,7 @@ Nfn1 a4 open vss vss nmos_lvt l=21n nfin=1 $ feedback clocked inverter
 * out = ck and open
 Nnp1 na ck vdd vdd pmos_lvt l=21n nfin=2 $ nand, strobe input
 Nnp2 na open vdd vdd pmos_lvt l=21n nfin=2 $ nand, enable input
-Nnn1 na ck a5 vss nmos_lvt l=21n nfin=2 $ strobe device on top, next to the output
+Nnn1 na ck a5 vss nmos_lvt l=21n nfin=3 $ strobe device on top, next to the output, third fin speeds the slow nand fall
 Nnn2 a5 open vss vss nmos_lvt l=21n nfin=2 $ enable device, static while the strobe moves
 Ngp out na vdd vdd pmos_lvt l=21n nfin=3 $ drives the first delay-line stage and its wire
 Ngn out na vss vss nmos_lvt l=21n nfin=2 $ weaker nmos balances rise and fall

@@ -59,10 +59,10 @@ Nin14 s14 s13 n14 vss nmos_slvt l=21n nfin=1 $ slvt, on early in a slow input ra
 Nsn14 n14 vbn vss vss nmos_lvt l=21n nfin=2 $ twice the current, a steeper ramp into the buffer's trip point
 
 * output buffer
-Nbp1 b1 s14 vdd vdd pmos_lvt l=21n nfin=3 $ 3:4 puts the trip point near vdd/2 at both ss and ff
-Nbn1 b1 s14 vss vss nmos_lvt l=21n nfin=4 $ 3:4 puts the trip point near vdd/2 at both ss and ff
-Nbp2 out b1 vdd vdd pmos_lvt l=21n nfin=12 $ drives the lane's strobe fan-out at ss_105c
-Nbn2 out b1 vss vss nmos_lvt l=21n nfin=12 $ drives the lane's strobe fan-out at ss_105c
+Nbp1 b1 s14 vdd vdd pmos_lvt l=21n nfin=4 $ 4:4, since 4:5 and 5:4 each left 1.5 ps or more of duty error at ss_105c
+Nbn1 b1 s14 vss vss nmos_lvt l=21n nfin=4 $ 4:4, since 4:5 and 5:4 each left 1.5 ps or more of duty error at ss_105c
+Nbp2 out b1 vdd vdd pmos_lvt l=21n nfin=21 $ 21:17 matches rise to fall into the lane's strobe fan-out at every corner
+Nbn2 out b1 vss vss nmos_lvt l=21n nfin=17 $ 21:17 matches rise to fall into the lane's strobe fan-out at every corner
 
 * wire load
 Cw_s1 s1 vss {0.15f*wscale*cscale}

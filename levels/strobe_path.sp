@@ -13,7 +13,8 @@ Xsdl gated strobe vbp vbn vdd vss sdl
 
 * divider clear
 * the clear follows the gate state through a replica of the line and of a deskew
-* buffer, so the last strobe edges of a burst still in the line reach div4 before it is cleared
+* at its longest code, so the last strobe edges of a burst still in the line reach
+* div4 before it is cleared, at any deskew code
 Xsdl_open open opened vbp vbn vdd vss sdl
-Xinv_open opened vss vss vss vss vss vdd opened_d shut vdd vss deskew
+Xinv_open opened vdd vdd vdd vdd vdd vdd opened_d shut vdd vss deskew
 .ends strobe_path
