@@ -104,8 +104,11 @@ which would carry the test (the logic, the model) is not built, and the case sta
      - div4 is cleared as soon as the gate shuts, while the burst's last strobe edges are still 130 to
        390 ps deep in the delay line, so the last word is lost or ck1 is cut to a runt.
      - high
-     - div4's clear is the gate state passed through a replica delay line biased like the main one.
-     - not yet covered: a transistor run of short bursts at the slowest code is open
+     - div4's clear is the gate state passed through a replica delay line biased like the main one and a
+       replica deskew at its longest code.
+     - the lane's burst rows at the trained codes of every corner; ``make bursts`` at ss_105c (outside
+       CI) at the end codes, where line code 255 is open because the line itself loses a burst's first
+       pulse
    * - S3
      - With a trained slip of 2 and 22 strobe edges a burst, the slipped tail needs clocks that never come,
        and an odd word left in the FIFO shifts the next burst by 8 bits.
@@ -166,8 +169,13 @@ model, which are not built yet, so they are marked as not yet covered.
      - demux4 is a four-stage shift register on a buffered clk, and div4 a 2-bit counter cleared between
        bursts whose ck1 rises half a period after every fourth shift. A burst of 4k - 1 strobe cycles (11
        for BL16, 19 for BL32) gives k words a bit, the last taken on the burst's own last falling edge.
+       The deskew's clk stretch is eight gate delays ending in a nor, so that a burst's short first pulse
+       still clocks div4 at deskew code 63, and the clear's replica deskew sits at its longest code.
      - demux bench (``make demux``, in CI): a lone BL16 and two BL16 bursts with 4 ns of idle, every
-       sample at a fixed word and place; the lane's burst rows at every corner
+       sample at a fixed word and place; the lane's burst rows at every corner; ``make bursts`` at
+       ss_105c (outside CI) at the line's and the deskew's end codes, whole at line code 0 with deskew
+       codes 0 and 63, while at line code 255 the line loses a burst's first strobe pulse (open, the
+       project's item ``burst_end_codes``)
    * - B3
      - The deskew's banks matched rise and fall only at tt: at ss_105c clkb minus clk was -3.7 ps at code
        0, +1.0 ps at 32 and +19.3 ps at 63, and the clk curve stepped back by 0.58 ps at code 15 to 16.
@@ -235,16 +243,19 @@ model, which are not built yet, so they are marked as not yet covered.
      - high
      - The delay bench sweeps its 256 codes in two stepped-code runs and the deskew bench its 64 codes in
        one, the offset bench cuts each word short once its vote is settled and reuses operating points,
-       and the lane runs its three bursts and the PRBS7 burst in one deck.
+       the lane runs its three bursts and the PRBS7 burst in one deck, and every bench runs its
+       simulations one at a time on the one core that signoff gives it.
      - ``.ci/run`` prints its CPU time; every bench prints ``cpu_min``, and the README gives each bench's
        CPU minutes a corner
    * - B11
      - The duty-cycle error at the delay line's output was 2.5 to 6.4 ps at code 128 and 6.5 ps at codes 0
        and 255 at ss_105c, against 3 ps a side.
      - medium
-     - The line's last stage has 2-fin starve devices and its output buffer's first inverter trips at
-       the line's own crossing (3 PMOS to 4 NMOS fins). Under the fan-out of one-fin inverters the line's
-       own error stayed under 2 ps over all codes, but under the split deskew inputs it reaches 3.95 ps at
-       ss_105c, and the trimmed strobe at the line's output carries 9.4 ps there (the project's rows
-       ``delay_duty_line`` and ``strobe_duty`` are open).
-     - delay bench (``delay.duty_error_sdl_max_ps``, the worst over all 256 codes) at every corner
+     - The line's last stage has 2-fin starve devices, its output buffer is an inverter of 4 PMOS and 4
+       NMOS fins and then one of 21 and 17 that rises as fast as it falls into the lane's fan-out, and the
+       gate's NAND has a third fin on its strobe device so that it falls as fast as it rises. The line's
+       own error stays under 1 ps over all codes and the trimmed strobe's under 1 ps at code 128, at every
+       corner.
+     - delay bench (``delay.duty_error_sdl_max_ps``, the worst over all 256 codes, and
+       ``delay.duty_error_sdl_ps``) at every corner, the project's rows ``delay_duty_line`` and
+       ``strobe_duty``

@@ -64,8 +64,8 @@ takes a threshold offset (`delvtrand`) drawn with a 12 mV sigma from a fixed see
 A read burst is DQS held low for a static preamble, 2 toggling preamble cycles, 8 data cycles for BL16 or
 16 for BL32, 1 postamble cycle and DQS low again. The controller opens the gate in the static preamble and
 shuts it after the postamble. div4 is held cleared while the gate is shut, through a replica of the delay
-line and of a deskew buffer, so the clear is released before the first delayed edge and asserted after the
-last one, and every burst starts its words on the same edge.
+line and of a deskew at its longest code, so the clear is released before the first delayed edge and
+asserted after the last one at any deskew code, and every burst starts its words on the same edge.
 
 A burst needs 4k - 1 strobe cycles (11 for BL16, 19 for BL32). Every sample reaches demux4's outputs one clk
 rise after its decision, and ck1 rises on the 3rd, 7th, 11th and every fourth clk falling edge after the
@@ -84,12 +84,11 @@ a 10 mV drop of the supply.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 21eae13 (2026-12-20), that is
-`signoff run signoff/bogrel.toml` on schematic netlists with estimated wire loads. Every figure is from
-transistors in ngspice. None is from the model, which is not built yet, and none from an extracted layout.
-The PRBS and burst runs are short: they show that 256 and 48 bits were received without error, not an error
-rate. The commits after 21eae13 change only documents, the pending list and one printed CPU figure of the
-deskew bench.
+The figures below come from one run of `.ci/run` on a clean clone of commit 7a36e1c (2026-12-20, 12:45 to
+13:21), that is `signoff run signoff/bogrel.toml` on schematic netlists with estimated wire loads. Every
+figure is from transistors in ngspice. None is from the model, which is not built yet, and none from an
+extracted layout. The PRBS and burst runs are short: they show that 256 and 48 bits were received without
+error, not an error rate. The commits after 7a36e1c change only documents and the pending list.
 
 | row (limit) | tt | ss_105c | ss_m20c_rlo | ff_m20c |
 |---|---|---|---|---|
@@ -98,96 +97,60 @@ deskew bench.
 | errors in three BL16 read bursts, every bit from the first (0, the project's row) | 0 | 0 | 0 | 0 |
 | bits compared in them (48 or more, the project's row) | 48 | 48 | 48 | 48 |
 | bits before the first data bit in a burst's stream, 4 of them stale (printed) | 5 | 4 | 4 | 5 |
-| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 164.4 mV | 106.4 mV | 148.0 mV | 200.7 mV |
+| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 166.7 mV | 120.9 mV | 148.9 mV | 203.7 mV |
 | eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.75 UI | 0.74 UI | 0.75 UI | 0.76 UI |
-| pad eye height, worse slice (printed) | 86.3 mV | 64.7 mV | 81.2 mV | 91.8 mV |
-| pad eye width, worse slice (printed) | 0.55 UI | 0.51 UI | 0.57 UI | 0.56 UI |
-| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.3 fJ/bit | 23.7 fJ/bit | 24.5 fJ/bit | 35.5 fJ/bit |
-| strobe path delay, pad to clk, shortest code (printed) | 342 ps | 458 ps | 401 ps | 266 ps |
-| strobe path delay, pad to clk, trained code (printed) | 423 ps | 547 ps | 543 ps | 423 ps |
-| its change for a 10 mV supply drop, trained code (printed) | 2.7 ps | 5.1 ps | 9.0 ps | 1.0 ps |
+| pad eye height, worse slice (printed) | 88.6 mV | 85.9 mV | 82.5 mV | 94.3 mV |
+| pad eye width, worse slice (printed) | 0.55 UI | 0.51 UI | 0.57 UI | 0.57 UI |
+| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.5 fJ/bit | 24.0 fJ/bit | 24.8 fJ/bit | 36.1 fJ/bit |
+| strobe path delay, pad to clk, shortest code (printed) | 332 ps | 440 ps | 385 ps | 262 ps |
+| strobe path delay, pad to clk, trained code (printed) | 421 ps | 548 ps | 544 ps | 425 ps |
+| its change for a 10 mV supply drop, trained code (printed) | 2.4 ps | 4.6 ps | 8.8 ps | 0.8 ps |
 | sampler aperture delay after the clock crossing (printed) | 9.6 ps | 13.1 ps | 11.7 ps | 7.2 ps |
-| sampler thresholds, lane seed, rising and falling (printed) | 16.1 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.2 mV |
+| sampler thresholds, lane seed, rising and falling (printed) | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.2 mV |
 | residual sampler offset after trim, worst of 32 seeds (8 mV or less) | 1.91 mV | 2.35 mV | 1.89 mV | 2.24 mV |
 | sampler offset before trim, worst of 32 seeds (printed) | 63.8 mV | 66.0 mV | 64.3 mV | 63.0 mV |
-| strobe delay range (150 ps or more; 250 ps at ff_m20c, the project's row) | 194.1 ps | 193.3 ps | 154.3 ps | 178.0 ps |
-| largest strobe delay step (3 ps or less) | 2.63 ps | 2.84 ps | 1.95 ps | 2.38 ps |
-| delay line alone at codes 0 and 255, lane load (printed) | 204 / 398 ps | 262 / 455 ps | 228 / 383 ps | 163 / 341 ps |
-| delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | 0.67 ps | 3.95 ps | 2.10 ps | 0.82 ps |
-| strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | 0.81 ps | 0.62 ps | 0.20 ps | 0.97 ps |
-| strobe duty-cycle error at the delay line's output, code 128 (3 ps, the project's row) | 3.30 ps | 9.37 ps | 4.68 ps | 1.29 ps |
+| strobe delay range (150 ps or more; 250 ps at ff_m20c, the project's row) | 196.0 ps | 195.1 ps | 156.1 ps | 179.9 ps |
+| largest strobe delay step (3 ps or less) | 2.69 ps | 2.89 ps | 1.96 ps | 2.41 ps |
+| delay line alone at codes 0 and 255, lane load (printed) | 200 / 396 ps | 255 / 450 ps | 221 / 377 ps | 161 / 341 ps |
+| delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | 0.72 ps | 0.86 ps | 0.64 ps | 0.39 ps |
+| strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | 0.72 ps | 0.53 ps | 0.29 ps | 0.88 ps |
+| strobe duty-cycle error at the delay line's output, code 128 (3 ps, the project's row) | 0.66 ps | 0.55 ps | 0.94 ps | 0.66 ps |
 | seeds of 32 outside the dqs_rx trim (0, the project's row) | 0 | 0 | 0 | 0 |
 | dqs_rx trim span (printed) | -88 to +78 mV | -106 to +73 mV | -82 to +60 mV | -86 to +89 mV |
-| per-bit deskew range (40 ps or more) | 61.6 ps | 90.8 ps | 83.3 ps | 42.2 ps |
-| largest per-bit deskew step (4 ps or less) | 2.64 ps | 3.60 ps | 2.67 ps | 2.44 ps |
-| largest gap between clkb's and clk's delay over codes (3 ps, the project's row) | 0.73 ps | 2.19 ps | 1.26 ps | 0.42 ps |
-| largest backward deskew step (printed) | 0.00 ps | 0.00 ps | 0.30 ps | 0.00 ps |
-| deskew delay at code 32 (printed) | 88.9 ps | 126.5 ps | 113.6 ps | 65.1 ps |
+| per-bit deskew range (40 ps or more) | 61.6 ps | 87.4 ps | 82.5 ps | 42.2 ps |
+| largest per-bit deskew step (4 ps or less) | 2.64 ps | 2.98 ps | 2.59 ps | 2.44 ps |
+| largest gap between clkb's and clk's delay over codes (3 ps, the project's row) | 0.75 ps | 2.22 ps | 1.28 ps | 0.47 ps |
+| largest backward deskew step (printed) | 0.00 ps | 0.00 ps | 0.31 ps | 0.00 ps |
+| deskew delay at code 32 (printed) | 88.9 ps | 125.8 ps | 113.5 ps | 65.1 ps |
 
 The trained codes were 36, 34, 34 and 37 for the dqs_rx trim (tt, ss_105c, ss_m20c_rlo, ff_m20c), 56/49,
-58/52, 52/44 and 54/45 for the two reference DACs, 176, 183, 246 and 246 for the strobe delay and 34, 33, 33
-and 31 for the deskew. The burst streams start with 4 stale bits and then one preamble bit at tt and ff_m20c
+58/52, 52/44 and 54/45 for the two reference DACs, 185, 200, 254 and 247 for the strobe delay and 32, 32, 33
+and 34 for the deskew. The burst streams start with 4 stale bits and then one preamble bit at tt and ff_m20c
 and none at the slow corners, where the first delayed preamble edge samples the first data bit. At
 ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the strobe code sits half a UI from it.
 
-The delay line's own duty-cycle error reaches 3.95 ps at ss_105c (at its slow codes), and the trimmed strobe
-at its output carries 9.4 ps at ss_105c, 4.7 ps at ss_m20c_rlo and 3.3 ps at tt, against 3 ps. At ss_105c the
-trimmed strobe's error at the line's output was 4.6 ps under the earlier fan-out load of one-fin inverters
-(delay bench runs in design folders) and is 9.4 ps under the split deskew inputs. The falling slice's
-sampling instant moves with it.
-
-![eye at the sampler inputs, tt](plots/eye_tt.png)
+![eye at the sampler inputs, tt, from the run on 7a36e1c](plots/eye_tt.png)
 
 ![channel loss](plots/channel_loss.png)
 
 ### Bursts at the end codes
 
-`make bursts CORNER=ss_105c` (outside CI, run on commit 0929625, whose cells are those of this release) runs
-the lane's three BL16 bursts at the delay line's and the deskew's end codes, with the DQ lines moved against
-the strobe by the path's change in delay, so that every strobe edge samples the bit that it samples at the
-trained codes.
+`make bursts CORNER=ss_105c` (outside CI, run on commit 7a36e1c, whose cells are those of this release)
+runs the lane's three BL16 bursts at the delay line's and the deskew's end codes, with the DQ lines moved
+against the strobe by the path's change in delay, so that every strobe edge samples the bit that it samples
+at the trained codes.
 
 | line code | deskew code | strobe edges reaching clk | words a burst | errors / bits |
 |---|---|---|---|---|
-| 183 (trained) | 33 (trained) | 35 of 35 | 3 | 0 / 48 |
+| 200 (trained) | 32 (trained) | 35 of 35 | 3 | 0 / 48 |
 | 0 | 0 | 35 of 35 | 3 | 0 / 48 |
-| 0 | 63 | 35 of 35 | 2 | no lock |
-| 255 | 0 | 29 of 35 | 2 | 3 / 48 |
-| 255 | 63 | 23 of 35 | 1 | too few bits |
+| 0 | 63 | 35 of 35 | 3 | 0 / 48 |
+| 255 | 0 | 32 of 35 | no lock | 21 / 48 at the best slip |
+| 255 | 63 | 31 of 35 | 2 | 3 / 48 |
 
-At its slowest codes the line loses the first two strobe pulses of every burst, and at deskew code 63 the
-first ck1 rise of a burst is missing. Neither is fixed yet, and both are open items.
-
-## Calibration
-
-The lane bench measures its blocks on transistors at the corner, for the lane's own mismatch seed: both
-samplers' trip codes on vfix and the dqs_rx trip trim code (by bisection at held codes), the refdac8 curve,
-the average level of a 0101 burst at vavg, the sdl curve (both ends and every 16th code, interpolated in
-inverse delay), the deskew curve (every 8th code), and the StrongARM's aperture delay and both samplers'
-thresholds. It then trains in the order below, with the logic's rule: each loop votes on the majority of a
-word's 8 samples, waits W words after a step, is done after 4 reversals and holds the rounded mean of the
-codes at its last two reversals. Decisions carry 3 mV rms of input-referred noise and 2 ps rms of jitter
-from a fixed-seed generator, and each sampler decides at its aperture delay after its clock crossing,
-against its own threshold.
-
-| step | what moves | input | W |
-|---|---|---|---|
-| trim | dqs_rx trim from code 32, on rx_mon, gate shut | both dqs_rx inputs on vfix | 5 |
-| offset | both reference DACs from code 64 | inmux on vfix, strobe running | 5 |
-| VREF | the same DACs from their offset codes | inmux on vavg, 0101 | 5 |
-| strobe | delay code swept from 0 (the shortest delay) up, rising sampler | 0101 | 11 |
-| deskew | deskew code from 32, signed by the edge kind at E2 | 0101 | 3 |
-| centre | delay code at the midpoint of E1 and E2 in delay | | |
-
-The dqs_rx trim runs first and alone, because with its inputs on vfix no strobe reaches the samplers. The
-delay line's range is short of 2 UI at some corners, so the sweep can find a single data edge. The centre is
-then half a UI from it in delay, past it where the line reaches that far and before it otherwise, and the
-deskew loop parks on it.
-
-The eye figures are read on the pre-amp outputs (the sampler inputs) at each slice's own sampling instants,
-the clk or clkb crossing plus the aperture delay, around that sampler's threshold, over the PRBS7 burst. The
-bursts are compared in the fixed order r0 f0 r1 f1 and so on, with words read on ck1 rising only, every bit
-of a burst from its first, at one whole-bit slip shared by every burst of the run.
+At its slowest code at ss_105c the line loses the first strobe pulse of every burst, because a starved stage
+does not reach the rail within a half period there, and the first pulse after the static preamble is the
+shortest. This is an open item. At line code 0 both deskew end codes give three whole words a burst.
 
 ## Running it
 
@@ -196,7 +159,7 @@ sign-off tool of this workplace, which runs the benches at every corner and judg
 specification's limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing row is an open item in `signoff/pending`.
 
-Set up and run the lane at tt (about 30 CPU minutes):
+Set up and run the lane at tt (about 24 CPU minutes):
 
     make lane
 
@@ -220,33 +183,31 @@ requires the deskew step row to fail. It passes with an empty HOME, prints `sign
 then the wall and CPU time that it used, CPU time counted by the kernel for every process that it waited for.
 CI has 120 minutes and a machine may have only 2 cores, so the whole run must stay under 200 CPU minutes.
 
-The run on 21eae13 took 51 minutes on 8 cores (07:01 to 07:52), against the 30 minutes aimed at, and
-ended in SIGNOFF FAIL only because the row ``delay_duty_line``, met at three corners, missed at ss_105c and
-was not yet listed as open (it is now). Its CPU time was not printed, because that version of `.ci/run`
-printed it only after a passing `make test`. The benches' own `cpu_min` figures add up to about 205 CPU
-minutes (offset 31, delay 46, lane 123, demux 6), and the deskew bench and its planted fault, which print
-none there, take about 24 each from their runs alone, so the whole run took about 250 CPU minutes, over
-the budget of 200. The lane, at about 30 CPU minutes a corner, is most of it, and the budget is an open
-item.
+The run on 7a36e1c took 36 minutes of wall time on 8 cores and 188 CPU minutes, under the budget of 200.
+The benches' own `cpu_min` figures add up to 187 CPU minutes: the lane 93, the delay bench 31, the deskew
+bench 20 and its planted fault 20, the offset bench 20 and the demux bench 3. Another job ran on the machine
+beside it (the end-code bursts, two simulations at a time). CPU time counted on this machine grows with the
+load beyond its cores, so every bench runs its simulations one at a time on the one core that signoff gives
+it.
 
 ## Benches
 
-The CPU minutes a corner are those that each bench printed (`cpu_min`) in the run on 21eae13, with
-eight benches side by side on 8 cores, except where a row says otherwise.
+The CPU minutes a corner are those that each bench printed (`cpu_min`) in the run on 7a36e1c, with eight
+benches side by side on 8 cores.
 
 | bench | runs | CPU a corner |
 |---|---|---|
-| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away, the residual by bisection of the input | 6.9 to 8.7 min |
-| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 and the supply sensitivity in runs of their own; the dqs_rx trim on the lane's seed and the duty-cycle error; the dqs_rx offset of 32 seeds against its trim range | 10.2 to 14.0 min |
-| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run | 5.1 to 6.4 min (bench runs alone, `signoff sim`) |
+| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away, the residual by bisection of the input | 4.4 to 5.5 min |
+| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 and the supply sensitivity in runs of their own; the dqs_rx trim on the lane's seed and the duty-cycle error; the dqs_rx offset of 32 seeds against its trim range | 6.8 to 9.9 min |
+| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run | 4.7 to 5.5 min, and as much again for the planted fault |
 | sampler | one strongarm behind pre-amp-like sources with a deskew-like clock: the aperture delay by bisection of a ±20 mV step's time, the threshold by bisection of a held input, at no mismatch and for the lane's two samplers | under 1 min (run alone; `signoff run` skips it, because no row reads it) |
-| lane | block curves and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, one run of three BL16 bursts and a 256-bit PRBS7 burst with aggressors through the channel, and the strobe path alone at its supply and 10 mV below | 29.9 to 31.1 min |
+| lane | block curves and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, one run of three BL16 bursts and a 256-bit PRBS7 burst with aggressors through the channel, and the strobe path alone at its supply and 10 mV below | 22.4 to 24.2 min |
 
 The demux bench (`make demux`, in CI but not in signoff) runs read bursts through both slices' samplers,
 rlatch, demux4 and div4: a lone BL16 burst and two BL16 bursts with 4 ns of idle between them, with the
 clear released in each static preamble and asserted after the last edge, at ff_m20c with 200 mV and at
 ss_105c with 25 mV at the samplers. Every sample is compared at its fixed word and place, and a ck1 rise
-outside a word fails the run. It takes about 3 CPU minutes. Unit tests in `tests/` check the measurement
+outside a word fails the run. It took 2.6 CPU minutes in the run on 7a36e1c. Unit tests in `tests/` check the measurement
 code (crossings, the burst compare, eye, energy, curve figures, the loop rule, the sweeps) on signals with
 known answers.
 
@@ -257,13 +218,11 @@ yet, each with its reason. CI prints it at the end of every run.
 
 At this release the logic, the model, cocotb, the OpenROAD flow, IBIS, the AMI model, the datasheet, the
 wire-load report and three of the four faults are not built, and the rows that need them are open. Of the
-lane's own figures, three are open. The delay line's range at ff_m20c is 177.9 ps, short of 2 UI, so the
-first-cut training centres half a UI from a lone data edge where the line holds only one. The trimmed strobe
-carries up to 9.4 ps of duty-cycle error at the delay line's output at ss_105c, and the line's own error
-reaches 3.95 ps there, against 3 ps for each. At the end codes of the delay line and the deskew, the first
-strobe pulses of a burst are lost at ss_105c (see Results), while every burst arrives whole at the trained
-codes of every corner. Until the logic exists, the lane's codes come from the loops in the lane bench
-rather than from the logic on the model.
+lane's own figures, two are open. The delay line's range at ff_m20c is 179.9 ps, short of 2 UI, so the
+first-cut training centres half a UI from a lone data edge where the line holds only one. At the delay
+line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Results), while every burst
+arrives whole at the trained codes of every corner. Until the logic exists, the lane's codes come from the
+loops in the lane bench rather than from the logic on the model.
 
 ## Layout of the repository
 
