@@ -245,8 +245,8 @@ model, which are not built yet, so they are marked as not yet covered.
        one, the offset bench cuts each word short once its vote is settled and reuses operating points,
        the lane runs its three bursts and the PRBS7 burst in one deck, and every bench runs its
        simulations one at a time on the one core that signoff gives it.
-     - ``.ci/run`` prints its CPU time; every bench prints ``cpu_min``, and the README gives each bench's
-       CPU minutes a corner
+     - ``.ci/run`` prints its CPU time (188 and 201 CPU minutes in two runs, so the budget is open); every
+       bench prints ``cpu_min``, and the README gives each bench's CPU minutes a corner
    * - B11
      - The duty-cycle error at the delay line's output was 2.5 to 6.4 ps at code 128 and 6.5 ps at codes 0
        and 255 at ss_105c, against 3 ps a side.

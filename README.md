@@ -183,12 +183,13 @@ requires the deskew step row to fail. It passes with an empty HOME, prints `sign
 then the wall and CPU time that it used, CPU time counted by the kernel for every process that it waited for.
 CI has 120 minutes and a machine may have only 2 cores, so the whole run must stay under 200 CPU minutes.
 
-The run on 7a36e1c took 36 minutes of wall time on 8 cores and 188 CPU minutes, under the budget of 200.
-The benches' own `cpu_min` figures add up to 187 CPU minutes: the lane 93, the delay bench 31, the deskew
-bench 20 and its planted fault 20, the offset bench 20 and the demux bench 3. Another job ran on the machine
-beside it (the end-code bursts, two simulations at a time). CPU time counted on this machine grows with the
-load beyond its cores, so every bench runs its simulations one at a time on the one core that signoff gives
-it.
+The run on 7a36e1c took 36 minutes of wall time on 8 cores and 188 CPU minutes. The benches' own `cpu_min`
+figures add up to 187 CPU minutes: the lane 93, the delay bench 31, the deskew bench 20 and its planted
+fault 20, the offset bench 20 and the demux bench 3. Another job ran on the machine beside it (the end-code
+bursts, two simulations at a time). The next run, on dceab9b, which changed only documents, took 35 minutes
+and 201 CPU minutes with nothing beside it, its benches 4 to 14 % slower. The budget of 200 CPU minutes was
+missed in that run, and it is an open item. CPU time counted on this machine grows with the load
+beyond its cores, so every bench runs its simulations one at a time on the one core that signoff gives it.
 
 ## Benches
 
@@ -218,10 +219,11 @@ yet, each with its reason. CI prints it at the end of every run.
 
 At this release the logic, the model, cocotb, the OpenROAD flow, IBIS, the AMI model, the datasheet, the
 wire-load report and three of the four faults are not built, and the rows that need them are open. Of the
-lane's own figures, two are open. The delay line's range at ff_m20c is 179.9 ps, short of 2 UI, so the
+lane's own figures, two are open, and so is the CI budget. The delay line's range at ff_m20c is 179.9 ps, short of 2 UI, so the
 first-cut training centres half a UI from a lone data edge where the line holds only one. At the delay
 line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Results), while every burst
-arrives whole at the trained codes of every corner. Until the logic exists, the lane's codes come from the
+arrives whole at the trained codes of every corner. CI's CPU time, 188 and 201 minutes in its last two
+runs, is at the budget of 200 (see CI). Until the logic exists, the lane's codes come from the
 loops in the lane bench rather than from the logic on the model.
 
 ## Layout of the repository
