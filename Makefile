@@ -4,7 +4,7 @@ CONFIG  := signoff/bogrel.toml
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all venv lane bench bursts unit demux signoff test plots clean
+.PHONY: all venv lane bench logic bursts unit demux signoff test plots clean
 
 all: test
 
@@ -26,6 +26,13 @@ bench: venv
 # the burst run at the end codes of the line and the deskew, outside CI: make bursts CORNER=ss_105c
 bursts: venv
 	$(PYTHON) benches/bursts.py --corner $(CORNER)
+
+# the logic bench alone: cocotb cases, reset test, synthesis
+logic: venv
+	$(SIGNOFF) sim $(CONFIG) logic
+
+rtl/sdl_curve_pkg.sv: rtl/gen_sdl_curve.py
+	python3 rtl/gen_sdl_curve.py
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

@@ -28,6 +28,7 @@ SETTLE = 60e-12
 CARRY_SETTLES = {2: 250e-12, 3: 500e-12, 5: 1e-9}
 SLOT_MARGIN = 1.05
 SWEEP_MAX_STEPS = (4e-12, 2e-12)
+SHORT_STEP_CORNERS = set()
 ENDS_PERIODS = 8
 SWEEP_CHUNKS = 2
 SUPPLY_DROP = 10e-3
@@ -227,8 +228,10 @@ def sweep_codes(corner: Corner, folder: Path, codes, expected, drop: float = 0.0
     starts = slot_starts(periods)
     stop = FIRST_RISE - SETTLE + sum(periods) * PERIOD
     # a run that stops with "Timestep too small" (seen at ff_m20c) is repeated whole
-    # at a shorter maximum step, so that every code of a run shares one step
-    for max_step in SWEEP_MAX_STEPS:
+    # at a shorter maximum step, so that every code of a run shares one step, and the
+    # later runs at that corner start at the shorter step
+    steps = SWEEP_MAX_STEPS[-1:] if corner.name in SHORT_STEP_CORNERS else SWEEP_MAX_STEPS
+    for max_step in steps:
         (folder / "sweep.dat").unlink(missing_ok=True)
         try:
             run(sweep_deck(corner, codes, starts, stop, drop, max_step), folder, "sweep")
@@ -236,6 +239,7 @@ def sweep_codes(corner: Corner, folder: Path, codes, expected, drop: float = 0.0
         except SpiceError as failure:
             if max_step == SWEEP_MAX_STEPS[-1]:
                 raise
+            SHORT_STEP_CORNERS.add(corner.name)
             note(f"{folder.name}: {failure}; rerun with a {SWEEP_MAX_STEPS[-1] * 1e12:g} ps step")
     data = read_wrdata(folder / "sweep.dat", 2)
     if data[-1, 0] < 0.999 * stop:

@@ -4,7 +4,8 @@ Design review
 The lane plan was read against the specification before any circuit existed, by readers who had no part in
 it, and each fault was shown with a failing case. A second reading of the plan added five cases (S1 to S5).
 The table keeps each case, its fix and the test or run that covers it. "Not yet covered" means that the part
-which would carry the test (the logic, the model) is not built, and the case stands in signoff/pending.
+which would carry the test (the model, the AMI model) is not built, and the case stands in signoff/pending.
+The logic bench's cases are named as they appear in its output (``make logic``).
 
 .. list-table::
    :header-rows: 1
@@ -45,12 +46,16 @@ which would carry the test (the logic, the model) is not built, and the case sta
      - high
      - Logic on the controller's free-running 500 MHz clock, an asynchronous FIFO as the 1:2 stage, div4
        held cleared while the gate is shut, a strobe-present watchdog.
-     - not yet covered (logic bench)
+     - logic bench: ``no_strobe_after_trim_is_flagged`` (the watchdog on the free-running clock),
+       ``bursts_at_every_lead_arrive_whole_at_a_fixed_latency`` (lone and back-to-back bursts with idle
+       between them, every word out); the lane's burst rows on transistors
    * - R5
      - The div4 start state and the 1:2 stage give 8 word boundaries that neither vfix nor 0101 reveals.
      - high
      - Align step on a known PRBS7 burst with a per-bit slip of 0 to 15 bits.
-     - not yet covered (logic bench); the lane bench finds the word boundary by search
+     - logic bench: ``bursts_at_every_lead_arrive_whole_at_a_fixed_latency`` (every lead 0 to 15, every
+       bit at a fixed latency), the align step in every training case, and rx_fifo's
+       ``lone_bl16_burst_at_every_lead``; the transistor lane still finds its word boundary by search
    * - R6
      - A 5-bit deskew bank gives 35 to 39 ps at ff_m20c against the 40 ps row, and 3.7 to 4.0 ps steps at
        ss_105c.
@@ -67,15 +72,18 @@ which would carry the test (the logic, the model) is not built, and the case sta
      - A deskew loop parked on the other kind of data edge runs to code 0 and times out.
      - high
      - dac_loop takes a sign set from the edge kind at E2.
-     - lane bench calibration and ``tests/test_calibrate.py``; logic bench cases not yet covered
+     - logic bench: ``clock_pattern_1010_turns_the_deskew_sign`` (0101 and 1010),
+       ``strobe_edges_near_both_ends_of_the_line``; dac_loop's ``sign_one_converges_from_above``; the lane
+       bench calibration and ``tests/test_calibrate.py``
    * - R9
      - With 2 ps rms jitter and 0.3 to 0.6 ps a code, a single vote flips back within the same edge in 35 to
        80 % of sweeps, so the second flip is taken on the first edge.
      - high
      - A flip counts after 4 persistent words, E2 lies at least 3/4 UI from E1, each edge is the midpoint of
        its first and last vote change.
-     - ``tests/test_calibrate.py`` and the lane bench calibration (2 ps rms jitter drawn); the model and
-       logic bench are not yet covered
+     - logic bench: every training case draws 2 ps rms of jitter in the strobe sweep, and
+       ``strobe_edges_near_both_ends_of_the_line`` finds E2 a line's range from E1;
+       ``tests/test_calibrate.py`` and the lane bench calibration; the model is not yet covered
    * - R10
      - The width budget counted each sampling-point error once, in half steps, and left out noise.
      - medium
@@ -98,8 +106,8 @@ which would carry the test (the logic, the model) is not built, and the case sta
      - high
      - The dqs_rx trim runs first and alone, with the gate shut; DQS returns and the gate reopens before the
        reference DAC loops start.
-     - lane bench calibration order; the logic bench rule (ck1 stops whenever dqs_rx is on vfix) is not yet
-       covered
+     - logic bench: ``trim_runs_while_ck1_is_stopped`` (the stand-in stops ck1 whenever dqs_rx is on vfix);
+       the lane bench calibration order
    * - S2
      - div4 is cleared as soon as the gate shuts, while the burst's last strobe edges are still 130 to
        390 ps deep in the delay line, so the last word is lost or ck1 is cut to a runt.
@@ -113,15 +121,19 @@ which would carry the test (the logic, the model) is not built, and the case sta
      - With a trained slip of 2 and 22 strobe edges a burst, the slipped tail needs clocks that never come,
        and an odd word left in the FIFO shifts the next burst by 8 bits.
      - high
-     - To be built with the logic: strobe edges per burst that clock out the slipped tail and the demux
-       latency, and a gearbox phase restarted at each burst.
-     - not yet covered (logic bench)
+     - A burst of 4k - 1 strobe cycles gives k words a bit, and the FIFO marks the first word of every
+       burst and restarts its gearbox there, dropping the rest of the previous burst.
+     - logic bench: ``bursts_at_every_lead_arrive_whole_at_a_fixed_latency`` and rx_fifo's
+       ``back_to_back_bursts_at_every_lead`` (each burst with its own data, no word shifted)
    * - S4
      - Eight independent FIFOs written from eight deskewed ck1 clocks can deliver one byte's bits in
        different controller cycles.
      - high
-     - To be built with the logic: one shared read pointer, advanced only when every bit has a whole word.
-     - not yet covered (logic bench)
+     - One read pointer shared by the eight FIFOs, advanced only when every bit has the next word, and a
+       word released only when every bit holds it whole.
+     - logic bench: rx_fifo's ``continuous_stream_keeps_every_bit_in_step`` and
+       ``different_slips_leave_in_one_word`` (ck1 skewed by up to 40 ps, random synchroniser delays), and
+       ``trained_lane_reads_prbs7_bursts_and_counts_errors`` (every bit of every burst in one word)
    * - S5
      - A ±40 mV dqs_rx trim covers 2.4 sigma of the pair's 17 mV offset, so about 1.8 % of lanes can't be
        trimmed and training stops.
@@ -135,8 +147,8 @@ Review of the built lane
 The first lane (every cell on transistors, the channel, the block benches and the first-cut calibration)
 was read against its netlists, its benches and the waveforms of one clean-clone CI run, with short
 single-block runs where a question needed one. Each finding below has its failing case, its fix and the
-run that covers it. B6 (its logic part), B7, B8 (the model's phase) and B9 belong to the logic and the
-model, which are not built yet, so they are marked as not yet covered.
+run that covers it. B7 and B8 (the model's phase) belong to the model, which is not built yet, so they are
+marked as not yet covered.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +187,8 @@ model, which are not built yet, so they are marked as not yet covered.
        sample at a fixed word and place; the lane's burst rows at every corner; ``make bursts`` at
        ss_105c (outside CI) at the line's and the deskew's end codes, whole at line code 0 with deskew
        codes 0 and 63, while at line code 255 the line loses a burst's first strobe pulse (open, the
-       project's item ``burst_end_codes``)
+       project's item ``burst_end_codes``); the logic bench's
+       ``bursts_at_every_lead_arrive_whole_at_a_fixed_latency``, whose stand-in sends the burst's k words
    * - B3
      - The deskew's banks matched rise and fall only at tt: at ss_105c clkb minus clk was -3.7 ps at code
        0, +1.0 ps at 32 and +19.3 ps at 63, and the clk curve stepped back by 0.58 ps at code 15 to 16.
@@ -213,10 +226,10 @@ model, which are not built yet, so they are marked as not yet covered.
      - high
      - dqs_rx's trim unit is set by a replica of its input pair held at a fixed differential voltage, so it
        follows the pair's gm, and strobe_path brings out rx_mon, a separately buffered copy of the
-       receiver's output. The sequencer's part (the gate request, the watchdog armed after the trim) is
-       for the logic.
-     - delay bench (``delay.trim_out_of_range`` over 32 seeds) at every corner; the logic part is not yet
-       covered
+       receiver's output. The sequencer requests the gate shut for the trim and open after it, and arms
+       the watchdog only once the trim ends.
+     - delay bench (``delay.trim_out_of_range`` over 32 seeds) at every corner; logic bench:
+       ``trim_runs_while_ck1_is_stopped`` and ``no_strobe_after_trim_is_flagged``
    * - B7
      - A peak-distortion eye with 1e-12 tails, or an AMI eye with one centred clock, differs from the
        transistor lane's deterministic eye by 24 to 39 % with no modelling error at all.
@@ -236,7 +249,7 @@ model, which are not built yet, so they are marked as not yet covered.
        each slice's loops on the other slice's samples.
      - high
      - The sequencer clears every slip and sets the reference deskew to mid-range at the start of training.
-     - not yet covered (logic bench)
+     - logic bench: ``retrain_after_an_odd_slip_gives_the_same_codes``
    * - B10
      - The first clean-clone CI took 55 minutes on 8 cores, about 400 CPU minutes, against 120 minutes on a
        machine that may have only 2 cores.

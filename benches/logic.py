@@ -1,0 +1,143 @@
+"""Logic bench: the cocotb cases on Icarus, the reset test and a Yosys synthesis of bogrel_rx_ctrl."""
+
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "tb"), str(ROOT)]
+
+RTL = ["sdl_curve_pkg.sv", "sync_2ff.sv", "reset_sync.sv", "rx_fifo_wr.sv", "rx_fifo.sv",
+       "dac_loop.sv", "prbs_check.sv", "train_seq.sv", "rx_regs.sv", "bogrel_rx_ctrl.sv"]
+CASE_FILES = ["test_dac_loop", "test_prbs_check", "test_rx_fifo", "test_bogrel_rx_ctrl"]
+TOOLS = ["iverilog", "vvp", "yosys"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cases(results_xml: Path):
+    """(name, passed) of every case in a cocotb results file."""
+    if not results_xml.is_file():
+        raise BenchError(f"no results file {results_xml}")
+    found = []
+    for case in ElementTree.parse(results_xml).getroot().iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        skipped = case.find("skipped") is not None
+        if skipped:
+            raise BenchError(f"case {case.get('name')} was skipped")
+        found.append((case.get("name"), not failed))
+    if not found:
+        raise BenchError(f"{results_xml} holds no case")
+    return found
+
+
+def run_cases(work: Path):
+    import importlib
+
+    outcome = []
+    for name in CASE_FILES:
+        module = importlib.import_module(name)
+        results = module.run(work / name)
+        outcome += [(f"{name}.{case}", passed) for case, passed in cases(Path(results))]
+    return outcome
+
+
+def reset_test(work: Path):
+    """Unknown outputs while reset is asserted with unknown inputs and after its release."""
+    work.mkdir(parents=True, exist_ok=True)
+    binary = work / "reset.vvp"
+    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "tb" / "reset_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources], check=True, cwd=work)
+    printed = subprocess.run(["vvp", "-n", str(binary)], check=True, cwd=work,
+                             capture_output=True, text=True).stdout
+    figures = dict(re.findall(r"^(reset_\w+) = (\d+)$", printed, re.M))
+    if "reset_unknown_outputs" not in figures:
+        raise BenchError(f"the reset test printed no count:\n{printed}")
+    return {name: int(value) for name, value in figures.items()}
+
+
+SYNTHESIS = """
+read_slang {sources}
+hierarchy -check -top bogrel_rx_ctrl
+proc
+check
+flatten
+synth -top bogrel_rx_ctrl
+check
+tee -o {latches} select -count t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*
+stat
+"""
+
+
+def synthesis(work: Path):
+    """Yosys with read_slang: latches, check problems (multiple drivers among them) and errors."""
+    work.mkdir(parents=True, exist_ok=True)
+    script = work / "synth.ys"
+    latches = work / "latches.txt"
+    sources = " ".join(str(ROOT / "rtl" / name) for name in RTL)
+    script.write_text(SYNTHESIS.format(sources=sources, latches=latches))
+    environment = dict(os.environ, TMPDIR="/tmp")
+    done = subprocess.run(["yosys", "-q", "-l", str(work / "yosys.log"), "-s", str(script)],
+                          cwd=work, env=environment, capture_output=True, text=True)
+    log = (work / "yosys.log").read_text() if (work / "yosys.log").is_file() else ""
+    errors = int(done.returncode != 0) + len(re.findall(r"^ERROR", log, re.M))
+    problems = sum(int(n) for n in re.findall(r"Found and reported (\d+) problems", log))
+    if done.returncode == 0 and "Found and reported" not in log:
+        raise BenchError("yosys ran but its check printed nothing")
+    count = re.search(r"(\d+) objects", latches.read_text()) if latches.is_file() else None
+    if done.returncode == 0 and count is None:
+        raise BenchError("yosys ran but the latch count is missing")
+    cells = re.findall(r"^\s+(\d+) cells$", log, re.M)
+    if done.returncode == 0 and not cells:
+        raise BenchError("yosys ran but printed no cell count")
+    return {"synth_errors": errors, "synth_problems": problems,
+            "synth_latches": int(count.group(1)) if count else 0,
+            "synth_cells": int(cells[-1]) if cells else 0}
+
+
+def main():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        raise BenchError(f"missing tools: {', '.join(missing)}")
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    os.environ["BOGREL_LOGIC_DIR"] = str(work)
+
+    outcome = run_cases(work)
+    reset = reset_test(work / "reset")
+    synth = synthesis(work / "synth")
+    synth_failures = int(synth["synth_errors"] > 0 or synth["synth_problems"] > 0 or synth["synth_latches"] > 0)
+    failed = [name for name, passed in outcome if not passed]
+
+    training = work / "training.json"
+    if not training.is_file():
+        raise BenchError("the training case wrote no training time")
+    cycles = json.loads(training.read_text())["cycles"]
+
+    for name, passed in outcome:
+        print(f"case {'passed' if passed else 'FAILED'}: {name}")
+    print(f"cases = {len(outcome)}")
+    print(f"case_failures = {len(failed)}")
+    for name, value in {**synth, **reset}.items():
+        print(f"{name} = {value}")
+    print(f"failures = {len(failed) + synth_failures}")
+    print(f"training_cycles = {cycles}")
+    print(f"training_us = {cycles * 2e-3:.2f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, subprocess.CalledProcessError, OSError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -8,12 +8,13 @@ reference DAC, the strobe receiver has its own 6-bit offset trim, and every trim
 by its own sampler's output until it dithers. The same rule finds the reference level, the strobe delay and
 the per-bit deskew.
 
-This release carries the lane on transistors with read bursts: every block of the data and strobe paths, a
-bench channel, first-cut calibration in the lane bench, and bursts that arrive whole from their first bit.
-The SystemVerilog logic, the Python model, the IBIS-AMI model and the datasheet are not built yet (see Open
-items). Until the logic exists, the lane's codes come from the calibration loops in the lane bench, which
-follow the logic's rule on this corner's transistor-measured block curves. They do not yet come from the
-logic running on the model.
+This release carries the lane on transistors with read bursts, and the logic that trains it: every block of
+the data and strobe paths, a bench channel, bursts that arrive whole from their first bit, and the
+SystemVerilog logic for eight bits with its own bench. The Python model, the IBIS-AMI model and the
+datasheet are not built yet (see Open items). The logic trains itself in its bench against a behavioural
+stand-in of the lane. Until the model exists, the transistor lane's codes still come from the
+calibration loops in the lane bench, which follow the logic's rule on this corner's transistor-measured
+block curves. They do not yet come from the logic running on the model.
 
 ## Block diagram
 
@@ -81,6 +82,45 @@ edge to reach the samplers no later than the first data bit. Code 0 of the delay
 delay, and the strobe training sweeps from code 0 up, so it centres on the first data eye above the path's
 shortest delay. The lane bench prints this delay at the shortest and at the trained code, and its change for
 a 10 mV drop of the supply.
+
+## Logic
+
+The logic in `rtl/` serves eight DQ bits and their shared strobe path on the controller's 500 MHz clock.
+Each bit's ck1 writes its demux words into an asynchronous FIFO, and one read pointer shared by the eight
+FIFOs makes 16-bit words of every bit in the same cycle, at a fixed latency after the gate opens. Trim
+loops (dac_loop) step every refdac8, the deskews and the dqs_rx trim by their own samplers' votes, and
+train_seq runs the steps in order: the dqs_rx trim alone with ck1 stopped, the offset and VREF of the
+16 reference DACs, the strobe sweep, the per-bit deskew at the second data edge, the centre in delay
+through the delay line's normalised curve, and the word alignment on a known PRBS7 burst. A
+self-synchronising PRBS checker and a register block complete it. [doc/logic.md](doc/logic.md) gives
+the ports of bogrel_rx_ctrl, the register map and the training sequence in tables.
+
+The logic bench (`make logic`, the command bench `logic` in signoff) runs 46 self-checking cocotb cases
+on Icarus, a reset test and a Yosys synthesis of bogrel_rx_ctrl. The cases of dac_loop, prbs_check and
+rx_fifo drive each module alone. Those of bogrel_rx_ctrl close every loop around a behavioural stand-in
+of the lane in `tb/lane_standin.py`: each sampler decides from its reference code, its own offset and
+3 mV rms of seeded noise, the strobe reaches it through a 1/(1 + s·n) delay line and a linear deskew with
+2 ps rms of jitter, codes settle as the block benches measured (4 ns for refdac8, 16 ns for biasdac8), and
+the words take the demux's, the FIFO's and the synchronisers' latency. The stand-in is the interface that
+the model will take over.
+
+| case of bogrel_rx_ctrl | what it shows |
+|---|---|
+| training_loops_dither_and_hold_their_means | all 25 loops done, each holding the rounded mean of its last two reversals; codes near each sampler's trip; every bit sampled within 20 ps of its eye's middle |
+| offset_beyond_dac_range_times_out_with_its_flag | an offset that no reference code cancels: the offset step times out, with its flag and the bit's |
+| no_strobe_after_trim_is_flagged | no strobe once the trim ends: the watchdog stops training with its flag |
+| trim_runs_while_ck1_is_stopped | the trim converges with dqs_rx on vfix and no ck1 edge |
+| strobe_edges_near_both_ends_of_the_line | E1 near code 4 and E2 near code 255 both found, centre between them |
+| lone_edge_centres_half_a_ui_away | a line whose range holds one data edge: the lone-edge flag, centre half a UI from it |
+| clock_pattern_1010_turns_the_deskew_sign | 0101 and 1010: E2's kind flips and the deskew loops converge both ways |
+| retrain_after_an_odd_slip_gives_the_same_codes | every slip forced odd, training again without reset gives the same codes |
+| bursts_at_every_lead_arrive_whole_at_a_fixed_latency | lone and back-to-back BL16 and BL32 reads with 0 to 15 samples before the data (every slip and divider start state): every bit in the right word at a fixed latency |
+| trained_lane_reads_prbs7_bursts_and_counts_errors | 64 PRBS7 bursts after training without error, then one flipped bit counted three times a bit |
+| registers_write_read_and_override | every setting reads back, code overrides reach the lane's ports |
+
+The reset test asserts reset with every input unknown and counts output bits that are unknown while reset
+is asserted and 16 cycles after its release. Synthesis counts latches, `check` problems (multiple drivers
+among them) and errors, each a failure of the bench. LOGICRUN
 
 ## Results
 
@@ -154,7 +194,8 @@ shortest. This is an open item. At line code 0 both deskew end codes give three 
 
 ## Running it
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and `signoff`, the
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Icarus Verilog,
+Yosys with its slang front end (`read_slang`) and `signoff`, the
 sign-off tool of this workplace, which runs the benches at every corner and judges each figure against the
 specification's limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing row is an open item in `signoff/pending`.
@@ -167,7 +208,8 @@ Set up and run the tests, the demux bench and the whole sign-off (this is what C
 
     make test
 
-`make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner. `make bursts CORNER=tt` runs the
+`make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner, and `make logic` the logic
+bench (about 2 CPU minutes). `make bursts CORNER=tt` runs the
 lane's bursts at the delay line's and the deskew's end codes (outside CI, see Results). `make plots`
 redraws the two plots, the eye from the last `make lane`. The locked limits are
 `signoff/bogrel.limits.toml`, an exact copy that the project never edits. Its own rows and benches are in
@@ -175,11 +217,13 @@ redraws the two plots, the eye from the last `make lane`. The locked limits are
 
 ## CI
 
-`.ci/run` builds the project's Python venv from `requirements.txt` (pinned versions), installs Debian's
-ngspice, python3-venv, make and rsync only where they are missing, and runs `make test`: the unit tests,
-the demux bench and `signoff run signoff/bogrel.toml`, which also plants the circuit fault of
-`tests/cases/deskew_msb_on_c4.patch` (the deskew bank's largest capacitor switched by c4) in a copy and
-requires the deskew step row to fail. It passes with an empty HOME, prints `signoff/pending` at the end and
+`.ci/run` builds the project's Python venv from `requirements.txt` (pinned versions, cocotb among them),
+installs Debian's ngspice, python3-venv, make, rsync, iverilog and yosys only where they are missing,
+stops if Yosys has no `read_slang`, and runs `make test`: the unit tests, the demux bench and `signoff run
+signoff/bogrel.toml`. The sign-off also plants two faults, each in a copy of the project. The circuit fault
+of `tests/cases/deskew_msb_on_c4.patch` (the deskew bank's largest capacitor switched by c4) must fail the
+deskew step row, and the logic fault of `tests/cases/loop_holds_last_code.patch` (every trim loop holds
+the code of its 4th reversal instead of the mean of its last two) must fail the logic bench's row. It passes with an empty HOME, prints `signoff/pending` at the end and
 then the wall and CPU time that it used, CPU time counted by the kernel for every process that it waited for.
 CI has 120 minutes and a machine may have only 2 cores, so the whole run must stay under 200 CPU minutes.
 
@@ -217,13 +261,15 @@ known answers.
 `signoff/pending` lists every row that is not met and every part of the specification that is not built
 yet, each with its reason. CI prints it at the end of every run.
 
-At this release the logic, the model, cocotb, the OpenROAD flow, IBIS, the AMI model, the datasheet, the
-wire-load report and three of the four faults are not built, and the rows that need them are open. Of the
+At this release the model, cocotb around it, the OpenROAD flow, IBIS, the AMI model, the datasheet, the
+wire-load report and two of the four faults are not built, and the rows that need them are open. The
+training time row is the model's, so it stays open although the logic trains its stand-in lane well
+inside it. Of the
 lane's own figures, two are open, and so is the CI budget. The delay line's range at ff_m20c is 179.9 ps, short of 2 UI, so the
 first-cut training centres half a UI from a lone data edge where the line holds only one. At the delay
 line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Results), while every burst
 arrives whole at the trained codes of every corner. CI's CPU time, 188 and 201 minutes in its last two
-runs, is at the budget of 200 (see CI). Until the logic exists, the lane's codes come from the
+runs, is at the budget of 200 (see CI). Until the model exists, the lane's codes come from the
 loops in the lane bench rather than from the logic on the model.
 
 ## Layout of the repository
@@ -235,7 +281,9 @@ loops in the lane bench rather than from the logic on the model.
 | channel | coupled channel, strobe lines and pads (generated by make_channel.py), the strobe fan-out load |
 | bogrel | Python: ngspice runs, stimulus, measurements, block benches, calibration, the lane |
 | benches | the command benches that signoff runs, the demux bench and the end-code burst run |
+| rtl | the logic, one SystemVerilog module a file, and the generator of the delay line's curve |
+| tb | the logic bench's cocotb cases, the lane's behavioural stand-in and the reset test |
 | signoff | configuration, locked limits, pending list |
-| tests | unit tests; tests/cases holds the planted circuit fault |
+| tests | unit tests; tests/cases holds the planted circuit and logic faults |
 | plots | the plots and the scripts that draw them |
-| doc | design review table and design failure notes |
+| doc | the logic's reference, design review table and design failure notes |
