@@ -92,12 +92,13 @@ module rx_regs #(
   assign bit_index  = reg_addr[2:0];
   assign load_value = reg_wdata[7:0];
 
-  // write strobes of the code registers, a cycle long
+  // write strobes, a cycle long
+  assign train_start = reg_we && reg_addr == CTRL && reg_wdata[0];
+  assign prbs_clear  = reg_we && reg_addr == CTRL && reg_wdata[3];
+  assign load_sdl    = reg_we && reg_addr == SDL;
+  assign load_trim   = reg_we && reg_addr == TRIM;
+
   always_comb begin
-    train_start = reg_we && reg_addr == CTRL && reg_wdata[0];
-    prbs_clear  = reg_we && reg_addr == CTRL && reg_wdata[3];
-    load_sdl    = reg_we && reg_addr == SDL;
-    load_trim   = reg_we && reg_addr == TRIM;
     for (int i = 0; i < BITS; i++) begin
       load_code_r[i] = reg_we && reg_addr == CODE_R + 8'(i);
       load_code_f[i] = reg_we && reg_addr == CODE_F + 8'(i);

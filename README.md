@@ -120,7 +120,14 @@ the model will take over.
 
 The reset test asserts reset with every input unknown and counts output bits that are unknown while reset
 is asserted and 16 cycles after its release. Synthesis counts latches, `check` problems (multiple drivers
-among them) and errors, each a failure of the bench. LOGICRUN
+among them) and errors, each a failure of the bench.
+
+In the CI run on commit 83418a9 (2026-12-20, 15:56 to 16:28) all 46 cases passed, no output bit was
+unknown in the reset test, and synthesis gave 36403 cells with no latch, problem or error. The full
+training of eight bits on the stand-in took 3819 controller cycles (7.64 µs). This is the logic on a
+behavioural lane, not the model, so it is not the specification's training time row, which stays open
+until the logic trains the model. The logic was not run through the OpenROAD flow, so its timing at
+500 MHz is not known yet.
 
 ## Results
 
@@ -128,7 +135,9 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 7a36
 13:21), that is `signoff run signoff/bogrel.toml` on schematic netlists with estimated wire loads. Every
 figure is from transistors in ngspice. None is from the model, which is not built yet, and none from an
 extracted layout. The PRBS and burst runs are short: they show that 256 and 48 bits were received without
-error, not an error rate. The commits after 7a36e1c change only documents and the pending list.
+error, not an error rate. The commits after 7a36e1c change no circuit. In the CI run on 83418a9, which added the logic, every
+row that signoff judges gave the same figure as below to the table's precision. The figures that are
+only printed were not compared.
 
 | row (limit) | tt | ss_105c | ss_m20c_rlo | ff_m20c |
 |---|---|---|---|---|
@@ -227,32 +236,34 @@ the code of its 4th reversal instead of the mean of its last two) must fail the 
 then the wall and CPU time that it used, CPU time counted by the kernel for every process that it waited for.
 CI has 120 minutes and a machine may have only 2 cores, so the whole run must stay under 200 CPU minutes.
 
-The run on 7a36e1c took 36 minutes of wall time on 8 cores and 188 CPU minutes. The benches' own `cpu_min`
-figures add up to 187 CPU minutes: the lane 93, the delay bench 31, the deskew bench 20 and its planted
-fault 20, the offset bench 20 and the demux bench 3. Another job ran on the machine beside it (the end-code
-bursts, two simulations at a time). The next run, on dceab9b, which changed only documents, took 35 minutes
-and 201 CPU minutes with nothing beside it, its benches 4 to 14 % slower. The budget of 200 CPU minutes was
-missed in that run, and it is an open item. CPU time counted on this machine grows with the load
-beyond its cores, so every bench runs its simulations one at a time on the one core that signoff gives it.
+The run on 83418a9 took 32 minutes of wall time on 8 cores and 196 CPU minutes, with nothing beside it.
+The benches' own `cpu_min` figures add up to 195 CPU minutes: the lane 96, the delay bench 32, the offset
+bench 21, the deskew bench 21 and its planted fault 18, the logic bench 2.5 and its planted fault 2.3,
+and the demux bench 2.2. The three runs before the logic existed took 188, 201 and 184 CPU minutes
+(7a36e1c, dceab9b and 2cda474), and the same work varies by about 7 % from run to run, so the budget of 200
+CPU minutes is met with little margin and stays an open item. CPU time counted on this machine grows
+with the load beyond its cores, so every bench runs its simulations one at a time on the one core that
+signoff gives it.
 
 ## Benches
 
-The CPU minutes a corner are those that each bench printed (`cpu_min`) in the run on 7a36e1c, with eight
+The CPU minutes a corner are those that each bench printed (`cpu_min`) in the run on 83418a9, with eight
 benches side by side on 8 cores.
 
 | bench | runs | CPU a corner |
 |---|---|---|
-| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away, the residual by bisection of the input | 4.4 to 5.5 min |
-| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 and the supply sensitivity in runs of their own; the dqs_rx trim on the lane's seed and the duty-cycle error; the dqs_rx offset of 32 seeds against its trim range | 6.8 to 9.9 min |
-| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run | 4.7 to 5.5 min, and as much again for the planted fault |
+| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away, the residual by bisection of the input | 4.8 to 5.8 min |
+| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 and the supply sensitivity in runs of their own; the dqs_rx trim on the lane's seed and the duty-cycle error; the dqs_rx offset of 32 seeds against its trim range | 6.8 to 10.0 min |
+| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run | 4.8 to 5.4 min, and 4.2 to 4.9 for the planted fault |
 | sampler | one strongarm behind pre-amp-like sources with a deskew-like clock: the aperture delay by bisection of a ±20 mV step's time, the threshold by bisection of a held input, at no mismatch and for the lane's two samplers | under 1 min (run alone; `signoff run` skips it, because no row reads it) |
-| lane | block curves and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, one run of three BL16 bursts and a 256-bit PRBS7 burst with aggressors through the channel, and the strobe path alone at its supply and 10 mV below | 22.4 to 24.2 min |
+| lane | block curves and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, one run of three BL16 bursts and a 256-bit PRBS7 burst with aggressors through the channel, and the strobe path alone at its supply and 10 mV below | 23.1 to 24.5 min |
+| logic | the logic bench, once (no corners): 46 cocotb cases on Icarus, the reset test, Yosys synthesis | 2.5 min, and 2.3 for the planted fault |
 
 The demux bench (`make demux`, in CI but not in signoff) runs read bursts through both slices' samplers,
 rlatch, demux4 and div4: a lone BL16 burst and two BL16 bursts with 4 ns of idle between them, with the
 clear released in each static preamble and asserted after the last edge, at ff_m20c with 200 mV and at
 ss_105c with 25 mV at the samplers. Every sample is compared at its fixed word and place, and a ck1 rise
-outside a word fails the run. It took 2.6 CPU minutes in the run on 7a36e1c. Unit tests in `tests/` check the measurement
+outside a word fails the run. It took 2.2 CPU minutes in the run on 83418a9. Unit tests in `tests/` check the measurement
 code (crossings, the burst compare, eye, energy, curve figures, the loop rule, the sweeps) on signals with
 known answers.
 
@@ -268,8 +279,8 @@ inside it. Of the
 lane's own figures, two are open, and so is the CI budget. The delay line's range at ff_m20c is 179.9 ps, short of 2 UI, so the
 first-cut training centres half a UI from a lone data edge where the line holds only one. At the delay
 line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Results), while every burst
-arrives whole at the trained codes of every corner. CI's CPU time, 188 and 201 minutes in its last two
-runs, is at the budget of 200 (see CI). Until the model exists, the lane's codes come from the
+arrives whole at the trained codes of every corner. CI's CPU time, 196 minutes in its last run and 184
+to 201 in the three before, is at the budget of 200 (see CI). Until the model exists, the lane's codes come from the
 loops in the lane bench rather than from the logic on the model.
 
 ## Layout of the repository

@@ -58,7 +58,7 @@ write to a code register overrides that code while training is not running, and 
 | 0x02 | STEP_FLAGS | ro | 0 trim, 1 no strobe, 2 offset, 3 VREF, 4 strobe, 5 deskew, 6 centre, 7 align, 8 lone edge; cleared at every start |
 | 0x03 | BIT_FLAGS | ro | 7:0 a loop of bit i timed out (slice R, or the deskew), 15:8 slice F of bit i timed out, or bit i found no slip in align |
 | 0x04 | WAIT_WORDS | rw | 3:0 refdac8 W (5), 7:4 trim W (10), 11:8 sdl W (11), 15:12 deskew W (3) |
-| 0x05 | READ_LATENCY | rw | 4:0 clk cycles from the gate's opening to a burst's first word (14) |
+| 0x05 | READ_LATENCY | rw | 4:0 clk cycles from the first edge that samples the gate open to the edge that raises rd_valid with the burst's first word (14) |
 | 0x06 | UI_UNITS | rw | 12:0 one UI in units of the delay table (1741) |
 | 0x07 | WATCHDOG | rw | cycles without a strobe word before training stops (64) |
 | 0x08 | STEP_TIMEOUT | rw | cycles a step may take (8191) |
@@ -81,8 +81,10 @@ The trim's W is 10 words, not 5 like the reference DACs, because its votes are t
 rx_mon taken one a cycle behind a two-flop synchroniser. After a step they must all be fresh.
 
 UI_UNITS sets how far E2 must lie from E1 (3/4 of it) and how far the centre lies from a lone edge
-(half of it). Its reset value is the tt delay line's 294 ps per table unit, so the 3/4 UI rule lies
-between 0.6 and 0.94 UI over the corners' line gains.
+(half of it). Its reset value, 1741, is one UI on the tt delay line, where a table change of 1.0 (4096
+counts) is 294 ps of delay. The line's span at the other corners (from its delays at codes 0 and 255 in the CI run on
+7a36e1c) puts the 3/4 UI rule between 0.60 UI (ss_m20c_rlo) and 0.75 UI (tt and ss_105c), and a lone
+edge's centre 0.46 UI from it at ff_m20c.
 
 ## Training
 
@@ -102,7 +104,8 @@ with that step's flag and the bit's flag set.
 | align | each bit's slip from 0 up, one known burst a trial | gate at the controller's read timing |
 
 The watchdog is armed once the trim ends and the gate is held open. If no word reaches the FIFOs for
-WATCHDOG cycles, training stops with the no-strobe flag. Every step also has its time-out of
+WATCHDOG cycles, training stops with the no-strobe flag. The align step's reads run at the controller's
+timing instead, and each trial waits 64 cycles at most for its word. Every step also has its time-out of
 STEP_TIMEOUT cycles, and every loop its step cap (twice its range) and cycle cap.
 
 The strobe sweep counts a flip of the vote only when it has held for 4 codes, and takes each edge at the
