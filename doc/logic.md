@@ -133,8 +133,14 @@ The eight FIFOs share one read pointer, advanced only when every bit has the nex
 leaves only when every bit holds it whole, so one byte's bits always leave in one rd_data word. Words are
 released READ_LATENCY cycles after the clk edge on which the gate was first seen open, and BL32's
 second word a cycle later, whatever the ck1 skews and the synchronisers' delays. A word that is due and
-not yet whole sets the late flag. While training holds the gate open, words leave as soon as they are
-whole.
+not yet whole sets the late flag and is dropped when it arrives, so it can't shift the bursts behind it.
+The reset value of 14 covers the logic bench's stand-in, whose static preamble is 3 ns and whose strobe
+path takes up to 0.6 ns. While training holds the gate open, words leave as soon as they are whole, and
+when the gate returns to the read timing the rest of that stream is dropped.
+
+The burst tag toggles on the first clk edge that samples the gate open, so the controller must open the
+gate at least one clk cycle before the burst's first ck1 edge can arrive, which the static preamble
+allows.
 
 The first two ck1 edges after reset release the write side's reset synchroniser, because ck1 may be
 stopped when reset is released, so those two words are not stored. Training starts with a held-open
