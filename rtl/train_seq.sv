@@ -143,6 +143,8 @@ module train_seq
   logic [13:0] pair_sum;
   logic [7:0]  code_below;
   logic [13:0] half_ui;
+  logic [12:0] edge_position;
+  logic [7:0]  edge_code;
   logic [13:0] lone_target;
   logic [2*BITS-1:0] refdac_finished;
   logic [BITS-1:0]   deskew_finished;
@@ -161,6 +163,8 @@ module train_seq
   assign code_below    = (sdl_code == 8'd0) ? 8'd0 : sdl_code - 8'd1;
   assign pair_sum      = 14'(sdl_norm(code_below)) + 14'(sdl_norm(sdl_code));
   assign half_ui       = 14'(ui_units >> 1);
+  assign edge_position = 13'((15'(first_sum) + 15'(last_sum)) >> 2);
+  assign edge_code     = 8'((9'(first_code) + 9'(last_code)) >> 1);
   assign lone_target   = 14'(e1_position) + half_ui;
 
   logic [BITS-1:0] now_matched;
@@ -381,14 +385,13 @@ module train_seq
                     held_vote <= vote_now;
                     if (!e1_found) begin
                       e1_found    <= 1'b1;
-                      e1_position <= 13'((15'(first_sum) + 15'(last_sum)) >> 2);
-                      e1_code     <= 8'((9'(first_code) + 9'(last_code)) >> 1);
+                      e1_position <= edge_position;
+                      e1_code     <= edge_code;
                       e1_rising   <= vote_now;
-                    end else if (14'((15'(first_sum) + 15'(last_sum)) >> 2) >=
-                                 14'(e1_position) + 14'((15'(ui_units) * 15'd3) >> 2)) begin
+                    end else if (14'(edge_position) >= 14'(e1_position) + 14'((15'(ui_units) * 15'd3) >> 2)) begin
                       e2_found    <= 1'b1;
-                      e2_position <= 13'((15'(first_sum) + 15'(last_sum)) >> 2);
-                      e2_code     <= 8'((9'(first_code) + 9'(last_code)) >> 1);
+                      e2_position <= edge_position;
+                      e2_code     <= edge_code;
                       e2_rising   <= vote_now;
                     end
                   end

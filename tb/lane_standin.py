@@ -194,7 +194,6 @@ class LaneDriver:
         self.burst_cycles = []
         self.received = []
         self.ck1_edges = 0
-        self.ck1_edges_while_cal = 0
         self.stale = [[0] * 4 for _ in range(self.bits)]
         self.history = {}
 
@@ -225,7 +224,6 @@ class LaneDriver:
             "cal": History(0),
             "sel": History("dq"),
             "hold": History(0),
-            "step": History(0),
         }
         cocotb.start_soon(self.watch())
         cocotb.start_soon(self.monitor())
@@ -302,7 +300,7 @@ class LaneDriver:
             elif not self.history["hold"].at(t) and self.queue:
                 await self.burst(self.queue.pop(0))
 
-    def clock_source(self, t, sel, start):
+    def clock_source(self, sel, start):
         if sel == "fix":
             return ("level", VFIX)
         if sel == "avg":
@@ -324,7 +322,7 @@ class LaneDriver:
                 return
             codes = self.codes(t)
             sel = self.history["sel"].at(t)
-            source = self.clock_source(t, sel, start)
+            source = self.clock_source(sel, start)
             words = []
             for bit in range(self.bits):
                 samples = [self.lane.sample(bit, edge, start + edge * UI_PS, source, codes)
@@ -347,8 +345,6 @@ class LaneDriver:
             ck1 |= 1 << bit
             dut.ck1.value = ck1
         self.ck1_edges += 1
-        if self.history["cal"].at(self.now()):
-            self.ck1_edges_while_cal += 1
         await Timer(500, unit="ps")
         dut.ck1.value = 0
 
