@@ -92,18 +92,21 @@ module rx_regs #(
   assign bit_index  = reg_addr[2:0];
   assign load_value = reg_wdata[7:0];
 
-  // write strobes, a cycle long
+  // write strobes, a cycle long; code overrides only while training is not running
+  logic code_we;
+
+  assign code_we     = reg_we && !busy;
   assign train_start = reg_we && reg_addr == CTRL && reg_wdata[0];
   assign prbs_clear  = reg_we && reg_addr == CTRL && reg_wdata[3];
-  assign load_sdl    = reg_we && reg_addr == SDL;
-  assign load_trim   = reg_we && reg_addr == TRIM;
+  assign load_sdl    = code_we && reg_addr == SDL;
+  assign load_trim   = code_we && reg_addr == TRIM;
 
   always_comb begin
     for (int i = 0; i < BITS; i++) begin
-      load_code_r[i] = reg_we && reg_addr == CODE_R + 8'(i);
-      load_code_f[i] = reg_we && reg_addr == CODE_F + 8'(i);
-      load_deskew[i] = reg_we && reg_addr == DESKEW + 8'(i);
-      load_slip[i]   = reg_we && reg_addr == SLIP + 8'(i);
+      load_code_r[i] = code_we && reg_addr == CODE_R + 8'(i);
+      load_code_f[i] = code_we && reg_addr == CODE_F + 8'(i);
+      load_deskew[i] = code_we && reg_addr == DESKEW + 8'(i);
+      load_slip[i]   = code_we && reg_addr == SLIP + 8'(i);
     end
   end
 

@@ -245,12 +245,10 @@ module train_seq
       step_count  <= (step_count == 16'hffff) ? step_count : step_count + 16'd1;
       quiet_count <= (written || !watchdog_on) ? 16'd0 : quiet_count + 16'd1;
 
-      // register overrides, honoured only outside training
-      if (!busy) begin
-        if (sdl_load) sdl_code <= load_value;
-        for (int i = 0; i < BITS; i++)
-          if (slip_load[i]) slip[4*i +: 4] <= load_value[3:0];
-      end
+      // register overrides
+      if (sdl_load) sdl_code <= load_value;
+      for (int i = 0; i < BITS; i++)
+        if (slip_load[i]) slip[4*i +: 4] <= load_value[3:0];
 
       // watchdog and time-out of every step
       if (busy && strobe_lost) begin
@@ -286,7 +284,7 @@ module train_seq
 
           // dqs_rx on vfix gives no strobe, so the watchdog stays off until the gate opens
           TRIM_RUN: begin
-            if (trim_timed_out) begin
+            if (!trim_start && trim_timed_out) begin
               step_flags[FLAG_TRIM] <= 1'b1;
               state <= FAIL;
             end else if (!trim_start && trim_done) begin
