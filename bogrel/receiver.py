@@ -144,6 +144,19 @@ def trim_limits(corner: Corner, folder: Path) -> tuple[float, float]:
     return receiver.trip_voltage(0), receiver.trip_voltage(TRIM_CODES - 1)
 
 
+def span_short(low: float, high: float) -> float:
+    """Shorter side of the trim span, from the offsets that codes 63 (low) and 0 (high) cancel."""
+    try:
+        low, high = float(low), float(high)
+    except (TypeError, ValueError):
+        raise ValueError(f"trim span ends {low!r} and {high!r} are not numbers") from None
+    if not (np.isfinite(low) and np.isfinite(high)):
+        raise ValueError(f"trim span ends {low} and {high} are not numbers")
+    if not low < 0 < high:
+        raise ValueError(f"trim span {low * 1e3:.1f} to {high * 1e3:.1f} mV does not straddle zero")
+    return min(-low, high)
+
+
 def seed_offsets(seeds: int = SEEDS) -> list[tuple[float, float]]:
     """Fixed draws of the two input-device threshold offsets, one generator per seed."""
     return [tuple(SIGMA * np.random.default_rng(FIRST_SEED + k).standard_normal(2)) for k in range(seeds)]
@@ -189,5 +202,6 @@ def bench_figures(corner: Corner, work: Path, dvt_t: float, dvt_c: float) -> dic
     return {"trim_code": found["held"], "trim_step_mv": found["step"] * 1e3,
             "trim_residual_mv": abs(found["residual"]) * 1e3,
             "trim_span_low_mv": at_top * 1e3, "trim_span_high_mv": at_bottom * 1e3,
+            "trim_span_short_mv": span_short(at_top, at_bottom) * 1e3,
             "trim_out_of_range": seeds["outside"], "trim_offset_max_mv": seeds["largest"] * 1e3,
             "trim_seeds": len(seeds["offsets"])}

@@ -31,11 +31,11 @@ Rb pb rb {35k*rscale}
 Nbu pb en vdd vdd pmos_lvt l=21n nfin=1 $ holds the bias off while en is low
 
 * trim unit
-* one fin of the input pair, at the pair's current density, sees a fixed 19 mv between
+* one fin of the input pair, at the pair's current density, sees a fixed 20 mv between
 * its gates. its current difference is the trim unit, so a step is a fixed input voltage
 Nre gtop enb vdd vdd pmos_lvt l=21n nfin=1 $ cuts the divider while en is low, under 2 % of rg1
 Rg1 gtop gb {168k*rscale} $ 3.4 ua
-Rg2 gb ga {5.6k*rscale} $ 19 mv at vdd 0.70 v, sets the step
+Rg2 gb ga {5.9k*rscale} $ 20 mv at vdd 0.70 v, sets the step, wide enough for a 4 sigma span at ss_m20c_rlo
 Rg3 ga vss {33k*rscale} $ gates near the pad crossing level
 Nrt rt pb vdd vdd pmos_lvt l=21n nfin=1 m=23 $ an eighth of the tail for an eighth of the pair
 Nra qa ga rt vdd pmos_lvt l=21n nfin=1 $ one fin of the pair
@@ -74,7 +74,7 @@ Nud4 d1 t4 u4 vdd pmos_lvt l=21n nfin=1 m=2 $ same as the o1 side
 Nu5 u5 pt vdd vdd pmos_lvt l=21n nfin=1 m=32 $ 32 trim units
 Nuo5 o1 tb5 u5 vdd pmos_lvt l=21n nfin=1 m=4 $ 8 units a fin, as bit 3
 Nud5 d1 t5 u5 vdd pmos_lvt l=21n nfin=1 m=4 $ same as the o1 side
-Nuh d1 pt vdd vdd pmos_lvt l=21n nfin=1 m=5 $ 1 unit balances code 32, 4 more offset the buffer trip below the mirror level
+Nuh d1 pt vdd vdd pmos_lvt l=21n nfin=1 m=14 $ 1 unit balances code 32, 13 more centre the span between codes 63 and 0
 
 * output buffer
 Nop1 i1 o1 vdd vdd pmos_lvt l=21n nfin=2 $ trip point near the mirror level

@@ -74,3 +74,17 @@ def test_instance_matches_cell_ports(tmp_path):
     nodes = words[1:words.index("dqs_rx")]
     assert len(nodes) == len(ports)
     assert nodes[ports.index("mon")] == "mon" and nodes[ports.index("out")] == "out"
+
+
+@pytest.mark.parametrize("low, high, short", [(-0.088, 0.078, 0.078), (-0.060, 0.082, 0.060),
+                                              (-0.070, 0.070, 0.070)])
+def test_span_short_picks_the_shorter_side(low, high, short):
+    assert receiver.span_short(low, high) == pytest.approx(short)
+
+
+@pytest.mark.parametrize("low, high", [(0.005, 0.080), (-0.080, -0.005), (0.0, 0.070), (0.078, -0.088),
+                                       (None, 0.070), (-0.070, None), (np.nan, 0.070), (-0.070, np.inf),
+                                       ("garbled", 0.070)])
+def test_span_short_rejects_bad_spans(low, high):
+    with pytest.raises(ValueError):
+        receiver.span_short(low, high)
