@@ -15,7 +15,7 @@ from bogrel.corners import local_corner
 from bogrel.deskew import EDGE, PERIOD
 from bogrel.measure import crossings, edge_kind, energy_fj_per_bit
 from bogrel.spice import ROOT, SpiceError, deck_prelude, figure, note, read_wrdata, run
-from bogrel.stimulus import prbs7
+from bogrel.stimulus import TOGGLING_PREAMBLE_CYCLES, prbs7
 
 CASES = {"ff_m20c": 0.200, "ss_105c": 0.025}
 EXTRA_CASES = {"tt": 0.050, "ss_m20c_rlo": 0.025}
@@ -26,8 +26,8 @@ COMMON_MODE = 0.17
 DATA_EDGE = 25e-12
 OUTPUTS = [f"d{side}{k}" for k in range(4) for side in "rf"]
 
-# read bursts: 2 preamble cycles, 8 or 16 data cycles and 1 postamble cycle
-PREAMBLE_CYCLES = 2
+# read bursts: 6 toggling preamble cycles, 8 or 16 data cycles and 1 postamble cycle
+PREAMBLE_CYCLES = TOGGLING_PREAMBLE_CYCLES
 POSTAMBLE_CYCLES = 1
 BL16_CYCLES = PREAMBLE_CYCLES + 8 + POSTAMBLE_CYCLES
 WORD = 4
@@ -49,7 +49,7 @@ class Burst:
 
 
 # every sample from a burst's first edge to its last but one is compared, so
-# the data is checked wherever 0 to 2 preamble samples a slice put it
+# the data is checked wherever the preamble and the strobe delay put it
 RUNS = {"lone": [BL16_CYCLES], "pair": [BL16_CYCLES, BL16_CYCLES], "bl32": [BL16_CYCLES + 8]}
 DEFAULT_RUNS = ["lone", "pair"]
 

@@ -5,6 +5,11 @@ STROBE_PERIOD = 2 * UI
 EDGE = 50e-12
 DQS_SKEW = 20e-12
 
+# toggling read preamble, set by the DRAM's mode register. Six cycles put a burst's first
+# data bits on settled strobe cycles behind a strobe path of some 4 UI, and keep a burst
+# at 4k - 1 cycles for div4 (15 for BL16, 23 for BL32)
+TOGGLING_PREAMBLE_CYCLES = 6
+
 # the aggressor seeds are the PRBS15 states 10922 and 21845 steps after all ones,
 # a third of the period apart, so the two neighbours never carry the same bits
 DQ_SEED = 0x7F
@@ -84,13 +89,13 @@ def bursts_pwl(segments, high, ui=UI, edge=EDGE):
     return _pwl(_waveform(levels, edges, high, edge))
 
 
-def data_start(start, static=2, toggle=2, skew=DQS_SKEW):
+def data_start(start, static=2, toggle=TOGGLING_PREAMBLE_CYCLES, skew=DQS_SKEW):
     """Time of the first DQ data bit when the strobe's static preamble begins at `start`."""
     return start + (static + toggle) * STROBE_PERIOD - skew
 
 
-def strobe_pwl(cycles, high, first_bit, static=2, toggle=2, postamble=1, skew=DQS_SKEW,
-               ui=UI, edge=EDGE):
+def strobe_pwl(cycles, high, first_bit, static=2, toggle=TOGGLING_PREAMBLE_CYCLES, postamble=1,
+               skew=DQS_SKEW, ui=UI, edge=EDGE):
     """PWL texts of DQS_t and DQS_c for a read burst of 2 * cycles bits.
 
     The strobe edges sit on the DQ bit boundaries moved by `skew` (positive:
@@ -102,8 +107,8 @@ def strobe_pwl(cycles, high, first_bit, static=2, toggle=2, postamble=1, skew=DQ
     return strobe_bursts_pwl([(cycles, first_bit)], high, static, toggle, postamble, skew, ui, edge)
 
 
-def strobe_bursts_pwl(bursts, high, static=2, toggle=2, postamble=1, skew=DQS_SKEW, ui=UI,
-                      edge=EDGE):
+def strobe_bursts_pwl(bursts, high, static=2, toggle=TOGGLING_PREAMBLE_CYCLES, postamble=1,
+                      skew=DQS_SKEW, ui=UI, edge=EDGE):
     """DQS_t and DQS_c for read bursts, each (cycles, first_bit) in time order."""
     true, edges = [0], [0.0]
     for cycles, first_bit in bursts:

@@ -1,10 +1,10 @@
 .subckt div4 ck rst ckd ckdb ck1 ck1b vdd vss
 
 * a read burst of n strobe cycles gives ck n rising and n falling edges, and n
-* must be 4k - 1 (11 for BL16, 19 for BL32). ck1 rises on the 3rd, 7th, 11th ...
-* falling edge of ck after rst falls, half a period after every 4th shift of
-* demux4, so a BL16 burst gives 3 words a bit and a BL32 burst 5, the last one
-* on the burst's own last edge.
+* must be 4k - 1 (15 for BL16, 23 for BL32, with 6 toggling preamble cycles).
+* ck1 rises on the 3rd, 7th, 11th ... falling edge of ck after rst falls, half a
+* period after every 4th shift of demux4, so a BL16 burst gives 4 words a bit
+* and a BL32 burst 6, the last one on the burst's own last edge.
 * rst must fall while ck is low. it clears the counter and ck1 and moves no
 * clock, so every burst starts its words on the same edge.
 

@@ -217,7 +217,13 @@ module rx_fifo #(parameter int BITS = 8, parameter int DEPTH = 16) (
 
     for (int i = 0; i < BITS; i++) begin
       samples[i] = {take == 2'd2 ? newer_samples[i] : 8'd0, older_samples[i]};
-      if (start) begin
+      // a read burst's first entry holds only stale and preamble samples at every
+      // divider start state, so it is dropped and the slip counts from the next one.
+      // a held-open stream keeps it, so its framing in training is unchanged
+      if (start && !continuous) begin
+        buffer_next[i] = BUFFER'(samples[i] >> 8);
+        count_next[i]  = COUNT'(8) * take - COUNT'(8);
+      end else if (start) begin
         buffer_next[i] = BUFFER'(samples[i]);
         count_next[i]  = COUNT'(8) * take;
       end else if (active_after) begin

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from bogrel.stimulus import prbs
+from bogrel.stimulus import TOGGLING_PREAMBLE_CYCLES, prbs
 
 UI_PS = 125
 STROBE_PS = 2 * UI_PS
@@ -352,14 +352,16 @@ class LaneDriver:
         """A bit's samples of one burst, as demux4 and div4 hand them over, and its word count.
 
         With no lead given, the samples come from the strobe edges of the burst's 4k - 1 cycles
-        after the previous burst's last four. A given lead stands for another divider start
-        state: that many samples come before the first data bit, and the words run on until
-        the data has left.
+        (the toggling preamble, the data and the postamble) after the previous burst's last
+        four. A given lead stands for another divider start state: that many samples come
+        before the first data bit, and the words run on until the data has left.
         """
         length = len(burst.data)
         if burst.lead is None:
-            words = length // 8 + 1
-            source = ("data", lambda k: burst.data[k] if 0 <= k < length else 0, start + 4 * UI_PS)
+            cycles = TOGGLING_PREAMBLE_CYCLES + length // 2 + 1
+            words = (cycles + 1) // 4
+            first_bit = start + 2 * TOGGLING_PREAMBLE_CYCLES * UI_PS
+            source = ("data", lambda k: burst.data[k] if 0 <= k < length else 0, first_bit)
             samples = [self.lane.sample(bit, edge, start + edge * UI_PS, source, codes)
                        for edge in range(8 * words - 2)]
             stream = self.stale[bit] + samples

@@ -35,6 +35,9 @@ READ_LATENCY_CYCLES = 14
 # rd_valid is seen on the clk edge after the one that raises it
 OUTPUT_CYCLES = 1
 
+# the FIFO drops every read burst's first entry, so a slip of s takes the data s + 8 samples in
+DROPPED_SAMPLES = 8
+
 
 async def start(dut, parameters):
     Clock(dut.clk, CLK_PS, unit="ps").start()
@@ -411,8 +414,9 @@ def check_reads(driver, bursts, latency, words_per_burst):
 
 @cocotb.test()
 async def bursts_at_every_lead_arrive_whole_at_a_fixed_latency(dut):
-    """Lone and back-to-back BL16 and BL32 reads at every lead 0 to 15 (every slip and divider
-    start state): each bit's data in the right word, all bits in one cycle, fixed latency."""
+    """Lone and back-to-back BL16 and BL32 reads at every lead 8 to 23 (every slip, which covers
+    every divider start state): each bit's data in the right word, all bits in one cycle,
+    fixed latency."""
     parameters = LaneParameters.scattered(18)
     driver = await start(dut, parameters)
     await set_codes(dut, parameters)
@@ -427,16 +431,17 @@ async def bursts_at_every_lead_arrive_whole_at_a_fixed_latency(dut):
     for bl32 in (0, 1):
         await write(dut, CTRL, bl32 << 1)
         length = 32 if bl32 else 16
-        for lead in range(16):
+        for slip in range(16):
+            lead = slip + DROPPED_SAMPLES
             for bit in range(BITS):
-                await write(dut, SLIP + bit, lead)
+                await write(dut, SLIP + bit, slip)
             driver.received.clear()
             driver.burst_cycles.clear()
             bursts = []
             # one lone read, then three back to back
             for n in range(4):
-                offset = (lead * 4 + n) * length % 127
-                bursts.append(Burst(sequence[offset:offset + length], lead=lead, filler_seed=lead * 8 + n))
+                offset = (slip * 4 + n) * length % 127
+                bursts.append(Burst(sequence[offset:offset + length], lead=lead, filler_seed=slip * 8 + n))
             driver.read(bursts[0])
             for _ in range(40):
                 await RisingEdge(dut.clk)

@@ -13,6 +13,10 @@ BITS = 8
 DEPTH = 16
 LATENCY = 12
 
+# the FIFO drops every read burst's first entry, so a slip of s takes the data s + 8 samples
+# in. a held-open stream keeps it
+DROPPED_SAMPLES = 8
+
 # times in ps
 PERIOD = 2000
 WORD_PERIOD = 1000
@@ -160,9 +164,10 @@ class Bench:
         self.drive(self.edge_after(last_rise + 150), "gate", 0)
         return self.edge_after(last_rise + 3900)
 
-    def burst(self, gate_edge, leads, words):
-        # the strobe brings 2 * words + 1 words, more if the lead needs them
-        count = max(2 * words + 1, -(-(max(leads) + 16 * words) // 8))
+    def burst(self, gate_edge, slips, words):
+        # the strobe brings 2 * words + 2 words, more if the lead needs them
+        leads = [slip + DROPPED_SAMPLES for slip in slips]
+        count = max(2 * words + 2, -(-(max(leads) + 16 * words) // 8))
         self.drive(gate_edge, "gate", 1)
         self.drive(gate_edge, "bl32", int(words == 2))
         first_rise = self.first_rise(gate_edge)
@@ -188,10 +193,10 @@ class Bench:
         last_rise = max(max(r) for r in rises if r)
         return rises, self.close_gate(last_rise)
 
-    def train(self, gate_edge, leads, lengths):
+    def train(self, gate_edge, slips, lengths):
         bursts = []
         for words in lengths:
-            bursts.append(self.burst(gate_edge, leads, words))
+            bursts.append(self.burst(gate_edge, slips, words))
             gate_edge = bursts[-1].next_gate
         return bursts, gate_edge
 
@@ -292,15 +297,15 @@ async def lone_bl16_burst_at_every_lead(dut):
     warm_due = bench.warm_up()
     gate_edge = warm_due + 4
     bursts = []
-    for lead in list(range(16)) * 3:
-        bench.drive(gate_edge - 2, "slip", slip_word([lead] * BITS))
-        burst = bench.burst(gate_edge, [lead] * BITS, 1)
+    for slip in list(range(16)) * 3:
+        bench.drive(gate_edge - 2, "slip", slip_word([slip] * BITS))
+        burst = bench.burst(gate_edge, [slip] * BITS, 1)
         bursts.append(burst)
         gate_edge = burst.opening + LATENCY + 4
     await bench.play(gate_edge)
 
     errors = bench.check_window(0, gate_edge, due_words(bursts, LATENCY), {warm_due})
-    dut._log.info(f"{len(bursts)} lone BL16 bursts checked, leads 0 to 15 three times")
+    dut._log.info(f"{len(bursts)} lone BL16 bursts checked, leads 8 to 23 three times")
     report(errors)
 
 
@@ -311,9 +316,9 @@ async def back_to_back_bursts_at_every_lead(dut):
     warm_due = bench.warm_up()
     gate_edge = warm_due + 4
     bursts = []
-    for lead in list(range(16)) * 2:
-        bench.drive(gate_edge - 2, "slip", slip_word([lead] * BITS))
-        train, _ = bench.train(gate_edge, [lead] * BITS, [1, 1, 2, 2, 1, 2])
+    for slip in list(range(16)) * 2:
+        bench.drive(gate_edge - 2, "slip", slip_word([slip] * BITS))
+        train, _ = bench.train(gate_edge, [slip] * BITS, [1, 1, 2, 2, 1, 2])
         bursts += train
         gate_edge = train[-1].opening + LATENCY + 6
     await bench.play(gate_edge)
@@ -322,7 +327,7 @@ async def back_to_back_bursts_at_every_lead(dut):
     closest = min((b.opening - 1) * PERIOD + 100 - (a.last_rise - bench.start)
                   for a, b in zip(bursts, bursts[1:]) if b.opening < a.opening + 16)
     dut._log.info(f"{len(bursts)} back-to-back bursts checked (BL16 and BL32 mixed, "
-                  f"leads 0 to 15), closest gate opening {closest / 1000:.2f} ns after a burst")
+                  f"leads 8 to 23), closest gate opening {closest / 1000:.2f} ns after a burst")
     report(errors)
 
 
@@ -335,9 +340,9 @@ async def back_to_back_bursts_at_longest_read_latency(dut):
     bench.drive(gate_edge - 2, "read_latency", 31)
     bursts = []
     trains = ((4, [1] * 10), (8, [2] * 8), (15, [2, 1] * 4), (0, [1, 2] * 4))
-    for lead, lengths in trains:
-        bench.drive(gate_edge - 2, "slip", slip_word([lead] * BITS))
-        train, _ = bench.train(gate_edge, [lead] * BITS, lengths)
+    for slip, lengths in trains:
+        bench.drive(gate_edge - 2, "slip", slip_word([slip] * BITS))
+        train, _ = bench.train(gate_edge, [slip] * BITS, lengths)
         bursts += train
         gate_edge = train[-1].opening + 31 + 6
     await bench.play(gate_edge)

@@ -36,7 +36,7 @@ def word_rises(bursts, lag=70e-12, delay=90e-12):
 def test_schedule_spaces_bursts_by_their_edges_and_the_idle():
     bursts = demux.schedule([BL16, BL32], first_edge=1e-9, idle=4e-9)
     assert bursts[0].first_edge == pytest.approx(1e-9)
-    assert bursts[1].first_edge == pytest.approx(1e-9 + 10.5 * PERIOD + 4e-9)
+    assert bursts[1].first_edge == pytest.approx(1e-9 + 14.5 * PERIOD + 4e-9)
     assert [burst.cycles for burst in bursts] == [BL16, BL32]
 
 
@@ -47,8 +47,9 @@ def test_schedule_refuses_a_burst_that_ends_inside_a_word(cycles):
 
 
 def test_words_per_burst():
-    assert demux.words_per_burst(BL16) == 3
-    assert demux.words_per_burst(BL32) == 5
+    assert BL16 == 15 and BL32 == 23
+    assert demux.words_per_burst(BL16) == 4
+    assert demux.words_per_burst(BL32) == 6
 
 
 def test_strobe_source_has_the_bursts_rising_edges_only():
@@ -76,23 +77,23 @@ def test_words_of_a_lone_burst():
     stream = np.arange(2 * BL16) % 2
     stream[2] = 1
     words = demux.expected_words([stream], bursts)[0]
-    assert words.shape == (3, 8)
+    assert words.shape == (4, 8)
     assert list(words[0, :4]) == [-1] * 4
     # sample 1 of each slice (bits 0 and 1) sits in word 1, place 2
     assert list(words[0, 4:]) == [stream[0], stream[1], stream[2], stream[3]]
-    # sample 10 of each slice (bits 18 and 19) closes word 3
-    assert list(words[2, 6:]) == [stream[18], stream[19]]
+    # sample 14 of each slice (bits 26 and 27) closes word 4
+    assert list(words[3, 6:]) == [stream[26], stream[27]]
     assert words[1, 0] == stream[4] and words[1, 1] == stream[5]
 
 
 def test_words_of_a_second_burst_start_with_the_first_ones_last_samples():
     bursts = demux.schedule([BL16, BL16])
     first = np.zeros(2 * BL16, dtype=int)
-    first[[18, 21]] = 1
+    first[[26, 29]] = 1
     second = np.ones(2 * BL16, dtype=int)
     words = demux.expected_words([first, second], bursts)[1]
-    # places 0 and 1: samples 10 and 11 of the first burst, rising then falling
-    assert list(words[0, :4]) == [first[18], first[19], first[20], first[21]]
+    # places 0 and 1: samples 14 and 15 of the first burst, rising then falling
+    assert list(words[0, :4]) == [first[26], first[27], first[28], first[29]]
     assert list(words[0, :4]) == [1, 0, 0, 1]
 
 
@@ -100,8 +101,8 @@ def test_words_of_a_bl32_burst_end_on_its_second_last_samples():
     bursts = demux.schedule([BL32])
     stream = np.random.default_rng(3).integers(0, 2, 2 * BL32)
     words = demux.expected_words([stream], bursts)[0]
-    assert words.shape == (5, 8)
-    assert list(words[4, 6:]) == [stream[2 * 17], stream[2 * 17 + 1]]
+    assert words.shape == (6, 8)
+    assert list(words[5, 6:]) == [stream[2 * 21], stream[2 * 21 + 1]]
 
 
 def test_expected_words_refuse_a_stream_of_the_wrong_length():
@@ -116,10 +117,10 @@ def test_word_edges_pick_the_rise_after_every_fourth_fall():
     bursts = demux.schedule([BL16, BL16])
     rises = word_rises(bursts)
     edges = demux.word_edges(rises, clk_falls(bursts), bursts)
-    assert [e.size for e in edges] == [3, 3]
+    assert [e.size for e in edges] == [4, 4]
     falls = clk_falls(bursts)
-    assert edges[0] == pytest.approx(falls[[2, 6, 10]] + 70e-12)
-    assert edges[1] == pytest.approx(falls[[13, 17, 21]] + 70e-12)
+    assert edges[0] == pytest.approx(falls[[2, 6, 10, 14]] + 70e-12)
+    assert edges[1] == pytest.approx(falls[[17, 21, 25, 29]] + 70e-12)
 
 
 def test_word_edges_refuse_a_rise_in_the_idle():
@@ -142,7 +143,7 @@ def test_word_edges_refuse_a_word_one_fall_early():
     bursts = demux.schedule([BL16])
     falls = clk_falls(bursts)
     with pytest.raises(SpiceError):
-        demux.word_edges(falls[[1, 5, 9]] + 70e-12, falls, bursts)
+        demux.word_edges(falls[[1, 5, 9, 13]] + 70e-12, falls, bursts)
 
 
 def test_word_edges_refuse_a_missing_strobe_edge():
@@ -189,9 +190,9 @@ def test_edge_margin_needs_edges_and_changes():
 
 # div4 and demux4 on transistors
 
-def test_div4_and_demux4_give_three_whole_words_for_a_bl16_burst_at_tt(tmp_path):
+def test_div4_and_demux4_give_four_whole_words_for_a_bl16_burst_at_tt(tmp_path):
     vdd, edge, first = 0.7, 15e-12, 0.4e-9
-    samples = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0]
+    samples = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
     models = os.path.join(os.environ["PDK_ROOT"], "asap7", "models", "ngspice", "7nm_TT.pm")
     deck = f"* div4 and demux4 on one bl16 burst\n.include {models}\n.temp 25\n"
     deck += ".param vdd=0.7 rscale=1 cscale=1 wscale=1\n"
@@ -231,10 +232,11 @@ quit
     falls = measure.crossings(time, waves[:, 1], vdd / 2, "falling")
     rises = measure.crossings(time, waves[:, 2], vdd / 2, "rising")
     assert falls.size == BL16
-    assert rises.size == 3
-    assert np.all((rises > falls[[2, 6, 10]]) & (rises < falls[[2, 6, 10]] + PERIOD / 2))
+    assert rises.size == 4
+    assert np.all((rises > falls[[2, 6, 10, 14]]) & (rises < falls[[2, 6, 10, 14]] + PERIOD / 2))
     words = np.array([measure.bits_at(time, waves[:, 3 + k], rises, vdd / 2) for k in range(4)]).T
     # word 1 holds the level before the burst in q1, then samples 1 and 2
     assert list(words[0, 1:]) == [0] + samples[0:2]
     assert list(words[1]) == samples[2:6]
     assert list(words[2]) == samples[6:10]
+    assert list(words[3]) == samples[10:14]

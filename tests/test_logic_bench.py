@@ -78,3 +78,40 @@ def test_standin_sampling_phase_follows_delay_and_skew():
     assert lane.sampling_phase_ps(0, 100, 32) == pytest.approx(delay % 125)
     late = standin.Lane(standin.LaneParameters(dq_skew_ps=[10.0] * 8))
     assert (lane.sampling_phase_ps(0, 100, 32) - late.sampling_phase_ps(0, 100, 32)) % 125 == pytest.approx(10.0)
+
+
+# burst framing of the stand-in
+
+def quiet_driver(path_ps):
+    parameters = standin.LaneParameters(noise_v=0.0, jitter_ps=0.0, path_ps=path_ps)
+    return standin.LaneDriver(None, standin.Lane(parameters))
+
+
+def eye_codes(lane):
+    """Delay codes whose slice R samples bit 0 at least 30 ps inside its eye."""
+    return [code for code in range(256) if 30.0 < lane.sampling_phase_ps(0, code, 32) < 95.0]
+
+
+def burst_codes(code):
+    middle = round((standin.PAD_LOW + standin.PAD_HIGH) / 2 / standin.LSB)
+    return {"code_r": [middle] * 8, "code_f": [middle] * 8, "sdl": code, "deskew": [32] * 8}
+
+
+@pytest.mark.parametrize("length, words", [(16, 4), (32, 6)])
+def test_standin_burst_words_and_lead_follow_the_six_cycle_preamble(length, words):
+    data = standin.prbs(7, 6, 0x7F, length)
+    leads = set()
+    for path in (30, 130):
+        driver = quiet_driver(path)
+        codes = eye_codes(driver.lane)
+        assert len(codes) > 60
+        for code in codes:
+            driver.stale[0] = [1, 0, 1, 1]
+            stream, count = driver.burst_stream(0, standin.Burst(data), 0.0, burst_codes(code))
+            assert count == words and len(stream) == 4 + 8 * words - 2
+            lead = next(k for k in range(4, len(stream)) if stream[k:k + length] == data)
+            assert stream[:4] == [1, 0, 1, 1] and not any(stream[4:lead])
+            leads.add(lead)
+
+    # 4 stale samples, then 8 to 10 preamble samples over the line's range and two paths
+    assert sorted(leads) == [12, 13, 14]

@@ -78,10 +78,13 @@ def test_nrz_levels_and_edges():
 
 
 def test_strobe_preamble_edges_and_skew():
-    high, static, toggle, post, cycles = 0.5, 2, 2, 1, 4
+    high, static, post, cycles = 0.5, 2, 1, 4
+    toggle = stimulus.TOGGLING_PREAMBLE_CYCLES
+    assert toggle == 6
     period, ui = stimulus.STROBE_PERIOD, stimulus.UI
-    first_bit = stimulus.data_start(100e-12, static, toggle)
-    true_text, complement_text = stimulus.strobe_pwl(cycles, high, first_bit, static, toggle, post)
+    first_bit = stimulus.data_start(100e-12)
+    assert first_bit == pytest.approx(100e-12 + 8 * period - 20e-12)
+    true_text, complement_text = stimulus.strobe_pwl(cycles, high, first_bit)
     times, true = parse_pwl(true_text)
     complement = np.interp(times, *parse_pwl(complement_text))
     assert np.allclose(true + complement, high)
@@ -103,6 +106,21 @@ def test_strobe_preamble_edges_and_skew():
     assert true[-1] == 0 and len(rises) == toggle + cycles + post
 
 
+def test_strobe_preamble_length_moves_the_first_edge_only():
+    high, period = 0.5, stimulus.STROBE_PERIOD
+    first_bit = 3e-9
+    short_text, _ = stimulus.strobe_pwl(8, high, first_bit, toggle=2)
+    long_text, _ = stimulus.strobe_pwl(8, high, first_bit)
+    short_times, short = parse_pwl(short_text)
+    long_times, long = parse_pwl(long_text)
+
+    # four more cycles ahead of the same data edges
+    assert long_times[1] == pytest.approx(short_times[1] - 4 * period)
+    assert long_times[-1] == pytest.approx(short_times[-1])
+    assert len(long) - len(short) == 4 * 4
+    assert stimulus.data_start(1e-9) - stimulus.data_start(1e-9, toggle=2) == pytest.approx(4 * period)
+
+
 def test_two_bursts_count_their_own_edges_and_idle_low():
     high, ui = 0.5, stimulus.UI
     firsts = [stimulus.data_start(100e-12), stimulus.data_start(6e-9)]
@@ -111,7 +129,7 @@ def test_two_bursts_count_their_own_edges_and_idle_low():
     grid = np.arange(0, times[-1] + 1e-9, 0.1e-12)
     wave = np.interp(grid, times, true) > high / 2
     rises = grid[1:][~wave[:-1] & wave[1:]]
-    assert rises.size == 2 * (2 + 8 + 1)
+    assert rises.size == 2 * (stimulus.TOGGLING_PREAMBLE_CYCLES + 8 + 1)
     assert np.all((rises < firsts[0] + 20 * ui) | (rises > 6e-9))
 
     bits = [[1, 0, 1, 1], [0, 1, 1, 0]]

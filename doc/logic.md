@@ -70,7 +70,7 @@ write to a code register overrides that code while training is not running, and 
 | 0x10 + i | CODE_R | rw | refdac8 code of slice R, bit i |
 | 0x18 + i | CODE_F | rw | refdac8 code of slice F, bit i |
 | 0x20 + i | DESKEW | rw | deskew code of bit i |
-| 0x28 + i | SLIP | rw | word slip of bit i, 0 to 15 samples |
+| 0x28 + i | SLIP | rw | word slip of bit i, 0 to 15 samples after the first 8 of a read burst |
 | 0x30 | SDL | rw | strobe delay code |
 | 0x31 | TRIM | rw | dqs_rx trim code |
 | 0x40 + i | PRBS_ERRORS | ro | PRBS errors of bit i, saturating |
@@ -121,13 +121,22 @@ table serves every corner.
 
 ## Reads
 
-A read burst gives each bit 4k - 1 strobe cycles and k words (3 words for BL16, 5 for BL32). The
+A read burst has 6 toggling preamble cycles, 8 data cycles for BL16 or 16 for BL32 and 1 postamble
+cycle, so it gives each bit 4k - 1 strobe cycles and k words (4 words for BL16, 6 for BL32). The
 controller opens the gate in the static preamble, which toggles a burst tag that every bit's write side
 compares on its next ck1 edge, so the first word of every burst is marked. The tag changes only while the
 gate is shut and div4 holds ck1 stopped, so it crosses without a synchroniser. On the clk side, a marked
 word empties the bit's sample buffer, so the gearbox restarts at every burst and an odd word of the last
-burst can't shift the next. Each bit's first output word is samples [slip, slip + 16) of its burst's
-stream, and the rest of the burst after its last output word is dropped.
+burst can't shift the next.
+
+A bit's stream starts with 4 stale samples (the previous burst's last two of each slice) and then 8 to
+10 preamble samples, their number set by the trained strobe delay, so its data starts 12 to 14 samples
+in. Another div4 start state would move the data by whole strobe cycles, to 10 to 18 samples in. The
+first word of a read burst therefore never holds data and is dropped. Each bit's first output word is
+samples [8 + slip, 24 + slip) of its burst's stream, so the slips 0 to 15 cover data that starts 8 to
+23 samples in, and the align step finds the slip. The rest of the burst after its last output word is
+dropped. A held-open stream keeps its first word, and its first output word is samples [slip,
+slip + 16).
 
 The eight FIFOs share one read pointer, advanced only when every bit has the next word, and a word
 leaves only when every bit holds it whole, so one byte's bits always leave in one rd_data word. Words are
