@@ -10,7 +10,7 @@ from bogrel.corners import local_corner
 from bogrel.spice import ROOT, note
 
 CELLS = ["odt40", "inmux", "avg_tap", "vfix", "refdac8", "preamp", "strongarm", "rlatch", "demux4", "div4",
-         "deskew", "dqs_rx", "dqs_gate", "sdl", "biasdac8"]
+         "deskew", "dqs_rx", "dqs_gate", "sdl", "biasdac8", "scale_ring"]
 
 
 def main() -> int:

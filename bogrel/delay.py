@@ -1,4 +1,4 @@
-"""Strobe path measurements: the sdl delay curve, the dqs_rx trim and the strobe duty cycle."""
+"""Strobe path measurements: the sdl delay curve, the strobe duty cycle and the path's supply sensitivity."""
 
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -31,16 +31,25 @@ SWEEP_MAX_STEPS = (4e-12, 2e-12)
 SHORT_STEP_CORNERS = set()
 ENDS_PERIODS = 8
 SWEEP_CHUNKS = 2
-SUPPLY_DROP = 10e-3
-SENSITIVITY_CODES = (0, 128)
 
 # pad strobe
 DRIVER = 40.0
 ODT = 40.0
 PAD_CAP = 0.25e-12
 PAD_EDGE = 50e-12
+PAD_START = 100e-12
 DUTY_PERIODS = 8
 DUTY_SETTLE = 3
+
+# strobe path supply sensitivity
+SUPPLY_DROP = 10e-3
+SENSITIVITY_CODES = (0, 128, 255)
+PATH_START = 20e-12
+PATH_SETTLE = 2
+PATH_PERIODS = 2
+PATH_MAX_STEP = 2e-12
+PATH_SPREAD = 1e-12
+RECEIVER_ALLOWANCE = 100e-12
 
 
 def code_bits(code: int, width: int) -> list[int]:
@@ -76,7 +85,7 @@ def stepped_bit_sources(prefix: str, codes, changes, width: int, vdd: float) -> 
     return "\n".join(lines) + "\n"
 
 
-def lane_load(node: str) -> str:
+def lane_load(node: str, supply: str = "vdd") -> str:
     """The lane's strobe fan-out on node, with the bit's own deskew input at its far end.
 
     The far deskew is its input split, as strobe_fanout models the seven others.
@@ -84,8 +93,8 @@ def lane_load(node: str) -> str:
     ss_m20c_rlo whatever its code and options.
     """
     return (f".include {ROOT / 'channel' / 'fanout.sp'}\n"
-            f"Xfan {node} far vdd vss strobe_fanout\n"
-            "Xfarin far vdd vss deskew_input\n")
+            f"Xfan {node} far {supply} vss strobe_fanout\n"
+            f"Xfarin far {supply} vss deskew_input\n")
 
 
 def bias_nodeset(corner: Corner, prefix: str = "") -> str:
@@ -108,6 +117,24 @@ def supplies(corner: Corner) -> str:
 
 # edge measurement
 
+def paired_edges(time, reference, output, reference_level: float, level: float,
+                 direction: str) -> tuple[np.ndarray, np.ndarray]:
+    """Launch times and delays of one kind of edge, paired by count from the start of the run.
+
+    Pairing by count holds because both waves start at rest on the same side of
+    their levels, so a lost or extra edge shows as a wrong count or a negative delay.
+    """
+    ref = crossings(time, reference, reference_level, direction)
+    out = crossings(time, output, level, direction)
+    if (reference[0] > reference_level) != (output[0] > level):
+        raise SpiceError("output does not start at the reference level: inverted or not at rest")
+    if out.size > ref.size:
+        raise SpiceError(f"{out.size} output {direction} edges for {ref.size} reference edges")
+    launch, delays = ref[:out.size], out - ref[:out.size]
+    if np.any(delays <= 0):
+        raise SpiceError(f"{direction} output edge ahead of its reference")
+    return launch, delays
+
 
 def slot_delays(time, reference, output, level: float, starts, stop: float,
                 settle=SETTLE, adjacent: bool = True) -> tuple[np.ndarray, np.ndarray]:
@@ -126,15 +153,7 @@ def slot_delays(time, reference, output, level: float, starts, stop: float,
     ends = np.append(starts[1:], stop)
     found = []
     for direction in ("rising", "falling"):
-        ref = crossings(time, reference, level, direction)
-        out = crossings(time, output, level, direction)
-        if (reference[0] > level) != (output[0] > level):
-            raise SpiceError("output does not start at the reference level: inverted or not at rest")
-        if out.size > ref.size:
-            raise SpiceError(f"{out.size} output {direction} edges for {ref.size} reference edges")
-        launch, delays = ref[:out.size], out - ref[:out.size]
-        if np.any(delays <= 0):
-            raise SpiceError(f"{direction} output edge ahead of its reference")
+        launch, delays = paired_edges(time, reference, output, level, level, direction)
         picked = np.empty(starts.size)
         for k, (begin, end) in enumerate(zip(starts, ends)):
             after = begin + settles[k] if k else begin
@@ -190,16 +209,15 @@ def slot_starts(periods) -> np.ndarray:
     return np.concatenate([[0.0], FIRST_RISE - SETTLE + boundaries * PERIOD])
 
 
-def sweep_deck(corner: Corner, codes, starts, stop: float, drop: float = 0.0,
+def sweep_deck(corner: Corner, codes, starts, stop: float,
                max_step: float = SWEEP_MAX_STEPS[0]) -> str:
-    """The line under the lane's load, its bias DAC stepping through codes.
-
-    drop lowers the supply of the line and its bias DAC against the rest.
-    """
+    """The line under the lane's load, its bias DAC stepping through codes."""
     vdd = corner.vdd
     half = PERIOD / 2 - DRIVE_EDGE
     text = deck_prelude(corner, "sdl delay over stepped bias codes") + supplies(corner)
-    text += f"""Vline vline 0 {vdd - drop:.4f}
+    # the line and its bias DAC keep a source of their own: tied to vdd, the operating
+    # point failed at ss_m20c_rlo and code 255
+    text += f"""Vline vline 0 {vdd:.4f}
 
 * driver: pwl behind a real inverter pair, sized as the gate output
 Vdrive drive_s 0 pulse(0 {vdd} {FIRST_RISE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p {half * 1e12:g}p {PERIOD * 1e12:g}p)
@@ -219,7 +237,7 @@ Xsdl in out vbp vbn vline vss sdl
     return text
 
 
-def sweep_codes(corner: Corner, folder: Path, codes, expected, drop: float = 0.0) -> dict:
+def sweep_codes(corner: Corner, folder: Path, codes, expected) -> dict:
     """Rising and falling delay at each code from one stepped-code run."""
     codes = list(codes)
     adjacent = bool(np.all(np.abs(np.diff(codes)) == 1))
@@ -234,7 +252,7 @@ def sweep_codes(corner: Corner, folder: Path, codes, expected, drop: float = 0.0
     for max_step in steps:
         (folder / "sweep.dat").unlink(missing_ok=True)
         try:
-            run(sweep_deck(corner, codes, starts, stop, drop, max_step), folder, "sweep")
+            run(sweep_deck(corner, codes, starts, stop, max_step), folder, "sweep")
             break
         except SpiceError as failure:
             if max_step == SWEEP_MAX_STEPS[-1]:
@@ -244,8 +262,7 @@ def sweep_codes(corner: Corner, folder: Path, codes, expected, drop: float = 0.0
     data = read_wrdata(folder / "sweep.dat", 2)
     if data[-1, 0] < 0.999 * stop:
         raise SpiceError(f"{folder}: run stopped at {data[-1, 0] * 1e12:.0f} ps of {stop * 1e12:.0f} ps")
-    level = (corner.vdd - drop / 2) / 2
-    rise, fall = slot_delays(data[:, 0], data[:, 1], data[:, 2], level, starts, stop, settles,
+    rise, fall = slot_delays(data[:, 0], data[:, 1], data[:, 2], corner.vdd / 2, starts, stop, settles,
                              adjacent)
     return {code: (float(r), float(f)) for code, r, f in zip(codes, rise, fall)}
 
@@ -284,20 +301,6 @@ def sdl_curve(corner: Corner, folder: Path, workers: int = WORKERS) -> dict:
             "ends": {code: float(np.mean(value)) for code, value in ends.items()}}
 
 
-def supply_sensitivity(corner: Corner, folder: Path, workers: int = WORKERS) -> dict:
-    """Delay change (s) at each of SENSITIVITY_CODES for a SUPPLY_DROP drop of the line's supply.
-
-    Every code and supply has its own run, since a large code step needs long settling.
-    """
-    folder = Path(folder)
-    cases = [(code, drop) for code in SENSITIVITY_CODES for drop in (0.0, SUPPLY_DROP)]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(sweep_codes, corner, folder / f"code{code}_{drop * 1e3:.0f}mv", [code],
-                            [ENDS_PERIODS * PERIOD / 2], drop) for code, drop in cases]
-        found = {case: np.mean(job.result()[case[0]]) for case, job in zip(cases, jobs)}
-    return {code: float(found[code, SUPPLY_DROP] - found[code, 0.0]) for code in SENSITIVITY_CODES}
-
-
 def duty_errors(rise, fall) -> np.ndarray:
     """The line's own duty-cycle error at each code, |fall - rise| / 2."""
     rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
@@ -310,16 +313,21 @@ def duty_errors(rise, fall) -> np.ndarray:
 
 # duty cycle
 
-def duty_deck(corner: Corner, trim: int, sdl_code: int, dvt_t: float, dvt_c: float,
-              stop: float) -> str:
+def strobe_circuit(corner: Corner, trim: int, dvt_t: float, dvt_c: float, code_sources: str,
+                   supply: str = "vdd", level: float | None = None, first: float = PAD_START) -> str:
+    """Pad drivers, dqs_rx at its trim code, the gate held open, biasdac8 and sdl under the lane's load.
+
+    The receiver, gate, bias DAC, line and load sit on the node supply at the
+    voltage level, as do their static controls. vfix stays on VDD.
+    """
     vdd, vddq = corner.vdd, corner.vddq
+    level = vdd if level is None else level
     high = PERIOD / 2 - PAD_EDGE
-    text = deck_prelude(corner, "strobe duty cycle after the dqs_rx trim") + supplies(corner)
     pulse = f"{PAD_EDGE * 1e12:g}p {PAD_EDGE * 1e12:g}p {high * 1e12:g}p {PERIOD * 1e12:g}p"
-    text += f"""
+    text = f"""
 * pad drivers, odt and pad capacitance
-Vst st 0 pulse(0 {vddq} 100p {pulse})
-Vsc sc 0 pulse({vddq} 0 100p {pulse})
+Vst st 0 pulse(0 {vddq} {first * 1e12:g}p {pulse})
+Vsc sc 0 pulse({vddq} 0 {first * 1e12:g}p {pulse})
 Rst st dqs_t {DRIVER:g}
 Rsc sc dqs_c {DRIVER:g}
 Rodt_t dqs_t vss {{{ODT:g}*rscale}}
@@ -327,17 +335,23 @@ Rodt_c dqs_c vss {{{ODT:g}*rscale}}
 Cpad_t dqs_t vss {{{PAD_CAP * 1e12:g}p*cscale}}
 Cpad_c dqs_c vss {{{PAD_CAP * 1e12:g}p*cscale}}
 
-Ven en 0 {vdd}
+Ven en 0 {level:.4f}
 Vfixen vddq_en 0 0
 Vcal cal 0 0
-Vgate gate 0 {vdd}
+Vgate gate 0 {level:.4f}
 Xfix vddq_en vfix vddq vdd vss vfix
-Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 rx rx_mon en vdd vss dqs_rx dvt_t={dvt_t:.6f} dvt_c={dvt_c:.6f}
-Xgate rx gate ck open vdd vss dqs_gate
-Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vdd vss biasdac8
-Xsdl ck strobe vbp vbn vdd vss sdl
+Xrx dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 rx rx_mon en {supply} vss dqs_rx dvt_t={dvt_t:.6f} dvt_c={dvt_c:.6f}
+Xgate rx gate ck open {supply} vss dqs_gate
+Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn {supply} vss biasdac8
+Xsdl ck strobe vbp vbn {supply} vss sdl
 """
-    text += bit_sources("t", trim, 6, vdd) + bit_sources("b", sdl_code, 8, vdd) + lane_load("strobe")
+    return text + bit_sources("t", trim, 6, level) + code_sources + lane_load("strobe", supply)
+
+
+def duty_deck(corner: Corner, trim: int, sdl_code: int, dvt_t: float, dvt_c: float,
+              stop: float) -> str:
+    text = deck_prelude(corner, "strobe duty cycle after the dqs_rx trim") + supplies(corner)
+    text += strobe_circuit(corner, trim, dvt_t, dvt_c, bit_sources("b", sdl_code, 8, corner.vdd))
     text += bias_nodeset(corner)
     text += (f".control\ntran {STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p\n"
              "wrdata duty.dat v(dqs_t) v(dqs_c) v(rx) v(strobe) i(vdd)\n.endc\n.end\n")
@@ -368,7 +382,7 @@ def strobe_duty(corner: Corner, folder: Path, trim: int, sdl_code: int, dvt_t: f
                 dvt_c: float) -> dict:
     """Duty-cycle error at dqs_rx out and at sdl out, and the strobe path supply current."""
     folder = Path(folder)
-    start = 100e-12 + DUTY_SETTLE * PERIOD
+    start = PAD_START + DUTY_SETTLE * PERIOD
     stop = start + 1.2e-9 + (DUTY_PERIODS + 1) * PERIOD
     run(duty_deck(corner, trim, sdl_code, dvt_t, dvt_c, stop), folder, "duty")
     data = read_wrdata(folder / "duty.dat", 5)
@@ -381,3 +395,89 @@ def strobe_duty(corner: Corner, folder: Path, trim: int, sdl_code: int, dvt_t: f
     window = time > start
     current = -np.trapezoid(data[window, 5], time[window]) / (time[window][-1] - time[window][0])
     return {"rx": rx, "strobe": strobe, "current": float(current)}
+
+
+# strobe path supply sensitivity
+
+def path_deck(corner: Corner, trim: int, code: int, dvt_t: float, dvt_c: float, stop: float,
+              drop: float = 0.0) -> str:
+    """The strobe path from the pads to the line's output, drop below VDD."""
+    level = corner.vdd - drop
+    text = deck_prelude(corner, "strobe path delay from the receiver pads") + supplies(corner)
+    text += f"Vpath vpath 0 {level:.4f}\n"
+    text += strobe_circuit(corner, trim, dvt_t, dvt_c, bit_sources("b", code, 8, level), "vpath", level,
+                           PATH_START)
+    text += bias_nodeset(corner)
+    text += (f".control\ntran {STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {PATH_MAX_STEP * 1e12:g}p\n"
+             "wrdata path.dat v(dqs_t) v(dqs_c) v(strobe)\nquit\n.endc\n.end\n")
+    return text
+
+
+def path_delay(time, pad, output, level: float, start: float, periods: int = PATH_PERIODS) -> float:
+    """Mean of the rising and falling delays from the pad's differential zero crossing to output.
+
+    Only the first periods flights of each kind launched at or after start are taken,
+    and they must agree within PATH_SPREAD, so that the run has settled.
+    """
+    found = []
+    for direction in ("rising", "falling"):
+        launch, delays = paired_edges(time, pad, output, 0.0, level, direction)
+        picked = delays[launch >= start][:periods]
+        if picked.size < periods:
+            raise SpiceError(f"{picked.size} whole {direction} flights after {start * 1e12:.0f} ps, "
+                             f"{periods} needed")
+        if np.ptp(picked) > PATH_SPREAD:
+            raise SpiceError(f"{direction} delays spread over {np.ptp(picked) * 1e12:.2f} ps: not settled")
+        found.append(float(np.mean(picked)))
+    if abs(found[0] - found[1]) > RISE_FALL_TOLERANCE:
+        raise SpiceError(f"rising {found[0] * 1e12:.1f} ps and falling {found[1] * 1e12:.1f} ps "
+                         "path delays disagree")
+    return float(np.mean(found))
+
+
+def path_run(corner: Corner, folder: Path, trim: int, code: int, dvt_t: float, dvt_c: float,
+             expected: float, drop: float = 0.0) -> float:
+    """Pad to line output delay at one code and supply, from one short run at the operating point.
+
+    expected is the line's own delay at the code, which sets the run's length.
+    """
+    start = PATH_START + PATH_SETTLE * PERIOD
+    stop = start + (PATH_PERIODS - 0.5) * PERIOD + SLOT_MARGIN * expected + RECEIVER_ALLOWANCE
+    (folder / "path.dat").unlink(missing_ok=True)
+    run(path_deck(corner, trim, code, dvt_t, dvt_c, stop, drop), folder, "path")
+    data = read_wrdata(folder / "path.dat", 3)
+    if data[-1, 0] < 0.999 * stop:
+        raise SpiceError(f"{folder}: run stopped at {data[-1, 0] * 1e12:.0f} ps of {stop * 1e12:.0f} ps")
+    return path_delay(data[:, 0], data[:, 1] - data[:, 2], data[:, 3], (corner.vdd - drop) / 2, start)
+
+
+def supply_sensitivity(corner: Corner, folder: Path, trim: int, dvt_t: float, dvt_c: float,
+                       expected: dict) -> dict:
+    """Path delay (s) at the supply and SUPPLY_DROP below it, at each of SENSITIVITY_CODES.
+
+    Every code and supply has a short run of its own from the operating point,
+    because a large code step leaves the bias unsettled for nanoseconds.
+    """
+    folder = Path(folder)
+    found = {}
+    for code in SENSITIVITY_CODES:
+        found[code] = tuple(path_run(corner, folder / f"code{code}_{drop * 1e3:.0f}mv", trim, code, dvt_t,
+                                     dvt_c, expected[code], drop) for drop in (0.0, SUPPLY_DROP))
+    return found
+
+
+def sensitivity_figures(delays: dict, drop: float = SUPPLY_DROP) -> dict:
+    """ps/mV at each of SENSITIVITY_CODES, lower supply minus nominal, and the largest magnitude."""
+    missing = [code for code in SENSITIVITY_CODES if code not in delays]
+    if missing:
+        raise ValueError(f"no path delays at codes {missing}")
+    if not drop > 0:
+        raise ValueError("the supply drop must be positive")
+    figures = {}
+    for code in SENSITIVITY_CODES:
+        nominal, lowered = (float(value) for value in delays[code])
+        if not (np.isfinite(nominal) and np.isfinite(lowered)) or nominal <= 0 or lowered <= 0:
+            raise ValueError(f"path delays at code {code} are not positive numbers")
+        figures[f"supply_sens_code{code}_ps_per_mv"] = (lowered - nominal) * 1e12 / (drop * 1e3)
+    figures["supply_sens_max_ps_per_mv"] = max(abs(value) for value in figures.values())
+    return figures

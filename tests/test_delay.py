@@ -261,3 +261,118 @@ def test_slot_periods_skip_to_the_first_rising_edge_after_settling():
     short = delay.slot_periods(300e-12)
     long = delay.slot_periods(300e-12, delay.SETTLE + 10e-12)
     assert long == short + 1
+
+
+# strobe path supply sensitivity
+
+def pad_and_output(delay_rise, delay_fall=None, stop=2e-9, first=delay.PATH_START):
+    """Differential pad wave around zero and the line's output, delayed by pairs of edges."""
+    delay_fall = delay_rise if delay_fall is None else delay_fall
+    time = np.arange(0, stop, DT)
+    pad = square(time, first) * 2 / VDD * 0.25 - 0.25
+    high = delay.PERIOD / 2 + delay_fall - delay_rise
+    output = square(time, first + delay_rise, high=high)
+    return time, pad, output
+
+
+def settled_start():
+    return delay.PATH_START + delay.PATH_SETTLE * delay.PERIOD
+
+
+def test_path_delay_known_answer():
+    time, pad, output = pad_and_output(312.3e-12, 316.1e-12)
+    found = delay.path_delay(time, pad, output, LEVEL, settled_start())
+    assert found == pytest.approx(314.2e-12, abs=0.02e-12)
+
+
+def test_path_delay_takes_only_settled_flights():
+    time, pad, output = pad_and_output(400e-12)
+    # the first two flights run 30 ps late, as after the operating point
+    early = time < settled_start() + 400e-12 - delay.PERIOD / 2
+    late = square(time, delay.PATH_START + 430e-12)
+    output[early] = late[early]
+    found = delay.path_delay(time, pad, output, LEVEL, settled_start())
+    assert found == pytest.approx(400e-12, abs=0.02e-12)
+
+
+def test_path_delay_inverted_output_fails():
+    time, pad, output = pad_and_output(300e-12)
+    with pytest.raises(SpiceError):
+        delay.path_delay(time, pad, VDD - output, LEVEL, settled_start())
+
+
+def test_path_delay_swapped_waves_fail():
+    time, pad, output = pad_and_output(300e-12)
+    with pytest.raises(SpiceError):
+        delay.path_delay(time, output - LEVEL, pad + LEVEL, LEVEL, settled_start())
+
+
+def test_path_delay_short_run_fails():
+    time, pad, output = pad_and_output(500e-12, stop=settled_start() + 600e-12)
+    with pytest.raises(SpiceError):
+        delay.path_delay(time, pad, output, LEVEL, settled_start())
+
+
+def test_path_delay_drifting_flights_fail():
+    time, pad, output = pad_and_output(400e-12)
+    # the second settled period arrives 2 ps later than the first
+    drifted = square(time, delay.PATH_START + 402e-12)
+    later = time > settled_start() + delay.PERIOD + 300e-12
+    output[later] = drifted[later]
+    with pytest.raises(SpiceError):
+        delay.path_delay(time, pad, output, LEVEL, settled_start())
+
+
+def test_path_delay_rise_fall_disagreement_fails():
+    time, pad, output = pad_and_output(400e-12, 400e-12 + 2 * delay.RISE_FALL_TOLERANCE)
+    with pytest.raises(SpiceError):
+        delay.path_delay(time, pad, output, LEVEL, settled_start())
+
+
+def test_sensitivity_figures_known_answer():
+    figures = delay.sensitivity_figures({0: (300e-12, 302e-12), 128: (350e-12, 349e-12),
+                                         255: (450e-12, 453.5e-12)})
+    assert figures["supply_sens_code0_ps_per_mv"] == pytest.approx(0.2)
+    assert figures["supply_sens_code128_ps_per_mv"] == pytest.approx(-0.1)
+    assert figures["supply_sens_code255_ps_per_mv"] == pytest.approx(0.35)
+    assert figures["supply_sens_max_ps_per_mv"] == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sensitivity_worst_is_the_largest_magnitude_in_both_orders(reverse):
+    changes = [-4e-12, 1e-12, 3e-12]
+    if reverse:
+        changes = changes[::-1]
+    delays = {code: (300e-12, 300e-12 + change) for code, change in zip(delay.SENSITIVITY_CODES, changes)}
+    figures = delay.sensitivity_figures(delays)
+    assert figures["supply_sens_max_ps_per_mv"] == pytest.approx(0.4)
+    first = f"supply_sens_code{delay.SENSITIVITY_CODES[0]}_ps_per_mv"
+    assert figures[first] == pytest.approx(0.3 if reverse else -0.4)
+
+
+def test_sensitivity_missing_code_fails():
+    with pytest.raises(ValueError):
+        delay.sensitivity_figures({0: (300e-12, 301e-12), 255: (450e-12, 452e-12)})
+
+
+@pytest.mark.parametrize("bad", [np.nan, 0.0, -1e-12])
+def test_sensitivity_garbled_delay_fails(bad):
+    delays = {code: (300e-12, 301e-12) for code in delay.SENSITIVITY_CODES}
+    delays[128] = (300e-12, bad)
+    with pytest.raises(ValueError):
+        delay.sensitivity_figures(delays)
+
+
+def test_path_deck_lowers_the_path_but_not_vfix(tmp_path):
+    corner = delay.Corner(name="tt", header=tmp_path / "h.sp", netlist=tmp_path / "n.sp", workdir=tmp_path,
+                          vdd=VDD, vddq=0.5, rscale=1, cscale=1, temp=25, seed=None)
+    text = delay.path_deck(corner, 36, 128, 0.0, 0.0, 2e-9, delay.SUPPLY_DROP)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.strip() and line[0] in "VXN"}
+    assert lines["Vpath"].split()[-1] == "0.6900"
+    assert lines["Vdd"].split()[-1] == f"{VDD}"
+    for name in ("Xrx", "Xgate", "Xbias", "Xsdl", "Xfan", "Xfarin"):
+        assert " vpath vss " in lines[name]
+    assert " vddq vdd vss vfix" in lines["Xfix"]
+    # code 128: only b7 high, at the lowered supply
+    assert lines["Vb7"].split()[-1] == "0.6900" and lines["Vb0"].split()[-1] == "0.0000"
+

@@ -1,0 +1,24 @@
+# Start, time step and CPU time of the ring run
+
+The ring run holds strobe_path with its strobe idle and the gate shut, raises ring_enable and steps biasdac8's code in the logic's order (a held code, 0, 255, the held code again), taking one divided period at each code after the bias has settled.
+
+## Operating point
+
+At ff_m20c the operating point of this deck failed through dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point, for strobe_path with the scale ring and for strobe_path as it was before the ring existed alike. With the replica deskew left out it converged, as the delay bench found for a whole deskew under the fan-out. Going straight to source stepping (noopiter, gminsteps=0), as the deskew bench does, did not help. Whether it converged also depended on the order of the deck's lines, so the run starts with every node at zero, as the lane does.
+
+The replica comes to rest within a few hundred ps of the zero start, and the ring is started at 2 ns. From zero the bias DAC settles to 0.1 mV in 3.8 to 4.9 ns at the four corners (biasdac8 alone at code 128), and the first count's period begins half a divided period (3 ns or more) after the ring starts, so it falls after that. The two counts at the held code agreed within 0.01 ps at ff_m20c and 0.01 ps at ss_105c. An `.ic` or `.nodeset` on the bias loop with the zero start drove vbn away from its operating point (0.18 V at 6 ns at ff_m20c against 0.37 V), as the note on the lane's CPU time found. The zero start also lifts ring_div to 0.73 V for the first 0.1 ns, before the clear has taken hold, so the check that the divided output rests while the ring is off starts at 1 ns.
+
+## Time step
+
+With the trapezoidal rule every static node rang by a few mV from one time point to the next once the ring ran, and the run stopped with a time step too small at 1.03 ns (ss_105c, 10 ps maximum step). With gear at a maximum step of 4 to 10 ps the runs stopped the same way within 0.4 to 2.2 ns at ss_105c and ff_m20c, each time as a fast edge of the replica deskew or of the ring's nand passed, and each time naming a static node of dqs_rx. A charge tolerance of 1e-16 cured it but held the step near 2.3 ps. Gear at a 2 ps maximum step ran at every corner. Against a 1 ps step (901.7 ps) the ring period at code 128 and ss_105c read 903.8 ps at 2 ps and 912.2 ps at 5 ps, so the 2 ps step reads the span about 0.2 % long.
+
+## CPU time
+
+| corner | simulated | CPU |
+|---|---|---|
+| tt | 119 ns | 21.1 min |
+| ss_105c | 119 ns | 20.3 min |
+
+The device loads take nearly all of it: about 490 BSIM-CMG devices at 4.3 ms a Newton iteration, about four iterations a time point and a time point every 2 ps or less while the ring runs. The run's length is set by the divided period, which must be at least 6 ns at ff_m20c and code 0 and is then 19.6 ns at ss_105c and code 255, and by the count windows, which are fixed for every corner and must hold a whole period after the wait wherever the divider's phase falls (1.5 periods). The target of about one CPU minute a corner is out of reach with this deck by a factor of about 20.
+
+The figures are from ngspice runs of the ring deck and of biasdac8 alone at the corners named, with other simulations on the machine, in design folders that the project does not keep.
