@@ -51,7 +51,8 @@ class Burst:
 # every sample from a burst's first edge to its last but one is compared, so
 # the data is checked wherever the preamble and the strobe delay put it
 RUNS = {"lone": [BL16_CYCLES], "pair": [BL16_CYCLES, BL16_CYCLES], "bl32": [BL16_CYCLES + 8]}
-DEFAULT_RUNS = ["lone", "pair"]
+# the pair's first burst is itself a lone burst, so CI runs the pair alone
+DEFAULT_RUNS = ["pair"]
 
 
 def schedule(plan, first_edge: float = FIRST_EDGE, idle: float = IDLE) -> list[Burst]:

@@ -11,6 +11,8 @@ UI = 125e-12
 NOISE = 3e-3
 JITTER = 2e-12
 
+BASE_UNITS = 128
+
 WAIT_REFDAC = 5
 WAIT_TRIM = 5
 WAIT_SDL = 11
@@ -138,6 +140,20 @@ def strobe_sweep(sample, delay, wait=WAIT_SDL, ui=UI) -> SweepResult:
     return SweepResult(code, False, words, edges, e1, e2, centre)
 
 
+def line_estimate(span: float, codes: int = 256) -> np.ndarray:
+    """The line's delay at every code as the controller knows it, less its fixed part.
+
+    biasdac8 gives 128 base units and 255 - code more, so the starved delay goes as
+    1/(1 + (255 - code)/128) at every corner, and a measured span (the ring's, from
+    codes 0 and 255) scales it to this corner.
+    """
+    span = float(span)
+    if not np.isfinite(span) or span <= 0:
+        raise ValueError(f"the line's span must be a positive number, not {span}")
+    shape = BASE_UNITS / (BASE_UNITS + codes - 1 - np.arange(codes))
+    return shape * span / (shape[-1] - shape[0])
+
+
 def deskew_sign(kind: str, deskew_delay) -> int:
     """Loop sign for a deskew parked on an edge: a 1 must move the clock towards the edge.
 
@@ -254,26 +270,29 @@ def train_levels(curves: LevelCurves, rng, codes: Codes | None = None) -> Codes:
 
 
 def train_timing(wave: PeriodicWave, sdl_delay, sdl_code, deskew_delay, deskew_code, rng,
-                 codes: Codes | None = None) -> Codes:
+                 line_span: float, codes: Codes | None = None) -> Codes:
     """Strobe sweep, deskew at E2 and the centre code, on the rising sampler's 0101 input.
 
     The wave was measured with the line at sdl_code and the deskew at deskew_code.
+    The samplers see the measured curves, while the sweep places its edges and the
+    centre on the line's normalised curve scaled by line_span, as the controller does.
     """
     codes = codes or Codes()
     sdl_delay = np.asarray(sdl_delay, dtype=float)
     deskew_delay = np.asarray(deskew_delay, dtype=float)
+    known = line_estimate(line_span, sdl_delay.size)
 
     def shift_sdl(code):
         return sdl_delay[code] - sdl_delay[sdl_code]
 
-    sweep = strobe_sweep(timing_sampler(wave, shift_sdl, rng), sdl_delay)
+    sweep = strobe_sweep(timing_sampler(wave, shift_sdl, rng), known)
     codes.words += sweep.words
     codes.log.append(("strobe", sweep))
     if sweep.timed_out:
         codes.flags.append("strobe")
         return codes
     parked = sweep.e2 or sweep.e1
-    park = int(np.argmin(np.abs(sdl_delay - parked.delay)))
+    park = int(np.argmin(np.abs(known - parked.delay)))
 
     def shift_deskew(code):
         return (sdl_delay[park] - sdl_delay[sdl_code]) + deskew_delay[code] - deskew_delay[deskew_code]

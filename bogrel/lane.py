@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, delay, deskew, measure, offset, receiver, sampler, stimulus
+from . import calibrate, delay, deskew, measure, offset, receiver, ring, sampler, stimulus
 from .spice import ROOT, Corner, SpiceError, deck_prelude, note, read_wrdata, run
 
 LEVELS = ("dq_slice", "dq_bit", "strobe_path")
@@ -20,14 +20,16 @@ DEVICES = ("rp_p", "rp_n", "rs_p", "rs_n", "fp_p", "fp_n", "fs_p", "fs_n", "rx_t
 
 BITS = 256
 BURST_BITS = 16
-IDLE = 4e-9
-PRBS_GAP = 2e-9
-START = 5.0e-9
+IDLE = 2e-9
+# PRBS7 seeds whose first bits are 1 0 1
+BURST_SEEDS = (49, 54)
+PRBS_SEED = 51
+# the bias loop settles within 1 % by 3.4 ns after every node starts at zero, at every corner
+START = 4.0e-9
 DRIVER = 40.0
 GATE_R = 200.0
 GATE_AFTER = 0.5e-9
 GATE_SHIFT = 1.234e-12
-VDD_DROP = 10e-3
 AVG_SETTLE = 50e-9
 TIMING_BITS = 24
 STEP = 2e-12
@@ -88,7 +90,7 @@ class Burst:
 
 
 def prbs_burst(bits: int = BITS, start: float = START) -> Burst:
-    return Burst(stimulus.prbs7(bits),
+    return Burst(stimulus.prbs7(bits, PRBS_SEED),
                  tuple(stimulus.prbs15(bits, seed) for seed in stimulus.AGGRESSOR_SEEDS), start)
 
 
@@ -98,13 +100,17 @@ def pattern_burst(bits: int, start: float = START) -> Burst:
 
 
 def read_bursts(start: float = START, bits: int = BURST_BITS) -> list:
-    """A lone burst and two more, IDLE apart, each a new stretch of the same patterns."""
-    victim = stimulus.prbs7(3 * bits)
-    aggressors = [stimulus.prbs15(3 * bits, seed) for seed in stimulus.AGGRESSOR_SEEDS]
+    """A lone burst and a second one IDLE after it, each opening 1 0 1 after the idle low.
+
+    Each of a burst's first two bits then has a data edge on both sides, so that
+    each has an eye centre of its own at the sampler.
+    """
     bursts = []
-    for k in range(3):
+    for k, seed in enumerate(BURST_SEEDS):
         part = slice(k * bits, (k + 1) * bits)
-        bursts.append(Burst(victim[part], tuple(bits_k[part] for bits_k in aggressors), start))
+        aggressors = tuple(stimulus.prbs15(len(BURST_SEEDS) * bits, other)[part]
+                           for other in stimulus.AGGRESSOR_SEEDS)
+        bursts.append(Burst(stimulus.prbs7(bits, seed), aggressors, start))
         start = bursts[-1].last_edge + IDLE
     return bursts
 
@@ -150,10 +156,12 @@ def gate_source(bursts: list, vdd: float, shut: bool = True) -> str:
 
 
 def strobe_path(supply: str, dvt: dict) -> str:
-    """The strobe path on its supply, with the receiver's mismatch and the trim monitor's load."""
-    return (f"Xstrobe dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate b0 b1 b2 b3 b4 b5 b6 b7\n"
-            f"+ strobe shut rx_mon {supply} 0 strobe_path dvt_t={dvt['rx_t']:.5f} dvt_c={dvt['rx_c']:.5f}\n"
-            "Crx_mon rx_mon 0 {1f*cscale}")
+    """The strobe path on its supply in mission mode, with the receiver's mismatch and the loads of
+    the trim monitor and of the ring output's synchroniser."""
+    return (f"Xstrobe dqs_t dqs_c vfix cal t0 t1 t2 t3 t4 t5 odt_en rx_en gate 0 b0 b1 b2 b3 b4 b5 b6 b7\n"
+            f"+ strobe shut rx_mon ring_div {supply} 0 strobe_path dvt_t={dvt['rx_t']:.5f} dvt_c={dvt['rx_c']:.5f}\n"
+            "Crx_mon rx_mon 0 {1f*cscale}\n"
+            "Cring_div ring_div 0 {1f*cscale}")
 
 
 def lane_deck(corner: Corner, setting: Setting, dvt: dict, bursts: list, stop: float,
@@ -224,51 +232,6 @@ quit
     return text
 
 
-def strobe_deck(corner: Corner, setting: Setting, dvt: dict, burst: Burst, stop: float,
-                vdd_drop: float = 0.0) -> str:
-    """The strobe side of the lane alone: drivers, lines, pads, strobe path, fan-out, and the bit's
-    deskew loaded by its samplers and rlatch, for the pad to clk delay."""
-    vdd = corner.vdd - vdd_drop
-    text = deck_prelude(corner, "strobe path from the pads to the bit's clk", levels=LEVELS)
-    text += "".join(f".include {ROOT / 'channel' / (name + '.sp')}\n" for name in ("pads", "dqs_line", "fanout"))
-    text += f"Vdd vdd 0 {vdd}\n" + strobe_drivers([burst], corner.vddq)
-    text += gate_source([burst], vdd, shut=False)
-    for name, bit in setting.controls().items():
-        text += f"V{name} {name} 0 {bit * vdd}\n"
-    text += f"""{strobe_path("vdd", dvt)}
-Vfix vfix 0 0
-Xfan strobe far vdd 0 strobe_fanout
-Xdesk far c0 c1 c2 c3 c4 c5 clk clkb vdd 0 deskew
-Vcm cm 0 {corner.vddq / 4}
-Xsr cm cm clk qr qrb vdd 0 strongarm
-Xsf cm cm clkb qf qfb vdd 0 strongarm
-Xlat qr clk qrl vdd 0 rlatch
-Xdiv clk shut ckd ckdb ck1 ck1b vdd 0 div4
-.option abstol=1e-10 rshunt=1e9
-.control
-tran {STEP / 2:.3e} {stop:.4e} 0 {STEP:.3e} uic
-wrdata strobe.txt v(dqs_t) v(dqs_c) v(clk)
-quit
-.endc
-.end
-"""
-    return text
-
-
-def strobe_only_delay(corner: Corner, folder: Path, setting: Setting, dvt: dict,
-                      vdd_drop: float = 0.0) -> float:
-    """Pad to clk delay of a burst's first strobe edge in the strobe-only deck."""
-    burst = pattern_burst(8)
-    stop = burst.first_bit + 8 * UI
-    (folder / "strobe.txt").unlink(missing_ok=True)
-    run(strobe_deck(corner, setting, dvt, burst, stop, vdd_drop), folder, "strobe")
-    data = read_wrdata(folder / "strobe.txt", 3)
-    if data[-1, 0] < 0.999 * stop:
-        raise SpiceError(f"{folder}: run stopped at {data[-1, 0]:.4g} s")
-    waves = {"time": data[:, 0], "dqs_t": data[:, 1], "dqs_c": data[:, 2], "clk": data[:, 3]}
-    return strobe_delay(waves, corner.vdd - vdd_drop, burst)
-
-
 def run_lane(corner: Corner, folder: Path, setting: Setting, dvt: dict, bursts: list, stop: float,
              waves: list, title: str, step: float = STEP, vdd_drop: float = 0.0) -> dict:
     """Runs one lane deck and returns its waves by name."""
@@ -304,6 +267,7 @@ class LaneCurves:
     sdl: np.ndarray
     deskew: np.ndarray
     sampler: SamplerTiming
+    line_span: float
 
 
 def refdac_curve(corner: Corner, folder: Path) -> np.ndarray:
@@ -551,13 +515,11 @@ def sdl_curve(corner: Corner, folder: Path) -> np.ndarray:
 
 
 def deskew_curve(corner: Corner, folder: Path) -> np.ndarray:
-    """clk delay of the deskew at every code, from every 8th code and the top, interpolated."""
-    codes = list(range(0, 64, DESKEW_STRIDE)) + [63]
-    for old in folder.glob("code_*.txt"):
-        old.unlink()
-    run(deskew.deck(corner, codes), folder, "deskew")
-    found = [deskew.measure_code(folder / f"code_{code:02d}.txt", corner.vdd)[0] for code in codes]
-    return np.interp(np.arange(64), codes, found)
+    """clk delay of the deskew at every code, from every 8th code and the top in one sweep,
+    interpolated."""
+    codes = list(range(0, deskew.CODES, DESKEW_STRIDE)) + [deskew.CODES - 1]
+    found = deskew.delay_curve(corner, folder, codes)["clk_ps"] * 1e-12
+    return np.interp(np.arange(deskew.CODES), codes, found)
 
 
 def measure_blocks(corner: Corner, folder: Path, dvt: dict) -> LaneCurves:
@@ -570,8 +532,10 @@ def measure_blocks(corner: Corner, folder: Path, dvt: dict) -> LaneCurves:
     sdl = np.asarray(sdl_curve(corner, folder / "sdl"), dtype=float)
     deskew_delay = np.asarray(deskew_curve(corner, folder / "deskew"), dtype=float)
     timing = sampler_timing(corner, folder / "sampler", dvt)
+    # the delay bench checks the divider, so the lane counts the ring at codes 0 and 255 alone
+    line_span = ring.ring_periods(corner, folder / "ring", [0, 255], check_divider=False).span
     levels = calibrate.LevelCurves(refdac, vfix, vavg, trips, trim, trim_step)
-    return LaneCurves(levels, sdl, deskew_delay, timing)
+    return LaneCurves(levels, sdl, deskew_delay, timing, line_span)
 
 
 def write_log(path: Path, curves: LaneCurves, codes: calibrate.Codes, extra: dict) -> None:
@@ -580,16 +544,25 @@ def write_log(path: Path, curves: LaneCurves, codes: calibrate.Codes, extra: dic
              f"vfix {curves.levels.vfix * 1e3:.2f} mV, vavg {curves.levels.vavg * 1e3:.2f} mV",
              f"sdl delay {curves.sdl[0] * 1e12:.1f} to {curves.sdl[-1] * 1e12:.1f} ps",
              f"deskew delay {curves.deskew[0] * 1e12:.1f} to {curves.deskew[-1] * 1e12:.1f} ps",
+             f"line span from the ring {curves.line_span * 1e12:.1f} ps",
              f"flags: {codes.flags or 'none'}", f"training words {codes.words}"]
     lines += [f"{name}: {result}" for name, result in codes.log]
     lines += [f"{key}: {value}" for key, value in extra.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
-def bench(corner: Corner) -> dict:
-    """Block measurements, first-cut training, the burst run and the PRBS run at one corner."""
-    folder = corner.workdir
-    dvt = mismatch()
+@dataclass
+class Training:
+    """The lane's codes from the first-cut training, and what it measured on the way."""
+    curves: LaneCurves
+    codes: calibrate.Codes
+    setting: Setting
+    shortest: float
+    wave: calibrate.PeriodicWave
+
+
+def train(corner: Corner, folder: Path, dvt: dict) -> Training:
+    """Block measurements, then the levels and the timing trained on them with the logic's rule."""
     rng = np.random.default_rng(TRAIN_SEED)
     curves = measure_blocks(corner, folder, dvt)
 
@@ -606,7 +579,8 @@ def bench(corner: Corner) -> dict:
     note("lane: timing run on 0101")
     wave, timing_waves, timing_burst = timing_wave(corner, folder / "timing", probe, dvt, curves.sampler)
     shortest = strobe_delay(timing_waves, corner.vdd, timing_burst)
-    codes = calibrate.train_timing(wave, curves.sdl, fastest, curves.deskew, DESKEW_PROBE, rng, codes)
+    codes = calibrate.train_timing(wave, curves.sdl, fastest, curves.deskew, DESKEW_PROBE, rng,
+                                   curves.line_span, codes)
     write_log(folder / "training.txt", curves, codes, {"pre-amp gain on 0101": wave.gain,
                                                        "clk edge in period (ps)": wave.edge * 1e12})
     np.savez(folder / "timing_wave.npz", time=wave.time, value=wave.value, edge=wave.edge)
@@ -616,19 +590,82 @@ def bench(corner: Corner) -> dict:
     (folder / "codes.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     setting = Setting(values["code_ref_r"], values["code_ref_f"], values["code_trim"],
                       values["code_sdl"], values["code_deskew"])
+    return Training(curves, codes, setting, shortest, wave)
 
-    note("lane: three BL16 read bursts and the PRBS7 burst")
-    bursts = read_bursts()
-    burst = prbs_burst(start=bursts[-1].last_edge + PRBS_GAP)
-    waves = run_lane(corner, folder / "read", setting, dvt, bursts + [burst], burst.last_edge + 1.5e-9,
-                     PRBS_WAVES, "lane on three BL16 read bursts and a PRBS7 burst, with aggressors")
-    burst_result = compare_bursts(waves, corner.vdd, bursts, end=burst.start)
+
+def first_bits(waves: dict, vdd: float, bursts: list, settled: Burst, timing: SamplerTiming) -> dict:
+    """Where each burst's first two bits are sampled against their own eye centres, beside the
+    settled bits of a long burst.
+
+    A bit's eye centre is the middle of the two threshold crossings that bound it at
+    its slice's pre-amp output, and its sampling instant is its slice's clock
+    crossing plus the sampler's aperture delay. The settled offset of a slice is the
+    mean over the long burst's bits from the 16th on that have crossings on both
+    sides. Returns the offsets of each burst's bits 0 and 1 less their slice's
+    settled offset (s), and the first bits' smallest distance to their own edges.
+    """
+    time = waves["time"]
+    search = UI / 2
+    lag, instants, diffs = {}, {}, {}
+    for side, clock in (("r", "clk"), ("f", "clkb")):
+        diffs[side] = waves[f"outp_{side}"] - waves[f"outn_{side}"] - timing.threshold[side]
+        nominal = settled.data_start + UI * np.arange(len(settled.victim) + 1)
+        lag[side] = measure.data_lag(time, diffs[side], 0.0, nominal, settled.victim, search)
+        instants[side] = measure.crossings(time, waves[clock], vdd / 2, "rising") + timing.aperture
+
+    def offsets(burst: Burst, side: str):
+        start = burst.data_start + lag[side]
+        inside = instants[side][(instants[side] > start) & (instants[side] < start + len(burst.victim) * UI)]
+        bits = np.floor((inside - start) / UI).astype(int)
+        edges = np.column_stack([start + bits * UI, start + (bits + 1) * UI])
+        return bits, inside, measure.centre_offsets(time, diffs[side], 0.0, inside, edges, search), edges
+
+    reference = {}
+    for side in "rf":
+        bits, _, found, _ = offsets(settled, side)
+        keep = (bits >= 16) & np.isfinite(found)
+        if np.count_nonzero(keep) < 8:
+            raise SpiceError(f"{np.count_nonzero(keep)} settled bits with both edges on slice {side}")
+        reference[side] = float(np.mean(found[keep]))
+
+    shifts, margins = {0: [], 1: []}, []
+    for burst in bursts + [settled]:
+        for side in "rf":
+            bits, inside, found, edges = offsets(burst, side)
+            for bit in (0, 1):
+                picked = np.flatnonzero(bits == bit)
+                if picked.size == 0:
+                    continue
+                k = int(picked[0])
+                if not np.isfinite(found[k]):
+                    raise SpiceError(f"bit {bit} of the burst at {burst.start:.4g} s has no eye centre")
+                shifts[bit].append(found[k] - reference[side])
+                margins.append(min(inside[k] - edges[k, 0], edges[k, 1] - inside[k]))
+    count = len(bursts) + 1
+    if len(shifts[0]) != count or len(shifts[1]) != count:
+        raise SpiceError(f"first bits sampled {len(shifts[0])} and {len(shifts[1])} times in {count} bursts")
+    worst = {bit: max(values, key=abs) for bit, values in shifts.items()}
+    return {"bit0": worst[0], "bit1": worst[1], "worst": max(abs(worst[0]), abs(worst[1])),
+            "settled": reference, "margin": min(margins), "shifts": shifts}
+
+
+def bench(corner: Corner) -> dict:
+    """Block measurements, first-cut training, and one run of a read burst and the PRBS burst."""
+    folder = corner.workdir
+    dvt = mismatch()
+    trained = train(corner, folder, dvt)
+    curves, codes = trained.curves, trained.codes
+
+    # the PRBS7 burst also serves as the burst that follows another after idle
+    note("lane: a BL16 read burst and the PRBS7 burst")
+    bursts = read_bursts()[:1]
+    burst = prbs_burst(start=bursts[-1].last_edge + IDLE)
+    waves = run_lane(corner, folder / "read", trained.setting, dvt, bursts + [burst],
+                     burst.last_edge + 1.5e-9, PRBS_WAVES,
+                     "lane on a BL16 read burst and a PRBS7 burst, with aggressors")
+    burst_result = compare_bursts(waves, corner.vdd, bursts + [burst])
     result = compare_bursts(waves, corner.vdd, [burst])
-    trained = strobe_delay(waves, corner.vdd, bursts[0])
-
-    note("lane: strobe path alone, at the supply and 10 mV below it")
-    nominal = strobe_only_delay(corner, folder / "strobe", setting, dvt)
-    lowered = strobe_only_delay(corner, folder / "strobe_low", setting, dvt, VDD_DROP)
+    first = first_bits(waves, corner.vdd, bursts, burst, curves.sampler)
 
     window = (burst.first_bit + 1.5e-9, burst.first_bit + len(burst.victim) * UI)
     eyes = sampler_eyes(waves, corner.vdd, burst, window, curves.sampler)
@@ -637,7 +674,8 @@ def bench(corner: Corner) -> dict:
         waves, corner, measure.crossings(waves["time"], waves["ck1"], corner.vdd / 2, "rising"), window)
     save_eye(folder / "eye.npz", waves, corner.vdd, window, corner.name, curves.sampler)
     write_log(folder / "lane.txt", curves, codes,
-              {"bursts": burst_result, "prbs": result, "sampler eyes (V, UI)": eyes, "pad eyes (V, UI)": pads,
+              {"bursts": burst_result, "prbs": result, "first bits": first,
+               "sampler eyes (V, UI)": eyes, "pad eyes (V, UI)": pads,
                "aperture ps": curves.sampler.aperture * 1e12,
                "thresholds mV": {side: value * 1e3 for side, value in curves.sampler.threshold.items()},
                "pad lag ps": pad_lag(waves, window) * 1e12, "energy parts fJ/bit": parts})
@@ -647,16 +685,22 @@ def bench(corner: Corner) -> dict:
     figures = {"prbs7_errors": result["errors"], "prbs7_bits": result["bits"],
                "burst_errors": burst_result["errors"], "burst_bits": burst_result["bits"],
                "burst_slip": burst_result["slip"], "prbs7_slip": result["slip"],
-               "ck1_margin_ps": min(result["ck1_margin"], burst_result["ck1_margin"]) * 1e12,
+               "ck1_margin_ps": burst_result["ck1_margin"] * 1e12,
+               "first_bits_shift_max_ps": first["worst"] * 1e12,
+               "first_bit0_shift_ps": first["bit0"] * 1e12, "first_bit1_shift_ps": first["bit1"] * 1e12,
+               "first_bits_margin_ps": first["margin"] * 1e12,
+               "settled_offset_r_ps": first["settled"]["r"] * 1e12,
+               "settled_offset_f_ps": first["settled"]["f"] * 1e12,
                "eye_height_mv": sampler_eye[0] * 1e3, "eye_width_ui": min(e[1] for e in eyes.values()),
                "energy_fj_per_bit": energy,
                "pad_eye_height_mv": pad[0] * 1e3, "pad_eye_width_ui": min(e[1] for e in pads.values()),
-               "strobe_delay_shortest_ps": shortest * 1e12, "strobe_delay_ps": trained * 1e12,
-               "strobe_delay_per_10mv_ps": (lowered - nominal) * 1e12 * 10e-3 / VDD_DROP,
+               "strobe_delay_shortest_ps": trained.shortest * 1e12,
+               "strobe_delay_ps": strobe_delay(waves, corner.vdd, bursts[0]) * 1e12,
+               "line_span_ring_ps": curves.line_span * 1e12,
                "aperture_ps": curves.sampler.aperture * 1e12,
                "threshold_r_mv": curves.sampler.threshold["r"] * 1e3,
                "threshold_f_mv": curves.sampler.threshold["f"] * 1e3}
-    figures.update(values)
+    figures.update(codes.values)
     figures["training_words"] = codes.words
     return figures
 
@@ -673,16 +717,9 @@ def extreme_bursts(corner: Corner, workers: int = 4) -> list:
 
     folder = corner.workdir
     dvt = mismatch()
-    rng = np.random.default_rng(TRAIN_SEED)
-    curves = measure_blocks(corner, folder, dvt)
-    codes = calibrate.train_levels(curves.levels, rng)
+    training = train(corner, folder, dvt)
+    curves, codes = training.curves, training.codes
     fastest = int(np.argmin(curves.sdl))
-    probe = Setting(codes.values["code_ref_r"], codes.values["code_ref_f"], codes.values["code_trim"],
-                    fastest, DESKEW_PROBE)
-    wave, _, _ = timing_wave(corner, folder / "timing", probe, dvt, curves.sampler)
-    codes = calibrate.train_timing(wave, curves.sdl, fastest, curves.deskew, DESKEW_PROBE, rng, codes)
-    if codes.flags:
-        raise SpiceError(f"training timed out in {codes.flags}")
     values = codes.values
     trained = curves.sdl[values["code_sdl"]] + curves.deskew[values["code_deskew"]]
     slowest = int(np.argmax(curves.sdl))

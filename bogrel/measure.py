@@ -256,3 +256,65 @@ def worst(values, key):
     if not all(np.isfinite(scores)):
         raise ValueError("a figure to compare is not a number")
     return values[int(np.argmin(scores))]
+
+
+def data_lag(t, v, threshold, boundaries, sent, search, most=8):
+    """Delay from a burst's nominal bit boundaries to its bits in the wave, up to `most` UI.
+
+    The part within a UI is the median offset of the threshold crossings from the
+    nominal boundary nearest to each (within search of it; fewer than 4 raise), and
+    the whole UIs are those at which the wave, sampled mid-bit, best matches the
+    sent bits.
+    """
+    t, v = _waveform(t, v)
+    boundaries = np.asarray(boundaries, dtype=float)
+    sent = _bits(sent, "sent")
+    if boundaries.ndim != 1 or boundaries.size != sent.size + 1 or not np.all(np.isfinite(boundaries)):
+        raise ValueError("one boundary more than sent bits is needed, all numbers")
+    ui = float(np.median(np.diff(boundaries)))
+    search = _finite(search, "search")
+    found = crossings(t, v, threshold)
+    index = np.clip(np.searchsorted(boundaries, found), 1, boundaries.size - 1)
+    before, after = boundaries[index - 1], boundaries[index]
+    offsets = found - np.where(found - before < after - found, before, after)
+    offsets = offsets[np.abs(offsets) <= search]
+    if offsets.size < 4:
+        raise ValueError(f"{offsets.size} crossings near the bit boundaries, 4 needed")
+    part = float(np.median(offsets))
+    middles = boundaries[:-1] + 0.5 * ui + part
+    scores = []
+    for whole in range(most + 1):
+        times = middles + whole * ui
+        if times[-1] > t[-1]:
+            break
+        scores.append(np.dot(np.interp(times, t, v) - threshold, 2.0 * sent - 1.0))
+    if not scores:
+        raise ValueError("the wave ends before the burst")
+    return part + int(np.argmax(scores)) * ui
+
+
+def centre_offsets(t, v, threshold, instants, edges, search):
+    """Each sampling instant against the middle of its own bit at the threshold.
+
+    instants[k] samples the bit whose edges lie near edges[k] = (leading, trailing),
+    their nominal times at the sampler. Each edge is taken where v crosses the
+    threshold nearest to its nominal time, within search of it. A bit that lacks a
+    crossing at either edge has no centre of its own and gives NaN.
+    """
+    t, v = _waveform(t, v)
+    instants = np.asarray(instants, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if instants.ndim != 1 or edges.shape != (instants.size, 2):
+        raise ValueError("each instant needs a leading and a trailing edge")
+    if not (np.all(np.isfinite(instants)) and np.all(np.isfinite(edges))):
+        raise ValueError("instants and edges must be numbers")
+    if np.any(edges[:, 1] <= edges[:, 0]):
+        raise ValueError("a bit's trailing edge must follow its leading edge")
+    search = _finite(search, "search")
+    found = crossings(t, v, threshold)
+    measured = np.full(edges.shape, np.nan)
+    for index, nominal in np.ndenumerate(edges):
+        near = found[np.abs(found - nominal) <= search]
+        if near.size:
+            measured[index] = near[np.argmin(np.abs(near - nominal))]
+    return instants - measured.mean(axis=1)

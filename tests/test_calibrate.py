@@ -153,3 +153,38 @@ def test_sweep_without_any_edge_times_out():
 def test_sweep_rejects_garbled_curve():
     with pytest.raises(ValueError):
         calibrate.strobe_sweep(lambda code: np.ones(8), np.array([1e-10, np.nan, 2e-10]))
+
+
+def test_line_estimate_follows_the_normalised_curve():
+    known = calibrate.line_estimate(180e-12)
+    assert known[-1] - known[0] == pytest.approx(180e-12)
+    # 1 / (1 + (255 - n)/128): code 127 sits at 128/256 of code 255's starved delay
+    shape = known / (known[-1] - known[0]) * (1 - 128 / 383)
+    assert shape[-1] == pytest.approx(1.0)
+    assert shape[127] == pytest.approx(0.5)
+    assert np.all(np.diff(known) > 0)
+    # the step grows towards code 255 as the current falls
+    assert np.diff(known)[-1] > 2.5 * np.diff(known)[0]
+
+
+def test_line_estimate_rejects_a_bad_span():
+    for span in (0.0, -1e-12, float("nan")):
+        with pytest.raises(ValueError):
+            calibrate.line_estimate(span)
+
+
+def test_lone_edge_moves_half_a_ui_by_the_measured_span():
+    # a line that follows the table exactly, 190 ps from code 0 to 255; the 0101 input's
+    # rising edge lies 100 ps up the line and no other edge is in range
+    true = 150e-12 + calibrate.line_estimate(190e-12)
+    time, value = square_0101(0.0)
+    wave = calibrate.PeriodicWave(time, value, 250e-12, 150e-12, 10.0)
+    deskew = np.linspace(20e-12, 90e-12, 64)
+    codes = calibrate.train_timing(wave, true, 0, deskew, 32, np.random.default_rng(7), 190e-12)
+    sweep = codes.log[0][1]
+    assert not codes.flags and sweep.e1 is not None and sweep.e2 is None
+    assert true[codes.values["code_sdl"]] - true[0] == pytest.approx(162.5e-12, abs=2e-12)
+
+    # a span read 26 % short makes the half UI 85 ps long on the line
+    short = calibrate.train_timing(wave, true, 0, deskew, 32, np.random.default_rng(7), 140e-12)
+    assert true[short.values["code_sdl"]] - true[0] == pytest.approx(184.8e-12, abs=3e-12)

@@ -65,7 +65,7 @@ def test_burst_words_grouped_by_burst_in_fixed_order():
     rng = np.random.default_rng(5)
     words = [rng.integers(0, 2, (3, 8)) for _ in bursts]
     groups, margin = lane.burst_words(word_waves(words, bursts), VDD, bursts)
-    assert [group.shape for group in groups] == [(3, 8)] * 3
+    assert [group.shape for group in groups] == [(3, 8)] * len(bursts)
     for group, sent in zip(groups, words):
         assert np.array_equal(group, sent)
     assert margin == pytest.approx(0.5e-9, abs=2e-12)
@@ -73,7 +73,7 @@ def test_burst_words_grouped_by_burst_in_fixed_order():
 
 def test_burst_words_fail_without_ck1():
     bursts = lane.read_bursts()
-    waves = word_waves([np.zeros((3, 8), dtype=int)] * 3, bursts)
+    waves = word_waves([np.zeros((3, 8), dtype=int)] * len(bursts), bursts)
     waves["ck1"] = np.zeros_like(waves["ck1"])
     with pytest.raises(SpiceError):
         lane.burst_words(waves, VDD, bursts)
@@ -81,7 +81,12 @@ def test_burst_words_fail_without_ck1():
 
 def test_read_bursts_are_apart_by_the_idle():
     bursts = lane.read_bursts()
-    assert len(bursts) == 3 and all(len(burst.victim) == 16 for burst in bursts)
+    assert len(bursts) == 2 and all(len(burst.victim) == 16 for burst in bursts)
     for before, after in zip(bursts[:-1], bursts[1:]):
         assert after.start - before.last_edge == pytest.approx(lane.IDLE)
     assert bursts[0].victim != bursts[1].victim
+
+
+def test_bursts_open_with_a_lone_one_between_edges():
+    for burst in lane.read_bursts() + [lane.prbs_burst()]:
+        assert burst.victim[:3] == [1, 0, 1]

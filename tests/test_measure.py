@@ -307,3 +307,62 @@ def test_wrdata_missing_truncated_or_garbled(tmp_path):
     data = read_wrdata(tmp_path / "nan.txt", 2)
     with pytest.raises(ValueError):
         measure.crossings(data[:, 0], data[:, 1], 0.02, "rising")
+
+
+# bit centres at the sampler
+
+def test_data_lag_finds_the_delay_of_the_crossings():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0]
+    t, v = nrz([0] * 4 + bits + [0] * 4, 20e-12, 20e-12)
+    # the burst's bits start 4 UI into the wave, here seen 17 ps and 2 UI late
+    nominal = (np.arange(len(bits) + 1) + 2) * UI - 17e-12
+    lag = measure.data_lag(t, v, 0.0, nominal, bits, UI / 2)
+    assert lag == pytest.approx(2 * UI + 17e-12, abs=0.2e-12)
+    # and 17 ps early
+    lag = measure.data_lag(t, v, 0.0, nominal + 2 * UI + 34e-12, bits, UI / 2)
+    assert lag == pytest.approx(-17e-12, abs=0.2e-12)
+
+
+def test_data_lag_needs_crossings_and_matching_bits():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(ValueError):
+        measure.data_lag(t, np.full_like(t, 0.1), 0.0, np.arange(16) * UI, [0, 1] * 7 + [1], UI / 2)
+    with pytest.raises(ValueError):
+        measure.data_lag(t, np.full_like(t, 0.1), 0.0, [np.nan, UI], [1], UI / 2)
+    t, v = nrz([0, 1, 1, 0, 1, 0, 0, 1], 20e-12, 20e-12)
+    with pytest.raises(ValueError):
+        measure.data_lag(t, v, 0.0, np.arange(9) * UI, [0, 1, 1], UI / 2)
+
+
+def test_centre_offsets_against_each_bits_own_edges():
+    bits = [0, 1, 0, 1, 1, 0, 0, 0]
+    t, v = nrz(bits, 20e-12, 20e-12)
+    # bit 1 spans 125 to 250 ps and bit 2 250 to 375 ps; both are sampled 10 ps after their middles
+    instants = [197.5e-12, 322.5e-12]
+    edges = [[UI, 2 * UI], [2 * UI, 3 * UI]]
+    found = measure.centre_offsets(t, v, 0.0, instants, edges, UI / 2)
+    assert found == pytest.approx([10e-12, 10e-12], abs=0.2e-12)
+
+    # a trailing edge 10 ps late moves the bit's own centre by 5 ps
+    t_narrow = t.copy()
+    v_narrow = np.interp(t, t + np.where(t > 1.5 * UI, 10e-12, 0.0), v)
+    late = measure.centre_offsets(t_narrow, v_narrow, 0.0, instants[:1], edges[:1], UI / 2)
+    assert late[0] == pytest.approx(10e-12 - 5e-12, abs=0.5e-12)
+
+
+def test_centre_offsets_nan_without_an_edge():
+    bits = [0, 1, 1, 0, 0, 0]
+    t, v = nrz(bits, 20e-12, 20e-12)
+    # bit 4 (a 0 after a 0) has no leading crossing
+    found = measure.centre_offsets(t, v, 0.0, [4.5 * UI], [[4 * UI, 5 * UI]], UI / 2)
+    assert np.isnan(found[0])
+
+
+def test_centre_offsets_reject_garbled_input():
+    t, v = nrz([0, 1, 0, 1], 20e-12, 20e-12)
+    with pytest.raises(ValueError):
+        measure.centre_offsets(t, v, 0.0, [UI], [[2 * UI, UI]], UI / 2)
+    with pytest.raises(ValueError):
+        measure.centre_offsets(t, v, 0.0, [UI, 2 * UI], [[UI, 2 * UI]], UI / 2)
+    with pytest.raises(ValueError):
+        measure.centre_offsets(t, v, 0.0, [np.nan], [[UI, 2 * UI]], UI / 2)
