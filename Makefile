@@ -4,7 +4,7 @@ CONFIG  := signoff/bogrel.toml
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all venv lane bench logic bursts unit demux signoff test plots clean
+.PHONY: all venv lane bench logic bursts drift unit demux signoff test plots clean
 
 all: test
 
@@ -26,6 +26,10 @@ bench: venv
 # the burst run at the end codes of the line and the deskew, outside CI: make bursts CORNER=ss_105c
 bursts: venv
 	$(PYTHON) benches/bursts.py --corner $(CORNER)
+
+# the strobe path's drift at the trained codes, outside CI: every corner, or make drift CORNER=tt
+drift: venv
+	$(PYTHON) benches/drift.py $(if $(filter command line,$(origin CORNER)),--corner $(CORNER))
 
 # the logic bench alone: cocotb cases, reset test, synthesis
 logic: venv
