@@ -22,7 +22,7 @@ WAIT = 3e-9
 # held code lies under the chord between them
 PERIOD_BOUNDS = (0.9e-9, 1.36e-9)
 # a window holds three rising edges of the ring wherever its phase falls
-WINDOW_PERIODS = 2.3
+WINDOW_PERIODS = 3.0
 # the ring periods at the held code, before the steps and after them
 HELD_TOLERANCE = 2e-3
 RING_START = 100e-12

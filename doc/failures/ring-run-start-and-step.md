@@ -26,4 +26,4 @@ The figures are from ngspice runs of the ring deck and of biasdac8 alone at the 
 
 ## The run as built
 
-The ring run now holds only the ring's blocks, biasdac8, the replica line, its deskew and scale_ring, wired as strobe_path wires them with the gate shut. The receiver, the gate and the mission line sit still in ring mode and had doubled the cost of every time point. In each window it takes the ring's own period from its last three rising edges at `shut`, and a divided period is 16 of them, since the run also counts 8 ring periods in every whole level of the divided output. A window then needs 2.3 ring periods in place of 1.5 divided periods, and the run is 23.4 ns long (4 ns for the bias to start from zero, 3 ns after each code step). Its divided periods agree with those of the whole strobe_path above within 0.1 %: 12.96 and 19.62 ns at codes 0 and 255 at ss_105c, 9.75 and 16.13 ns at tt. It took 164 to 185 CPU seconds a corner with five to eight other runs on the machine, and the lane counts codes 0 and 255 alone, in 12 ns.
+The ring run now holds only the ring's blocks, biasdac8, the replica line, its deskew and scale_ring, wired as strobe_path wires them with the gate shut. The receiver, the gate and the mission line sit still in ring mode and had doubled the cost of every time point. In each window it takes the ring's own period from its last three rising edges at `shut`, and a divided period is 16 of them, since the run also counts 8 ring periods in every whole level of the divided output. A window then needs 3 ring periods in place of 1.5 divided periods, and the run is 26.6 ns long (4 ns for the bias to start from zero, 3 ns after each code step). Windows of 2.3 ring periods held only two rising edges at code 0 at ss_m20c_rlo when the ring's phase fell badly. Its divided periods agree with those of the whole strobe_path above within 0.1 %: 12.96 and 19.62 ns at codes 0 and 255 at ss_105c, 9.75 and 16.13 ns at tt. It took 164 to 185 CPU seconds a corner with five to eight other runs on the machine, with windows of 2.3 ring periods, and the lane counts codes 0 and 255 alone.
