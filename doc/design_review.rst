@@ -272,3 +272,110 @@ marked as not yet covered.
      - delay bench (``delay.duty_error_sdl_max_ps``, the worst over all 256 codes, and
        ``delay.duty_error_sdl_ps``) at every corner, the project's rows ``delay_duty_line`` and
        ``strobe_duty``
+
+Review of the bursts and the logic
+----------------------------------
+
+The lane with whole read bursts and the logic for eight bits were read against their netlists, benches and
+RTL, with short single-block runs at the trained codes, cocotb runs of the logic around its behavioural
+stand-in, and a Yosys and OpenSTA mapping of the logic to ASAP7. The CPU time of the finished CI was
+recomputed from the benches' own figures. The plan's amendments for these findings were read once more
+(A1 to A5), and each is folded into the row that it amends. L1 to L4 and P1, and the logic's parts of C1
+and C3, belong to the logic and are not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - At ss_m20c_rlo and ff_m20c the line's range holds one data edge for most strobe phases, and the
+       logic centres half a UI from it with UI_UNITS, which resets to the typical line's scale: 49.8 ps
+       instead of 62.5 ps at ss_m20c_rlo, so every bit lands 12 to 16 ps off centre. The lane bench
+       centred with its corner's true curve, so its rows could not show it.
+     - high
+     - The replica line that delays the divider clear has a ring mode (scale_ring): with the gate shut
+       and ring_en high, the replica line and its deskew close into a ring, divided by 16 for the
+       controller, which counts it at codes 0 and 255, each after the bias DAC has settled (A2). The span
+       is (T255 - T0)/(2D). The lane bench's training takes the line's scale only from that ring, and
+       from E2 - E1 where the sweep finds E2, through the line's normalised curve.
+     - delay bench: ``delay.ring_span_error_pct`` against the delay curve at every corner (the project's
+       row ``ring_span``); the lane's rows, trained this way; the logic's part (the count in train_seq,
+       a lone-edge case with no register written) is not yet covered
+   * - C2
+     - The first strobe cycle after the static preamble leaves the line 14 to 16 ps early on its falling
+       edge and 4 to 5 ps late on its rising edge at the slow corners, so bit 1 of a burst was sampled 15
+       to 21 ps early. The first pulse is already 17 to 25 ps narrow at dqs_rx's output, from the channel,
+       so a faster line or capped codes could not cure it (A1).
+     - medium
+     - The bench DRAM sends a toggling read preamble of 6 strobe cycles, set by mode register, so that
+       the edges that sample a burst's first bits come from the third cycle on, when channel and line
+       have settled. div4 frames words on bursts of 4k - 1 cycles, so the preamble grows from 2 to 6
+       cycles (4 words a bit for BL16, 6 for BL32), at a cost of 1 ns a lone burst.
+     - lane bench: ``lane.first_bits_shift_max_ps`` at every corner (the project's row ``first_bits``),
+       each burst opening 1 0 1 so that its first two bits have eye edges of their own; the demux bench
+       and the logic bench on the 15-cycle burst. The row stands open at 5.7 to 9.8 ps: the strobe's
+       edges are settled now, and what is left is the data's own first bit after the idle, whose centre
+       moves later at the sampler
+   * - C3
+     - The pad-to-clk delay at the trained code moved 0.88 ps/mV at ss_m20c_rlo (31 ps for the supply's
+       5 %), and 15.9 ps over the temperature range there, while the data path does not move and nothing
+       tracked it.
+     - high
+     - The path is held within 0.3 ps/mV at codes 0, 128 and 255, and the timing budget carries a drift
+       line of 2 x 6.5 ps for a re-centre every 10 mV or 20 °C, which the logic's re-centre command
+       serves. Not met yet: biasdac8's current already falls faster than the supply, and three
+       references tried (see the failure note on its supply coefficient) met the row only by losing the
+       line's range or its delay at code 0. The row stands open with its best figures.
+     - delay bench: ``delay.supply_sens_max_ps_per_mv`` at every corner (the project's row
+       ``strobe_supply_sensitivity``, open at ss_105c and ss_m20c_rlo); ``make drift`` (outside CI)
+       records the drift at every corner; the logic's re-centre is not yet covered
+   * - C4
+     - The dqs_rx trim span at ss_m20c_rlo was -82 to +60 mV, and +60 mV is 3.5 sigma of the pair's
+       17 mV, about 2e-4 of receivers untrimmable. The 32-seed row reaches about 2.1 sigma only.
+     - medium
+     - The span is centred so that each side reaches 68 mV (4 sigma) at every corner.
+     - delay bench: ``delay.trim_span_short_mv`` at every corner (the project's row ``dqs_trim_span``)
+   * - L1
+     - After a training that ran with no strobe, no read arrives and a retrain fails, because rx_fifo's
+       due count advances at every gate opening and its burst count only when a burst starts.
+     - high
+     - rx_fifo is re-based in the trim step, while the gate is shut and ck1 is stopped.
+     - not yet covered (logic)
+   * - L2
+     - A retrain after a failed offset, VREF, strobe, deskew or centre step opens the gate for one cycle
+       and times out with every code at 64.
+     - high
+     - The step is reset to the trim step when a start is taken.
+     - not yet covered (logic)
+   * - L3
+     - After a failed trim and a successful retrain, STATUS reads done and failed together.
+     - medium
+     - A start clears the failed flag.
+     - not yet covered (logic)
+   * - L4
+     - With one bit's ck1 missing, training fails only after 16.5 µs with no bit flagged, and the byte
+       stays broken after ck1 returns.
+     - high
+     - The L1 re-base, and a watchdog on the read side's words that flags each bit whose pointer did not
+       move.
+     - not yet covered (logic)
+   * - P1
+     - The logic is 36 365 cells and misses 500 MHz by 509 ps at the slow corner with a 5 % derate.
+     - high
+     - A FIFO 4 deep with one shift a bit, one delay table, no output queue, leaner checkers and loops,
+       for 15 000 cells or fewer.
+     - not yet covered (logic)
+   * - P2
+     - The finished CI would need 340 to 490 CPU minutes: the model bench, a model-row fault at every
+       corner and the OpenROAD flow on top of 161 to 201 CPU minutes.
+     - high
+     - A fault reruns its row only at that row's corners, so the deskew fault is aimed at a project row
+       held at tt. The strobe-only supply runs left the lane for ``make drift``, the lane's read run is a
+       lone BL16 burst and the PRBS7 burst 2 ns after it, its deskew curve comes from one stepped-code
+       run, and its bias start-up is shorter (A4).
+     - ``.ci/run`` prints its CPU time, which must stay within 150 CPU minutes at this stage

@@ -10,11 +10,14 @@ the per-bit deskew.
 
 This release carries the lane on transistors with read bursts, and the logic that trains it: every block of
 the data and strobe paths, a bench channel, bursts that arrive whole from their first bit, and the
-SystemVerilog logic for eight bits with its own bench. The Python model, the IBIS-AMI model and the
-datasheet are not built yet (see Open items). The logic trains itself in its bench against a behavioural
-stand-in of the lane. Until the model exists, the transistor lane's codes still come from the
+SystemVerilog logic for eight bits with its own bench. The delay line's replica can close into a ring, so
+that the controller measures the line's scale on chip, and read bursts carry a toggling preamble of 6 strobe
+cycles, so that their first bits are sampled by settled strobe cycles. The Python model, the IBIS-AMI model
+and the datasheet are not built yet (see Open items). The logic trains itself in its bench against a
+behavioural stand-in of the lane. Until the model exists, the transistor lane's codes still come from the
 calibration loops in the lane bench, which follow the logic's rule on this corner's transistor-measured
-block curves. They do not yet come from the logic running on the model.
+block curves and take the line's scale only from what the chip measures. They do not yet come from the
+logic running on the model.
 
 ## Block diagram
 
@@ -30,13 +33,14 @@ block curves. They do not yet come from the logic running on the model.
  DQS_t/DQS_c -- dram_pad -- dqs_line x2 -- rx_pad -- odt40 x2 -- dqs_rx (6-bit trim, vfix switch) -- rx_mon
    -- dqs_gate -- sdl (biasdac8) -- strobe_fanout to 8 bits -- deskew (per bit) -- clk, clkb -- div4 -- ckd, ck1
                  `- gate state through an sdl and deskew replica -- div4 clear
+                       (ring_en: the replica closed into a ring by scale_ring, divided by 16 -- ring_div)
 ```
 
 Each leaf block is one subcircuit in `cells/`, named after it, with the reason for each device's size beside
 it. The levels above the cells are in `levels/`: `dq_slice` (refdac8, preamp, strongarm), `dq_bit` (odt40,
 avg_tap, vfix, inmux, two slices, rlatch, deskew, div4, two demux4) and `strobe_path` (two odt40, dqs_rx,
-dqs_gate, biasdac8, sdl and the replica that clears div4, and rx_mon, a buffered copy of the receiver's
-output for the trim loop). The channel, the pads, the driver and the strobe fan-out load (the wire across
+dqs_gate, biasdac8, sdl, the replica line and deskew that clear div4 and close into a ring through
+scale_ring, rx_mon, a buffered copy of the receiver's output for the trim loop, and ring_div). The channel, the pads, the driver and the strobe fan-out load (the wire across
 the byte and the other seven bits' deskew inputs, `strobe_fanout`, which the delay and lane benches share)
 are bench models in `channel/`. Every internal net carries a wire capacitor of 0.15 fF × wscale × cscale.
 Resistors and capacitors are ideal and scale with the corner's rscale and cscale. Each input-pair device
@@ -59,29 +63,57 @@ takes a threshold offset (`delvtrand`) drawn with a 12 mV sigma from a fixed see
 | dqs_gate | gating latch that opens and shuts only while the strobe is low |
 | sdl | 14-stage current-starved inverter delay line with slvt switches |
 | biasdac8 | 8-bit bias DAC for sdl: a base current of 128 units plus binary steps, code 0 the largest current and the shortest delay |
+| scale_ring | selects the replica line's input (the gate state, or the ring's feedback while ring_en is high and the gate shut) and divides the ring by 16 for the controller |
 
 ## Read bursts
 
-A read burst is DQS held low for a static preamble, 2 toggling preamble cycles, 8 data cycles for BL16 or
+A read burst is DQS held low for a static preamble, 6 toggling preamble cycles, 8 data cycles for BL16 or
 16 for BL32, 1 postamble cycle and DQS low again. The controller opens the gate in the static preamble and
 shuts it after the postamble. div4 is held cleared while the gate is shut, through a replica of the delay
 line and of a deskew at its longest code, so the clear is released before the first delayed edge and
 asserted after the last one at any deskew code, and every burst starts its words on the same edge.
 
-A burst needs 4k - 1 strobe cycles (11 for BL16, 19 for BL32). Every sample reaches demux4's outputs one clk
+A burst needs 4k - 1 strobe cycles (15 for BL16, 23 for BL32). Every sample reaches demux4's outputs one clk
 rise after its decision, and ck1 rises on the 3rd, 7th, 11th and every fourth clk falling edge after the
-clear, so the last word leaves on the burst's own last falling edge. Each bit gives 3 words for a BL16 and 5
-for a BL32, each holding r0 f0 r1 f1 r2 f2 r3 f3 on dr0 df0 dr1 df1 dr2 df2 dr3 df3. The FIFO must drop, in
-the first word, dr0 df0 dr1 df1 (the previous burst's last two samples of each slice) and the 0 to 4 bits
-that follow them (preamble samples, their number set by the trained strobe delay and found by the align
-step), and after the data, the postamble samples to the end of the last word. The samples taken on the
-burst's last strobe edge never leave demux4.
+clear, so the last word leaves on the burst's own last falling edge. Each bit gives 4 words for a BL16 and 6
+for a BL32, each holding r0 f0 r1 f1 r2 f2 r3 f3 on dr0 df0 dr1 df1 dr2 df2 dr3 df3. The first word holds
+dr0 df0 dr1 df1 (the previous burst's last two samples of each slice) and four preamble samples, and the
+FIFO drops it whole. The data then starts 4 to 6 samples into the second word in the transistor lane (12 to
+14 from the burst's first sample), set by the trained strobe delay and found by the align step. After the
+data, the FIFO drops the postamble samples to the end of the last word. The samples taken on the burst's
+last strobe edge never leave demux4.
+
+The strobe path is about 4 UI long and the data path is not delayed, so a burst's first data bits are
+sampled by preamble edges. After the static preamble the first strobe pulse comes out of the channel 17 to
+25 ps narrow, and the slow starved stages narrow it further, so with 2 toggling cycles a burst's second bit
+was sampled 15 to 21 ps early at the slow corners. With 6, the edges that sample the first bits come from
+the fourth cycle on. The cost is 4 strobe cycles (1 ns) for every burst that does not follow another one
+seamlessly. div4 frames words on bursts of 4k - 1 cycles, so the preamble grows in steps of 4 cycles; a
+divider cleared two counts ahead would let 4 cycles serve, and is not built. The lane bench prints where each
+burst's first two bits are sampled against their own eye centres, beside the settled bits, and the
+project's row ``first_bits`` holds the difference within 3 ps.
 
 The strobe path's delay from the receiver pad to clk must be short enough for the first delayed preamble
 edge to reach the samplers no later than the first data bit. Code 0 of the delay line is its shortest
 delay, and the strobe training sweeps from code 0 up, so it centres on the first data eye above the path's
-shortest delay. The lane bench prints this delay at the shortest and at the trained code, and its change for
-a 10 mV drop of the supply.
+shortest delay. The lane bench prints this delay at the shortest and at the trained code. Its drift with
+the supply and the temperature after training is recorded by `make drift` (see Drift).
+
+## The line's scale
+
+Where the line's range holds a single data edge, training centres half a UI from it, which needs the line's
+scale in ps at this corner and supply. The controller measures it on chip. With the gate shut and ring_en
+high, scale_ring closes the replica line and its deskew into a ring and divides it by 16 (ring_div), so that
+each level of the divided output lasts 1.5 periods of the 500 MHz clock or more at every corner and code. A
+ring period is twice the loop delay, so the divided periods T0 and T255 at codes 0 and 255, each counted
+after the bias DAC has settled for 3 ns, give the line's span as (T255 - T0)/32, and the loop's fixed part
+drops out. The delay bench runs the ring in the logic's order (codes 128, 0, 255 and 128 in one transient),
+checks that every level of the divided output holds 8 ring periods, and prints the span beside its delay
+curve's, and the project's row ``ring_span`` holds the two within 3 %.
+
+The lane bench's first-cut calibration takes the line's shape from 1/(1 + (255 - code)/128), as the logic
+does, and its scale from the ring (codes 0 and 255) or from E2 - E1 where the sweep finds E2. It never reads
+the corner's measured curve for the centre, so its codes are those that the logic can reach.
 
 ## Logic
 
@@ -114,7 +146,7 @@ the model will take over.
 | lone_edge_centres_half_a_ui_away | a line whose range holds one data edge: the lone-edge flag, centre half a UI from it |
 | clock_pattern_1010_turns_the_deskew_sign | 0101 and 1010: E2's kind flips and the deskew loops converge both ways |
 | retrain_after_an_odd_slip_gives_the_same_codes | every slip forced odd, training again without reset gives the same codes |
-| bursts_at_every_lead_arrive_whole_at_a_fixed_latency | lone and back-to-back BL16 and BL32 reads with 0 to 15 samples before the data (every slip and divider start state): every bit in the right word at a fixed latency |
+| bursts_at_every_lead_arrive_whole_at_a_fixed_latency | lone and back-to-back BL16 and BL32 reads with 8 to 23 samples before the data (every slip and divider start state): every bit in the right word at a fixed latency |
 | trained_lane_reads_prbs7_bursts_and_counts_errors | 64 PRBS7 bursts after training without error, then one flipped bit counted three times a bit |
 | registers_write_read_and_override | every setting reads back, code overrides reach the lane's ports |
 
@@ -127,65 +159,80 @@ unknown in the reset test, and synthesis gave 36403 cells with no latch, problem
 training of eight bits on the stand-in took 3819 controller cycles (7.64 µs). This is the logic on a
 behavioural lane, not the model, so it is not the specification's training time row, which stays open
 until the logic trains the model. The logic was not run through the OpenROAD flow, so its timing at
-500 MHz is not known yet.
+500 MHz is not known yet. With the 6-cycle preamble, a read burst's first FIFO entry is dropped whole and the
+slips 0 to 15 count from the next one. The logic bench on commit e2a7fd6 (`make logic`, run alone) passed
+all 46 cases with no unknown output after reset, and synthesis gave 36620 cells with no latch, problem or
+error. Training took 3819 cycles as before.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7a36e1c (2026-12-20, 12:45 to
-13:21), that is `signoff run signoff/bogrel.toml` on schematic netlists with estimated wire loads. Every
-figure is from transistors in ngspice. None is from the model, which is not built yet, and none from an
-extracted layout. The PRBS and burst runs are short: they show that 256 and 48 bits were received without
-error, not an error rate. The commits after 7a36e1c change no circuit. In the CI run on 83418a9, which added the logic, every
-row that signoff judges gave the same figure as below to the table's precision. The figures that are
-only printed were not compared.
+The figures below come from runs of `signoff sim` on the tree of commit c299cf7 (2026-12-20, 22:23 to
+23:26), one bench at one corner, the lane and delay benches at every corner: schematic netlists with
+estimated wire loads. Every figure is from transistors in ngspice. None is from the model, which is not
+built yet, and none from an extracted layout. The offset and deskew benches were not run again, because
+none of their cells changed since commit 7a36e1c, and their rows give the figures of the CI run on 7a36e1c.
+The PRBS and burst runs are short: they show that 256 and 272 bits were received without error, not an
+error rate.
 
 | row (limit) | tt | ss_105c | ss_m20c_rlo | ff_m20c |
 |---|---|---|---|---|
 | PRBS7 errors at 8 Gb/s, trained codes, aggressors (0) | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared, from the burst's first (254 or more) | 256 | 256 | 256 | 256 |
-| errors in three BL16 read bursts, every bit from the first (0, the project's row) | 0 | 0 | 0 | 0 |
-| bits compared in them (48 or more, the project's row) | 48 | 48 | 48 | 48 |
-| bits before the first data bit in a burst's stream, 4 of them stale (printed) | 5 | 4 | 4 | 5 |
-| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 166.7 mV | 120.9 mV | 148.9 mV | 203.7 mV |
-| eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.75 UI | 0.74 UI | 0.75 UI | 0.76 UI |
-| pad eye height, worse slice (printed) | 88.6 mV | 85.9 mV | 82.5 mV | 94.3 mV |
-| pad eye width, worse slice (printed) | 0.55 UI | 0.51 UI | 0.57 UI | 0.57 UI |
-| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.5 fJ/bit | 24.0 fJ/bit | 24.8 fJ/bit | 36.1 fJ/bit |
-| strobe path delay, pad to clk, shortest code (printed) | 332 ps | 440 ps | 385 ps | 262 ps |
-| strobe path delay, pad to clk, trained code (printed) | 421 ps | 548 ps | 544 ps | 425 ps |
-| its change for a 10 mV supply drop, trained code (printed) | 2.4 ps | 4.6 ps | 8.8 ps | 0.8 ps |
+| errors in a BL16 read burst and the PRBS7 burst 2 ns after it, every bit from the first (0, the project's row) | 0 | 0 | 0 | 0 |
+| bits compared in them (48 or more, the project's row) | 272 | 272 | 272 | 272 |
+| samples before the first data bit in a burst's stream, 8 of them in the dropped first word (printed) | 13 | 12 | 12 | 13 |
+| first bit against its own eye centre, less the settled bits' offset (3 ps, the project's row) | -9.8 ps | -5.9 ps | -5.7 ps | -9.8 ps |
+| second bit, the same (3 ps, the project's row) | -0.6 ps | -4.9 ps | -5.9 ps | -0.3 ps |
+| first bits' smallest distance to their own edges (printed) | 56.6 ps | 55.1 ps | 58.0 ps | 61.2 ps |
+| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 172.9 mV | 119.2 mV | 153.5 mV | 206.9 mV |
+| eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.75 UI | 0.71 UI | 0.74 UI | 0.75 UI |
+| pad eye height, worse slice (printed) | 88.5 mV | 80.4 mV | 84.4 mV | 97.6 mV |
+| pad eye width, worse slice (printed) | 0.51 UI | 0.46 UI | 0.52 UI | 0.52 UI |
+| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.6 fJ/bit | 24.0 fJ/bit | 25.2 fJ/bit | 35.8 fJ/bit |
+| strobe path delay, pad to clk, shortest code (printed) | 335 ps | 442 ps | 387 ps | 262 ps |
+| strobe path delay, pad to clk, trained code (printed) | 423 ps | 548 ps | 544 ps | 427 ps |
+| line span from the ring, lane (printed) | 199.3 ps | 208.2 ps | 158.1 ps | 179.1 ps |
 | sampler aperture delay after the clock crossing (printed) | 9.6 ps | 13.1 ps | 11.7 ps | 7.2 ps |
 | sampler thresholds, lane seed, rising and falling (printed) | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.2 mV |
-| residual sampler offset after trim, worst of 32 seeds (8 mV or less) | 1.91 mV | 2.35 mV | 1.89 mV | 2.24 mV |
-| sampler offset before trim, worst of 32 seeds (printed) | 63.8 mV | 66.0 mV | 64.3 mV | 63.0 mV |
+| residual sampler offset after trim, worst of 32 seeds (8 mV or less; run on 7a36e1c) | 1.91 mV | 2.35 mV | 1.89 mV | 2.24 mV |
+| sampler offset before trim, worst of 32 seeds (printed; run on 7a36e1c) | 63.8 mV | 66.0 mV | 64.3 mV | 63.0 mV |
 | strobe delay range (150 ps or more; 250 ps at ff_m20c, the project's row) | 196.0 ps | 195.1 ps | 156.1 ps | 179.9 ps |
 | largest strobe delay step (3 ps or less) | 2.69 ps | 2.89 ps | 1.96 ps | 2.41 ps |
 | delay line alone at codes 0 and 255, lane load (printed) | 200 / 396 ps | 255 / 450 ps | 221 / 377 ps | 161 / 341 ps |
 | delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | 0.72 ps | 0.86 ps | 0.64 ps | 0.39 ps |
-| strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | 0.72 ps | 0.53 ps | 0.29 ps | 0.88 ps |
-| strobe duty-cycle error at the delay line's output, code 128 (3 ps, the project's row) | 0.66 ps | 0.55 ps | 0.94 ps | 0.66 ps |
+| strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | 0.71 ps | 0.13 ps | 1.40 ps | 0.99 ps |
+| strobe duty-cycle error at the delay line's output, code 128 (3 ps, the project's row) | 0.64 ps | 0.08 ps | 2.10 ps | 0.76 ps |
 | seeds of 32 outside the dqs_rx trim (0, the project's row) | 0 | 0 | 0 | 0 |
-| dqs_rx trim span (printed) | -88 to +78 mV | -106 to +73 mV | -82 to +60 mV | -86 to +89 mV |
-| per-bit deskew range (40 ps or more) | 61.6 ps | 87.4 ps | 82.5 ps | 42.2 ps |
-| largest per-bit deskew step (4 ps or less) | 2.64 ps | 2.98 ps | 2.59 ps | 2.44 ps |
-| largest gap between clkb's and clk's delay over codes (3 ps, the project's row) | 0.75 ps | 2.22 ps | 1.28 ps | 0.47 ps |
-| largest backward deskew step (printed) | 0.00 ps | 0.00 ps | 0.31 ps | 0.00 ps |
-| deskew delay at code 32 (printed) | 88.9 ps | 125.8 ps | 113.5 ps | 65.1 ps |
+| dqs_rx trim span (printed) | -78 to +94 mV | -96 to +85 mV | -74 to +73 mV | -75 to +111 mV |
+| its shorter side (68 mV or more, the project's row) | 78.1 mV | 85.3 mV | 73.0 mV | 75.2 mV |
+| strobe path's supply sensitivity at codes 0 / 128 / 255, lane fan-out (0.3 ps/mV, the project's row) | 0.20 / 0.18 / 0.04 ps/mV | 0.35 / 0.32 / 0.20 ps/mV | 0.49 / 0.53 / 0.64 ps/mV | 0.13 / 0.11 / 0.00 ps/mV |
+| ring's divided periods at codes 0 and 255 (printed) | 9.75 / 16.13 ns | 12.96 / 19.62 ns | 11.37 / 16.43 ns | 7.63 / 13.36 ns |
+| ring span against the delay curve's (3 %, the project's row) | 1.7 % | 6.7 % | 1.3 % | 0.4 % |
+| shortest level of the divided output (3 ns or more, printed) | 4.87 ns | 6.48 ns | 5.69 ns | 3.82 ns |
+| per-bit deskew range (40 ps or more; run on 7a36e1c) | 61.6 ps | 87.4 ps | 82.5 ps | 42.2 ps |
+| largest per-bit deskew step (4 ps or less; run on 7a36e1c) | 2.64 ps | 2.98 ps | 2.59 ps | 2.44 ps |
+| largest gap between clkb's and clk's delay over codes (3 ps, the project's row; run on 7a36e1c) | 0.75 ps | 2.22 ps | 1.28 ps | 0.47 ps |
 
-The trained codes were 36, 34, 34 and 37 for the dqs_rx trim (tt, ss_105c, ss_m20c_rlo, ff_m20c), 56/49,
-58/52, 52/44 and 54/45 for the two reference DACs, 185, 200, 254 and 247 for the strobe delay and 32, 32, 33
-and 34 for the deskew. The burst streams start with 4 stale bits and then one preamble bit at tt and ff_m20c
-and none at the slow corners, where the first delayed preamble edge samples the first data bit. At
-ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the strobe code sits half a UI from it.
+The trained codes were 39, 37, 37 and 41 for the dqs_rx trim (tt, ss_105c, ss_m20c_rlo, ff_m20c), 56/49,
+58/52, 51/43 and 53/44 for the two reference DACs, 182, 198, 254 and 249 for the strobe delay and 34, 32,
+32 and 30 for the deskew. At ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the
+strobe code sits half a UI from it, moved by the ring's span. The rows that stand open (the first bits, the
+ring's span at ss_105c, the supply sensitivity at the slow corners, the range at ff_m20c) are in
+`signoff/pending` with their reasons.
 
-![eye at the sampler inputs, tt, from the run on 7a36e1c](plots/eye_tt.png)
+The first bits are sampled by settled strobe cycles now, and what is left is the data's own first bit: a 1
+after the idle low rises late at the sampler, so its own centre moves later, while the strobe keeps the
+settled bits' instant. The first bits keep 55 to 61 ps to their own edges, more than the settled eye's half
+width.
+
+![eye at the sampler inputs, tt, from the run on c299cf7](plots/eye_tt.png)
 
 ![channel loss](plots/channel_loss.png)
 
 ### Bursts at the end codes
 
-`make bursts CORNER=ss_105c` (outside CI, run on commit 7a36e1c, whose cells are those of this release)
-runs the lane's three BL16 bursts at the delay line's and the deskew's end codes, with the DQ lines moved
+`make bursts CORNER=ss_105c` (outside CI, run on commit 7a36e1c, with 2 toggling preamble cycles and
+before the ring existed, and not run again since) ran the lane's three BL16 bursts at the delay line's and the deskew's end codes, with the DQ lines moved
 against the strobe by the path's change in delay, so that every strobe edge samples the bit that it samples
 at the trained codes.
 
@@ -199,7 +246,33 @@ at the trained codes.
 
 At its slowest code at ss_105c the line loses the first strobe pulse of every burst, because a starved stage
 does not reach the rail within a half period there, and the first pulse after the static preamble is the
-shortest. This is an open item. At line code 0 both deskew end codes give three whole words a burst.
+shortest. This is an open item. At line code 0 both deskew end codes gave three whole words a burst. The
+target now runs two BL16 bursts 2 ns apart with the 6-cycle preamble.
+
+## Drift
+
+`make drift` (outside CI) trains the lane at each corner as the lane bench does, then runs its strobe side
+alone (the strobe drivers, lines and pads, strobe_path, the fan-out and the bit's deskew with its loads) at
+the trained codes, with the supply of the strobe path and the bit's clock blocks 10 and 35 mV lower and with
+the temperature moved to -20 and 105 °C. It prints the change of the settled pad-to-clk delay and of clkb
+against clk, and holds the sum of the change for 10 mV and for 20 °C against the timing budget's drift line
+of 6.5 ps a side.
+
+The run on the tree of commit c299cf7 (2026-12-20, 23:00 to 23:27), on transistors, gave these changes
+from the trained codes' settled delays (clk, and clkb less clk).
+
+| corner | pad to clk | 10 mV lower | 35 mV lower | at -20 °C | at 105 °C | 10 mV and 20 °C against 6.5 ps, clk / clkb |
+|---|---|---|---|---|---|---|
+| tt | 420.6 ps | +2.78 / +0.38 ps | +11.45 / +1.40 ps | -11.97 / +0.64 ps | +8.98 / -1.35 ps | 8.10 / 8.20 ps, missed |
+| ss_105c | 542.6 ps | +4.78 / +0.80 ps | +18.85 / +3.11 ps | -18.84 / +1.12 ps | (the corner) | 7.80 / 8.42 ps, missed |
+| ss_m20c_rlo | 540.3 ps | +8.84 / +0.39 ps | +34.23 / +1.19 ps | (the corner) | +13.11 / +5.55 ps | 10.94 / 12.22 ps, missed |
+| ff_m20c | 426.7 ps | +0.88 / +0.33 ps | +3.81 / +1.01 ps | (the corner) | +15.32 / -1.59 ps | 3.34 / 3.41 ps, met |
+
+The 20 °C term is the change over the run's temperature step scaled to 20 °C, from -20 °C at tt and
+ss_105c. The drift line is missed at tt, ss_105c and ss_m20c_rlo. At the slow corners the supply term is
+the larger (the supply sensitivity row is open), and at tt the cold side moves 0.27 ps/°C against the
+budget's 0.17, so the re-centre interval that the budget implies (every 20 °C or 10 mV) is too long there
+until the strobe path's drift is reduced.
 
 ## Running it
 
@@ -209,7 +282,7 @@ sign-off tool of this workplace, which runs the benches at every corner and judg
 specification's limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing row is an open item in `signoff/pending`.
 
-Set up and run the lane at tt (about 24 CPU minutes):
+Set up and run the lane at tt (about 20 CPU minutes alone):
 
     make lane
 
@@ -219,7 +292,8 @@ Set up and run the tests, the demux bench and the whole sign-off (this is what C
 
 `make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner, and `make logic` the logic
 bench (about 2 CPU minutes). `make bursts CORNER=tt` runs the
-lane's bursts at the delay line's and the deskew's end codes (outside CI, see Results). `make plots`
+lane's bursts at the delay line's and the deskew's end codes and `make drift` the strobe path's drift at
+every corner (both outside CI, see Results and Drift). `make plots`
 redraws the two plots, the eye from the last `make lane`. The locked limits are
 `signoff/bogrel.limits.toml`, an exact copy that the project never edits. Its own rows and benches are in
 `signoff/bogrel.toml`.
@@ -231,41 +305,43 @@ installs Debian's ngspice, python3-venv, make, rsync, iverilog and yosys only wh
 stops if Yosys has no `read_slang`, and runs `make test`: the unit tests, the demux bench and `signoff run
 signoff/bogrel.toml`. The sign-off also plants two faults, each in a copy of the project. The circuit fault
 of `tests/cases/deskew_msb_on_c4.patch` (the deskew bank's largest capacitor switched by c4) must fail the
-deskew step row, and the logic fault of `tests/cases/loop_holds_last_code.patch` (every trim loop holds
-the code of its 4th reversal instead of the mean of its last two) must fail the logic bench's row. It passes with an empty HOME, prints `signoff/pending` at the end and
-then the wall and CPU time that it used, CPU time counted by the kernel for every process that it waited for.
-CI has 120 minutes and a machine may have only 2 cores, so the whole run must stay under 200 CPU minutes.
+project's row `deskew_step_fault_corner`, the deskew step at tt alone, so that it costs one corner's run.
+The logic fault of `tests/cases/loop_holds_last_code.patch` (every trim loop holds the code of its 4th
+reversal instead of the mean of its last two) must fail the logic bench's row. It passes with an empty HOME,
+prints `signoff/pending` at the end and then the wall and CPU time that it used, CPU time counted by the
+kernel for every process that it waited for. CI has 120 minutes and a machine may have only 2 cores, so the
+whole run must stay under 200 CPU minutes, and under 150 until the model and the flow are built, so that
+they fit. CPU time counted on this machine grows with the load beyond its cores, so every bench runs its
+simulations one at a time on the one core that signoff gives it.
 
-The run on 83418a9 took 32 minutes of wall time on 8 cores and 196 CPU minutes, with nothing beside it.
-The benches' own `cpu_min` figures add up to 195 CPU minutes: the lane 96, the delay bench 32, the offset
-bench 21, the deskew bench 21 and its planted fault 18, the logic bench 2.5 and its planted fault 2.3,
-and the demux bench 2.2. The three runs before the logic existed took 188, 201 and 184 CPU minutes
-(7a36e1c, dceab9b and 2cda474), and the same work varies by about 7 % from run to run, so the budget of 200
-CPU minutes is met with little margin and stays an open item. CPU time counted on this machine grows
-with the load beyond its cores, so every bench runs its simulations one at a time on the one core that
-signoff gives it.
+To fit, a fault reruns its row only at that row's corners, the strobe-only supply runs left the lane for
+`make drift`, the lane's read run is a lone BL16 burst and the PRBS7 burst 2 ns after it (the PRBS7 burst
+serves as the burst after idle), its bias start is 4 ns, its deskew curve comes from one stepped-code run,
+and the demux bench runs its pair of bursts, whose first is a lone burst. The ring count and the strobe
+path's supply runs add about 3 CPU minutes a corner to the delay bench.
 
 ## Benches
 
-The CPU minutes a corner are those that each bench printed (`cpu_min`) in the run on 83418a9, with eight
-benches side by side on 8 cores.
+The CPU minutes a corner are those that each bench printed (`cpu_min`) in the runs of `signoff sim` on
+c299cf7, with eight to ten other runs on the machine, so they read up to half again as high as in CI. The
+offset and deskew benches give the figures of the CI run on 83418a9.
 
 | bench | runs | CPU a corner |
 |---|---|---|
 | offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away, the residual by bisection of the input | 4.8 to 5.8 min |
-| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 and the supply sensitivity in runs of their own; the dqs_rx trim on the lane's seed and the duty-cycle error; the dqs_rx offset of 32 seeds against its trim range | 6.8 to 10.0 min |
-| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run | 4.8 to 5.4 min, and 4.2 to 4.9 for the planted fault |
+| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 in runs of their own; the dqs_rx trim on the lane's seed, its span and the duty-cycle error; the strobe path's supply sensitivity at codes 0, 128 and 255; the ring in the logic's order; the dqs_rx offset of 32 seeds against its trim range | 12.4 to 15.9 min |
+| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run | 4.8 to 5.4 min, and 4.2 to 4.9 for the planted fault (now one corner) |
 | sampler | one strongarm behind pre-amp-like sources with a deskew-like clock: the aperture delay by bisection of a ±20 mV step's time, the threshold by bisection of a held input, at no mismatch and for the lane's two samplers | under 1 min (run alone; `signoff run` skips it, because no row reads it) |
-| lane | block curves and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, one run of three BL16 bursts and a 256-bit PRBS7 burst with aggressors through the channel, and the strobe path alone at its supply and 10 mV below | 23.1 to 24.5 min |
+| lane | block curves, the ring at codes 0 and 255 and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, and one run of a BL16 burst and a 256-bit PRBS7 burst with aggressors through the channel | 25.9 to 27.6 min |
 | logic | the logic bench, once (no corners): 46 cocotb cases on Icarus, the reset test, Yosys synthesis | 2.5 min, and 2.3 for the planted fault |
 
 The demux bench (`make demux`, in CI but not in signoff) runs read bursts through both slices' samplers,
-rlatch, demux4 and div4: a lone BL16 burst and two BL16 bursts with 4 ns of idle between them, with the
-clear released in each static preamble and asserted after the last edge, at ff_m20c with 200 mV and at
-ss_105c with 25 mV at the samplers. Every sample is compared at its fixed word and place, and a ck1 rise
-outside a word fails the run. It took 2.2 CPU minutes in the run on 83418a9. Unit tests in `tests/` check the measurement
-code (crossings, the burst compare, eye, energy, curve figures, the loop rule, the sweeps) on signals with
-known answers.
+rlatch, demux4 and div4: two BL16 bursts with 4 ns of idle between them, the first of them a lone burst,
+with the clear released in each static preamble and asserted after the last edge, at ff_m20c with 200 mV
+and at ss_105c with 25 mV at the samplers. Every sample is compared at its fixed word and place, and a ck1
+rise outside a word fails the run. Unit tests in `tests/` check the measurement code (crossings, the burst
+compare, eye, energy, curve figures, the loop rule, the sweeps, the ring's periods, the bit centres) on
+signals with known answers.
 
 ## Open items
 
@@ -274,14 +350,22 @@ yet, each with its reason. CI prints it at the end of every run.
 
 At this release the model, cocotb around it, the OpenROAD flow, IBIS, the AMI model, the datasheet, the
 wire-load report and two of the four faults are not built, and the rows that need them are open. The
-training time row is the model's, so it stays open although the logic trains its stand-in lane well
-inside it. Of the
-lane's own figures, two are open, and so is the CI budget. The delay line's range at ff_m20c is 179.9 ps, short of 2 UI, so the
-first-cut training centres half a UI from a lone data edge where the line holds only one. At the delay
-line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Results), while every burst
-arrives whole at the trained codes of every corner. CI's CPU time, 196 minutes in its last run and 184
-to 201 in the three before, is at the budget of 200 (see CI). Until the model exists, the lane's codes come from the
-loops in the lane bench rather than from the logic on the model.
+training time row is the model's, so it stays open although the logic trains its stand-in lane well inside
+it. Of the lane's own figures these are open:
+
+- The delay line's range at ff_m20c is 179.9 ps, short of 2 UI, so training centres half a UI from a lone
+  data edge where the line holds only one.
+- At the line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Results), and for the
+  same cause, stages that do not settle within a half period, the ring reads the line's span 6.7 % long at
+  ss_105c against 3 %.
+- The strobe path moves 0.35 and 0.64 ps/mV at ss_105c and ss_m20c_rlo against 0.3, and biasdac8 could not
+  be made to follow the supply less without losing the range or the delay at code 0.
+- A burst's first bits are sampled 5.7 to 9.8 ps off their own eye centres, against 3 ps, from the data's
+  own first bit after the idle.
+- CI's CPU time against 150 minutes (see CI).
+
+Until the model exists, the lane's codes come from the loops in the lane bench rather than from the logic
+on the model.
 
 ## Layout of the repository
 
