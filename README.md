@@ -167,7 +167,8 @@ error. Training took 3819 cycles as before.
 ## Results
 
 The figures below come from runs of `signoff sim` on the tree of commit c299cf7 (2026-12-20, 22:23 to
-23:26), one bench at one corner, the lane and delay benches at every corner: schematic netlists with
+23:29; the delay bench at ss_m20c_rlo on that of 01095c1, whose ring windows are longer), one bench at one
+corner, the lane and delay benches at every corner: schematic netlists with
 estimated wire loads. Every figure is from transistors in ngspice. None is from the model, which is not
 built yet, and none from an extracted layout. The offset and deskew benches were not run again, because
 none of their cells changed since commit 7a36e1c, and their rows give the figures of the CI run on 7a36e1c.

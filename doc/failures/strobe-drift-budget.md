@@ -13,6 +13,6 @@ With the codes of the CI run on 7a36e1c held fixed, the budget line was missed o
 
 The supply term is the larger cause at the slow corners, where the path moves 0.48 ps/mV (ss_105c) and 0.89 ps/mV (ss_m20c_rlo) against 0.3. At tt the temperature term misses on its own side. The path is 11.7 ps faster at -20 °C than at 25 °C but only 8.3 ps slower at 105 °C, so the cold side moves 0.26 ps/°C against the budget's 0.17. The linear scaling over the whole step can hide a steeper stretch inside it, so the cold figure at tt is the one that sets the re-centre interval there.
 
-The fix named for the supply term is a biasdac8 bias current that follows VDD, held by the delay bench's supply sensitivity row (0.3 ps/mV at codes 0, 128 and 255). No temperature compensation exists yet. Neither is fixed here, and the drift run records the figures.
+The supply term is held by the delay bench's supply sensitivity row (0.3 ps/mV at codes 0, 128 and 255), which stands open: biasdac8's current already falls faster than the supply (see the note on its supply coefficient). No temperature compensation exists yet. Neither is fixed here, and the drift run records the figures, with the trained codes in the README's drift table.
 
 The figures are from `bogrel.drift.run_case` at each corner, with the trim, reference DAC, line and deskew codes of the CI run on 7a36e1c (36, 56/49, 185, 32 at tt; 34, 58/52, 200, 32 at ss_105c; 34, 52/44, 254, 33 at ss_m20c_rlo; 37, 54/45, 247, 34 at ff_m20c), on the cells of the working tree after commit 8626212.
