@@ -602,7 +602,7 @@ def first_bits(waves: dict, vdd: float, bursts: list, settled: Burst, timing: Sa
     crossing plus the sampler's aperture delay. The settled offset of a slice is the
     mean over the long burst's bits from the 16th on that have crossings on both
     sides. Returns the offsets of each burst's bits 0 and 1 less their slice's
-    settled offset (s), and the first bits' smallest distance to their own edges.
+    settled offset (s), and the first bits' smallest distance to their bits' nominal boundaries.
     """
     time = waves["time"]
     search = UI / 2

@@ -184,7 +184,7 @@ error rate.
 | samples before the first data bit in a burst's stream, 8 of them in the dropped first word (printed) | 13 | 12 | 12 | 13 |
 | first bit against its own eye centre, less the settled bits' offset (3 ps, the project's row) | -9.8 ps | -5.9 ps | -5.7 ps | -9.8 ps |
 | second bit, the same (3 ps, the project's row) | -0.6 ps | -4.9 ps | -5.9 ps | -0.3 ps |
-| first bits' smallest distance to their own edges (printed) | 56.6 ps | 55.1 ps | 58.0 ps | 61.2 ps |
+| first bits' smallest distance to their bits' nominal boundaries (printed) | 56.6 ps | 55.1 ps | 58.0 ps | 61.2 ps |
 | eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 172.9 mV | 119.2 mV | 153.5 mV | 206.9 mV |
 | eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.75 UI | 0.71 UI | 0.74 UI | 0.75 UI |
 | pad eye height, worse slice (printed) | 88.5 mV | 80.4 mV | 84.4 mV | 97.6 mV |
@@ -223,8 +223,8 @@ ring's span at ss_105c, the supply sensitivity at the slow corners, the range at
 
 The first bits are sampled by settled strobe cycles now, and what is left is the data's own first bit: a 1
 after the idle low rises late at the sampler, so its own centre moves later, while the strobe keeps the
-settled bits' instant. The first bits keep 55 to 61 ps to their own edges, more than the settled eye's half
-width.
+settled bits' instant. The first bits' instants lie 55 to 61 ps from the nearer nominal boundary of their
+bits.
 
 ![eye at the sampler inputs, tt, from the run on c299cf7](plots/eye_tt.png)
 

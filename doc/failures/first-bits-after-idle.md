@@ -2,13 +2,13 @@
 
 With 2 toggling preamble cycles a burst's first data bits were sampled by the first strobe cycle, whose pulse leaves the channel and the slow starved stages narrow, so bit 1 was sampled 15 to 21 ps early at the slow corners. With 6 cycles the edges that sample the first bits come from the fourth cycle on, which has settled. The lane bench measures each burst's first two bits against their own eye centres, the middle of the two threshold crossings that bound each bit at its slice's pre-amp output, less the settled bits' mean offset from theirs. Every burst opens 1 0 1 after the idle low, so that both bits have crossings on both sides.
 
-| corner | bit 0 | bit 1 | first bits' distance to their own edges |
+| corner | bit 0 | bit 1 | first bits' distance to their bits' nominal boundaries |
 |---|---|---|---|
 | tt | -9.8 ps | -0.6 ps | 56.6 ps |
 | ss_105c | -5.9 ps | -4.9 ps | 55.1 ps |
 | ss_m20c_rlo | -5.7 ps | -5.9 ps | 58.0 ps |
 | ff_m20c | -9.8 ps | -0.3 ps | 61.2 ps |
 
-The two bursts of each run agree within 0.5 ps, so the offset is deterministic. The strobe's instants for these bits lie on the settled grid now, and the offset comes from the data. After the idle the DQ line and the pre-amp rest at the low level, the first 1 rises from there and crosses the threshold later than a 1 inside the PRBS7 stream does, so its own centre moves later and the strobe, at the settled bits' instant, samples it early against that centre. The bit is also wider than a settled bit, and it keeps 55 to 61 ps to its own edges, against the settled eye's half width of 44 to 47 ps. The row holds the difference within 3 ps, and it stays open: no strobe-side cure moves the data's own edge, and a cure on the data side (a DQ idle level at the threshold, or a first bit held for a known value) is the DRAM's, not the receiver's.
+The two bursts of each run agree within 0.5 ps, so the offset is deterministic. The strobe's instants for these bits lie on the settled grid now, and the offset comes from the data. After the idle the DQ line and the pre-amp rest at the low level, the first 1 rises from there and crosses the threshold later than a 1 inside the PRBS7 stream does, so its own centre moves later and the strobe, at the settled bits' instant, samples it early against that centre. The first bits' instants lie 55 to 61 ps from the nearer nominal boundary of their bits. The row holds the difference within 3 ps, and it stays open: no strobe-side cure moves the data's own edge, and a cure on the data side (a DQ idle level at the threshold, or a first bit held for a known value) is the DRAM's, not the receiver's.
 
 The figures are from the lane bench's read run (`signoff sim` on the tree of commit c299cf7) at each corner.
