@@ -315,6 +315,14 @@ whole run must stay under 200 CPU minutes, and under 150 until the model and the
 they fit. CPU time counted on this machine grows with the load beyond its cores, so every bench runs its
 simulations one at a time on the one core that signoff gives it.
 
+The CI run on 60ab4c9 (2026-12-20, 23:30 to 00:15, nothing beside it) ended in SIGNOFF OPEN with both
+faults caught, and took 2680 s of wall time on 8 cores and 254.6 CPU minutes, over both budgets: the lane
+27.3 to 30.2 CPU minutes a corner, the delay bench 12.8 to 16.5, the offset bench 6.6 to 8.5, the deskew
+bench 7.8 to 8.8, the deskew fault 6.6, the logic bench 4.3 and its fault 4.1, and the demux bench 3.3.
+The offset and deskew benches, whose work did not change, took 1.6 and 1.9 times their CPU minutes of the
+run on 8626212, so this machine counted far more CPU time for the same work than then. The budget is an
+open item.
+
 To fit, a fault reruns its row only at that row's corners, the strobe-only supply runs left the lane for
 `make drift`, the lane's read run is a lone BL16 burst and the PRBS7 burst 2 ns after it (the PRBS7 burst
 serves as the burst after idle), its bias start is 4 ns, its deskew curve comes from one stepped-code run,
