@@ -15,4 +15,4 @@ At the slow corners the supply term causes most of the miss. The path moves 0.48
 
 The supply term is held by the delay bench's supply sensitivity row (0.3 ps/mV at codes 0, 128 and 255), which stands open: biasdac8's current already falls faster than the supply (see the note on its supply coefficient). Nothing compensates the temperature term yet. Neither is fixed here, and the drift run records the figures.
 
-The figures are from `make drift` on the working tree after commit 8626212, with the codes that its own training found (trim, reference DACs, line and deskew: 39, 56/49, 182, 34 at tt; 37, 58/52, 198, 32 at ss_105c; 37, 51/43, 254, 32 at ss_m20c_rlo; 41, 53/44, 249, 30 at ff_m20c). Runs of the same decks with the codes of the CI run on 7a36e1c held fixed gave sums within 0.2 ps of these.
+The figures are from `make drift` on the tree of commit c299cf7, with the codes that its own training found (trim, reference DACs, line and deskew: 39, 56/49, 182, 34 at tt; 37, 58/52, 198, 32 at ss_105c; 37, 51/43, 254, 32 at ss_m20c_rlo; 41, 53/44, 249, 30 at ff_m20c). Runs of the same decks with the codes of the CI run on 7a36e1c held fixed gave sums within 0.2 ps of these.
