@@ -36,6 +36,10 @@ LATCH_MATCH = 0.05
 WORD_ABOVE = 4
 WORD_BELOW = 6
 WORD_BELOW_ONES = 5
+FAR_ABOVE = 2
+FAR_BELOW = 3
+SETTLE_STEPS = 0.5
+CODE_AFTER = 100e-12
 
 
 @dataclass(frozen=True)
@@ -159,10 +163,18 @@ class Chain:
     code finds its operating point by gmin stepping. Later runs at that code
     start Newton from the stored solution nearest in level, which takes
     about 10 iterations against about 160.
+
+    With latch_low the output latches start from a 0 decision (q low, qb
+    high), the state that a clocked cycle leaves, and the first edge is read.
+    Without it the operating point leaves them balanced and a lead-in edge is
+    run first, as the lane's trip codes still do.
     """
 
-    def __init__(self, corner: spice.Corner, mismatch: Mismatch, folder: Path, levels=()):
+    def __init__(self, corner: spice.Corner, mismatch: Mismatch, folder: Path, levels=(),
+                 latch_low: bool = False):
         self.corner = corner
+        self.latch_low = latch_low
+        self.lead_in = 0 if latch_low else LEAD_IN
         self.mismatch = mismatch
         self.folder = Path(folder)
         self.levels = levels
@@ -179,19 +191,48 @@ class Chain:
 
     def deck(self, code: int, dq: float | None, edges: int, step: float = STEPS[0],
              start: dict | None = None) -> str:
+        bits = {f"b{k}": f"{self.corner.vdd * ((code >> k) & 1):.4g}" for k in range(8)}
+        return self.chain_deck(bits, dq, edges, step, start, "sampler chain offset, held state")
+
+    def sweep_deck(self, codes: list, step: float = STEPS[0]) -> str:
+        """One code a clock cycle, each changed CODE_AFTER past the previous sampling edge.
+
+        By then the far codes' decisions have regenerated, and the reference has
+        150 ps to settle before the next edge.
+        """
+        vdd = self.corner.vdd
+        bits = {}
+        for k in range(8):
+            points = [(0.0, vdd * ((codes[0] >> k) & 1))]
+            for n in range(1, len(codes)):
+                turn = FIRST_EDGE + (n - 1) * PERIOD + CODE_AFTER
+                before, after = ((codes[n - 1] >> k) & 1), ((codes[n] >> k) & 1)
+                if before != after:
+                    points += [(turn, vdd * before), (turn + CLOCK_EDGE, vdd * after)]
+            bits[f"b{k}"] = "pwl(" + " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points) \
+                + ")" if len(points) > 1 else f"{points[0][1]:.4g}"
+        deck = self.chain_deck(bits, None, len(codes), step, None,
+                               "sampler chain offset, one code a cycle")
+        lines = []
+        for n in range(len(codes)):
+            rise = FIRST_EDGE + n * PERIOD
+            lines.append(f".meas tran ref_edge{n} find v(ref) at={(rise - 2e-12) * 1e12:.3f}p")
+        return deck.replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n")
+
+    def chain_deck(self, bits: dict, dq: float | None, edges: int, step: float,
+                   start: dict | None, title: str) -> str:
         c, m = self.corner, self.mismatch
-        bits = [(code >> k) & 1 for k in range(8)]
         select = (1, 0) if dq is None else (0, 1)
         stop = FIRST_EDGE + (edges - 1) * PERIOD + READ_AFTER + 10e-12
-        lines = [spice.deck_prelude(c, "sampler chain offset, held state", levels=self.levels)
-                 + self.rlatch,
+        lines = [spice.deck_prelude(c, title, levels=self.levels) + self.rlatch,
                  "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", ""]
 
         lines.append("* held controls")
-        controls = {f"b{k}": bit for k, bit in enumerate(bits)}
-        controls.update(sel_fix=select[0], sel_dq=select[1], sel_avg=0, en=1)
-        for name, bit in controls.items():
-            lines.append(f"V{name} {name}_src 0 {c.vdd * bit:.4g}")
+        controls = dict(bits)
+        controls.update({name: f"{c.vdd * bit:.4g}" for name, bit in
+                         dict(sel_fix=select[0], sel_dq=select[1], sel_avg=0, en=1).items()})
+        for name, level in controls.items():
+            lines.append(f"V{name} {name}_src 0 {level}")
             lines.append(f"R{name} {name}_src {name} {SOURCE_OHMS:g}")
         lines.append("")
 
@@ -229,6 +270,10 @@ class Chain:
         lines.append(f".meas tran vfix_level find v(vfix) at={FIRST_EDGE * 1e12 / 2:.3f}p")
         lines.append(f".meas tran ref_level find v(ref) at={FIRST_EDGE * 1e12 / 2:.3f}p")
         lines.append(f".meas tran inp_level find v(in) at={FIRST_EDGE * 1e12 / 2:.3f}p")
+        if self.latch_low:
+            # the output latches start from a 0 decision, the state that every
+            # clocked cycle leaves, so the first edge already gives a held decision
+            lines.append(f".ic v(q)=0 v(qb)={c.vdd:.4g} v(qr)=0")
         # a cold start goes straight to gmin stepping, because plain Newton from
         # zero never converged on this chain and only cost 100 iterations first
         lines.append(nodeset(start) if start else ".option noopiter")
@@ -236,25 +281,39 @@ class Chain:
         return "\n".join(lines) + "\n"
 
     def held(self, code: int, dq: float | None = None, count: int = 1,
-             lead_in: int = LEAD_IN) -> Held:
+             lead_in: int | None = None) -> Held:
         """count decisions with the code and the input held, after the lead-in.
 
-        The first edge after the operating point is a lead-in and is not read,
-        because the sampler's nodes start from the DC solution instead of the
-        previous cycle, which moves its trip by several mV.
+        With the output latches left balanced by the operating point, the
+        first edge is a lead-in and is not read, because the sampler's nodes
+        start from the DC solution instead of the previous cycle, which moves
+        its trip by several mV. A chain that starts its latches low reads the
+        first edge. A longer run already made at the same code and level
+        serves a shorter one.
         """
+        lead_in = self.lead_in if lead_in is None else lead_in
         key = (code, None if dq is None else round(dq, 7), count, lead_in)
+        longer = [other for other in self.cache if other[:2] == key[:2]
+                  and other[3] == lead_in and other[2] > count]
+        if key not in self.cache and longer:
+            found = self.cache[longer[0]]
+            self.cache[key] = Held(found.samples[:count], found.vfix, found.reference,
+                                   found.input, found.first)
         if key not in self.cache:
             if not 0 <= code < CODES:
                 raise ValueError(f"code {code} is outside the reference DAC")
             edges = lead_in + count
             measures = [f"q{n}" for n in range(edges)] + ["vfix_level", "ref_level", "inp_level"]
             start = self.nearest(code, dq)
-            values, points = self.simulate(code, dq, edges, measures, start)
+
+            def deck(step, start):
+                return self.deck(code, dq, edges, step, start)
+
+            values, points = self.simulate(deck, measures, start)
             if start is not None and not same_latch(points, start):
                 # a warm start that leaves the latch state it started from is run
                 # again from scratch
-                values, points = self.simulate(code, dq, edges, measures, None)
+                values, points = self.simulate(deck, measures, None)
             self.points[key[:2]] = points
             self.cache[key] = read_held(values, edges, self.corner.vdd, lead_in)
             if dq is None and self.cache[key].first is not None:
@@ -280,15 +339,13 @@ class Chain:
 
         return self.points[min(keys, key=distance)]
 
-    def simulate(self, code: int, dq: float | None, edges: int, measures: list,
-                 start: dict | None) -> tuple:
+    def simulate(self, deck, measures: list, start: dict | None) -> tuple:
         name = f"run{self.runs:03d}"
         self.runs += 1
         folder = self.folder / name
         while True:
             try:
-                values = spice.run(self.deck(code, dq, edges, STEPS[self.step], start), folder,
-                                   "chain", measures)
+                values = spice.run(deck(STEPS[self.step], start), folder, "chain", measures)
                 break
             except spice.SpiceError as error:
                 # at ff_m20c most runs stop at the first clock edge on a too small
@@ -320,6 +377,36 @@ class Chain:
         if edges < SAMPLES and not settled(samples):
             samples = self.held(code, None, SAMPLES, lead_in=0).samples
         return samples
+
+    def sweep(self, codes: list) -> list:
+        """The decision on vfix at each code of one run that steps the code every clock cycle.
+
+        The run starts from low latches like a held run. Every step of the
+        reference just before a sampling edge must match its step in codes
+        within SETTLE_STEPS of a DAC step, so that a decision at least two
+        codes from the trip keeps the sign of the held decision at its code.
+        """
+        if not self.latch_low:
+            raise ValueError("a sweep needs a chain that starts its latches low")
+        if not codes or not all(0 <= code < CODES for code in codes):
+            raise ValueError(f"codes {codes} are empty or outside the reference DAC")
+        edges = len(codes)
+        measures = [f"q{n}" for n in range(edges)] + ["vfix_level", "ref_level", "inp_level"]
+        measures += [f"ref_edge{n}" for n in range(edges)]
+
+        def deck(step, start):
+            return self.sweep_deck(codes, step)
+
+        values, _ = self.simulate(deck, measures, None)
+        held = read_held(values, edges, self.corner.vdd, 0)
+        step = held.vfix / CODE_FIX
+        for n in range(1, edges):
+            moved = values[f"ref_edge{n}"] - values[f"ref_edge{n - 1}"]
+            error = moved - (codes[n] - codes[n - 1]) * step
+            if not abs(error) <= SETTLE_STEPS * step:
+                raise spice.SpiceError(f"the reference at code {codes[n]} is {error * 1e3:.3f} mV "
+                                       "off its step at the sampling edge")
+        return held.samples
 
 
 def bisect(rises, low, high, resolution, floor=-np.inf, ceiling=np.inf, widen: int = 8):
@@ -401,6 +488,16 @@ def word_edges(code: int, trip: int, firsts: dict) -> int:
     return WORD_BELOW
 
 
+def far_codes(start: int, trip: int) -> list:
+    """The loop's codes from its start towards the trip code, while at least FAR_ABOVE
+    above it or FAR_BELOW below it."""
+    if start >= trip + FAR_ABOVE:
+        return list(range(start, trip + FAR_ABOVE - 1, -1))
+    if start <= trip - FAR_BELOW:
+        return list(range(start, trip - FAR_BELOW + 1))
+    return []
+
+
 def trim_loop(word, start: int, wait: int = WAIT_REFDAC) -> LoopResult:
     """The logic's offset loop on the sampler's words, from a given code.
 
@@ -440,13 +537,26 @@ def measure(corner: spice.Corner, mismatch: Mismatch, folder: Path, seed: int = 
 
     The residual is |trip level - vfix| with the trimmed code held, and the
     figure before trim is |trip level - DAC(64)| with code 64 held. vfix and
-    DAC(64) are read from the chain's own runs.
+    DAC(64) are read from the chain's own runs. The loop's words at codes far
+    from the trip come from one sweep, and every other word from its own run.
     """
-    chain = chain or Chain(corner, mismatch, folder, levels)
+    chain = chain or Chain(corner, mismatch, folder, levels, latch_low=True)
     trip = trip_code(chain.decide, guess_code(mismatch), TRIP_HALF)
     start = int(np.clip(trip + start_side * START_DISTANCE, 0, CODES - 1))
 
+    # the loop's codes far from the trip are decided in one run, and each
+    # decision stands for its whole word, because the previous decision moves
+    # the trip by well under the two codes between them
+    far = far_codes(start, trip)
+    swept = dict(zip(far, chain.sweep(far))) if far else {}
+    for code, bit in swept.items():
+        if bit != int(code < trip):
+            raise spice.SpiceError(f"seed {seed}: code {code} decided {bit} on the far side "
+                                   f"of trip code {trip}")
+
     def word(code):
+        if code in swept:
+            return [swept[code]] * SAMPLES
         return chain.word(code, word_edges(code, trip, chain.firsts))
 
     loop = trim_loop(word, start)

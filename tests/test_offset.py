@@ -34,6 +34,10 @@ class Comparator:
     def word(self, code, edges=offset.SAMPLES):
         return self.held(code, None, edges, 0).samples
 
+    def sweep(self, codes):
+        self.swept = list(codes)
+        return [self.decide(code) for code in codes]
+
 
 def run_measure(volts, side=1):
     return offset.measure(None, offset.Mismatch(), None, 0, side, chain=Comparator(volts))
@@ -365,3 +369,109 @@ def test_held_passes_other_ngspice_failures_on(tmp_path, monkeypatch):
     chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path)
     with pytest.raises(SpiceError):
         chain.held(64)
+
+
+# far codes in one run
+@pytest.mark.parametrize("start, trip, codes", [
+    (69, 61, [69, 68, 67, 66, 65, 64, 63]), (53, 61, [53, 54, 55, 56, 57, 58]),
+    (62, 61, []), (59, 61, []), (58, 61, [58]), (63, 61, [63]), (255, 250, [255, 254, 253, 252])])
+def test_far_codes_stop_short_of_the_trip(start, trip, codes):
+    assert offset.far_codes(start, trip) == codes
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_loop_runs_its_far_codes_in_one_sweep(side):
+    chain = Comparator(7.3e-3)
+    result = offset.measure(None, offset.Mismatch(), None, 0, side, chain=chain)
+    assert result.loop.code == result.trip == 61
+    assert chain.swept == offset.far_codes(result.start, result.trip)
+    assert len(chain.swept) == (7 if side > 0 else 6)
+
+
+def test_a_far_code_on_the_wrong_side_of_the_trip_raises():
+    chain = Comparator(7.3e-3)
+    chain.sweep = lambda codes: [0] * (len(codes) - 1) + [1]
+    with pytest.raises(SpiceError):
+        offset.measure(None, offset.Mismatch(), None, 0, 1, chain=chain)
+
+
+def sweep_values(edges_mv, vdd=0.7):
+    found = {f"q{n}": 0.0 for n in range(len(edges_mv))}
+    found.update({f"ref_edge{n}": level * 1e-3 for n, level in enumerate(edges_mv)})
+    found.update(vfix_level=0.125, ref_level=0.134, inp_level=0.125)
+    return found
+
+
+def swept_chain(tmp_path, monkeypatch, edges_mv):
+    decks = []
+
+    def run(deck, folder, name, measures=()):
+        decks.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "chain.log").write_text(TABLE.format(q=0.0))
+        return sweep_values(edges_mv)
+
+    monkeypatch.setattr(offset.spice, "run", run)
+    chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path, latch_low=True)
+    return chain, decks
+
+
+def test_sweep_steps_the_code_between_decisions(tmp_path, monkeypatch):
+    step = 0.125 / 64 * 1e3
+    chain, decks = swept_chain(tmp_path, monkeypatch, [134.0, 134.0 - step, 134.0 - 2 * step])
+    assert chain.sweep([69, 68, 67]) == [0, 0, 0]
+    deck = decks[0]
+    assert ".ic v(q)=0 v(qb)=0.7 v(qr)=0" in deck
+    # 69 -> 68 turns b0 off and b2 on, 68 -> 67 turns b0, b1 on and b2 off
+    assert "Vb0 b0_src 0 pwl(0.000p 0.7 130.000p 0.7 145.000p 0 380.000p 0 395.000p 0.7)" in deck
+    assert "Vb6 b6_src 0 0.7" in deck and "Vb7 b7_src 0 0\n" in deck
+    assert deck.count(".meas tran q") == 3 and ".meas tran ref_edge2" in deck
+
+
+@pytest.mark.parametrize("error", [0.6, -0.6])
+def test_sweep_refuses_a_reference_off_its_step(tmp_path, monkeypatch, error):
+    step = 0.125 / 64 * 1e3
+    chain, _ = swept_chain(tmp_path, monkeypatch,
+                           [134.0, 134.0 - step + error * step, 134.0 - 2 * step])
+    with pytest.raises(SpiceError):
+        chain.sweep([69, 68, 67])
+
+
+def test_sweep_asks_for_every_reference_level(tmp_path, monkeypatch):
+    asked = []
+
+    def run(deck, folder, name, measures=()):
+        asked.extend(measures)
+        raise SpiceError("chain: no value for ref_edge2, see chain.log")
+
+    monkeypatch.setattr(offset.spice, "run", run)
+    chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path, latch_low=True)
+    with pytest.raises(SpiceError):
+        chain.sweep([69, 68, 67])
+    assert {"ref_edge0", "ref_edge1", "ref_edge2", "q2"} <= set(asked)
+
+
+def test_sweep_needs_low_latches(tmp_path):
+    chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path)
+    with pytest.raises(ValueError):
+        chain.sweep([69, 68])
+
+
+def test_low_latches_read_the_first_edge(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(offset.spice, "run", logged_run(decks))
+    chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path, latch_low=True)
+    chain.decide(64)
+    assert ".ic v(q)=0" in decks[0] and ".meas tran q1 " not in decks[0]
+    old = offset.Chain(fake_corner(tmp_path / "old"), offset.Mismatch(), tmp_path / "old")
+    old.decide(64)
+    assert ".ic" not in decks[1] and ".meas tran q1 " in decks[1]
+
+
+def test_a_longer_run_serves_a_shorter_one(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(offset.spice, "run", logged_run(decks))
+    chain = offset.Chain(fake_corner(tmp_path), offset.Mismatch(), tmp_path, latch_low=True)
+    assert chain.held(64, None, 2).samples == [0, 1]
+    assert chain.decide(64) == 0
+    assert len(decks) == 1
