@@ -17,10 +17,18 @@ SETTLE_TOLERANCE = 0.5e-12
 STEP = 1e-12
 STOP = FIRST_RISE + (PERIODS + 0.75) * PERIOD
 
-# The sweep holds each code for HOLD periods and reads the last two. The code
-# changes while one strobe edge is inside the banks, so that period is not read.
-HOLD = 3
-SKIPPED = 1
+# The sweep holds each code for HOLD periods and reads the last one. The code
+# changes half a period into its hold, while clk's first edge is still inside the
+# banks, so that edge is never read. clkb's first edge leaves just after the
+# change, and it must agree with the second. That check also covers clk's read
+# edge, which crosses banks switched by the same bits half a period after the change.
+# A change of c3 or a higher bit moves clkb's first edge by up to 6 ps at the slow
+# corners, so such a code, a code more than one step from the one before (56 to 63
+# in the lane's stride failed the check at ss_105c) and the first code after the
+# operating point are held LONG_HOLD periods, and their last two must agree instead.
+HOLD = 2
+LONG_HOLD = 3
+LARGE_BIT = 3
 CODE_EDGE = 10e-12
 
 LOADS = """
@@ -142,12 +150,10 @@ def code_delay(corner: Corner, code: int, folder: Path) -> tuple[float, float]:
 
 
 def sweep_deck(corner: Corner, codes=range(CODES)) -> str:
-    """One transient through all codes, each held for HOLD strobe periods."""
+    """One transient through all codes, each held for its own number of strobe periods."""
     vdd = corner.vdd
     codes = list(codes)
-    for code in codes:
-        code_bits(code)
-    stop = sweep_stop(len(codes))
+    periods = int(holds(codes).sum())
     text = deck_prelude(corner, "deskew delay against code, one sweep")
     text += f"""
 {OPTIONS}
@@ -155,14 +161,14 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * strobe from the delay line
-{strobe_source(vdd, len(codes) * HOLD)}
+{strobe_source(vdd, periods)}
 * code bits, through resistors
 {code_steps(codes, vdd)}
 
 Xdut in c0 c1 c2 c3 c4 c5 clk clkb vdd vss deskew
 {LOADS.format(vdd=vdd / 2)}
 .control
-tran 0.5p {stop:.12g} 0 {STEP:.3g}
+tran 0.5p {sweep_stop(codes):.12g} 0 {STEP:.3g}
 wrdata sweep.txt v(in) v(clk) v(clkb)
 quit
 .endc
@@ -171,13 +177,35 @@ quit
     return text
 
 
-def sweep_stop(count: int) -> float:
+def holds(codes) -> np.ndarray:
+    """Strobe periods that each code of a sweep is held for."""
+    codes = list(codes)
+    if not codes:
+        raise SpiceError("a sweep needs at least one code")
+    for code in codes:
+        code_bits(code)
+    periods = [LONG_HOLD]
+    for previous, code in zip(codes, codes[1:]):
+        large = (previous ^ code) >> LARGE_BIT or abs(code - previous) != 1
+        periods.append(LONG_HOLD if large else HOLD)
+    return np.array(periods)
+
+
+def hold_starts(codes) -> np.ndarray:
+    """Index of the first strobe period of each code's hold."""
+    periods = holds(codes)
+    return np.concatenate([[0], np.cumsum(periods)[:-1]])
+
+
+def sweep_stop(codes) -> float:
     """End of a sweep, a period and a quarter after the last hold's last falling strobe edge."""
-    return FIRST_RISE + (count * HOLD + 0.75) * PERIOD
+    return FIRST_RISE + (holds(codes).sum() + 0.75) * PERIOD
 
 
 def code_steps(codes, vdd: float) -> str:
     """Code bits as PWL sources that change half a period into each code's hold."""
+    codes = list(codes)
+    starts = hold_starts(codes)
     lines = []
     for bit in range(6):
         values = [code_bits(code)[bit] * vdd for code in codes]
@@ -185,7 +213,7 @@ def code_steps(codes, vdd: float) -> str:
         for k in range(1, len(codes)):
             if values[k] == values[k - 1]:
                 continue
-            change = hold_start(k)
+            change = code_change(starts[k])
             points += [f"{change - CODE_EDGE / 2:.12g} {values[k - 1]:g}",
                        f"{change + CODE_EDGE / 2:.12g} {values[k]:g}"]
         wave = f"pwl({' '.join(points)})" if len(points) > 1 else f"dc {values[0]:g}"
@@ -194,40 +222,60 @@ def code_steps(codes, vdd: float) -> str:
     return "\n".join(lines)
 
 
-def hold_start(index: int) -> float:
-    """Time at which the code of the given place in the sweep is applied."""
-    return FIRST_RISE + (index * HOLD + 0.5) * PERIOD if index else 0.0
+def code_change(period: int) -> float:
+    """Time at which a code whose hold begins with the given strobe period is applied."""
+    return FIRST_RISE + (period + 0.5) * PERIOD if period else 0.0
 
 
-def sweep_delays(time, reference, output, level: float, reference_rising: bool,
-                 output_rising: bool, count: int) -> np.ndarray:
-    """Delay of each code's settled edges in a sweep, one row a code, in seconds.
+def sweep_flights(time, reference, output, level: float, reference_rising: bool,
+                  output_rising: bool, periods: int) -> np.ndarray:
+    """Delay from each of a sweep's reference edges to the output edge that follows it, in seconds.
 
-    Every reference edge of the sweep must be followed by exactly one output edge
-    within a period. The first SKIPPED periods of each hold are the code's settling
-    time and are not read.
+    Every reference edge must be followed by exactly one output edge within a period.
     """
     ref = crossings(time, reference, level, edge_kind(reference_rising))
     out = crossings(time, output, level, edge_kind(output_rising))
     first = FIRST_RISE + (0 if reference_rising else PERIOD / 2)
     index = np.floor((ref - first) / PERIOD + 0.25).astype(int)
     # the strobe runs on past the last hold
-    ref = ref[index < count * HOLD]
-    index = index[index < count * HOLD]
-    if ref.size != count * HOLD or np.any(index != np.arange(count * HOLD)):
-        raise SpiceError(f"sweep: {ref.size} reference edges where {count * HOLD} were expected")
+    ref = ref[index < periods]
+    index = index[index < periods]
+    if ref.size != periods or np.any(index != np.arange(periods)):
+        raise SpiceError(f"sweep: {ref.size} reference edges where {periods} were expected")
     delays = np.empty(ref.size)
     for k, start in enumerate(ref):
         after = out[(out > start) & (out <= start + PERIOD)]
         if after.size != 1:
             raise SpiceError(f"sweep: {after.size} output edges in the period after {start:.4g} s")
         delays[k] = after[0] - start
-    rows = delays.reshape(count, HOLD)[:, SKIPPED:]
-    unsettled = np.ptp(rows, axis=1) > SETTLE_TOLERANCE
-    if np.any(unsettled):
-        code = int(np.flatnonzero(unsettled)[0])
-        raise SpiceError(f"sweep: place {code} not settled, delays {rows[code] * 1e12} ps")
-    return rows
+    return delays
+
+
+def sweep_delays(time, reference, output, level: float, reference_rising: bool,
+                 output_rising: bool, codes) -> np.ndarray:
+    """Settled delay of each code in a sweep, in seconds.
+
+    A long hold gives the mean of its last two periods, which must agree. A short
+    hold gives its last period. On the falling reference edge, whose first flight
+    in a hold starts just after the code change, that first flight must agree with
+    the second.
+    """
+    periods = holds(codes)
+    starts = hold_starts(codes)
+    delays = sweep_flights(time, reference, output, level, reference_rising, output_rising,
+                           int(periods.sum()))
+    settled = np.empty(periods.size)
+    for place, (start, length) in enumerate(zip(starts, periods)):
+        flights = delays[start:start + length]
+        if length == LONG_HOLD:
+            compared = flights[-2:]
+            settled[place] = np.mean(compared)
+        else:
+            compared = flights if not reference_rising else flights[-1:]
+            settled[place] = flights[-1]
+        if np.ptp(compared) > SETTLE_TOLERANCE:
+            raise SpiceError(f"sweep: place {place} not settled, delays {compared * 1e12} ps")
+    return settled
 
 
 def delay_curve(corner: Corner, folder: Path | None = None, codes=range(CODES)) -> dict:
@@ -239,14 +287,13 @@ def delay_curve(corner: Corner, folder: Path | None = None, codes=range(CODES)) 
     run(sweep_deck(corner, codes), folder, "sweep")
     data = read_wrdata(path, 3)
     time, start, clk, clkb = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
-    stop = sweep_stop(len(codes))
+    stop = sweep_stop(codes)
     if time[-1] < 0.999 * stop:
         raise SpiceError(f"{path}: run stopped at {time[-1]:.4g} s")
     level = corner.vdd / 2
-    rise = sweep_delays(time, start, clk, level, True, True, len(codes))
-    fall = sweep_delays(time, start, clkb, level, False, True, len(codes))
-    return {"codes": np.array(codes), "clk_ps": rise.mean(axis=1) * 1e12,
-            "clkb_ps": fall.mean(axis=1) * 1e12}
+    rise = sweep_delays(time, start, clk, level, True, True, codes)
+    fall = sweep_delays(time, start, clkb, level, False, True, codes)
+    return {"codes": np.array(codes), "clk_ps": rise * 1e12, "clkb_ps": fall * 1e12}
 
 
 def backward_step(delays) -> float:

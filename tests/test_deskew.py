@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bogrel import deskew, measure
-from bogrel.deskew import FIRST_RISE, HOLD, PERIOD, PERIODS, SKIPPED, STOP
+from bogrel.deskew import FIRST_RISE, HOLD, LONG_HOLD, PERIOD, PERIODS, STOP
 from bogrel.spice import SpiceError
 
 VDD = 0.7
@@ -190,10 +190,10 @@ def square(time, rises, falls, edge=12e-12):
 
 
 def sweep_waves(clk_delays, clkb_delays):
-    """Reference, clk and clkb of a sweep whose places have the given delays, one per period."""
-    count = len(clk_delays) // HOLD
-    time = np.arange(0, deskew.sweep_stop(count), STEP)
-    rises = FIRST_RISE + PERIOD * np.arange(count * HOLD + 1)
+    """Reference, clk and clkb of a sweep whose strobe periods have the given delays, one per period."""
+    periods = len(clk_delays)
+    time = np.arange(0, FIRST_RISE + (periods + 0.75) * PERIOD, STEP)
+    rises = FIRST_RISE + PERIOD * np.arange(periods + 1)
     falls = rises + PERIOD / 2
     reference = square(time, rises, falls)
     clk_rises = rises[:-1] + np.asarray(clk_delays)
@@ -203,47 +203,92 @@ def sweep_waves(clk_delays, clkb_delays):
     return time, reference, clk, clkb
 
 
+def per_period(codes, values):
+    """One delay a strobe period, each code's value repeated over its hold."""
+    return np.repeat(np.asarray(values, dtype=float), deskew.holds(codes))
+
+
+def test_holds_follow_the_bits_that_change():
+    # 7 to 8 switches c3, 8 to 9 only c0, 56 to 63 is seven steps at once
+    assert list(deskew.holds([7, 8, 9])) == [LONG_HOLD, LONG_HOLD, HOLD]
+    assert list(deskew.holds([36, 37])) == [LONG_HOLD, HOLD]
+    assert list(deskew.holds([37, 36])) == [LONG_HOLD, HOLD]
+    assert list(deskew.holds([31, 32, 0])) == [LONG_HOLD, LONG_HOLD, LONG_HOLD]
+    assert list(deskew.holds([56, 63])) == [LONG_HOLD, LONG_HOLD]
+    assert list(deskew.holds([3, 4, 6])) == [LONG_HOLD, HOLD, LONG_HOLD]
+    assert list(deskew.hold_starts([7, 8, 9])) == [0, LONG_HOLD, 2 * LONG_HOLD]
+    assert deskew.holds(range(64)).sum() == 8 * LONG_HOLD + 56 * HOLD
+    with pytest.raises(SpiceError):
+        deskew.holds([3, 64])
+    with pytest.raises(SpiceError):
+        deskew.holds([])
+
+
 def test_sweep_delays_known_answer():
-    clk = np.repeat([40e-12, 47e-12, 61e-12], HOLD)
-    clkb = np.repeat([41e-12, 46e-12, 63.5e-12], HOLD)
-    # the first periods of each hold settle and are not read
-    for late in range(SKIPPED):
-        clk[late::HOLD] += 9e-12
-        clkb[late::HOLD] -= 9e-12
+    codes = [7, 8, 9]
+    clk = per_period(codes, [40e-12, 47e-12, 61e-12])
+    clkb = per_period(codes, [41e-12, 46e-12, 63.5e-12])
+    starts = deskew.hold_starts(codes)
+    # clk's first period in a hold is never read, nor clkb's in a long hold
+    clk[starts] += 9e-12
+    clkb[starts[:2]] -= 9e-12
+    # clkb's first period in a short hold is only compared with its second
+    clkb[starts[2]] += 0.3e-12
+    # a long hold reads the mean of its last two periods
+    clk[starts[1] + 1] += 0.2e-12
+    clk[starts[1] + 2] -= 0.2e-12
     time, reference, out, outb = sweep_waves(clk, clkb)
-    rise = deskew.sweep_delays(time, reference, out, VDD / 2, True, True, 3)
-    fall = deskew.sweep_delays(time, reference, outb, VDD / 2, False, True, 3)
-    assert rise.shape == (3, HOLD - SKIPPED)
-    assert rise.mean(axis=1) == pytest.approx([40e-12, 47e-12, 61e-12], abs=0.05e-12)
-    assert fall.mean(axis=1) == pytest.approx([41e-12, 46e-12, 63.5e-12], abs=0.05e-12)
+    rise = deskew.sweep_delays(time, reference, out, VDD / 2, True, True, codes)
+    fall = deskew.sweep_delays(time, reference, outb, VDD / 2, False, True, codes)
+    assert rise == pytest.approx([40e-12, 47e-12, 61e-12], abs=0.05e-12)
+    assert fall == pytest.approx([41e-12, 46e-12, 63.5e-12], abs=0.05e-12)
 
 
 def test_sweep_delays_fail_when_a_hold_has_not_settled():
-    clk = np.repeat([40e-12, 47e-12], HOLD)
-    clk[-1] += 1e-12
-    time, reference, out, _ = sweep_waves(clk, clk)
+    codes = [7, 8, 9]
+    starts = deskew.hold_starts(codes)
+    flat = per_period(codes, [40e-12, 47e-12, 52e-12])
+
+    # long hold: its last two periods differ
+    late = flat.copy()
+    late[starts[1] + 2] += 1e-12
+    time, reference, out, outb = sweep_waves(late, late)
     with pytest.raises(SpiceError):
-        deskew.sweep_delays(time, reference, out, VDD / 2, True, True, 2)
+        deskew.sweep_delays(time, reference, out, VDD / 2, True, True, codes)
+    with pytest.raises(SpiceError):
+        deskew.sweep_delays(time, reference, outb, VDD / 2, False, True, codes)
+
+    # short hold: clkb's first flight after the change differs from its second
+    early = flat.copy()
+    early[starts[2]] -= 0.8e-12
+    time, reference, out, outb = sweep_waves(early, early)
+    with pytest.raises(SpiceError):
+        deskew.sweep_delays(time, reference, outb, VDD / 2, False, True, codes)
+    # clk's first edge in a hold left before the change, so it is not compared
+    rise = deskew.sweep_delays(time, reference, out, VDD / 2, True, True, codes)
+    assert rise == pytest.approx([40e-12, 47e-12, 52e-12], abs=0.05e-12)
 
 
-def test_sweep_reads_at_least_two_periods_a_code():
-    # with one read period the settling check would compare a delay with itself
-    assert HOLD - SKIPPED >= 2
-    assert SKIPPED >= 1
+def test_sweep_checks_every_code_on_two_periods():
+    # a long hold reads two periods after the one the change falls in
+    assert LONG_HOLD >= 3
+    assert HOLD >= 2
+    assert deskew.LARGE_BIT == 3
 
 
 def test_sweep_delays_fail_on_missing_or_extra_edges():
-    clk = np.repeat([40e-12, 47e-12], HOLD)
+    codes = [36, 37]
+    clk = per_period(codes, [40e-12, 47e-12])
     time, reference, out, _ = sweep_waves(clk, clk)
     with pytest.raises(SpiceError):
-        deskew.sweep_delays(time, reference, out, VDD / 2, True, True, 3)
+        deskew.sweep_delays(time, reference, out, VDD / 2, True, True, [36, 37, 38])
     glitch = out.copy()
     inside = (time > FIRST_RISE + 1.6 * PERIOD) & (time < FIRST_RISE + 1.62 * PERIOD)
     glitch[inside] = VDD - glitch[inside]
     with pytest.raises(SpiceError):
-        deskew.sweep_delays(time, reference, glitch, VDD / 2, True, True, 2)
+        deskew.sweep_delays(time, reference, glitch, VDD / 2, True, True, codes)
     with pytest.raises(SpiceError):
-        deskew.sweep_delays(time, reference, np.zeros_like(time), VDD / 2, True, True, 2)
+        deskew.sweep_delays(time, reference, np.zeros_like(time), VDD / 2, True, True, codes)
 
 
 def test_sweep_deck_steps_every_code_in_one_run(tt_corner):
@@ -251,16 +296,25 @@ def test_sweep_deck_steps_every_code_in_one_run(tt_corner):
     text = deskew.sweep_deck(corner)
     assert text.count("\ntran ") == 1
     assert text.count("\nwrdata ") == 1
+    stop = float(text.split("\ntran 0.5p ")[1].split()[0])
+    assert stop == pytest.approx(FIRST_RISE + (8 * LONG_HOLD + 56 * HOLD + 0.75) * PERIOD)
+    assert stop == pytest.approx(deskew.sweep_stop(range(64)))
     steps = deskew.code_steps([36, 37], VDD)
     # 100100 to 100101: only c0 moves, half a period into the second hold
-    change = deskew.hold_start(1)
-    assert change == pytest.approx(FIRST_RISE + (HOLD + 0.5) * PERIOD)
+    change = deskew.code_change(deskew.hold_starts([36, 37])[1])
+    assert change == pytest.approx(FIRST_RISE + (LONG_HOLD + 0.5) * PERIOD)
     lines = {line.split()[0]: line for line in steps.splitlines()}
     values = [float(word) for word in lines["Vc0"].split("pwl(")[1].rstrip(")").split()]
     assert values == pytest.approx([0, 0, change - deskew.CODE_EDGE / 2, 0,
                                     change + deskew.CODE_EDGE / 2, VDD])
     assert lines["Vc5"].endswith(f"dc {VDD}")
     assert lines["Vc1"].endswith("dc 0")
+    # 7, 8, 9: the third code starts after two long holds
+    steps = deskew.code_steps([7, 8, 9], VDD)
+    lines = {line.split()[0]: line for line in steps.splitlines()}
+    values = [float(word) for word in lines["Vc0"].split("pwl(")[1].rstrip(")").split()]
+    third = FIRST_RISE + (2 * LONG_HOLD + 0.5) * PERIOD
+    assert values[-2:] == pytest.approx([third + deskew.CODE_EDGE / 2, VDD])
     with pytest.raises(SpiceError):
         deskew.code_steps([3, 64], VDD)
 
