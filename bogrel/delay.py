@@ -31,6 +31,9 @@ SWEEP_MAX_STEPS = (4e-12, 2e-12)
 SHORT_STEP_CORNERS = set()
 ENDS_PERIODS = 8
 SWEEP_CHUNKS = 2
+# a 0.1 nA abstol saves about a tenth of the Newton iterations and moves no code's delay by
+# more than 0.03 ps; klu left a stepped run's operating point without a solution at ss_m20c_rlo
+SWEEP_OPTIONS = ".options abstol=1e-10\n"
 
 # pad strobe
 DRIVER = 40.0
@@ -231,7 +234,7 @@ Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vline vss biasdac8
 Xsdl in out vbp vbn vline vss sdl
 """
     text += stepped_bit_sources("b", codes, list(starts[1:]), 8, vdd)
-    text += lane_load("out") + bias_nodeset(corner)
+    text += lane_load("out") + bias_nodeset(corner) + SWEEP_OPTIONS
     text += (f".control\ntran {STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {max_step * 1e12:g}p\n"
              "wrdata sweep.dat v(in) v(out)\nquit\n.endc\n.end\n")
     return text

@@ -21,6 +21,8 @@ SEEDS = 32
 FIRST_SEED = 1
 SWEEP_SPAN = 0.3
 SWEEP_STEP = 0.25e-3
+COARSE_STEP = 2e-3
+FINE_CELLS = 9
 MONITOR_LOAD = 1e-15
 
 
@@ -57,18 +59,61 @@ class Receiver:
         values = run(text, self.folder / f"hold{code:02d}", "hold", ("held_out", "held_mon", "held_vfix"))
         return held_level(values["held_mon"], values["held_out"], vdd, code)
 
-    def trip_voltage(self, code: int) -> float:
-        """Differential input (dqs_t - dqs_c) at which the output flips, cal=0, held code."""
+    def sweep_trip(self, code: int, levels, name: str) -> float:
+        """dqs_t level at which the output first crosses mid-supply, swept through levels in order.
+
+        Evenly spaced levels are a plain dc sweep of dqs_t. Otherwise the sweep steps an
+        index source, and a behavioural source in series with dqs_t's own source adds
+        each level's offset from the first, so that one sweep can take coarse steps up
+        to the flip and fine ones across it. The behavioural source is zero at the
+        first level: driving dqs_t from it alone left the first operating point
+        without a solution at ss_105c.
+        """
+        levels = np.asarray(levels, dtype=float)
+        if levels.ndim != 1 or levels.size < 2 or np.any(np.diff(levels) <= 0):
+            raise ValueError("sweep levels must rise")
         vdd = self.corner.vdd
         middle = self.corner.vddq / 4
+        steps = np.diff(levels)
         text = self.static_deck(code, cal=False)
-        text += f"Vt dqs_t 0 {middle}\nVc dqs_c 0 {middle}\n"
-        text += (f".control\ndc vt {middle - SWEEP_SPAN / 2:.5f} {middle + SWEEP_SPAN / 2:.5f} "
-                 f"{SWEEP_STEP:.5f}\n"
-                 f"meas dc vtrip find v(dqs_t) when v(out)={vdd / 2:.4f} cross=1\n"
+        text += f"Vc dqs_c 0 {middle}\n"
+        if np.allclose(steps, steps[0], rtol=0, atol=1e-9):
+            text += f"Vt dqs_t 0 {levels[0]:.5f}\n"
+            text += f".control\ndc vt {levels[0]:.5f} {levels[-1]:.5f} {steps[0]:.5f}\n"
+        else:
+            table = ", ".join(f"{k}, {level - levels[0]:.8f}" for k, level in enumerate(levels))
+            text += (f"Vt dqs_t offset {levels[0]:.8f}\nVindex index 0 0\n"
+                     f"Boffset offset 0 v = pwl(v(index), {table})\n")
+            text += f".control\ndc vindex 0 {levels.size - 1} 1\n"
+        text += (f"meas dc vtrip find v(dqs_t) when v(out)={vdd / 2:.4f} cross=1\n"
                  "print vtrip\n.endc\n.end\n")
-        values = run(text, self.folder / f"sweep{code:02d}", "sweep", ("vtrip",))
-        trip = values["vtrip"] - middle
+        return run(text, self.folder / f"sweep{code:02d}", name, ("vtrip",))["vtrip"]
+
+    def trip_voltage(self, code: int) -> float:
+        """Differential input (dqs_t - dqs_c) at which the output flips, cal=0, held code.
+
+        The levels are those of one sweep in SWEEP_STEP steps over SWEEP_SPAN. A coarse
+        sweep finds the flip, and a second one steps coarsely up to it and then
+        takes every fine level across it, so that it reads the flip that the whole
+        fine sweep would. A flip outside that window falls back to the whole sweep.
+        """
+        middle = self.corner.vddq / 4
+        grid = round(middle - SWEEP_SPAN / 2, 5) + SWEEP_STEP * np.arange(round(SWEEP_SPAN / SWEEP_STEP) + 1)
+        stride = round(COARSE_STEP / SWEEP_STEP)
+        coarse = self.sweep_trip(code, grid[::stride], "coarse")
+        below = int(np.searchsorted(grid, coarse)) - 1
+        low = max(0, (below - FINE_CELLS) // stride * stride)
+        high = min(grid.size - 1, below + FINE_CELLS + 1)
+        levels = np.concatenate([grid[:low:stride], grid[low:high + 1]])
+        try:
+            vtrip = self.sweep_trip(code, levels, "fine")
+            inside = grid[low + 1] <= vtrip <= grid[high - 1]
+        except SpiceError:
+            inside = False
+        if not inside:
+            note(f"dqs_rx trim code {code}: the flip lies outside the fine window, whole sweep run")
+            vtrip = self.sweep_trip(code, grid, "sweep")
+        trip = vtrip - middle
         if not -SWEEP_SPAN / 2 < trip < SWEEP_SPAN / 2:
             raise SpiceError(f"trip voltage {trip * 1e3:.1f} mV at code {code} lies outside the sweep")
         return trip

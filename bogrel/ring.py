@@ -18,9 +18,11 @@ START_WAIT = 4e-9
 # after a code step the ring period is within 1 ps of its settled value in 3 ns at
 # ss_105c (0 to 255 is the slowest step), so every count waits that long
 WAIT = 3e-9
-# ring periods at codes 0 and 255 at ss_105c (0.81 and 1.23 ns) with a tenth added; a
-# held code lies under the chord between them
-PERIOD_BOUNDS = (0.9e-9, 1.36e-9)
+# ring periods at codes 0 and 255 with a tenth added, and a held code lies under the
+# chord between them; a corner not listed takes the longest, those of ss_105c
+PERIOD_BOUNDS = {"tt": (0.67e-9, 1.11e-9), "ss_105c": (0.9e-9, 1.36e-9),
+                 "ss_m20c_rlo": (0.78e-9, 1.13e-9), "ff_m20c": (0.53e-9, 0.92e-9)}
+SLOWEST = "ss_105c"
 # a window holds three rising edges of the ring wherever its phase falls
 WINDOW_PERIODS = 3.0
 # the ring periods at the held code, before the steps and after them
@@ -38,12 +40,12 @@ def codes_in_order(held: int = HELD) -> list[int]:
     return [held, 0, 255, held]
 
 
-def period_bound(code: int) -> float:
-    low, high = PERIOD_BOUNDS
+def period_bound(code: int, corner: str = SLOWEST) -> float:
+    low, high = PERIOD_BOUNDS.get(corner, PERIOD_BOUNDS[SLOWEST])
     return low + (high - low) * code / 255
 
 
-def schedule(codes) -> tuple[np.ndarray, np.ndarray, float]:
+def schedule(codes, corner: str = SLOWEST) -> tuple[np.ndarray, np.ndarray, float]:
     """Code-change times, the start of each count window and the run's end."""
     changes, windows, time = [], [], 0.0
     for k, code in enumerate(codes):
@@ -51,7 +53,7 @@ def schedule(codes) -> tuple[np.ndarray, np.ndarray, float]:
         if k:
             changes.append(time)
         windows.append(time + settle)
-        time += settle + WINDOW_PERIODS * period_bound(code)
+        time += settle + WINDOW_PERIODS * period_bound(code, corner)
     return np.array(changes), np.array(windows), time
 
 
@@ -175,7 +177,7 @@ def ring_periods(corner: Corner, folder: Path, codes=None, check_divider: bool =
     codes = codes_in_order() if codes is None else list(codes)
     if 0 not in codes or 255 not in codes:
         raise ValueError("the span needs codes 0 and 255")
-    changes, windows, stop = schedule(codes)
+    changes, windows, stop = schedule(codes, corner.name)
     folder = Path(folder)
     (folder / "ring.dat").unlink(missing_ok=True)
     run(ring_deck(corner, codes, changes, stop), folder, "ring")

@@ -376,3 +376,10 @@ def test_path_deck_lowers_the_path_but_not_vfix(tmp_path):
     # code 128: only b7 high, at the lowered supply
     assert lines["Vb7"].split()[-1] == "0.6900" and lines["Vb0"].split()[-1] == "0.0000"
 
+
+def test_sweep_deck_carries_its_solver_options(tmp_path):
+    from bogrel.spice import Corner
+    corner = Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, VDD, 0.5, 1.0, 1.0, 25.0, None)
+    lines = delay.sweep_deck(corner, [3, 4], np.array([0.0, 1e-9]), 2e-9).splitlines()
+    assert lines.index(delay.SWEEP_OPTIONS.strip()) < lines.index(".control")
+    assert next(line for line in lines if line.startswith("tran")).endswith(" 4p")

@@ -88,3 +88,63 @@ def test_span_short_picks_the_shorter_side(low, high, short):
 def test_span_short_rejects_bad_spans(low, high):
     with pytest.raises(ValueError):
         receiver.span_short(low, high)
+
+
+def transfer_sweep(trip, calls, miss_coarse=0.0):
+    """Stands in for a dc sweep: the first mid-supply crossing of a steep transfer, interpolated
+    between the swept levels as ngspice's meas does."""
+    def sweep(code, levels, name):
+        levels = np.asarray(levels, dtype=float)
+        calls.append((name, levels))
+        out = 0.7 / (1 + np.exp(np.clip((trip - levels) / 0.4e-3, -50, 50)))
+        above = np.flatnonzero(out > 0.35)
+        if above.size == 0 or above[0] == 0:
+            raise SpiceError("no crossing in the sweep")
+        k = above[0]
+        found = levels[k - 1] + (0.35 - out[k - 1]) * (levels[k] - levels[k - 1]) / (out[k] - out[k - 1])
+        return found + (miss_coarse if name == "coarse" else 0.0)
+    return sweep
+
+
+def tt_receiver(tmp_path):
+    corner = Corner("tt", tmp_path, tmp_path, tmp_path, 0.7, 0.5, 1, 1, 25, None)
+    return receiver.Receiver(corner, tmp_path)
+
+
+@pytest.mark.parametrize("offset", [-71.3e-3, -0.06e-3, 4.37e-3, 72.07e-3])
+def test_trip_voltage_reads_the_whole_sweeps_flip(tmp_path, monkeypatch, offset):
+    found = tt_receiver(tmp_path)
+    middle = found.corner.vddq / 4
+    calls = []
+    monkeypatch.setattr(found, "sweep_trip", transfer_sweep(middle + offset, calls))
+    trip = found.trip_voltage(32)
+    whole = middle - receiver.SWEEP_SPAN / 2 + receiver.SWEEP_STEP * np.arange(1201)
+    expected = transfer_sweep(middle + offset, [])(32, whole, "sweep") - middle
+    assert trip == pytest.approx(expected, abs=1e-9)
+    assert abs(trip - offset) < 0.1e-3
+    assert [name for name, _ in calls] == ["coarse", "fine"]
+    assert sum(levels.size for _, levels in calls) < 300
+    assert np.all(np.isin(np.round(calls[1][1] * 1e7), np.round(whole * 1e7)))
+
+
+def test_trip_voltage_falls_back_to_the_whole_sweep(tmp_path, monkeypatch):
+    found = tt_receiver(tmp_path)
+    middle = found.corner.vddq / 4
+    calls = []
+    monkeypatch.setattr(found, "sweep_trip", transfer_sweep(middle + 10e-3, calls, miss_coarse=-20e-3))
+    assert found.trip_voltage(32) == pytest.approx(10e-3, abs=0.1e-3)
+    assert [name for name, _ in calls] == ["coarse", "fine", "sweep"]
+    assert calls[-1][1].size == 1201
+
+
+def test_trip_voltage_without_a_flip_fails(tmp_path, monkeypatch):
+    found = tt_receiver(tmp_path)
+    monkeypatch.setattr(found, "sweep_trip", transfer_sweep(1.0, []))
+    with pytest.raises(SpiceError):
+        found.trip_voltage(32)
+
+
+@pytest.mark.parametrize("levels", [[0.1], [0.1, 0.1], [0.2, 0.1], [[0.1, 0.2]]])
+def test_sweep_levels_must_rise(tmp_path, levels):
+    with pytest.raises(ValueError):
+        tt_receiver(tmp_path).sweep_trip(32, levels, "sweep")

@@ -130,6 +130,16 @@ def test_codes_and_schedule():
         ring.codes_in_order(256)
 
 
+def test_windows_follow_the_corner():
+    codes = ring.codes_in_order()
+    stops = {name: ring.schedule(codes, name)[2] for name in ring.PERIOD_BOUNDS}
+    assert max(stops, key=stops.get) == ring.SLOWEST
+    assert stops["ff_m20c"] < stops["tt"] < stops["ss_105c"]
+    assert ring.schedule(codes, "unlisted")[2] == pytest.approx(stops[ring.SLOWEST])
+    assert ring.period_bound(0, "tt") == pytest.approx(ring.PERIOD_BOUNDS["tt"][0])
+    assert ring.period_bound(255, "tt") == pytest.approx(ring.PERIOD_BOUNDS["tt"][1])
+
+
 def test_code_sources_step_the_bits():
     text = ring.code_sources([128, 0, 255, 128], [10e-9, 20e-9, 30e-9], VDD)
     lines = text.strip().splitlines()
@@ -140,16 +150,16 @@ def test_code_sources_step_the_bits():
 
 # whole run on a written wave
 
-def fake_corner(tmp_path):
-    return Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, VDD, 0.5, 1.0, 1.0, 25.0, None)
+def fake_corner(tmp_path, name="ss_105c"):
+    return Corner(name, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, VDD, 0.5, 1.0, 1.0, 25.0, None)
 
 
-def fake_run(periods, write=True, columns=2, divide=True):
+def fake_run(periods, write=True, columns=2, divide=True, corner="ss_105c"):
     """Stands in for ngspice: writes a ring whose period steps with the code, and its output divided."""
     def run(deck, folder, name, measures=()):
         if not write:
             return {}
-        changes, _, stop = ring.schedule(ring.codes_in_order())
+        changes, _, stop = ring.schedule(ring.codes_in_order(), corner)
         time = np.arange(0, stop + STEP, 1e-12)
         wave, rises = ring_wave(time, periods, np.concatenate([[ring.RING_START], changes]))
         divided_edges = rises[8::8 if divide else 7] - 1e-12
@@ -172,6 +182,13 @@ def test_run_reads_each_code(tmp_path, monkeypatch):
     assert figures["ring_span_error_pct"] == pytest.approx(3.0, abs=0.3)
     assert figures["ring_t0_ns"] == pytest.approx(13.104, abs=0.02)
     assert figures["ring_t255_ns"] == pytest.approx(19.696, abs=0.02)
+
+
+def test_ring_slower_than_its_corner_bound_fails(tmp_path, monkeypatch):
+    # periods of ss_105c in windows sized for tt hold too few rising edges
+    monkeypatch.setattr(ring, "run", fake_run((1000e-12, 819e-12, 1231e-12, 1000e-12), corner="tt"))
+    with pytest.raises(SpiceError):
+        ring.ring_periods(fake_corner(tmp_path, "tt"), tmp_path)
 
 
 def test_divider_that_miscounts_fails(tmp_path, monkeypatch):
