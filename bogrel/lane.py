@@ -32,7 +32,9 @@ GATE_AFTER = 0.5e-9
 GATE_SHIFT = 1.234e-12
 AVG_SETTLE = 50e-9
 TIMING_BITS = 24
-STEP = 2e-12
+# the strobe path's edges sit 0.6 ps later at 2 ps than at 1 ps and 0.4 ps later again at
+# 2.5 ps, while a 4 ps cap loses edges, so every lane run shares this cap
+STEP = 2.5e-12
 SDL_STRIDE = 16
 DESKEW_STRIDE = 8
 
@@ -221,7 +223,7 @@ Xbit pad {node} shut odt_en avg_en fix_en sel_dq sel_fix sel_avg pre_en
 + dr0 dr1 dr2 dr3 df0 df1 df2 df3 ck1 vfix vddq_bit vdd_bit 0 dq_bit
 + {params}
 
-.option abstol=1e-10 rshunt=1e9
+.option abstol=1e-10 rshunt=1e9 klu
 .control
 tran {step / 2:.3e} {stop:.4e} 0 {step:.3e} uic
 wrdata waves.txt {' '.join(NODES[name] for name in waves)}

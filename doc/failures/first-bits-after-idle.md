@@ -12,3 +12,14 @@ With 2 toggling preamble cycles a burst's first data bits were sampled by the fi
 The two bursts of each run agree within 0.5 ps, so the offset is deterministic. The strobe's instants for these bits lie on the settled grid now, and the offset comes from the data. After the idle the DQ line and the pre-amp rest at the low level, the first 1 rises from there and crosses the threshold later than a 1 inside the PRBS7 stream does, so its own centre moves later and the strobe, at the settled bits' instant, samples it early against that centre. The first bits' instants lie 55 to 61 ps from the nearer nominal boundary of their bits. The row holds the difference within 3 ps, and it stays open: no strobe-side cure moves the data's own edge, and a cure on the data side (a DQ idle level at the threshold, or a first bit held for a known value) is the DRAM's, not the receiver's.
 
 The figures are from the lane bench's read run (`signoff sim` on the tree of commit c299cf7) at each corner.
+
+The pre-amp was then ruled out as a share of the offset. The same measure was taken on the receiver pad against each slice's reference, with the same clock instants, in the waves of the CI run on 60ab4c9 at every corner, and again at the pre-amp output with the sampler threshold left at zero.
+
+| corner | bit 0 at the pad | bit 0 at the pre-amp | bit 1 at the pad | bit 1 at the pre-amp |
+|---|---|---|---|---|
+| tt | -9.4 ps | -9.8 ps | -0.3 ps | -0.4 ps |
+| ss_105c | -5.8 ps | -5.9 ps | -4.2 ps | -4.8 ps |
+| ss_m20c_rlo | -5.6 ps | -5.6 ps | -5.3 ps | -5.9 ps |
+| ff_m20c | -9.4 ps | -9.8 ps | -0.2 ps | -0.3 ps |
+
+The receiver adds at most 0.6 ps, so the offset is already on the pad, from the channel's long tail after the idle low. Only equalisation of that tail in the data path, which this receiver does not have, or a data-side change at the DRAM would move it.

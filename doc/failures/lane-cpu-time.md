@@ -17,3 +17,20 @@ The truncation-error control does not hold the starved stages' slow ramps, so th
 What was kept is that every bench runs its ngspice runs one at a time. signoff gives a command bench one core, and the delay and offset benches had run two at once, so that eight benches side by side kept twelve to sixteen simulations on eight cores. The same timing run took 144 CPU seconds with about five jobs on the machine and 197 to 208 with about ten, so the CPU time that CI counts grows with the load beyond the cores.
 
 The figures here are from ngspice runs of the lane's timing deck and strobe-only deck at tt, with `rusage all`, in design folders that the project does not keep.
+
+## The 2 ps cap against a 1 ps reference
+
+The CI run on 60ab4c9 still took 254.6 CPU minutes, and the read run alone was 22 minutes of the lane's 29 at tt. The first 8 ns of that run's deck at tt (the bias start and the BL16 burst) were then run at several caps and compared with a 1 ps run, on 23 clk and clkb edges and 5 ck1 edges.
+
+| cap | time points | Newton iterations | clk edges against 1 ps | ck1 edges against 1 ps |
+|---|---|---|---|---|
+| 1 ps | 8292 | 21658 | | |
+| 2 ps | 4277 | 12429 | +0.64 ps mean, 1.00 ps worst | +1.05 ps |
+| 2.5 ps | 3497 | 10462 | +1.07 ps mean, 1.65 ps worst | +1.80 ps |
+| 3 ps | 3005 | 9230 | +1.49 ps mean, 2.46 ps worst | +2.65 ps |
+
+The error grows about linearly with the cap, so the 2 ps runs were never within a few tenths of a picosecond of the converged waves, and what the cap buys is a strobe path that is late by the same amount in every lane run, which the lane's own timing run trains out. The lane's runs now share a 2.5 ps cap: 16 % fewer iterations, with the strobe path 0.4 ps later than at 2 ps. `.options klu` gave waves within 0.01 ps of the default solver and about 4 % less CPU, and the lane's decks use it. Gear integration at 2 ps was 1.2 ps later than trapezoidal and was not taken.
+
+The whole lane bench at tt with the 2.5 ps cap gave the same codes as at 2 ps but for the line (181 against 182), the same PRBS7 and burst counts, eye and first-bit figures within 0.7 ps and 0.5 mV, and took 22.8 CPU minutes against 29.6 in CI, its read run 878 s against 1337 s, with about five other runs on the machine.
+
+These figures are from ngspice runs of the lane's read deck at tt cut to 8 ns, with `rusage all`, and from `signoff sim` of the lane at tt, in folders that the project does not keep.
