@@ -32,9 +32,12 @@ GATE_AFTER = 0.5e-9
 GATE_SHIFT = 1.234e-12
 AVG_SETTLE = 50e-9
 TIMING_BITS = 24
-# the strobe path's edges sit 0.6 ps later at 2 ps than at 1 ps and 0.4 ps later again at
-# 2.5 ps, while a 4 ps cap loses edges, so every lane run shares this cap
-STEP = 2.5e-12
+STEP = 2e-12
+# The strobe path's edges sit 0.6 ps later at 2 ps than at 1 ps, and 0.4 ps later again at
+# 2.5 ps. A run that stops on the longer cap with "Timestep too small" is run again on the
+# shorter one, as are the corner's later runs. ff_m20c's timing run stops there every time.
+STEPS = (2.5e-12, STEP)
+SHORT_STEP_CORNERS = {"ff_m20c"}
 SDL_STRIDE = 16
 DESKEW_STRIDE = 8
 
@@ -235,12 +238,20 @@ quit
 
 
 def run_lane(corner: Corner, folder: Path, setting: Setting, dvt: dict, bursts: list, stop: float,
-             waves: list, title: str, step: float = STEP, vdd_drop: float = 0.0) -> dict:
+             waves: list, title: str, vdd_drop: float = 0.0) -> dict:
     """Runs one lane deck and returns its waves by name."""
     wave_file = folder / "waves.txt"
-    if wave_file.exists():
-        wave_file.unlink()
-    run(lane_deck(corner, setting, dvt, bursts, stop, waves, title, step, vdd_drop), folder, "lane")
+    steps = STEPS[-1:] if corner.name in SHORT_STEP_CORNERS else STEPS
+    for step in steps:
+        wave_file.unlink(missing_ok=True)
+        try:
+            run(lane_deck(corner, setting, dvt, bursts, stop, waves, title, step, vdd_drop), folder, "lane")
+            break
+        except SpiceError as failure:
+            if step == STEPS[-1] or "Timestep too small" not in (folder / "lane.log").read_text():
+                raise
+            SHORT_STEP_CORNERS.add(corner.name)
+            note(f"{folder.name}: {failure}; run again on a {STEPS[-1] * 1e12:g} ps cap")
     data = read_wrdata(wave_file, len(waves))
     if data[-1, 0] < 0.999 * stop:
         raise SpiceError(f"{folder}: run stopped at {data[-1, 0]:.4g} s")

@@ -90,3 +90,52 @@ def test_read_bursts_are_apart_by_the_idle():
 def test_bursts_open_with_a_lone_one_between_edges():
     for burst in lane.read_bursts() + [lane.prbs_burst()]:
         assert burst.victim[:3] == [1, 0, 1]
+
+
+def lane_corner(tmp_path, name):
+    return lane.Corner(name, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, 0.7, 0.5, 1.0, 1.0, 25.0, None)
+
+
+def fake_ngspice(monkeypatch, stops):
+    """A run that stops on the caps in stops and otherwise writes a two-row waves file."""
+    caps = []
+
+    def run(deck, folder, name):
+        cap = float(deck.split("\ntran ")[1].split()[3])
+        caps.append(cap)
+        folder.mkdir(parents=True, exist_ok=True)
+        if cap in stops:
+            (folder / f"{name}.log").write_text(stops[cap])
+            raise lane.SpiceError(f"{name}: ngspice reports 'doAnalyses'")
+        (folder / f"{name}.log").write_text("")
+        (folder / "waves.txt").write_text("0 0.1\n1e-09 0.2\n")
+
+    monkeypatch.setattr(lane, "run", run)
+    return caps
+
+
+def test_lane_run_falls_back_to_the_short_cap(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "SHORT_STEP_CORNERS", set())
+    caps = fake_ngspice(monkeypatch, {2.5e-12: "doAnalyses: TRAN:  Timestep too small; time = 6.1e-09"})
+    corner = lane_corner(tmp_path, "ss_105c")
+    burst = lane.pattern_burst(4)
+    waves = lane.run_lane(corner, tmp_path / "run", lane.Setting(), lane.mismatch(), [burst], 1e-9, ["pad"], "t")
+    assert caps == [2.5e-12, 2e-12]
+    assert list(waves["pad"]) == [0.1, 0.2]
+    assert lane.SHORT_STEP_CORNERS == {"ss_105c"}
+    lane.run_lane(corner, tmp_path / "again", lane.Setting(), lane.mismatch(), [burst], 1e-9, ["pad"], "t")
+    assert caps == [2.5e-12, 2e-12, 2e-12]
+
+
+def test_lane_run_keeps_other_failures(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "SHORT_STEP_CORNERS", set())
+    fake_ngspice(monkeypatch, {2.5e-12: "Error: no such vector pad"})
+    corner = lane_corner(tmp_path, "tt")
+    with pytest.raises(lane.SpiceError):
+        lane.run_lane(corner, tmp_path / "run", lane.Setting(), lane.mismatch(), [lane.pattern_burst(4)], 1e-9,
+                      ["pad"], "t")
+    monkeypatch.setattr(lane, "SHORT_STEP_CORNERS", {"tt"})
+    fake_ngspice(monkeypatch, {2e-12: "doAnalyses: TRAN:  Timestep too small"})
+    with pytest.raises(lane.SpiceError):
+        lane.run_lane(corner, tmp_path / "run", lane.Setting(), lane.mismatch(), [lane.pattern_burst(4)], 1e-9,
+                      ["pad"], "t")

@@ -29,7 +29,7 @@ The CI run on 60ab4c9 still took 254.6 CPU minutes, and the read run alone was 2
 | 2.5 ps | 3497 | 10462 | +1.07 ps mean, 1.65 ps worst | +1.80 ps |
 | 3 ps | 3005 | 9230 | +1.49 ps mean, 2.46 ps worst | +2.65 ps |
 
-The error grows about linearly with the cap, so the 2 ps runs were never within a few tenths of a picosecond of the converged waves, and what the cap buys is a strobe path that is late by the same amount in every lane run, which the lane's own timing run trains out. The lane's runs now share a 2.5 ps cap: 16 % fewer iterations, with the strobe path 0.4 ps later than at 2 ps. `.options klu` gave waves within 0.01 ps of the default solver and about 4 % less CPU, and the lane's decks use it. Gear integration at 2 ps was 1.2 ps later than trapezoidal and was not taken.
+The error grows about linearly with the cap, so the 2 ps runs were never within a few tenths of a picosecond of the converged waves, and what the cap buys is a strobe path that is late by the same amount in every lane run, which the lane's own timing run trains out. The lane's runs now take a 2.5 ps cap: 16 % fewer iterations, with the strobe path 0.4 ps later than at 2 ps. At ff_m20c the timing run stopped with "Timestep too small" on a channel node at 6.1 ns with the 2.5 ps cap (and at 5.9 ns with 3 ps), with or without KLU, where the same deck at 2 ps ran through. So a run that stops on the 2.5 ps cap is run again at 2 ps, with the corner's later runs, and ff_m20c starts at 2 ps. `.options klu` gave waves within 0.01 ps of the default solver and about 4 % less CPU, and the lane's decks use it. Gear integration at 2 ps was 1.2 ps later than trapezoidal and was not taken.
 
 The whole lane bench at tt with the 2.5 ps cap gave the same codes as at 2 ps but for the line (181 against 182), the same PRBS7 and burst counts, eye and first-bit figures within 0.7 ps and 0.5 mV, and took 22.8 CPU minutes against 29.6 in CI, its read run 878 s against 1337 s, with about five other runs on the machine.
 
