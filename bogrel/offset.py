@@ -39,7 +39,7 @@ WORD_BELOW_ONES = 5
 FAR_ABOVE = 2
 FAR_BELOW = 3
 SETTLE_STEPS = 0.5
-CODE_AFTER = 100e-12
+CODE_AFTER = 60e-12
 
 
 @dataclass(frozen=True)
@@ -198,7 +198,7 @@ class Chain:
         """One code a clock cycle, each changed CODE_AFTER past the previous sampling edge.
 
         By then the far codes' decisions have regenerated, and the reference has
-        150 ps to settle before the next edge.
+        190 ps to settle before the next edge.
         """
         vdd = self.corner.vdd
         bits = {}

@@ -423,7 +423,7 @@ def test_sweep_steps_the_code_between_decisions(tmp_path, monkeypatch):
     deck = decks[0]
     assert ".ic v(q)=0 v(qb)=0.7 v(qr)=0" in deck
     # 69 -> 68 turns b0 off and b2 on, 68 -> 67 turns b0, b1 on and b2 off
-    assert "Vb0 b0_src 0 pwl(0.000p 0.7 130.000p 0.7 145.000p 0 380.000p 0 395.000p 0.7)" in deck
+    assert "Vb0 b0_src 0 pwl(0.000p 0.7 90.000p 0.7 105.000p 0 340.000p 0 355.000p 0.7)" in deck
     assert "Vb6 b6_src 0 0.7" in deck and "Vb7 b7_src 0 0\n" in deck
     assert deck.count(".meas tran q") == 3 and ".meas tran ref_edge2" in deck
 

@@ -18,7 +18,7 @@ What was kept has two parts.
 
 The output latches start from a 0 decision, through `.ic` on q, qb and qr, and a held decision is read on the first edge, with no lead-in. At tt on seed 0, code 61, the first decision from that state flipped between 125.5 and 125.6 mV, where the old bench's decision after its lead-in flipped between 125.4 and 125.5 mV. From q high it flipped between 125.8 and 126.2 mV, which is the sampler's memory of its previous decision, described in the note on the bench's CPU time.
 
-The loop's words at codes at least 2 above or 3 below the trip code come from one run that steps the code every clock cycle, 100 ps after each sampling edge, starting at the loop's start code. At ss_m20c_rlo q crosses mid-rail 56 ps after the clock source's edge, so a change at 60 ps, tried first, left little room; at 100 ps the reference still has 150 ps to settle, and the bench at ss_m20c_rlo gave the same figures as at 60 ps. Each such decision stands for its whole word, and it must lie on its side of the trip code, else the bench stops. The reference's step just before each sampling edge must match its step in codes within half a DAC step. A first guard read the reference after the sampling edge instead, and found 0.3 mV (tt) and 0.75 mV (ss_105c) of movement even on the first cycle, which was the sampler's kickback and not settling. Measured before the edge, the steps matched within 0.06 mV (tt) and 0.16 mV (ss_105c) except at the 64 to 63 carry, 0.37 and 0.59 mV. The codes near the trip keep their own held-code word runs.
+The loop's words at codes at least 2 above or 3 below the trip code come from one run that steps the code every clock cycle, 60 ps after each sampling edge, starting at the loop's start code. At ss_m20c_rlo q crosses mid-rail 56 ps after the clock source's edge, so a change at 100 ps was tried for more room. It gave the same figures at ss_m20c_rlo, but in the CI run on 6f0c298 the reference after the 64 to 63 carry was still 1.1 mV (tt) and 1.9 mV (ss_105c) off its step at the next sampling edge, 150 ps later, and the guard below stopped the bench, so the change stays at 60 ps, where the far decisions came out on their side at every corner. Each such decision stands for its whole word, and it must lie on its side of the trip code, else the bench stops. The reference's step just before each sampling edge must match its step in codes within half a DAC step. A first guard read the reference after the sampling edge instead, and found 0.3 mV (tt) and 0.75 mV (ss_105c) of movement even on the first cycle, which was the sampler's kickback and not settling. Measured before the edge, the steps matched within 0.06 mV (tt) and 0.16 mV (ss_105c) except at the 64 to 63 carry, 0.37 and 0.59 mV. The codes near the trip keep their own held-code word runs.
 
 | corner | CPU minutes, 60ab4c9 | CPU minutes, now | ngspice runs | residual_mv | before_mv |
 |---|---|---|---|---|---|
