@@ -377,5 +377,9 @@ and C3, belong to the logic and are not yet covered.
      - A fault reruns its row only at that row's corners, so the deskew fault is aimed at a project row
        held at tt. The strobe-only supply runs left the lane for ``make drift``, the lane's read run is a
        lone BL16 burst and the PRBS7 burst 2 ns after it, its deskew curve comes from one stepped-code
-       run, and its bias start-up is shorter (A4).
-     - ``.ci/run`` prints its CPU time, which must stay within 150 CPU minutes at this stage
+       run, and its bias start-up is shorter (A4). The lane's runs take a 2.5 ps time-step cap (2 ps at
+       ff_m20c), the offset bench reads held decisions from a known latch state and its far codes from one
+       stepped run, the deskew sweep holds most codes two periods, and the delay bench's ring windows
+       follow each corner's periods.
+     - ``.ci/run`` prints its CPU time, which must stay within 150 CPU minutes at this stage. The CI run
+       on f6a7b07 took 201.7 (254.6 on 60ab4c9), so the row stays open in ``signoff/pending``

@@ -58,7 +58,7 @@ takes a threshold offset (`delvtrand`) drawn with a 12 mV sigma from a fixed see
 | rlatch | latch after the rising sampler, so both slices' samples are stable at the next clk rise |
 | demux4 | four-stage shift register of one slice's 4 Gb/s samples on the buffered strobe, read as 1 GHz words on ck1 rising |
 | div4 | buffered clk for demux4, a 2-bit counter cleared between bursts, ck1 rising half a period after every fourth shift |
-| deskew | per-bit switched-capacitor clock buffer with a 6-bit bank, makes clk and clkb |
+| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run, two periods a code and three after a change of c3 or above | 5.1 to 7.0 min, and 6.5 for the planted fault (one corner) |
 | dqs_rx | PMOS-input strobe receiver with an input switch to vfix, a 6-bit offset trim whose step follows the input pair's gm, and a trim monitor output |
 | dqs_gate | gating latch that opens and shuts only while the strobe is low |
 | sdl | 14-stage current-starved inverter delay line with slvt switches |
@@ -162,16 +162,13 @@ until the logic trains the model. The logic was not run through the OpenROAD flo
 500 MHz is not known yet. With the 6-cycle preamble, a read burst's first FIFO entry is dropped whole and the
 slips 0 to 15 count from the next one. The logic bench on commit e2a7fd6 (`make logic`, run alone) passed
 all 46 cases with no unknown output after reset, and synthesis gave 36620 cells with no latch, problem or
-error. Training took 3819 cycles as before.
+error. Training took 3819 cycles as before, and the CI run on f6a7b07 gave the same figures.
 
 ## Results
 
-The figures below come from runs of `signoff sim` on the tree of commit c299cf7 (2026-12-20, 22:23 to
-23:29; the delay bench at ss_m20c_rlo on that of 01095c1, whose ring windows are longer), one bench at one
-corner, the lane and delay benches at every corner: schematic netlists with
-estimated wire loads. Every figure is from transistors in ngspice. None is from the model, which is not
-built yet, and none from an extracted layout. The offset and deskew benches were not run again, because
-none of their cells changed since commit 7a36e1c, and their rows give the figures of the CI run on 7a36e1c.
+The figures below come from the CI run on f6a7b07 (2026-12-21, 04:06 to 04:48, `.ci/run` on a clean
+clone, every bench at every corner): schematic netlists with estimated wire loads. Every figure is from
+transistors in ngspice. None is from the model, which is not built yet, and none from an extracted layout.
 The PRBS and burst runs are short: they show that 256 and 272 bits were received without error, not an
 error rate.
 
@@ -182,51 +179,53 @@ error rate.
 | errors in a BL16 read burst and the PRBS7 burst 2 ns after it, every bit from the first (0, the project's row) | 0 | 0 | 0 | 0 |
 | bits compared in them (48 or more, the project's row) | 272 | 272 | 272 | 272 |
 | samples before the first data bit in a burst's stream, 8 of them in the dropped first word (printed) | 13 | 12 | 12 | 13 |
-| first bit against its own eye centre, less the settled bits' offset (3 ps, the project's row) | -9.8 ps | -5.9 ps | -5.7 ps | -9.8 ps |
-| second bit, the same (3 ps, the project's row) | -0.6 ps | -4.9 ps | -5.9 ps | -0.3 ps |
-| first bits' smallest distance to their bits' nominal boundaries (printed) | 56.6 ps | 55.1 ps | 58.0 ps | 61.2 ps |
-| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 172.9 mV | 119.2 mV | 153.5 mV | 206.9 mV |
+| first bit against its own eye centre, less the settled bits' offset (3 ps, the project's row) | -9.9 ps | -6.0 ps | -5.8 ps | -9.8 ps |
+| second bit, the same (3 ps, the project's row) | -0.6 ps | -4.8 ps | -5.9 ps | -0.3 ps |
+| first bits' smallest distance to their bits' nominal boundaries (printed) | 57.7 ps | 53.3 ps | 58.4 ps | 60.2 ps |
+| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 174.9 mV | 117.2 mV | 154.4 mV | 212.7 mV |
 | eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.75 UI | 0.71 UI | 0.74 UI | 0.75 UI |
-| pad eye height, worse slice (printed) | 88.5 mV | 80.4 mV | 84.4 mV | 97.6 mV |
-| pad eye width, worse slice (printed) | 0.51 UI | 0.46 UI | 0.52 UI | 0.52 UI |
-| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.6 fJ/bit | 24.0 fJ/bit | 25.2 fJ/bit | 35.8 fJ/bit |
+| pad eye height, worse slice (printed) | 90.4 mV | 77.2 mV | 84.7 mV | 99.0 mV |
+| pad eye width, worse slice (printed) | 0.51 UI | 0.47 UI | 0.52 UI | 0.52 UI |
+| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.8 fJ/bit | 23.8 fJ/bit | 25.2 fJ/bit | 36.0 fJ/bit |
 | strobe path delay, pad to clk, shortest code (printed) | 335 ps | 442 ps | 387 ps | 262 ps |
-| strobe path delay, pad to clk, trained code (printed) | 423 ps | 548 ps | 544 ps | 427 ps |
-| line span from the ring, lane (printed) | 199.3 ps | 208.2 ps | 158.1 ps | 179.1 ps |
+| strobe path delay, pad to clk, trained code (printed) | 424 ps | 546 ps | 544 ps | 428 ps |
+| line span from the ring, lane (printed) | 199.3 ps | 208.1 ps | 158.1 ps | 179.1 ps |
 | sampler aperture delay after the clock crossing (printed) | 9.6 ps | 13.1 ps | 11.7 ps | 7.2 ps |
 | sampler thresholds, lane seed, rising and falling (printed) | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.2 mV |
-| residual sampler offset after trim, worst of 32 seeds (8 mV or less; run on 7a36e1c) | 1.91 mV | 2.35 mV | 1.89 mV | 2.24 mV |
-| sampler offset before trim, worst of 32 seeds (printed; run on 7a36e1c) | 63.8 mV | 66.0 mV | 64.3 mV | 63.0 mV |
+| residual sampler offset after trim, worst of 32 seeds (8 mV or less) | 2.00 mV | 1.89 mV | 1.89 mV | 2.14 mV |
+| sampler offset before trim, worst of 32 seeds (printed) | 64.0 mV | 65.7 mV | 64.3 mV | 63.2 mV |
 | strobe delay range (150 ps or more; 250 ps at ff_m20c, the project's row) | 196.0 ps | 195.1 ps | 156.1 ps | 179.9 ps |
-| largest strobe delay step (3 ps or less) | 2.69 ps | 2.89 ps | 1.96 ps | 2.41 ps |
+| largest strobe delay step (3 ps or less) | 2.69 ps | 2.90 ps | 1.96 ps | 2.41 ps |
 | delay line alone at codes 0 and 255, lane load (printed) | 200 / 396 ps | 255 / 450 ps | 221 / 377 ps | 161 / 341 ps |
-| delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | 0.72 ps | 0.86 ps | 0.64 ps | 0.39 ps |
+| delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | 0.72 ps | 0.86 ps | 0.63 ps | 0.39 ps |
 | strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | 0.71 ps | 0.13 ps | 1.40 ps | 0.99 ps |
 | strobe duty-cycle error at the delay line's output, code 128 (3 ps, the project's row) | 0.64 ps | 0.08 ps | 2.10 ps | 0.76 ps |
 | seeds of 32 outside the dqs_rx trim (0, the project's row) | 0 | 0 | 0 | 0 |
 | dqs_rx trim span (printed) | -78 to +94 mV | -96 to +85 mV | -74 to +73 mV | -75 to +111 mV |
 | its shorter side (68 mV or more, the project's row) | 78.1 mV | 85.3 mV | 73.0 mV | 75.2 mV |
 | strobe path's supply sensitivity at codes 0 / 128 / 255, lane fan-out (0.3 ps/mV, the project's row) | 0.20 / 0.18 / 0.04 ps/mV | 0.35 / 0.32 / 0.20 ps/mV | 0.49 / 0.53 / 0.64 ps/mV | 0.13 / 0.11 / 0.00 ps/mV |
-| ring's divided periods at codes 0 and 255 (printed) | 9.75 / 16.13 ns | 12.96 / 19.62 ns | 11.37 / 16.43 ns | 7.63 / 13.36 ns |
+| ring's divided periods at codes 0 and 255 (printed) | 9.75 / 16.12 ns | 12.96 / 19.62 ns | 11.37 / 16.43 ns | 7.63 / 13.36 ns |
 | ring span against the delay curve's (3 %, the project's row) | 1.7 % | 6.7 % | 1.3 % | 0.4 % |
 | shortest level of the divided output (3 ns or more, printed) | 4.87 ns | 6.48 ns | 5.69 ns | 3.82 ns |
-| per-bit deskew range (40 ps or more; run on 7a36e1c) | 61.6 ps | 87.4 ps | 82.5 ps | 42.2 ps |
-| largest per-bit deskew step (4 ps or less; run on 7a36e1c) | 2.64 ps | 2.98 ps | 2.59 ps | 2.44 ps |
-| largest gap between clkb's and clk's delay over codes (3 ps, the project's row; run on 7a36e1c) | 0.75 ps | 2.22 ps | 1.28 ps | 0.47 ps |
+| per-bit deskew range (40 ps or more) | 61.6 ps | 87.4 ps | 82.5 ps | 42.2 ps |
+| largest per-bit deskew step (4 ps or less) | 2.64 ps | 2.98 ps | 2.59 ps | 2.44 ps |
+| largest gap between clkb's and clk's delay over codes (3 ps, the project's row) | 0.75 ps | 2.22 ps | 1.28 ps | 0.47 ps |
 
 The trained codes were 39, 37, 37 and 41 for the dqs_rx trim (tt, ss_105c, ss_m20c_rlo, ff_m20c), 56/49,
-58/52, 51/43 and 53/44 for the two reference DACs, 182, 198, 254 and 249 for the strobe delay and 34, 32,
-32 and 30 for the deskew. At ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the
-strobe code sits half a UI from it, moved by the ring's span. The rows that stand open (the first bits, the
-ring's span at ss_105c, the supply sensitivity at the slow corners, the range at ff_m20c) are in
-`signoff/pending` with their reasons.
+58/52, 51/43 and 53/44 for the two reference DACs, 181, 198, 254 and 249 for the strobe delay and 36, 30,
+32 and 32 for the deskew. At ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the
+strobe code sits half a UI from it, moved by the ring's span. The lane's runs take a 2.5 ps time-step cap
+(2 ps at ff_m20c), which leaves the strobe path about 0.4 ps later than the 2 ps cap of earlier runs. The
+rows that stand open (the first bits, the ring's span at ss_105c, the supply sensitivity at the slow
+corners, the range at ff_m20c) are in `signoff/pending` with their reasons.
 
 The first bits are sampled by settled strobe cycles now, and what is left is the data's own first bit: a 1
-after the idle low rises late at the sampler, so its own centre moves later, while the strobe keeps the
-settled bits' instant. The first bits' instants lie 55 to 61 ps from the nearer nominal boundary of their
-bits.
+after the idle low rises late, so its own centre moves later, while the strobe keeps the settled bits'
+instant. The same measure taken on the receiver pad gives the first bits within 0.6 ps of the figures at
+the pre-amp output, so the offset comes from the channel's long tail after the idle, not from the
+receiver. The first bits' instants lie 53 to 60 ps from the nearer nominal boundary of their bits.
 
-![eye at the sampler inputs, tt, from the run on c299cf7](plots/eye_tt.png)
+![eye at the sampler inputs, tt, from the CI run on f6a7b07](plots/eye_tt.png)
 
 ![channel loss](plots/channel_loss.png)
 
@@ -283,7 +282,7 @@ sign-off tool of this workplace, which runs the benches at every corner and judg
 specification's limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing row is an open item in `signoff/pending`.
 
-Set up and run the lane at tt (about 20 CPU minutes alone):
+Set up and run the lane at tt (about 24 CPU minutes):
 
     make lane
 
@@ -292,7 +291,7 @@ Set up and run the tests, the demux bench and the whole sign-off (this is what C
     make test
 
 `make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner, and `make logic` the logic
-bench (about 2 CPU minutes). `make bursts CORNER=tt` runs the
+bench (about 5 CPU minutes). `make bursts CORNER=tt` runs the
 lane's bursts at the delay line's and the deskew's end codes and `make drift` the strobe path's drift at
 every corner (both outside CI, see Results and Drift). `make plots`
 redraws the two plots, the eye from the last `make lane`. The locked limits are
@@ -315,34 +314,36 @@ whole run must stay under 200 CPU minutes, and under 150 until the model and the
 they fit. CPU time counted on this machine grows with the load beyond its cores, so every bench runs its
 simulations one at a time on the one core that signoff gives it.
 
-The CI run on 60ab4c9 (2026-12-20, 23:30 to 00:15, nothing beside it) ended in SIGNOFF OPEN with both
-faults caught, and took 2680 s of wall time on 8 cores and 254.6 CPU minutes, over both budgets: the lane
-27.3 to 30.2 CPU minutes a corner, the delay bench 12.8 to 16.5, the offset bench 6.6 to 8.5, the deskew
-bench 7.8 to 8.8, the deskew fault 6.6, the logic bench 4.3 and its fault 4.1, and the demux bench 3.3.
-The offset and deskew benches, whose work did not change, took 1.6 and 1.9 times their CPU minutes of the
-run on 8626212, so this machine counted far more CPU time for the same work than then. The budget is an
-open item.
+The CI run on f6a7b07 (2026-12-21, 04:06 to 04:48, nothing beside it) ended in SIGNOFF OPEN with both
+faults caught, and took 2329 s of wall time on 8 cores and 201.7 CPU minutes, over both budgets: the lane
+22.5 to 27.3 CPU minutes a corner, the delay bench 9.2 to 12.3, the deskew bench 5.1 to 7.0, the offset
+bench 4.1 to 5.2, the deskew fault 6.5, the logic bench 4.7 and its fault 4.5, and the demux bench 4.4.
+The run on 60ab4c9 had taken 254.6. This machine counts about 1.4 times the CPU time of the run on
+8626212 for the same work (the unchanged offset bench took 6.9 CPU minutes alone at tt against 4.2 to 5.2
+then), so the cuts had to come from the work. The budget is an open item.
 
 To fit, a fault reruns its row only at that row's corners, the strobe-only supply runs left the lane for
 `make drift`, the lane's read run is a lone BL16 burst and the PRBS7 burst 2 ns after it (the PRBS7 burst
 serves as the burst after idle), its bias start is 4 ns, its deskew curve comes from one stepped-code run,
-and the demux bench runs its pair of bursts, whose first is a lone burst. The ring count and the strobe
-path's supply runs add about 3 CPU minutes a corner to the delay bench.
+and the demux bench runs its pair of bursts, whose first is a lone burst. The lane's runs take a 2.5 ps
+time-step cap (2 ps at ff_m20c, and after any run that stops on the longer cap), the offset bench reads
+each decision on the first edge from a latch that starts at 0 and takes the loop's far codes from one
+stepped run, the deskew sweep holds a code two periods where it steps by one below c3, and the delay
+bench sizes the ring's windows from each corner's own periods. The note on CI's second round of cuts
+(doc/failures) gives what was tried besides.
 
 ## Benches
 
-The CPU minutes a corner are those that each bench printed (`cpu_min`) in the runs of `signoff sim` on
-c299cf7, with eight to ten other runs on the machine, so they read up to half again as high as in CI. The
-offset and deskew benches give the figures of the CI run on 83418a9.
+The CPU minutes a corner are those that each bench printed (`cpu_min`) in the CI run on f6a7b07.
 
 | bench | runs | CPU a corner |
 |---|---|---|
-| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away, the residual by bisection of the input | 4.8 to 5.8 min |
-| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 in runs of their own; the dqs_rx trim on the lane's seed, its span and the duty-cycle error; the strobe path's supply sensitivity at codes 0, 128 and 255; the ring in the logic's order; the dqs_rx offset of 32 seeds against its trim range | 12.4 to 15.9 min |
-| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run | 4.8 to 5.4 min, and 4.2 to 4.9 for the planted fault (now one corner) |
+| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away (the far codes in one stepped run), the residual by bisection of the input, every held decision read on the first edge from a latch that starts at 0 | 4.1 to 5.2 min |
+| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 in runs of their own; the dqs_rx trim on the lane's seed, its span and the duty-cycle error; the strobe path's supply sensitivity at codes 0, 128 and 255; the ring in the logic's order; the dqs_rx offset of 32 seeds against its trim range | 9.2 to 12.3 min |
+| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run, two periods a code and three after a change of c3 or above | 5.1 to 7.0 min, and 6.5 for the planted fault (one corner) |
 | sampler | one strongarm behind pre-amp-like sources with a deskew-like clock: the aperture delay by bisection of a ±20 mV step's time, the threshold by bisection of a held input, at no mismatch and for the lane's two samplers | under 1 min (run alone; `signoff run` skips it, because no row reads it) |
-| lane | block curves, the ring at codes 0 and 255 and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, and one run of a BL16 burst and a 256-bit PRBS7 burst with aggressors through the channel | 25.9 to 27.6 min |
-| logic | the logic bench, once (no corners): 46 cocotb cases on Icarus, the reset test, Yosys synthesis | 2.5 min, and 2.3 for the planted fault |
+| lane | block curves, the ring at codes 0 and 255 and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, and one run of a BL16 burst and a 256-bit PRBS7 burst with aggressors through the channel, on a 2.5 ps cap (2 ps at ff_m20c) | 22.5 to 27.3 min |
+| logic | the logic bench, once (no corners): 46 cocotb cases on Icarus, the reset test, Yosys synthesis | 4.7 min, and 4.5 for the planted fault |
 
 The demux bench (`make demux`, in CI but not in signoff) runs read bursts through both slices' samplers,
 rlatch, demux4 and div4: two BL16 bursts with 4 ns of idle between them, the first of them a lone burst,
@@ -371,7 +372,7 @@ it. Of the lane's own figures these are open:
   be made to follow the supply less without losing the range or the delay at code 0.
 - A burst's first bits are sampled 5.7 to 9.8 ps off their own eye centres, against 3 ps, from the data's
   own first bit after the idle.
-- CI's CPU time against 150 minutes (see CI).
+- CI's CPU time, 201.7 minutes against 150 and against the 200 that CI may never exceed (see CI).
 
 Until the model exists, the lane's codes come from the loops in the lane bench rather than from the logic
 on the model.
