@@ -27,8 +27,11 @@ BIT_EDGE = 20e-12
 SETTLE = 60e-12
 CARRY_SETTLES = {2: 250e-12, 3: 500e-12, 5: 1e-9}
 SLOT_MARGIN = 1.05
-SWEEP_MAX_STEPS = (4e-12, 2e-12)
-SHORT_STEP_CORNERS = set()
+# (maximum step, driver ramps split) in the order tried. A run that fails is repeated whole
+# on the next layout, so that every code of a run shares one, and the corner's later runs
+# start there. ff_m20c stops on whole ramps at 4 ps every time.
+SWEEP_LAYOUTS = ((4e-12, False), (4e-12, True), (2e-12, False))
+SWEEP_FIRST_LAYOUT = {"ff_m20c": 1}
 ENDS_PERIODS = 8
 SWEEP_CHUNKS = 2
 # a 0.1 nA abstol saves about a tenth of the Newton iterations and moves no code's delay by
@@ -70,18 +73,27 @@ def bit_sources(prefix: str, code: int, width: int, vdd: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-def stepped_bit_sources(prefix: str, codes, changes, width: int, vdd: float) -> str:
-    """Code bits that step through codes, the k-th change at changes[k - 1]."""
-    codes = list(codes)
+def bit_steps(codes, changes, width: int, edge: float = BIT_EDGE) -> list:
+    """Each code bit's (time, bit) corners as the code steps through codes, the k-th change
+    at changes[k - 1] and taking edge."""
+    codes, changes = list(codes), list(changes)
     if len(changes) != len(codes) - 1:
         raise ValueError(f"{len(codes)} codes need {len(codes) - 1} change times, not {len(changes)}")
     bits = [code_bits(code, width) for code in codes]
-    lines = []
+    steps = []
     for k in range(width):
         points = [(0.0, bits[0][k])]
         for change, before, after in zip(changes, bits, bits[1:]):
             if before[k] != after[k]:
-                points += [(change, before[k]), (change + BIT_EDGE, after[k])]
+                points += [(change, before[k]), (change + edge, after[k])]
+        steps.append(points)
+    return steps
+
+
+def stepped_bit_sources(prefix: str, codes, changes, width: int, vdd: float) -> str:
+    """Code bits that step through codes, the k-th change at changes[k - 1]."""
+    lines = []
+    for k, points in enumerate(bit_steps(codes, changes, width)):
         pwl = " ".join(f"{time * 1e12:.1f}p {vdd * bit:.4f}" for time, bit in points)
         lines.append(f"V{prefix}{k} {prefix}s{k} 0 pwl({pwl})")
         lines.append(f"R{prefix}{k} {prefix}s{k} {prefix}{k} {BIT_RESISTANCE:g}")
@@ -212,19 +224,46 @@ def slot_starts(periods) -> np.ndarray:
     return np.concatenate([[0.0], FIRST_RISE - SETTLE + boundaries * PERIOD])
 
 
-def sweep_deck(corner: Corner, codes, starts, stop: float,
-               max_step: float = SWEEP_MAX_STEPS[0]) -> str:
+def drive_points(stop: float, vdd: float) -> list:
+    """The driver's square wave up to stop as (time, level) corners, each ramp split at its middle.
+
+    The middle corner is a breakpoint, so the time step starts again from a tenth of
+    its size halfway up each ramp. On whole ramps at ff_m20c, a 4 ps step across the
+    first inverter's switching left a point from which no step converged ("Timestep
+    too small" on the drive node).
+    """
+    if not stop > FIRST_RISE:
+        raise ValueError("the run must end after the first rising edge")
+    points = [(0.0, 0.0)]
+    begin = FIRST_RISE
+    while begin < stop:
+        for start, low, high in ((begin, 0.0, vdd), (begin + PERIOD / 2, vdd, 0.0)):
+            points += [(start, low), (start + DRIVE_EDGE / 2, (low + high) / 2), (start + DRIVE_EDGE, high)]
+        begin += PERIOD
+    return points
+
+
+def drive_source(stop: float, vdd: float, split_ramps: bool = False) -> str:
+    if not split_ramps:
+        half = PERIOD / 2 - DRIVE_EDGE
+        return (f"Vdrive drive_s 0 pulse(0 {vdd} {FIRST_RISE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p "
+                f"{DRIVE_EDGE * 1e12:g}p {half * 1e12:g}p {PERIOD * 1e12:g}p)\n")
+    pairs = [f"{time * 1e12:.2f}p {level:.4f}" for time, level in drive_points(stop, vdd)]
+    rows = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "Vdrive drive_s 0 pwl(" + "\n+ ".join(rows) + ")\n"
+
+
+def sweep_deck(corner: Corner, codes, starts, stop: float, max_step: float = SWEEP_LAYOUTS[0][0],
+               split_ramps: bool = False) -> str:
     """The line under the lane's load, its bias DAC stepping through codes."""
     vdd = corner.vdd
-    half = PERIOD / 2 - DRIVE_EDGE
     text = deck_prelude(corner, "sdl delay over stepped bias codes") + supplies(corner)
     # the line and its bias DAC keep a source of their own: tied to vdd, the operating
     # point failed at ss_m20c_rlo and code 255
     text += f"""Vline vline 0 {vdd:.4f}
 
 * driver: pwl behind a real inverter pair, sized as the gate output
-Vdrive drive_s 0 pulse(0 {vdd} {FIRST_RISE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p {DRIVE_EDGE * 1e12:g}p {half * 1e12:g}p {PERIOD * 1e12:g}p)
-Rdrive drive_s drive 100
+{drive_source(stop, vdd, split_ramps)}Rdrive drive_s drive 100
 Ndp1 drive_b drive vdd vdd pmos_lvt l=21n nfin=2
 Ndn1 drive_b drive vss vss nmos_lvt l=21n nfin=2
 Ndp2 in drive_b vdd vdd pmos_lvt l=21n nfin=3
@@ -248,20 +287,20 @@ def sweep_codes(corner: Corner, folder: Path, codes, expected) -> dict:
     periods = [slot_periods(value, settle) for value, settle in zip(expected, settles)]
     starts = slot_starts(periods)
     stop = FIRST_RISE - SETTLE + sum(periods) * PERIOD
-    # a run that stops with "Timestep too small" (seen at ff_m20c) is repeated whole
-    # at a shorter maximum step, so that every code of a run shares one step, and the
-    # later runs at that corner start at the shorter step
-    steps = SWEEP_MAX_STEPS[-1:] if corner.name in SHORT_STEP_CORNERS else SWEEP_MAX_STEPS
-    for max_step in steps:
+    first = SWEEP_FIRST_LAYOUT.get(corner.name, 0)
+    for index in range(first, len(SWEEP_LAYOUTS)):
+        max_step, split_ramps = SWEEP_LAYOUTS[index]
         (folder / "sweep.dat").unlink(missing_ok=True)
         try:
-            run(sweep_deck(corner, codes, starts, stop, max_step), folder, "sweep")
+            run(sweep_deck(corner, codes, starts, stop, max_step, split_ramps), folder, "sweep")
             break
         except SpiceError as failure:
-            if max_step == SWEEP_MAX_STEPS[-1]:
+            if index == len(SWEEP_LAYOUTS) - 1:
                 raise
-            SHORT_STEP_CORNERS.add(corner.name)
-            note(f"{folder.name}: {failure}; rerun with a {SWEEP_MAX_STEPS[-1] * 1e12:g} ps step")
+            SWEEP_FIRST_LAYOUT[corner.name] = index + 1
+            step, split = SWEEP_LAYOUTS[index + 1]
+            note(f"{folder.name}: {failure}; rerun with a {step * 1e12:g} ps step"
+                 + (" and split driver ramps" if split else ""))
     data = read_wrdata(folder / "sweep.dat", 2)
     if data[-1, 0] < 0.999 * stop:
         raise SpiceError(f"{folder}: run stopped at {data[-1, 0] * 1e12:.0f} ps of {stop * 1e12:.0f} ps")

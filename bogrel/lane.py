@@ -248,7 +248,8 @@ def run_lane(corner: Corner, folder: Path, setting: Setting, dvt: dict, bursts: 
             run(lane_deck(corner, setting, dvt, bursts, stop, waves, title, step, vdd_drop), folder, "lane")
             break
         except SpiceError as failure:
-            if step == STEPS[-1] or "Timestep too small" not in (folder / "lane.log").read_text():
+            log = folder / "lane.log"
+            if step == STEPS[-1] or not log.exists() or "Timestep too small" not in log.read_text():
                 raise
             SHORT_STEP_CORNERS.add(corner.name)
             note(f"{folder.name}: {failure}; run again on a {STEPS[-1] * 1e12:g} ps cap")
@@ -339,7 +340,9 @@ def timing_wave(corner: Corner, folder: Path, setting: Setting, dvt: dict, sampl
                 start: float = START) -> tuple:
     """Rising sampler input on 0101 folded over a strobe period, the clk edge in it, and the waves."""
     burst = pattern_burst(TIMING_BITS, start)
-    stop = burst.first_bit + (TIMING_BITS + 6) * UI
+    # the fold ends a strobe period after the last clk edge read, and one UI more covers
+    # run_lane's tolerance on the run's end
+    stop = burst.first_bit + (TIMING_BITS + 3) * UI
     waves = run_lane(corner, folder, setting, dvt, [burst], stop,
                      ["outp_r", "outn_r", "clk", "in", "ref_r", "dqs_t", "dqs_c"], "lane on 0101, timing")
     time = waves["time"]
@@ -353,6 +356,8 @@ def timing_wave(corner: Corner, folder: Path, setting: Setting, dvt: dict, sampl
     grid = np.linspace(0, PERIOD, 501)[:-1]
     folded = np.zeros_like(grid)
     periods = np.arange(np.floor(late[0] / PERIOD) - 1, np.floor(late[-1] / PERIOD) + 1)
+    if (periods[-1] + 1) * PERIOD > time[-1]:
+        raise SpiceError(f"timing run ends at {time[-1] * 1e9:.3f} ns, inside the folded periods")
     for k in periods:
         folded += np.interp(k * PERIOD + grid, time, diff)
     folded /= periods.size

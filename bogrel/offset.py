@@ -9,6 +9,7 @@ import numpy as np
 
 from bogrel import spice
 from bogrel.calibrate import SAMPLES, WAIT_REFDAC, LoopResult, dither_loop
+from bogrel.delay import bit_steps
 
 SIGMA = 12e-3
 SEEDS = 32
@@ -201,16 +202,11 @@ class Chain:
         190 ps to settle before the next edge.
         """
         vdd = self.corner.vdd
+        turns = [FIRST_EDGE + (n - 1) * PERIOD + CODE_AFTER for n in range(1, len(codes))]
         bits = {}
-        for k in range(8):
-            points = [(0.0, vdd * ((codes[0] >> k) & 1))]
-            for n in range(1, len(codes)):
-                turn = FIRST_EDGE + (n - 1) * PERIOD + CODE_AFTER
-                before, after = ((codes[n - 1] >> k) & 1), ((codes[n] >> k) & 1)
-                if before != after:
-                    points += [(turn, vdd * before), (turn + CLOCK_EDGE, vdd * after)]
-            bits[f"b{k}"] = "pwl(" + " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points) \
-                + ")" if len(points) > 1 else f"{points[0][1]:.4g}"
+        for k, points in enumerate(bit_steps(codes, turns, 8, CLOCK_EDGE)):
+            bits[f"b{k}"] = "pwl(" + " ".join(f"{t * 1e12:.3f}p {vdd * v:.4g}" for t, v in points) \
+                + ")" if len(points) > 1 else f"{vdd * points[0][1]:.4g}"
         deck = self.chain_deck(bits, None, len(codes), step, None,
                                "sampler chain offset, one code a cycle")
         lines = []

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .delay import BIT_EDGE, code_bits
+from .delay import BIT_EDGE, bit_steps
 from .measure import crossings
 from .spice import Corner, SpiceError, deck_prelude, read_wrdata, run
 
@@ -59,30 +59,22 @@ def schedule(codes, corner: str = SLOWEST) -> tuple[np.ndarray, np.ndarray, floa
 
 def code_sources(codes, changes, vdd: float) -> str:
     """biasdac8's code bits, stepping through codes at the change times."""
-    codes, changes = list(codes), list(changes)
-    if len(changes) != len(codes) - 1:
-        raise ValueError(f"{len(codes)} codes need {len(codes) - 1} change times, not {len(changes)}")
-    bits = [code_bits(code, 8) for code in codes]
     lines = []
-    for k in range(8):
-        points = [(0.0, bits[0][k])]
-        for change, before, after in zip(changes, bits, bits[1:]):
-            if before[k] != after[k]:
-                points += [(change, before[k]), (change + BIT_EDGE, after[k])]
+    for k, points in enumerate(bit_steps(codes, changes, 8)):
         pwl = " ".join(f"{time * 1e12:.1f}p {vdd * bit:.4f}" for time, bit in points)
         lines.append(f"Vb{k} b{k} 0 pwl({pwl})")
     return "\n".join(lines) + "\n"
 
 
 def ring_deck(corner: Corner, codes, changes, stop: float, max_step: float = MAX_STEP) -> str:
-    """biasdac8, the replica line, its deskew and scale_ring, wired as in strobe_path with the
-    gate shut, the ring enabled and the bias code stepped.
+    """biasdac8, the replica line, the deskew replica and scale_ring, wired as in strobe_path with
+    the gate shut, the ring enabled and the bias code stepped.
 
     strobe_path's receiver, gate and mission line sit still in ring mode and would
     double the run's cost, so the deck holds only the ring's blocks.
     """
     vdd = corner.vdd
-    text = deck_prelude(corner, "replica line and deskew in ring mode over stepped bias codes")
+    text = deck_prelude(corner, "replica line and deskew replica in ring mode over stepped bias codes")
     text += f"""Vdd vdd 0 {vdd}
 Vopen open 0 0
 Vring ring_en 0 pwl(0 0 {RING_START * 1e12:g}p 0 {(RING_START + BIT_EDGE) * 1e12:g}p {vdd})
@@ -91,7 +83,7 @@ Vring ring_en 0 pwl(0 0 {RING_START * 1e12:g}p 0 {(RING_START + BIT_EDGE) * 1e12
     text += """
 Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vdd 0 biasdac8
 Xsdl_open open_in opened vbp vbn vdd 0 sdl
-Xinv_open opened vdd vdd vdd vdd vdd vdd opened_d shut vdd 0 deskew
+Xinv_open opened shut vdd 0 deskew_replica
 Xring open shut ring_en open_in ring_div vdd 0 scale_ring
 Cring_div ring_div 0 {1f*cscale}
 """

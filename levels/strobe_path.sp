@@ -12,14 +12,14 @@ Xbias b0 b1 b2 b3 b4 b5 b6 b7 vbp vbn vdd vss biasdac8
 Xsdl gated strobe vbp vbn vdd vss sdl
 
 * divider clear
-* the clear follows the gate state through a replica of the line and of a deskew
-* at its longest code, so the last strobe edges of a burst still in the line reach
-* div4 before it is cleared, at any deskew code
+* the clear follows the gate state through a replica of the line and of a deskew's
+* clkb path at its longest code, so the last strobe edges of a burst still in the
+* line reach div4 before it is cleared, at any deskew code
 Xsdl_open open_in opened vbp vbn vdd vss sdl
-Xinv_open opened vdd vdd vdd vdd vdd vdd opened_d shut vdd vss deskew
+Xinv_open opened shut vdd vss deskew_replica
 
 * line scale
-* with ring_en high and the gate shut, the replica and its deskew close into a ring
+* with ring_en high and the gate shut, the replica line and deskew replica close into a ring
 * through scale_ring, whose output is the ring divided by 16 for the controller
 Xring open shut ring_en open_in ring_div vdd vss scale_ring
 .ends strobe_path

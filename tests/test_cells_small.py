@@ -68,3 +68,28 @@ def test_odt40_and_vfix_at_tt(tmp_path):
     assert values["vfix_on"] == pytest.approx(VDDQ / 4, abs=2e-3)
     assert abs(values["fix_off"]) < 1e-8
     assert abs(values["vfix_off"]) < 1e-3
+
+
+def cell_nets(text):
+    """Devices, the nets that they and the capacitors touch, and the nets that carry a wire capacitor."""
+    lines = [line.split() for line in text.splitlines() if line and line[0] in "NC"]
+    devices = [words for words in lines if words[0].startswith("N")]
+    nets = {net for words in devices for net in words[1:5]}
+    nets |= {net for words in lines if words[0].startswith("C") for net in words[1:3]}
+    wired = {words[1] for words in lines if words[0].startswith("Cw_")}
+    return devices, nets, wired
+
+
+def test_deskew_replica_is_light_and_wired():
+    text = (ROOT / "cells" / "deskew_replica.sp").read_text()
+    ports = set(text.splitlines()[0].split()[2:])
+    devices, nets, wired = cell_nets(text)
+    assert len(devices) <= 40
+    assert nets - ports - wired == set()
+
+
+def test_cell_check_finds_a_bare_net():
+    text = (ROOT / "cells" / "deskew_replica.sp").read_text()
+    ports = set(text.splitlines()[0].split()[2:])
+    _, nets, wired = cell_nets(text.replace("Cw_xbs xbs vss", "Cxbs_gone xbs vss"))
+    assert nets - ports - wired == {"xbs"}

@@ -383,3 +383,79 @@ def test_sweep_deck_carries_its_solver_options(tmp_path):
     lines = delay.sweep_deck(corner, [3, 4], np.array([0.0, 1e-9]), 2e-9).splitlines()
     assert lines.index(delay.SWEEP_OPTIONS.strip()) < lines.index(".control")
     assert next(line for line in lines if line.startswith("tran")).endswith(" 4p")
+
+
+# driver ramps and the fallback layouts
+
+def pwl_wave(source: str, time):
+    """Samples a deck's pwl source text at the given times."""
+    body = source.split("pwl(", 1)[1].split(")")[0].replace("\n+", " ").split()
+    points = np.array([float(value.rstrip("p")) * (1e-12 if value.endswith("p") else 1)
+                       for value in body]).reshape(-1, 2)
+    assert np.all(np.diff(points[:, 0]) >= 0)
+    return np.interp(time, points[:, 0], points[:, 1])
+
+
+def test_split_ramps_follow_the_pulse():
+    stop = 3e-9
+    time = np.arange(0, stop, 0.5e-12)
+    expected = square(time, delay.FIRST_RISE, high=delay.PERIOD / 2, edge=delay.DRIVE_EDGE)
+    wave = pwl_wave(delay.drive_source(stop, VDD, split_ramps=True), time)
+    assert np.max(np.abs(wave - expected)) < 1e-4
+    corners = {round(point[0] * 1e12, 3) for point in delay.drive_points(stop, VDD)}
+    assert {30.0, 155.0, 280.0, 405.0} <= corners
+
+
+def test_whole_ramps_stay_a_pulse():
+    source = delay.drive_source(3e-9, VDD)
+    assert source == f"Vdrive drive_s 0 pulse(0 {VDD} 20p 20p 20p 105p 250p)\n"
+
+
+def test_drive_points_need_a_rising_edge():
+    with pytest.raises(ValueError):
+        delay.drive_points(10e-12, VDD)
+
+
+def fake_sweeps(monkeypatch, failing):
+    """ngspice stand-in: fails the (step, split) layouts in failing, else writes a flat sweep."""
+    layouts = []
+
+    def run(deck, folder, name):
+        step = float(next(line for line in deck.splitlines() if line.startswith("tran")).split()[-1][:-1])
+        layout = (step * 1e-12, "Vdrive drive_s 0 pwl(" in deck)
+        layouts.append(layout)
+        folder.mkdir(parents=True, exist_ok=True)
+        if any(layout[1] == bad[1] and abs(layout[0] - bad[0]) < 1e-15 for bad in failing):
+            raise SpiceError(f"{name}: ngspice reports 'doAnalyses'")
+        (folder / "sweep.dat").write_text("0 0 0 0\n")
+
+    monkeypatch.setattr(delay, "run", run)
+    monkeypatch.setattr(delay, "slot_delays", lambda *args, **kwargs: (np.array([1e-10]), np.array([1e-10])))
+    monkeypatch.setattr(delay, "read_wrdata", lambda path, columns: np.array([[1.0, 0.0, 0.0]]))
+    return layouts
+
+
+@pytest.mark.parametrize("failing, tried, first", [
+    ([], [(4e-12, False), (4e-12, False)], None),
+    ([(4e-12, False)], [(4e-12, False), (4e-12, True), (4e-12, True)], 1),
+    ([(4e-12, False), (4e-12, True)], [(4e-12, False), (4e-12, True), (2e-12, False), (2e-12, False)], 2),
+])
+def test_sweep_falls_back_through_the_layouts(tmp_path, monkeypatch, failing, tried, first):
+    from bogrel.spice import Corner
+    monkeypatch.setattr(delay, "SWEEP_FIRST_LAYOUT", {})
+    layouts = fake_sweeps(monkeypatch, failing)
+    corner = Corner("ss_105c", tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, VDD, 0.5, 1.0, 1.0, 25.0, None)
+    for run in ("one", "two"):
+        delay.sweep_codes(corner, tmp_path / run, [255], [2e-9])
+    assert [(round(step * 1e12), split) for step, split in layouts] == [(round(s * 1e12), p) for s, p in tried]
+    assert delay.SWEEP_FIRST_LAYOUT.get("ss_105c") == first
+
+
+def test_sweep_fails_when_every_layout_fails(tmp_path, monkeypatch):
+    from bogrel.spice import Corner
+    monkeypatch.setattr(delay, "SWEEP_FIRST_LAYOUT", {"ff_m20c": 1})
+    layouts = fake_sweeps(monkeypatch, list(delay.SWEEP_LAYOUTS))
+    corner = Corner("ff_m20c", tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, VDD, 0.5, 1.0, 1.0, 25.0, None)
+    with pytest.raises(SpiceError):
+        delay.sweep_codes(corner, tmp_path / "run", [0], [2e-9])
+    assert layouts == [(4e-12, True), (2e-12, False)]

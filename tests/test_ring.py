@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bogrel import ring
-from bogrel.spice import Corner, SpiceError
+from bogrel.spice import ROOT, Corner, SpiceError
 
 VDD = 0.7
 LEVEL = VDD / 2
@@ -146,6 +146,45 @@ def test_code_sources_step_the_bits():
     assert len(lines) == 8
     assert lines[7].startswith("Vb7 b7 0 pwl(0.0p 0.7000 10000.0p 0.7000 10020.0p 0.0000 20000.0p 0.0000")
     assert lines[0] == "Vb0 b0 0 pwl(0.0p 0.0000 20000.0p 0.0000 20020.0p 0.7000 30000.0p 0.7000 30020.0p 0.0000)"
+
+
+# ring deck against strobe_path
+
+RING_PARTS = ("Xbias", "Xsdl_open", "Xinv_open", "Xring")
+
+
+def placed_parts(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+
+
+def mismatched_parts(deck):
+    """Ring parts that the deck leaves out or wires otherwise than strobe_path, with vss as 0."""
+    level = placed_parts((ROOT / "levels" / "strobe_path.sp").read_text())
+    placed = placed_parts(deck)
+    return [name for name in RING_PARTS
+            if placed.get(name) != ["0" if node == "vss" else node for node in level[name]]]
+
+
+def ring_test_deck(tmp_path):
+    changes, _, stop = ring.schedule(ring.codes_in_order())
+    return ring.ring_deck(fake_corner(tmp_path), ring.codes_in_order(), changes, stop)
+
+
+def test_ring_deck_wires_the_parts_of_strobe_path(tmp_path):
+    deck = ring_test_deck(tmp_path)
+    assert mismatched_parts(deck) == []
+    assert placed_parts(deck)["Xinv_open"][-1] == "deskew_replica"
+
+
+def test_ring_deck_check_catches_a_changed_or_missing_part(tmp_path):
+    deck = ring_test_deck(tmp_path)
+    whole = deck.replace("Xinv_open opened shut vdd 0 deskew_replica",
+                         "Xinv_open opened vdd vdd vdd vdd vdd vdd opened_d shut vdd 0 deskew")
+    assert mismatched_parts(whole) == ["Xinv_open"]
+    swapped = deck.replace("Xinv_open opened shut", "Xinv_open shut opened")
+    assert mismatched_parts(swapped) == ["Xinv_open"]
+    missing = "\n".join(line for line in deck.splitlines() if not line.startswith("Xring"))
+    assert mismatched_parts(missing) == ["Xring"]
 
 
 # whole run on a written wave

@@ -39,7 +39,7 @@ logic running on the model.
 Each leaf block is one subcircuit in `cells/`, named after it, with the reason for each device's size beside
 it. The levels above the cells are in `levels/`: `dq_slice` (refdac8, preamp, strongarm), `dq_bit` (odt40,
 avg_tap, vfix, inmux, two slices, rlatch, deskew, div4, two demux4) and `strobe_path` (two odt40, dqs_rx,
-dqs_gate, biasdac8, sdl, the replica line and deskew that clear div4 and close into a ring through
+dqs_gate, biasdac8, sdl, the replica line and deskew replica that clear div4 and close into a ring through
 scale_ring, rx_mon, a buffered copy of the receiver's output for the trim loop, and ring_div). The channel, the pads, the driver and the strobe fan-out load (the wire across
 the byte and the other seven bits' deskew inputs, `strobe_fanout`, which the delay and lane benches share)
 are bench models in `channel/`. Every internal net carries a wire capacitor of 0.15 fF × wscale × cscale.
@@ -58,7 +58,8 @@ takes a threshold offset (`delvtrand`) drawn with a 12 mV sigma from a fixed see
 | rlatch | latch after the rising sampler, so both slices' samples are stable at the next clk rise |
 | demux4 | four-stage shift register of one slice's 4 Gb/s samples on the buffered strobe, read as 1 GHz words on ck1 rising |
 | div4 | buffered clk for demux4, a 2-bit counter cleared between bursts, ck1 rising half a period after every fourth shift |
-| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run, two periods a code and three after a change of c3 or above | 5.1 to 7.0 min, and 6.5 for the planted fault (one corner) |
+| deskew | per-bit switched-capacitor clock buffer with a 6-bit bank, makes clk and clkb |
+| deskew_replica | a deskew's clkb path held at code 63, for the divider clear and the ring |
 | dqs_rx | PMOS-input strobe receiver with an input switch to vfix, a 6-bit offset trim whose step follows the input pair's gm, and a trim monitor output |
 | dqs_gate | gating latch that opens and shuts only while the strobe is low |
 | sdl | 14-stage current-starved inverter delay line with slvt switches |
@@ -70,7 +71,7 @@ takes a threshold offset (`delvtrand`) drawn with a 12 mV sigma from a fixed see
 A read burst is DQS held low for a static preamble, 6 toggling preamble cycles, 8 data cycles for BL16 or
 16 for BL32, 1 postamble cycle and DQS low again. The controller opens the gate in the static preamble and
 shuts it after the postamble. div4 is held cleared while the gate is shut, through a replica of the delay
-line and of a deskew at its longest code, so the clear is released before the first delayed edge and
+line and of a deskew's clkb path at its longest code (deskew_replica), so the clear is released before the first delayed edge and
 asserted after the last one at any deskew code, and every burst starts its words on the same edge.
 
 A burst needs 4k - 1 strobe cycles (15 for BL16, 23 for BL32). Every sample reaches demux4's outputs one clk
@@ -103,7 +104,7 @@ the supply and the temperature after training is recorded by `make drift` (see D
 
 Where the line's range holds a single data edge, training centres half a UI from it, which needs the line's
 scale in ps at this corner and supply. The controller measures it on chip. With the gate shut and ring_en
-high, scale_ring closes the replica line and its deskew into a ring and divides it by 16 (ring_div), so that
+high, scale_ring closes the replica line and deskew replica into a ring and divides it by 16 (ring_div), so that
 each level of the divided output lasts 1.5 periods of the 500 MHz clock or more at every corner and code. A
 ring period is twice the loop delay, so the divided periods T0 and T255 at codes 0 and 255, each counted
 after the bias DAC has settled for 3 ns, give the line's span as (T255 - T0)/32, and the loop's fixed part
@@ -340,7 +341,8 @@ The CPU minutes a corner are those that each bench printed (`cpu_min`) in the CI
 |---|---|---|
 | offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away (the far codes in one stepped run), the residual by bisection of the input, every held decision read on the first edge from a latch that starts at 0 | 4.1 to 5.2 min |
 | delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 in runs of their own; the dqs_rx trim on the lane's seed, its span and the duty-cycle error; the strobe path's supply sensitivity at codes 0, 128 and 255; the ring in the logic's order; the dqs_rx offset of 32 seeds against its trim range | 9.2 to 12.3 min |
-| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run, two periods a code and three after a change of c3 or above | 5.1 to 7.0 min, and 6.5 for the planted fault (one corner) |
+| deskew | per-bit switched-capacitor clock buffer with a 6-bit bank, makes clk and clkb |
+| deskew_replica | a deskew's clkb path held at code 63, for the divider clear and the ring |
 | sampler | one strongarm behind pre-amp-like sources with a deskew-like clock: the aperture delay by bisection of a ±20 mV step's time, the threshold by bisection of a held input, at no mismatch and for the lane's two samplers | under 1 min (run alone; `signoff run` skips it, because no row reads it) |
 | lane | block curves, the ring at codes 0 and 255 and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, and one run of a BL16 burst and a 256-bit PRBS7 burst with aggressors through the channel, on a 2.5 ps cap (2 ps at ff_m20c) | 22.5 to 27.3 min |
 | logic | the logic bench, once (no corners): 46 cocotb cases on Icarus, the reset test, Yosys synthesis | 4.7 min, and 4.5 for the planted fault |

@@ -7,3 +7,5 @@ Each master's inverter is now a nand with ring_en, so that every master reads lo
 The replica deskew in `strobe_path` still keeps that operating point from converging with other orderings of the same deck, as it did before the ring existed, so the ring run starts from zero (see the note on the start, time step and CPU time of the ring run).
 
 The figures are from ngspice operating points of the ring deck at ff_m20c with the cells of this change, in design folders that the project does not keep.
+
+These latches were later replaced by four true single-phase toggle stages with 54 devices in the whole cell instead of 106, so that the lane's runs, in which the divider sits still, evaluate fewer devices. While ring_en is low each stage's output is held high by a PMOS and every other node is driven, so the cell still has one state, ring_div stays low and the first ring edge counts. The stages are dynamic, so ring_en is raised only with the gate shut. The ring figures of both dividers, from the delay bench's ring run (`ring.bench_figures`) run alone at every corner with the spans of the CI run on f6a7b07, agree within 0.02 points of span error and 0.01 ns of level.
