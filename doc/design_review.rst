@@ -318,9 +318,10 @@ and C3, belong to the logic and are not yet covered.
        cycles (4 words a bit for BL16, 6 for BL32), at a cost of 1 ns a lone burst.
      - lane bench: ``lane.first_bits_shift_max_ps`` at every corner (the project's row ``first_bits``),
        each burst opening 1 0 1 so that its first two bits have eye edges of their own; the demux bench
-       and the logic bench on the 15-cycle burst. The row stands open at 5.7 to 9.8 ps: the strobe's
-       edges are settled now, and what is left is the data's own first bit after the idle, whose centre
-       moves later at the sampler
+       and the logic bench on the 15-cycle burst. The row stands open at 5.9 to 9.9 ps after three
+       attempts (the longer preamble, and an equaliser in the pre-amp, not kept): about 7 ps is the
+       crosstalk of a burst's first edge, when the aggressors rise from the idle low with it, and the
+       first clk and clkb edges still lie 1.7 to 4.6 ps off the settled grid
    * - C3
      - The pad-to-clk delay at the trained code moved 0.88 ps/mV at ss_m20c_rlo (31 ps for the supply's
        5 %), and 15.9 ps over the temperature range there, while the data path does not move and nothing

@@ -12,7 +12,7 @@ This release carries the lane on transistors with read bursts, and the logic tha
 the data and strobe paths, a bench channel, bursts that arrive whole from their first bit, and the
 SystemVerilog logic for eight bits with its own bench. The delay line's replica can close into a ring, so
 that the controller measures the line's scale on chip, and read bursts carry a toggling preamble of 6 strobe
-cycles, so that their first bits are sampled by settled strobe cycles. The Python model, the IBIS-AMI model
+cycles, so that their first bits are not sampled by the first, narrowed strobe pulse. The Python model, the IBIS-AMI model
 and the datasheet are not built yet (see Open items). The logic trains itself in its bench against a
 behavioural stand-in of the lane. Until the model exists, the transistor lane's codes still come from the
 calibration loops in the lane bench, which follow the logic's rule on this corner's transistor-measured
@@ -220,11 +220,14 @@ strobe code sits half a UI from it, moved by the ring's span. The lane's runs ta
 rows that stand open (the first bits, the ring's span at ss_105c, the supply sensitivity at the slow
 corners, the range at ff_m20c) are in `signoff/pending` with their reasons.
 
-The first bits are sampled by settled strobe cycles now, and what is left is the data's own first bit: a 1
-after the idle low rises late, so its own centre moves later, while the strobe keeps the settled bits'
-instant. The same measure taken on the receiver pad gives the first bits within 0.6 ps of the figures at
-the pre-amp output, so the offset comes from the channel's long tail after the idle, not from the
-receiver. The first bits' instants lie 53 to 60 ps from the nearer nominal boundary of their bits.
+A burst's first bits are still sampled off their own eye centres, and the offset is already on the receiver
+pad (within 0.6 ps of the figure at the pre-amp output). Against a grid at the settled strobe phase, about
+7 ps of bit 0's offset is far-end crosstalk: both aggressors also rise from the idle low with the burst's
+first bit, and that even-mode step reaches the receiver about 5 ps later than a lone edge on the coupled
+line. About 2 ps is the victim's own tail, and the burst's first clk and clkb edges still lie 1.7 to 4.6 ps
+off the settled grid. An equaliser in the pre-amp, tried as a cure, widened the eye by about 0.1 UI but
+left the row unmet and was not kept. The first bits' instants lie 53 to 60 ps from the nearer nominal
+boundary of their bits.
 
 ![eye at the sampler inputs, tt, from the CI run on f6a7b07](plots/eye_tt.png)
 
@@ -372,8 +375,8 @@ it. Of the lane's own figures these are open:
   ss_105c against 3 %.
 - The strobe path moves 0.35 and 0.64 ps/mV at ss_105c and ss_m20c_rlo against 0.3, and biasdac8 could not
   be made to follow the supply less without losing the range or the delay at code 0.
-- A burst's first bits are sampled 5.7 to 9.8 ps off their own eye centres, against 3 ps, from the data's
-  own first bit after the idle.
+- A burst's first bits are sampled 5.9 to 9.9 ps off their own eye centres, against 3 ps, mostly from the
+  crosstalk of the burst's first edge and the first strobe edges' own offset (three attempts recorded).
 - CI's CPU time, 201.7 minutes against 150 and against the 200 that CI may never exceed (see CI).
 
 Until the model exists, the lane's codes come from the loops in the lane bench rather than from the logic

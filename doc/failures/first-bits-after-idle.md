@@ -23,3 +23,5 @@ The pre-amp was then ruled out as a share of the offset. The same measure was ta
 | ff_m20c | -9.4 ps | -9.8 ps | -0.2 ps | -0.3 ps |
 
 The receiver adds at most 0.6 ps, so the offset is already on the pad, from the channel's long tail after the idle low. Only equalisation of that tail in the data path, which this receiver does not have, or a data-side change at the DRAM would move it.
+
+Two statements above were later found wrong (see the note on the equaliser in the pre-amp). The strobe's first edges of a burst are not on the settled grid: the first clk edges arrive 1.8 to 3.8 ps late and the first clkb edges 1.7 to 4.6 ps early. The pad's share is mostly not the victim's own tail either. In both bursts the two aggressors also open with a 1, so all three lines rise together from the idle low, and this even-mode step reaches the receiver about 5 ps later than a lone edge on the inhomogeneous coupled line. Against a grid at the settled strobe phase, the victim's own tail is about -1.7 ps for bit 0 and 2 ps for bit 1, and the crosstalk about -7 and -5 ps (tt and ss_105c, from channel runs with the aggressors driven and held low).
