@@ -318,7 +318,7 @@ and C3, belong to the logic and are not yet covered.
        cycles (4 words a bit for BL16, 6 for BL32), at a cost of 1 ns a lone burst.
      - lane bench: ``lane.first_bits_shift_max_ps`` at every corner (the project's row ``first_bits``),
        each burst opening 1 0 1 so that its first two bits have eye edges of their own; the demux bench
-       and the logic bench on the 15-cycle burst. The row stands open at 5.9 to 9.9 ps after three
+       and the logic bench on the 15-cycle burst. The row stands open at 5.8 to 9.9 ps after three
        attempts (the longer preamble, and an equaliser in the pre-amp, not kept): about 7 ps is the
        crosstalk of a burst's first edge, when the aggressors rise from the idle low with it, and the
        first clk and clkb edges still lie 1.7 to 4.6 ps off the settled grid
@@ -381,6 +381,10 @@ and C3, belong to the logic and are not yet covered.
        run, and its bias start-up is shorter (A4). The lane's runs take a 2.5 ps time-step cap (2 ps at
        ff_m20c), the offset bench reads held decisions from a known latch state and its far codes from one
        stepped run, the deskew sweep holds most codes two periods, and the delay bench's ring windows
-       follow each corner's periods.
+       follow each corner's periods. The divider clear and the ring pass through a deskew replica of 40
+       devices in place of a whole deskew, scale_ring divides on single-phase toggle stages, the delay
+       bench's sdl runs keep a 4 ps step at ff_m20c on split driver ramps, and the lane's 0101 timing run
+       is 3 UI shorter.
      - ``.ci/run`` prints its CPU time, which must stay within 150 CPU minutes at this stage. The CI run
-       on f6a7b07 took 201.7 (254.6 on 60ab4c9), so the row stays open in ``signoff/pending``
+       on 13721f4 took 169.8 (201.7 on f6a7b07, 254.6 on 60ab4c9), so after three rounds of cuts the row
+       stays open in ``signoff/pending`` with that figure

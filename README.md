@@ -163,11 +163,11 @@ until the logic trains the model. The logic was not run through the OpenROAD flo
 500 MHz is not known yet. With the 6-cycle preamble, a read burst's first FIFO entry is dropped whole and the
 slips 0 to 15 count from the next one. The logic bench on commit e2a7fd6 (`make logic`, run alone) passed
 all 46 cases with no unknown output after reset, and synthesis gave 36620 cells with no latch, problem or
-error. Training took 3819 cycles as before, and the CI run on f6a7b07 gave the same figures.
+error. Training took 3819 cycles as before, and the CI runs on f6a7b07 and 13721f4 gave the same figures.
 
 ## Results
 
-The figures below come from the CI run on f6a7b07 (2026-12-21, 04:06 to 04:48, `.ci/run` on a clean
+The figures below come from the CI run on 13721f4 (2026-12-21, 09:22 to 09:54, `.ci/run` on a clean
 clone, every bench at every corner): schematic netlists with estimated wire loads. Every figure is from
 transistors in ngspice. None is from the model, which is not built yet, and none from an extracted layout.
 The PRBS and burst runs are short: they show that 256 and 272 bits were received without error, not an
@@ -180,40 +180,40 @@ error rate.
 | errors in a BL16 read burst and the PRBS7 burst 2 ns after it, every bit from the first (0, the project's row) | 0 | 0 | 0 | 0 |
 | bits compared in them (48 or more, the project's row) | 272 | 272 | 272 | 272 |
 | samples before the first data bit in a burst's stream, 8 of them in the dropped first word (printed) | 13 | 12 | 12 | 13 |
-| first bit against its own eye centre, less the settled bits' offset (3 ps, the project's row) | -9.9 ps | -6.0 ps | -5.8 ps | -9.8 ps |
+| first bit against its own eye centre, less the settled bits' offset (3 ps, the project's row) | -9.9 ps | -5.8 ps | -5.8 ps | -9.8 ps |
 | second bit, the same (3 ps, the project's row) | -0.6 ps | -4.8 ps | -5.9 ps | -0.3 ps |
-| first bits' smallest distance to their bits' nominal boundaries (printed) | 57.7 ps | 53.3 ps | 58.4 ps | 60.2 ps |
-| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 174.9 mV | 117.2 mV | 154.4 mV | 212.7 mV |
+| first bits' smallest distance to their bits' nominal boundaries (printed) | 57.7 ps | 55.5 ps | 58.4 ps | 60.2 ps |
+| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 174.9 mV | 119.0 mV | 154.4 mV | 212.7 mV |
 | eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.75 UI | 0.71 UI | 0.74 UI | 0.75 UI |
-| pad eye height, worse slice (printed) | 90.4 mV | 77.2 mV | 84.7 mV | 99.0 mV |
+| pad eye height, worse slice (printed) | 90.4 mV | 80.8 mV | 84.7 mV | 99.0 mV |
 | pad eye width, worse slice (printed) | 0.51 UI | 0.47 UI | 0.52 UI | 0.52 UI |
-| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.8 fJ/bit | 23.8 fJ/bit | 25.2 fJ/bit | 36.0 fJ/bit |
+| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.8 fJ/bit | 24.0 fJ/bit | 25.2 fJ/bit | 36.0 fJ/bit |
 | strobe path delay, pad to clk, shortest code (printed) | 335 ps | 442 ps | 387 ps | 262 ps |
-| strobe path delay, pad to clk, trained code (printed) | 424 ps | 546 ps | 544 ps | 428 ps |
-| line span from the ring, lane (printed) | 199.3 ps | 208.1 ps | 158.1 ps | 179.1 ps |
+| strobe path delay, pad to clk, trained code (printed) | 424 ps | 548 ps | 544 ps | 428 ps |
+| line span from the ring, lane (printed) | 199.3 ps | 208.2 ps | 158.1 ps | 179.1 ps |
 | sampler aperture delay after the clock crossing (printed) | 9.6 ps | 13.1 ps | 11.7 ps | 7.2 ps |
 | sampler thresholds, lane seed, rising and falling (printed) | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.2 mV |
 | residual sampler offset after trim, worst of 32 seeds (8 mV or less) | 2.00 mV | 1.89 mV | 1.89 mV | 2.14 mV |
 | sampler offset before trim, worst of 32 seeds (printed) | 64.0 mV | 65.7 mV | 64.3 mV | 63.2 mV |
-| strobe delay range (150 ps or more; 250 ps at ff_m20c, the project's row) | 196.0 ps | 195.1 ps | 156.1 ps | 179.9 ps |
-| largest strobe delay step (3 ps or less) | 2.69 ps | 2.90 ps | 1.96 ps | 2.41 ps |
-| delay line alone at codes 0 and 255, lane load (printed) | 200 / 396 ps | 255 / 450 ps | 221 / 377 ps | 161 / 341 ps |
-| delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | 0.72 ps | 0.86 ps | 0.63 ps | 0.39 ps |
+| strobe delay range (150 ps or more; 250 ps at ff_m20c, the project's row) | 196.0 ps | 195.1 ps | 156.1 ps | 178.9 ps |
+| largest strobe delay step (3 ps or less) | 2.69 ps | 2.90 ps | 1.96 ps | 2.37 ps |
+| delay line alone at codes 0 and 255, lane load (printed) | 199.9 / 395.9 ps | 254.7 / 449.8 ps | 221.3 / 377.4 ps | 162.5 / 341.4 ps |
+| delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | 0.72 ps | 0.86 ps | 0.63 ps | 0.68 ps |
 | strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | 0.71 ps | 0.13 ps | 1.40 ps | 0.99 ps |
 | strobe duty-cycle error at the delay line's output, code 128 (3 ps, the project's row) | 0.64 ps | 0.08 ps | 2.10 ps | 0.76 ps |
 | seeds of 32 outside the dqs_rx trim (0, the project's row) | 0 | 0 | 0 | 0 |
 | dqs_rx trim span (printed) | -78 to +94 mV | -96 to +85 mV | -74 to +73 mV | -75 to +111 mV |
 | its shorter side (68 mV or more, the project's row) | 78.1 mV | 85.3 mV | 73.0 mV | 75.2 mV |
 | strobe path's supply sensitivity at codes 0 / 128 / 255, lane fan-out (0.3 ps/mV, the project's row) | 0.20 / 0.18 / 0.04 ps/mV | 0.35 / 0.32 / 0.20 ps/mV | 0.49 / 0.53 / 0.64 ps/mV | 0.13 / 0.11 / 0.00 ps/mV |
-| ring's divided periods at codes 0 and 255 (printed) | 9.75 / 16.12 ns | 12.96 / 19.62 ns | 11.37 / 16.43 ns | 7.63 / 13.36 ns |
-| ring span against the delay curve's (3 %, the project's row) | 1.7 % | 6.7 % | 1.3 % | 0.4 % |
-| shortest level of the divided output (3 ns or more, printed) | 4.87 ns | 6.48 ns | 5.69 ns | 3.82 ns |
+| ring's divided periods at codes 0 and 255 (printed) | 9.75 / 16.13 ns | 12.97 / 19.63 ns | 11.38 / 16.44 ns | 7.63 / 13.36 ns |
+| ring span against the delay curve's (3 %, the project's row) | 1.7 % | 6.7 % | 1.3 % | 0.1 % |
+| shortest level of the divided output (3 ns or more, printed) | 4.87 ns | 6.48 ns | 5.69 ns | 3.81 ns |
 | per-bit deskew range (40 ps or more) | 61.6 ps | 87.4 ps | 82.5 ps | 42.2 ps |
 | largest per-bit deskew step (4 ps or less) | 2.64 ps | 2.98 ps | 2.59 ps | 2.44 ps |
 | largest gap between clkb's and clk's delay over codes (3 ps, the project's row) | 0.75 ps | 2.22 ps | 1.28 ps | 0.47 ps |
 
 The trained codes were 39, 37, 37 and 41 for the dqs_rx trim (tt, ss_105c, ss_m20c_rlo, ff_m20c), 56/49,
-58/52, 51/43 and 53/44 for the two reference DACs, 181, 198, 254 and 249 for the strobe delay and 36, 30,
+58/52, 51/43 and 53/44 for the two reference DACs, 181, 198, 254 and 249 for the strobe delay and 36, 32,
 32 and 32 for the deskew. At ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the
 strobe code sits half a UI from it, moved by the ring's span. The lane's runs take a 2.5 ps time-step cap
 (2 ps at ff_m20c), which leaves the strobe path about 0.4 ps later than the 2 ps cap of earlier runs. The
@@ -226,10 +226,10 @@ pad (within 0.6 ps of the figure at the pre-amp output). Against a grid at the s
 first bit, and that even-mode step reaches the receiver about 5 ps later than a lone edge on the coupled
 line. About 2 ps is the victim's own tail, and the burst's first clk and clkb edges still lie 1.7 to 4.6 ps
 off the settled grid. An equaliser in the pre-amp, tried as a cure, widened the eye by about 0.1 UI but
-left the row unmet and was not kept. The first bits' instants lie 53 to 60 ps from the nearer nominal
+left the row unmet and was not kept. The first bits' instants lie 55 to 60 ps from the nearer nominal
 boundary of their bits.
 
-![eye at the sampler inputs, tt, from the CI run on f6a7b07](plots/eye_tt.png)
+![eye at the sampler inputs, tt, from the CI run on 13721f4](plots/eye_tt.png)
 
 ![channel loss](plots/channel_loss.png)
 
@@ -262,15 +262,15 @@ the temperature moved to -20 and 105 °C. It prints the change of the settled pa
 against clk, and holds the sum of the change for 10 mV and for 20 °C against the timing budget's drift line
 of 6.5 ps a side.
 
-The run on the tree of commit c299cf7 (2026-12-20, 23:00 to 23:27), on transistors, gave these changes
+The run on commit 13721f4 (2026-12-21, 10:01 to 10:13, alone on the machine), on transistors, gave these changes
 from the trained codes' settled delays (clk, and clkb less clk).
 
 | corner | pad to clk | 10 mV lower | 35 mV lower | at -20 °C | at 105 °C | 10 mV and 20 °C against 6.5 ps, clk / clkb |
 |---|---|---|---|---|---|---|
-| tt | 420.6 ps | +2.78 / +0.38 ps | +11.45 / +1.40 ps | -11.97 / +0.64 ps | +8.98 / -1.35 ps | 8.10 / 8.20 ps, missed |
+| tt | 421.6 ps | +2.76 / +0.41 ps | +11.53 / +1.38 ps | -12.01 / +0.62 ps | +9.05 / -1.33 ps | 8.10 / 8.24 ps, missed |
 | ss_105c | 542.6 ps | +4.78 / +0.80 ps | +18.85 / +3.11 ps | -18.84 / +1.12 ps | (the corner) | 7.80 / 8.42 ps, missed |
 | ss_m20c_rlo | 540.3 ps | +8.84 / +0.39 ps | +34.23 / +1.19 ps | (the corner) | +13.11 / +5.55 ps | 10.94 / 12.22 ps, missed |
-| ff_m20c | 426.7 ps | +0.88 / +0.33 ps | +3.81 / +1.01 ps | (the corner) | +15.32 / -1.59 ps | 3.34 / 3.41 ps, met |
+| ff_m20c | 427.9 ps | +0.92 / +0.34 ps | +3.93 / +1.02 ps | (the corner) | +15.55 / -1.57 ps | 3.41 / 3.49 ps, met |
 
 The 20 °C term is the change over the run's temperature step scaled to 20 °C, from -20 °C at tt and
 ss_105c. The drift line is missed at tt, ss_105c and ss_m20c_rlo. At the slow corners the supply term is
@@ -286,7 +286,7 @@ sign-off tool of this workplace, which runs the benches at every corner and judg
 specification's limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing row is an open item in `signoff/pending`.
 
-Set up and run the lane at tt (about 24 CPU minutes):
+Set up and run the lane at tt (about 19 CPU minutes):
 
     make lane
 
@@ -318,13 +318,13 @@ whole run must stay under 200 CPU minutes, and under 150 until the model and the
 they fit. CPU time counted on this machine grows with the load beyond its cores, so every bench runs its
 simulations one at a time on the one core that signoff gives it.
 
-The CI run on f6a7b07 (2026-12-21, 04:06 to 04:48, nothing beside it) ended in SIGNOFF OPEN with both
-faults caught, and took 2329 s of wall time on 8 cores and 201.7 CPU minutes, over both budgets: the lane
-22.5 to 27.3 CPU minutes a corner, the delay bench 9.2 to 12.3, the deskew bench 5.1 to 7.0, the offset
-bench 4.1 to 5.2, the deskew fault 6.5, the logic bench 4.7 and its fault 4.5, and the demux bench 4.4.
-The run on 60ab4c9 had taken 254.6. This machine counts about 1.4 times the CPU time of the run on
-8626212 for the same work (the unchanged offset bench took 6.9 CPU minutes alone at tt against 4.2 to 5.2
-then), so the cuts had to come from the work. The budget is an open item.
+The CI run on 13721f4 (2026-12-21, 09:22 to 09:54, nothing beside it) ended in SIGNOFF OPEN with both
+faults caught, and took 1904 s of wall time on 8 cores and 169.8 CPU minutes: within the 200, but over the
+150 of this stage. The lane took 18.2 to 22.1 CPU minutes a corner, the delay bench 8.2 to 9.0, the deskew
+bench 4.9 to 5.3, the offset bench 3.7 to 4.7, the deskew fault 5.8, the logic bench 4.2 and its fault 4.5,
+and the demux bench 3.9. The runs on 60ab4c9 and f6a7b07 had taken 254.6 and 201.7. The benches that this
+round left alone read about 10 % less than in the run on f6a7b07, so part of that drop is the machine's own
+count. The budget of 150 is an open item after three rounds of cuts.
 
 To fit, a fault reruns its row only at that row's corners, the strobe-only supply runs left the lane for
 `make drift`, the lane's read run is a lone BL16 burst and the PRBS7 burst 2 ns after it (the PRBS7 burst
@@ -333,22 +333,24 @@ and the demux bench runs its pair of bursts, whose first is a lone burst. The la
 time-step cap (2 ps at ff_m20c, and after any run that stops on the longer cap), the offset bench reads
 each decision on the first edge from a latch that starts at 0 and takes the loop's far codes from one
 stepped run, the deskew sweep holds a code two periods where it steps by one below c3, and the delay
-bench sizes the ring's windows from each corner's own periods. The note on CI's second round of cuts
-(doc/failures) gives what was tried besides.
+bench sizes the ring's windows from each corner's own periods. The divider clear and the ring pass through
+deskew_replica rather than a whole deskew, scale_ring divides on single-phase toggle stages, the delay
+bench's sdl runs keep a 4 ps step at ff_m20c on split driver ramps, and the 0101 timing run ends 3 UI
+after its last bit. The notes on CI's second and third rounds of cuts (doc/failures) give what was tried
+besides.
 
 ## Benches
 
-The CPU minutes a corner are those that each bench printed (`cpu_min`) in the CI run on f6a7b07.
+The CPU minutes a corner are those that each bench printed (`cpu_min`) in the CI run on 13721f4.
 
 | bench | runs | CPU a corner |
 |---|---|---|
-| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away (the far codes in one stepped run), the residual by bisection of the input, every held decision read on the first edge from a latch that starts at 0 | 4.1 to 5.2 min |
-| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 in runs of their own; the dqs_rx trim on the lane's seed, its span and the duty-cycle error; the strobe path's supply sensitivity at codes 0, 128 and 255; the ring in the logic's order; the dqs_rx offset of 32 seeds against its trim range | 9.2 to 12.3 min |
-| deskew | per-bit switched-capacitor clock buffer with a 6-bit bank, makes clk and clkb |
-| deskew_replica | a deskew's clkb path held at code 63, for the divider clear and the ring |
+| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away (the far codes in one stepped run), the residual by bisection of the input, every held decision read on the first edge from a latch that starts at 0 | 3.7 to 4.7 min |
+| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 in runs of their own; the dqs_rx trim on the lane's seed, its span and the duty-cycle error; the strobe path's supply sensitivity at codes 0, 128 and 255; the ring in the logic's order; the dqs_rx offset of 32 seeds against its trim range | 8.2 to 9.0 min |
+| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run, two periods a code and three after a change of c3 or above | 4.9 to 5.3 min, and 5.8 for the planted fault (one corner) |
 | sampler | one strongarm behind pre-amp-like sources with a deskew-like clock: the aperture delay by bisection of a ±20 mV step's time, the threshold by bisection of a held input, at no mismatch and for the lane's two samplers | under 1 min (run alone; `signoff run` skips it, because no row reads it) |
-| lane | block curves, the ring at codes 0 and 255 and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, and one run of a BL16 burst and a 256-bit PRBS7 burst with aggressors through the channel, on a 2.5 ps cap (2 ps at ff_m20c) | 22.5 to 27.3 min |
-| logic | the logic bench, once (no corners): 46 cocotb cases on Icarus, the reset test, Yosys synthesis | 4.7 min, and 4.5 for the planted fault |
+| lane | block curves, the ring at codes 0 and 255 and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, and one run of a BL16 burst and a 256-bit PRBS7 burst with aggressors through the channel, on a 2.5 ps cap (2 ps at ff_m20c) | 18.2 to 22.1 min |
+| logic | the logic bench, once (no corners): 46 cocotb cases on Icarus, the reset test, Yosys synthesis | 4.2 min, and 4.5 for the planted fault |
 
 The demux bench (`make demux`, in CI but not in signoff) runs read bursts through both slices' samplers,
 rlatch, demux4 and div4: two BL16 bursts with 4 ns of idle between them, the first of them a lone burst,
@@ -368,16 +370,17 @@ wire-load report and two of the four faults are not built, and the rows that nee
 training time row is the model's, so it stays open although the logic trains its stand-in lane well inside
 it. Of the lane's own figures these are open:
 
-- The delay line's range at ff_m20c is 179.9 ps, short of 2 UI, so training centres half a UI from a lone
+- The delay line's range at ff_m20c is 178.9 ps, short of 2 UI, so training centres half a UI from a lone
   data edge where the line holds only one.
 - At the line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Results), and for the
   same cause, stages that do not settle within a half period, the ring reads the line's span 6.7 % long at
   ss_105c against 3 %.
 - The strobe path moves 0.35 and 0.64 ps/mV at ss_105c and ss_m20c_rlo against 0.3, and biasdac8 could not
   be made to follow the supply less without losing the range or the delay at code 0.
-- A burst's first bits are sampled 5.9 to 9.9 ps off their own eye centres, against 3 ps, mostly from the
+- A burst's first bits are sampled 5.8 to 9.9 ps off their own eye centres, against 3 ps, mostly from the
   crosstalk of the burst's first edge and the first strobe edges' own offset (three attempts recorded).
-- CI's CPU time, 201.7 minutes against 150 and against the 200 that CI may never exceed (see CI).
+- CI's CPU time, 169.8 minutes against the 150 of this stage (three rounds of cuts recorded), which leaves
+  no room in the 200 for the model and the flow without further cuts (see CI).
 
 Until the model exists, the lane's codes come from the loops in the lane bench rather than from the logic
 on the model.
