@@ -112,6 +112,11 @@ drops out. The delay bench runs the ring in the logic's order (codes 128, 0, 255
 checks that every level of the divided output holds 8 ring periods, and prints the span beside its delay
 curve's, and the project's row ``ring_span`` holds the two within 3 %.
 
+The divider's four toggle stages are dynamic: a node holds its charge for up to four ring periods. The
+controller therefore raises ring_en only while the gate is shut, so that the ring runs whenever the divider
+is enabled, and lowers it before the gate opens. While ring_en is low every stage's output is held high and
+ring_div is low, and the first ring edge after the enable takes all four stages to zero, so it is counted.
+
 The lane bench's first-cut calibration takes the line's shape from 1/(1 + (255 - code)/128), as the logic
 does, and its scale from the ring (codes 0 and 255) or from E2 - E1 where the sweep finds E2. It never reads
 the corner's measured curve for the centre, so its codes are those that the logic can reach.
