@@ -44,41 +44,10 @@ Nq1n1 q1 ckr q1s vss nmos_lvt l=21n nfin=1 $ output stage, minimum
 Nq1n2 q1s y1 vss vss nmos_lvt l=21n nfin=1 $ output stage, minimum
 Nq1r q1 ring_en vdd vdd pmos_lvt l=21n nfin=1 $ holds q1 high while the ring is off, minimum
 
-* stage 2, falling edge of q1
-Nx2n1 x2s q2 vss vss nmos_lvt l=21n nfin=1 $ input stage, minimum
-Nx2n2 x2 q1 x2s vss nmos_lvt l=21n nfin=1 $ input stage, clock next to x2 so a late input change can't share charge onto it
-Nx2p x2 q2 vdd vdd pmos_lvt l=21n nfin=1 $ input stage, minimum
-Ny2n y2 q1 vss vss nmos_lvt l=21n nfin=1 $ discharge while the clock is high, minimum
-Ny2p1 y2s q1 vdd vdd pmos_lvt l=21n nfin=1 $ evaluate, minimum
-Ny2p2 y2 x2 y2s vdd pmos_lvt l=21n nfin=1 $ evaluate, minimum
-Nq2n q2 y2 vss vss nmos_lvt l=21n nfin=1 $ output stage, minimum
-Nq2p1 q2s y2 vdd vdd pmos_lvt l=21n nfin=1 $ output stage, minimum
-Nq2p2 q2 q1 q2s vdd pmos_lvt l=21n nfin=1 $ output stage, minimum
-Nq2r q2 ring_en vdd vdd pmos_lvt l=21n nfin=1 $ holds q2 high while the ring is off, minimum
-
-* stage 3, falling edge of q2
-Nx3n1 x3s q3 vss vss nmos_lvt l=21n nfin=1 $ input stage, minimum
-Nx3n2 x3 q2 x3s vss nmos_lvt l=21n nfin=1 $ input stage, clock next to x3 so a late input change can't share charge onto it
-Nx3p x3 q3 vdd vdd pmos_lvt l=21n nfin=1 $ input stage, minimum
-Ny3n y3 q2 vss vss nmos_lvt l=21n nfin=1 $ discharge while the clock is high, minimum
-Ny3p1 y3s q2 vdd vdd pmos_lvt l=21n nfin=1 $ evaluate, minimum
-Ny3p2 y3 x3 y3s vdd pmos_lvt l=21n nfin=1 $ evaluate, minimum
-Nq3n q3 y3 vss vss nmos_lvt l=21n nfin=1 $ output stage, minimum
-Nq3p1 q3s y3 vdd vdd pmos_lvt l=21n nfin=1 $ output stage, minimum
-Nq3p2 q3 q2 q3s vdd pmos_lvt l=21n nfin=1 $ output stage, minimum
-Nq3r q3 ring_en vdd vdd pmos_lvt l=21n nfin=1 $ holds q3 high while the ring is off, minimum
-
-* stage 4, falling edge of q3
-Nx4n1 x4s q4 vss vss nmos_lvt l=21n nfin=1 $ input stage, minimum
-Nx4n2 x4 q3 x4s vss nmos_lvt l=21n nfin=1 $ input stage, clock next to x4 so a late input change can't share charge onto it
-Nx4p x4 q4 vdd vdd pmos_lvt l=21n nfin=1 $ input stage, minimum
-Ny4n y4 q3 vss vss nmos_lvt l=21n nfin=1 $ discharge while the clock is high, minimum
-Ny4p1 y4s q3 vdd vdd pmos_lvt l=21n nfin=1 $ evaluate, minimum
-Ny4p2 y4 x4 y4s vdd pmos_lvt l=21n nfin=1 $ evaluate, minimum
-Nq4n q4 y4 vss vss nmos_lvt l=21n nfin=1 $ output stage, minimum
-Nq4p1 q4s y4 vdd vdd pmos_lvt l=21n nfin=1 $ output stage, minimum
-Nq4p2 q4 q3 q4s vdd pmos_lvt l=21n nfin=1 $ output stage, minimum
-Nq4r q4 ring_en vdd vdd pmos_lvt l=21n nfin=1 $ holds q4 high while the ring is off, minimum
+* stages 2 to 4, each on the falling edge of the stage before
+Xt2 q1 q2 ring_en vdd vss scale_ring_stage
+Xt3 q2 q3 ring_en vdd vss scale_ring_stage
+Xt4 q3 q4 ring_en vdd vss scale_ring_stage
 
 * output, low while the ring is off
 Nop ring_div q4 vdd vdd pmos_lvt l=21n nfin=2 $ drives the wire to the controller's synchroniser
@@ -97,23 +66,26 @@ Cw_y1 y1 vss {0.15f*wscale*cscale}
 Cw_y1s y1s vss {0.15f*wscale*cscale}
 Cw_q1 q1 vss {0.15f*wscale*cscale}
 Cw_q1s q1s vss {0.15f*wscale*cscale}
-Cw_x2s x2s vss {0.15f*wscale*cscale}
-Cw_x2 x2 vss {0.15f*wscale*cscale}
-Cw_y2 y2 vss {0.15f*wscale*cscale}
-Cw_y2s y2s vss {0.15f*wscale*cscale}
 Cw_q2 q2 vss {0.15f*wscale*cscale}
-Cw_q2s q2s vss {0.15f*wscale*cscale}
-Cw_x3s x3s vss {0.15f*wscale*cscale}
-Cw_x3 x3 vss {0.15f*wscale*cscale}
-Cw_y3 y3 vss {0.15f*wscale*cscale}
-Cw_y3s y3s vss {0.15f*wscale*cscale}
 Cw_q3 q3 vss {0.15f*wscale*cscale}
-Cw_q3s q3s vss {0.15f*wscale*cscale}
-Cw_x4s x4s vss {0.15f*wscale*cscale}
-Cw_x4 x4 vss {0.15f*wscale*cscale}
-Cw_y4 y4 vss {0.15f*wscale*cscale}
-Cw_y4s y4s vss {0.15f*wscale*cscale}
 Cw_q4 q4 vss {0.15f*wscale*cscale}
-Cw_q4s q4s vss {0.15f*wscale*cscale}
 Cw_ring_div ring_div vss {0.15f*wscale*cscale}
 .ends scale_ring
+
+.subckt scale_ring_stage ck q ring_en vdd vss
+Nxn1 xs q vss vss nmos_lvt l=21n nfin=1 $ input stage, minimum
+Nxn2 x ck xs vss nmos_lvt l=21n nfin=1 $ input stage, clock next to x so a late input change can't share charge onto it
+Nxp x q vdd vdd pmos_lvt l=21n nfin=1 $ input stage, minimum
+Nyn y ck vss vss nmos_lvt l=21n nfin=1 $ discharge while the clock is high, minimum
+Nyp1 ys ck vdd vdd pmos_lvt l=21n nfin=1 $ evaluate, minimum
+Nyp2 y x ys vdd pmos_lvt l=21n nfin=1 $ evaluate, minimum
+Nqn q y vss vss nmos_lvt l=21n nfin=1 $ output stage, minimum
+Nqp1 qs y vdd vdd pmos_lvt l=21n nfin=1 $ output stage, minimum
+Nqp2 q ck qs vdd pmos_lvt l=21n nfin=1 $ output stage, minimum
+Nqr q ring_en vdd vdd pmos_lvt l=21n nfin=1 $ holds q high while the ring is off, minimum
+Cw_xs xs vss {0.15f*wscale*cscale}
+Cw_x x vss {0.15f*wscale*cscale}
+Cw_y y vss {0.15f*wscale*cscale}
+Cw_ys ys vss {0.15f*wscale*cscale}
+Cw_qs qs vss {0.15f*wscale*cscale}
+.ends scale_ring_stage
