@@ -4,28 +4,19 @@
 import argparse
 import sys
 import threading
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bogrel import drift, lane
-from bogrel.corners import corner_names, local_corner
+from bogrel.corners import corner_names, lane_corner
 from bogrel.spice import ROOT, SpiceError, cpu_minutes, note
 
-CONFIG = ROOT / "signoff" / "bogrel.toml"
 FAILURES = (SpiceError, ValueError, OSError)
-
-
-def lane_cells() -> list:
-    """The lane bench's cells, as signoff lists them for it."""
-    with open(CONFIG, "rb") as handle:
-        benches = {entry["name"]: entry for entry in tomllib.load(handle)["bench"]}
-    return benches["lane"]["cell"]
 
 
 def one_corner(name: str, workdir: Path, workers: int) -> tuple:
     """Training, then every drift case; returns the corner's table lines and whether all ran."""
-    corner = local_corner(name, workdir / name, lane_cells())
+    corner = lane_corner(name, workdir / name)
     dvt = lane.mismatch()
     lines = [f"corner {name} ({corner.vdd:.3f} V, {corner.temp:g} C)"]
     try:
@@ -92,6 +83,8 @@ def main() -> int:
     args = parser.parse_args()
     if args.workers < 1:
         parser.error("--workers must be 1 or more")
+    # every deck runs in a folder of its own, so the header and netlist paths must be absolute
+    args.workdir = args.workdir.resolve()
 
     # corners side by side, each with its share of the ngspice processes
     side_by_side = min(args.workers, len(args.corner))

@@ -45,6 +45,7 @@ class SweepResult:
     e1: Edge | None
     e2: Edge | None
     centre_delay: float
+    off_line: bool = False
 
 
 def vote(bits) -> int:
@@ -110,12 +111,25 @@ def find_edges(votes, delay, persist=PERSIST) -> list:
     return edges
 
 
+def lone_edge_centre(edge: float, low: float, high: float, ui=UI) -> float | None:
+    """The centre half a UI from a lone edge, on the side that leaves more line beyond it.
+
+    Of edge + ui/2 and edge - ui/2, the one whose nearer end of the line is farther
+    away wins, so that drift after training has room both ways. None when neither
+    lies on the line.
+    """
+    centres = (edge + ui / 2, edge - ui / 2)
+    room = [min(centre - low, high - centre) for centre in centres]
+    best = int(np.argmax(room))
+    return centres[best] if room[best] >= 0 else None
+
+
 def strobe_sweep(sample, delay, wait=WAIT_SDL, ui=UI) -> SweepResult:
     """Sweeps the delay code from 0 up and centres between E1 and E2 in delay.
 
     A line shorter than 2 UI can hold a single data edge. The centre is then half a
-    UI from E1 in delay, past it where the line reaches that far and before it
-    otherwise, and E2 stays None.
+    UI from E1 (see lone_edge_centre) and E2 stays None. A lone edge whose centre
+    lies off the line on both sides sets off_line.
     """
     delay = np.asarray(delay, dtype=float)
     if delay.size < 2 or not np.all(np.isfinite(delay)):
@@ -132,10 +146,9 @@ def strobe_sweep(sample, delay, wait=WAIT_SDL, ui=UI) -> SweepResult:
     if e2 is not None:
         centre = 0.5 * (e1.delay + e2.delay)
     else:
-        onward = np.sign(delay[-1] - delay[0])
-        centre = e1.delay + onward * ui / 2
-        if not delay.min() <= centre <= delay.max():
-            centre = e1.delay - onward * ui / 2
+        centre = lone_edge_centre(e1.delay, delay.min(), delay.max(), ui)
+        if centre is None:
+            return SweepResult(0, False, words, edges, e1, None, float("nan"), off_line=True)
     code = int(np.argmin(np.abs(delay - centre)))
     return SweepResult(code, False, words, edges, e1, e2, centre)
 
@@ -288,8 +301,8 @@ def train_timing(wave: PeriodicWave, sdl_delay, sdl_code, deskew_delay, deskew_c
     sweep = strobe_sweep(timing_sampler(wave, shift_sdl, rng), known)
     codes.words += sweep.words
     codes.log.append(("strobe", sweep))
-    if sweep.timed_out:
-        codes.flags.append("strobe")
+    if sweep.timed_out or sweep.off_line:
+        codes.flags.append("strobe_off_line" if sweep.off_line else "strobe")
         return codes
     parked = sweep.e2 or sweep.e1
     park = int(np.argmin(np.abs(known - parked.delay)))

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .spice import ROOT, Corner, SpiceError
 
+CONFIG = ROOT / "signoff" / "bogrel.toml"
 LIMITS = ROOT / "signoff" / "bogrel.limits.toml"
 MODELS = "asap7/models/ngspice/7nm_{process}.pm"
 
@@ -13,6 +14,20 @@ MODELS = "asap7/models/ngspice/7nm_{process}.pm"
 def corner_names() -> list[str]:
     with open(LIMITS, "rb") as handle:
         return [entry["name"] for entry in tomllib.load(handle)["corner"]]
+
+
+def bench_cells(bench: str, config: Path = CONFIG) -> list[str]:
+    """A bench's cells as the configuration lists them for signoff."""
+    with open(config, "rb") as handle:
+        benches = {entry["name"]: entry for entry in tomllib.load(handle).get("bench", [])}
+    if bench not in benches or not benches[bench].get("cell"):
+        raise SpiceError(f"no cells for a bench {bench} in {config}")
+    return list(benches[bench]["cell"])
+
+
+def lane_corner(name: str, workdir: Path) -> Corner:
+    """A corner for lane decks run outside signoff, on the lane bench's own cells."""
+    return local_corner(name, workdir, bench_cells("lane"))
 
 
 def local_corner(name: str, workdir: Path, cells, cell_dir: Path = ROOT / "cells") -> Corner:

@@ -40,6 +40,10 @@ STEPS = (2.5e-12, STEP)
 SHORT_STEP_CORNERS = {"ff_m20c"}
 SDL_STRIDE = 16
 DESKEW_STRIDE = 8
+# a released strobe pair sits within millivolts of zero, where the solver's residue crosses
+# zero at random, so a strobe edge must take the differential from below -STROBE_SWING to
+# above it (the driven pair swings about vddq/2 either side)
+STROBE_SWING = 40e-3
 
 
 def mismatch(seed: int = SEED) -> dict:
@@ -120,6 +124,13 @@ def read_bursts(start: float = START, bits: int = BURST_BITS) -> list:
     return bursts
 
 
+def bench_bursts() -> list:
+    """The bench's read run: a lone BL16 burst, then the PRBS7 burst IDLE after it, which also
+    serves as a burst that follows another after idle."""
+    lone = read_bursts()[:1]
+    return lone + [prbs_burst(start=lone[-1].last_edge + IDLE)]
+
+
 NODES = {
     "pad": "v(pad)", "dqs_t": "v(dqs_t)", "dqs_c": "v(dqs_c)", "in": "v(xbit.in)",
     "ref_r": "v(xbit.xr.ref)", "ref_f": "v(xbit.xf.ref)",
@@ -129,16 +140,28 @@ NODES = {
     "dr0": "v(dr0)", "dr1": "v(dr1)", "dr2": "v(dr2)", "dr3": "v(dr3)",
     "df0": "v(df0)", "df1": "v(df1)", "df2": "v(df2)", "df3": "v(df3)",
     "i_bit": "i(vbit)", "i_bitq": "i(vbitq)", "i_strobe": "i(vstrobe)",
+    "rx": "v(xstrobe.rx)", "open": "v(xstrobe.open)", "gate": "v(gate)",
 }
 
 
-def strobe_drivers(bursts: list, vddq: float) -> str:
-    """The bench DRAM's DQS_t and DQS_c drivers, their pads and lines to the receiver's pads."""
-    true, complement = stimulus.strobe_bursts_pwl([(len(burst.victim) // 2, burst.first_bit)
-                                                   for burst in bursts], vddq)
-    text = ""
+def strobe_drivers(bursts: list, vddq: float, release: bool = False) -> str:
+    """The bench DRAM's DQS_t and DQS_c drivers, their pads and lines to the receiver's pads.
+
+    Each driver is a 40 ohm path whose conductance follows the drivers' enable. With
+    release, the path opens over one driver edge after every postamble and closes at
+    the next static preamble, and both lines fall to VSSQ through the receiver's ODT in
+    between, as a DRAM releases the pair between reads. Without it the pair is held
+    from time zero.
+    """
+    reads = [(len(burst.victim) // 2, burst.first_bit) for burst in bursts]
+    true, complement = stimulus.strobe_bursts_pwl(reads, vddq)
+    text = f"Vsen sen 0 {stimulus.strobe_drive_pwl(reads)}\n" if release else ""
     for name, wave in (("t", true), ("c", complement)):
-        text += (f"Vs{name} ssrc_{name} 0 {wave}\nRs{name} ssrc_{name} sn_{name} {DRIVER}\n"
+        if release:
+            path = f"Bs{name} ssrc_{name} sn_{name} i = (v(ssrc_{name}) - v(sn_{name})) * v(sen) / {DRIVER}"
+        else:
+            path = f"Rs{name} ssrc_{name} sn_{name} {DRIVER}"
+        text += (f"Vs{name} ssrc_{name} 0 {wave}\n{path}\n"
                  f"Xdps{name} sn_{name} 0 dram_pad\nXls{name} sn_{name} dqs_{name} 0 dqs_line\n"
                  f"Xrps{name} dqs_{name} 0 rx_pad\n")
     return text
@@ -201,7 +224,7 @@ Vfan vdd_fan 0 {vdd - vdd_drop}
     for k in (1, 3):
         text += f"Xrp{k} far{k} 0 rx_pad\nRodt{k} far{k} 0 {{40*rscale}}\n"
 
-    text += "\n* strobe drivers and lines\n" + strobe_drivers(bursts, vddq)
+    text += "\n* strobe drivers and lines, released between bursts\n" + strobe_drivers(bursts, vddq, release=True)
     text += "\n* gate from the controller\n" + gate_source(bursts, vdd)
 
     text += "\n* static controls and codes\n"
@@ -371,11 +394,24 @@ def timing_wave(corner: Corner, folder: Path, setting: Setting, dvt: dict, sampl
     return wave, waves, burst
 
 
+def strobe_edges(time, differential, swing: float = STROBE_SWING) -> np.ndarray:
+    """Rising zero crossings of the strobe pair's differential, each from below -swing to above
+    +swing; the last zero crossing between the two counts."""
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    side = np.where(differential > swing, 1, np.where(differential < -swing, -1, 0))
+    marked = np.flatnonzero(side)
+    turns = np.flatnonzero((side[marked[:-1]] == -1) & (side[marked[1:]] == 1))
+    found = [measure.crossings(time[marked[k]:marked[k + 1] + 1], differential[marked[k]:marked[k + 1] + 1],
+                               0.0, "rising")[-1] for k in turns]
+    return np.array(found, dtype=float)
+
+
 def strobe_delay(waves: dict, vdd: float, burst: Burst) -> float:
     """Pad to clk delay of the burst's first strobe edge: the receiver pad's first rising
-    differential crossing after the static preamble begins, to the first clk rise after it."""
+    strobe edge after the static preamble begins, to the first clk rise after it."""
     time = waves["time"]
-    pad = measure.crossings(time, waves["dqs_t"] - waves["dqs_c"], 0.0, "rising")
+    pad = strobe_edges(time, waves["dqs_t"] - waves["dqs_c"])
     pad = pad[pad > burst.start]
     if pad.size == 0:
         raise SpiceError("no strobe edge at the receiver pad")
@@ -387,6 +423,54 @@ def strobe_delay(waves: dict, vdd: float, burst: Burst) -> float:
     if after.size == 0:
         raise SpiceError("no clk edge after the burst's first strobe edge")
     return float(after[0] - pad[0])
+
+
+def expected_delay(training: "Training", sdl_code: int, deskew_code: int) -> float:
+    """Pad to clk delay at these codes: the timing run's, moved by the block curves."""
+    curves = training.curves
+    fastest = int(np.argmin(curves.sdl))
+    return float(training.shortest + curves.sdl[sdl_code] - curves.sdl[fastest]
+                 + curves.deskew[deskew_code] - curves.deskew[DESKEW_PROBE])
+
+
+def burst_clocks(waves: dict, vdd: float, bursts: list, delay: float) -> dict:
+    """Each burst's rising strobe edges at the receiver pad, the clk rises that they make, and
+    the clk rises that no strobe edge of a burst makes.
+
+    A clk rise belongs to a pad edge when it lies within a quarter period of the edge
+    plus delay, the path's expected pad to clk delay. The rises outside the bursts are
+    counted from the first burst's static preamble on, because the power-up from zero
+    makes clk edges of its own before it.
+    """
+    time = waves["time"]
+    pad = strobe_edges(time, waves["dqs_t"] - waves["dqs_c"])
+    clk = measure.crossings(time, waves["clk"], vdd / 2, "rising")
+    own = np.zeros(clk.size, dtype=bool)
+    pad_edges, reached = [], []
+    for k, burst in enumerate(bursts):
+        until = bursts[k + 1].start if k + 1 < len(bursts) else time[-1]
+        found = pad[(pad > burst.start) & (pad < until)]
+        hits = 0
+        for edge in found:
+            gap = np.abs(clk - edge - delay)
+            gap[own] = np.inf
+            if gap.size and gap.min() < PERIOD / 4:
+                own[int(np.argmin(gap))] = True
+                hits += 1
+        pad_edges.append(int(found.size))
+        reached.append(hits)
+    outside = clk[~own]
+    return {"pad_edges": pad_edges, "clk_edges": reached, "outside": outside[outside > bursts[0].start]}
+
+
+def after_release(times, bursts: list) -> list:
+    """Each time as (burst, time after that burst's drivers let go of the pair at the DRAM),
+    against the last burst that started before it; None before the first burst."""
+    placed = []
+    for t in times:
+        started = [k for k, burst in enumerate(bursts) if burst.start < t]
+        placed.append((started[-1], float(t - bursts[started[-1]].last_edge)) if started else (None, float(t)))
+    return placed
 
 
 def burst_words(waves: dict, vdd: float, bursts: list, end: float | None = None) -> tuple:
@@ -492,10 +576,11 @@ def energy_per_bit(waves: dict, corner: Corner, edges: np.ndarray, window: tuple
 
 DESKEW_PROBE = 32
 TRAIN_SEED = 11
-BURST_WAVES = ["clk", "dqs_t", "dqs_c", "ck1", "dr0", "dr1", "dr2", "dr3", "df0", "df1", "df2", "df3"]
+BURST_WAVES = ["clk", "dqs_t", "dqs_c", "ck1", "dr0", "dr1", "dr2", "dr3", "df0", "df1", "df2", "df3",
+               "rx", "open"]
 PRBS_WAVES = ["dqs_t", "dqs_c", "pad", "ref_r", "ref_f", "outp_r", "outn_r", "outp_f", "outn_f", "qr", "qf",
               "clk", "clkb", "ck1", "dr0", "dr1", "dr2", "dr3", "df0", "df1", "df2", "df3",
-              "i_bit", "i_bitq", "i_strobe"]
+              "i_bit", "i_bitq", "i_strobe", "rx", "open", "gate"]
 
 
 def trip_codes(corner: Corner, folder: Path, dvt: dict) -> dict:
@@ -588,7 +673,7 @@ def train(corner: Corner, folder: Path, dvt: dict) -> Training:
     codes = calibrate.train_levels(curves.levels, rng)
     if codes.flags:
         write_log(folder / "training.txt", curves, codes, {})
-        raise SpiceError(f"training timed out in {codes.flags}")
+        raise SpiceError(f"training failed in {codes.flags}")
 
     # the timing run sits at the line's shortest delay, which it also measures
     fastest = int(np.argmin(curves.sdl))
@@ -603,7 +688,7 @@ def train(corner: Corner, folder: Path, dvt: dict) -> Training:
                                                        "clk edge in period (ps)": wave.edge * 1e12})
     np.savez(folder / "timing_wave.npz", time=wave.time, value=wave.value, edge=wave.edge)
     if codes.flags:
-        raise SpiceError(f"training timed out in {codes.flags}")
+        raise SpiceError(f"training failed in {codes.flags}")
     values = codes.values
     (folder / "codes.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     setting = Setting(values["code_ref_r"], values["code_ref_f"], values["code_trim"],
@@ -674,15 +759,15 @@ def bench(corner: Corner) -> dict:
     trained = train(corner, folder, dvt)
     curves, codes = trained.curves, trained.codes
 
-    # the PRBS7 burst also serves as the burst that follows another after idle
     note("lane: a BL16 read burst and the PRBS7 burst")
-    bursts = read_bursts()[:1]
-    burst = prbs_burst(start=bursts[-1].last_edge + IDLE)
+    *bursts, burst = bench_bursts()
     waves = run_lane(corner, folder / "read", trained.setting, dvt, bursts + [burst],
                      burst.last_edge + 1.5e-9, PRBS_WAVES,
                      "lane on a BL16 read burst and a PRBS7 burst, with aggressors")
     burst_result = compare_bursts(waves, corner.vdd, bursts + [burst])
     result = compare_bursts(waves, corner.vdd, [burst])
+    setting = trained.setting
+    clocks = burst_clocks(waves, corner.vdd, bursts + [burst], expected_delay(trained, setting.sdl, setting.deskew))
     first = first_bits(waves, corner.vdd, bursts, burst, curves.sampler)
 
     window = (burst.first_bit + 1.5e-9, burst.first_bit + len(burst.victim) * UI)
@@ -696,13 +781,17 @@ def bench(corner: Corner) -> dict:
                "sampler eyes (V, UI)": eyes, "pad eyes (V, UI)": pads,
                "aperture ps": curves.sampler.aperture * 1e12,
                "thresholds mV": {side: value * 1e3 for side, value in curves.sampler.threshold.items()},
-               "pad lag ps": pad_lag(waves, window) * 1e12, "energy parts fJ/bit": parts})
+               "pad lag ps": pad_lag(waves, window) * 1e12, "energy parts fJ/bit": parts,
+               "strobe edges at the pad, clk rises they make": (clocks["pad_edges"], clocks["clk_edges"]),
+               "clk rises outside the bursts (burst, s after its release)":
+                   after_release(clocks["outside"], bursts + [burst])})
     sampler_eye = measure.worst(eyes.values(), key=lambda eye: eye[0])
     pad = measure.worst(pads.values(), key=lambda eye: eye[0])
 
     figures = {"prbs7_errors": result["errors"], "prbs7_bits": result["bits"],
                "burst_errors": burst_result["errors"], "burst_bits": burst_result["bits"],
                "burst_slip": burst_result["slip"], "prbs7_slip": result["slip"],
+               "clk_edges_outside_bursts": clocks["outside"].size,
                "ck1_margin_ps": burst_result["ck1_margin"] * 1e12,
                "first_bits_shift_max_ps": first["worst"] * 1e12,
                "first_bit0_shift_ps": first["bit0"] * 1e12, "first_bit1_shift_ps": first["bit1"] * 1e12,
@@ -750,12 +839,12 @@ def extreme_bursts(corner: Corner, workers: int = 4) -> list:
         bursts = [Burst(burst.victim, burst.aggressors, burst.start, shift) for burst in read_bursts()]
         waves = run_lane(corner, folder / f"bursts_{sdl_code}_{deskew_code}", setting, dvt, bursts,
                          bursts[-1].last_edge + 1.5e-9, BURST_WAVES,
-                         f"lane on three BL16 read bursts, sdl code {sdl_code}, deskew code {deskew_code}")
-        time = waves["time"]
-        pad = measure.crossings(time, waves["dqs_t"] - waves["dqs_c"], 0.0, "rising")
-        clk = measure.crossings(time, waves["clk"], corner.vdd / 2, "rising")
+                         f"lane on two BL16 read bursts, sdl code {sdl_code}, deskew code {deskew_code}")
+        clocks = burst_clocks(waves, corner.vdd, bursts, expected_delay(training, sdl_code, deskew_code))
         result = {"sdl": sdl_code, "deskew": deskew_code, "shift_ps": shift * 1e12,
-                  "strobe_edges": pad.size, "clk_edges": clk.size}
+                  "sent": sum(stimulus.TOGGLING_PREAMBLE_CYCLES + len(burst.victim) // 2 + 1 for burst in bursts),
+                  "strobe_edges": sum(clocks["pad_edges"]), "clk_edges": sum(clocks["clk_edges"]),
+                  "outside": after_release(clocks["outside"], bursts)}
         try:
             result.update(compare_bursts(waves, corner.vdd, bursts))
         except (ValueError, SpiceError) as failure:

@@ -10,6 +10,10 @@ DQS_SKEW = 20e-12
 # at 4k - 1 cycles for div4 (15 for BL16, 23 for BL32)
 TOGGLING_PREAMBLE_CYCLES = 6
 
+# the DRAM drives the strobe low for this many cycles after the postamble before it releases
+# the pair, so the controller's gate shuts while the pair is still driven
+STATIC_POSTAMBLE_CYCLES = 4
+
 # the aggressor seeds are the PRBS15 states 10922 and 21845 steps after all ones,
 # a third of the period apart, so the two neighbours never carry the same bits
 DQ_SEED = 0x7F
@@ -121,6 +125,24 @@ def strobe_bursts_pwl(bursts, high, static=2, toggle=TOGGLING_PREAMBLE_CYCLES, p
     complement = [1 - level for level in true]
     return (_pwl(_waveform(true, edges, high, edge)),
             _pwl(_waveform(complement, edges, high, edge)))
+
+
+def strobe_drive_pwl(bursts, static=2, toggle=TOGGLING_PREAMBLE_CYCLES, postamble=1,
+                     static_postamble=STATIC_POSTAMBLE_CYCLES, skew=DQS_SKEW, edge=EDGE):
+    """PWL text of the strobe drivers' enable for read bursts, each (cycles, first_bit): 1 from
+    the start of each static preamble to the end of its static postamble, 0 (released) otherwise.
+
+    The enable turns on and off over one driver edge, centred on those times.
+    """
+    levels, edges = [0], [0.0]
+    for cycles, first_bit in bursts:
+        first_edge = first_bit + skew - toggle * STROBE_PERIOD
+        on = first_edge - static * STROBE_PERIOD
+        if on - edge <= edges[-1]:
+            raise ValueError("a burst's static preamble starts before the last one's release")
+        levels += [1, 0]
+        edges += [on, first_edge + (toggle + cycles + postamble + static_postamble) * STROBE_PERIOD]
+    return _pwl(_waveform(levels, edges, 1.0, edge))
 
 
 def pwl_points(text):

@@ -134,7 +134,7 @@ def test_lone_edge_centres_half_a_ui_from_it():
     delay = np.linspace(200e-12, 380e-12, 256)
     votes = [0] * 30 + [1] * 226
     result = calibrate.strobe_sweep(lambda code: np.full(8, votes[code]), delay)
-    assert not result.timed_out and result.e2 is None
+    assert not result.timed_out and not result.off_line and result.e2 is None
     assert result.centre_delay == pytest.approx(result.e1.delay + 62.5e-12)
 
     # too near the end of the line: the centre goes before the edge
@@ -142,6 +142,31 @@ def test_lone_edge_centres_half_a_ui_from_it():
     result = calibrate.strobe_sweep(lambda code: np.full(8, votes[code]), delay)
     assert result.centre_delay == pytest.approx(result.e1.delay - 62.5e-12)
     assert abs(delay[result.code] - result.centre_delay) < 1e-12
+
+
+@pytest.mark.parametrize("edge, high, centre", [
+    # +62.5 ps leaves 15 ps above, -62.5 ps leaves 20 ps below
+    (82.5e-12, 160e-12, 20e-12),
+    # +62.5 ps leaves 20 ps above, -62.5 ps leaves 15 ps below
+    (77.5e-12, 160e-12, 140e-12),
+    # equal room: the later side
+    (80e-12, 160e-12, 142.5e-12),
+    # the later side 0.8 ps from the top, the earlier one 74.2 ps from the bottom
+    (136.7e-12, 200e-12, 74.2e-12),
+])
+def test_lone_edge_takes_the_side_with_more_line(edge, high, centre):
+    assert calibrate.lone_edge_centre(edge, 0.0, high) == pytest.approx(centre, abs=1e-15)
+
+
+def test_lone_edge_with_neither_side_on_the_line():
+    assert calibrate.lone_edge_centre(60e-12, 0.0, 100e-12) is None
+    assert calibrate.lone_edge_centre(62.5e-12, 0.0, 100e-12) == pytest.approx(0.0)
+
+    delay = np.linspace(0, 100e-12, 256)
+    votes = [0] * 150 + [1] * 106
+    result = calibrate.strobe_sweep(lambda code: np.full(8, votes[code]), delay)
+    assert result.off_line and not result.timed_out
+    assert result.e1 is not None and result.e2 is None and np.isnan(result.centre_delay)
 
 
 def test_sweep_without_any_edge_times_out():
@@ -175,7 +200,8 @@ def test_line_estimate_rejects_a_bad_span():
 
 def test_lone_edge_moves_half_a_ui_by_the_measured_span():
     # a line that follows the table exactly, 190 ps from code 0 to 255; the 0101 input's
-    # rising edge lies 100 ps up the line and no other edge is in range
+    # rising edge lies 100 ps up the line and no other edge is in range, so the centre
+    # half a UI below it leaves 37.5 ps of line against 27.5 ps above it
     true = 150e-12 + calibrate.line_estimate(190e-12)
     time, value = square_0101(0.0)
     wave = calibrate.PeriodicWave(time, value, 250e-12, 150e-12, 10.0)
@@ -183,8 +209,20 @@ def test_lone_edge_moves_half_a_ui_by_the_measured_span():
     codes = calibrate.train_timing(wave, true, 0, deskew, 32, np.random.default_rng(7), 190e-12)
     sweep = codes.log[0][1]
     assert not codes.flags and sweep.e1 is not None and sweep.e2 is None
-    assert true[codes.values["code_sdl"]] - true[0] == pytest.approx(162.5e-12, abs=2e-12)
+    assert true[codes.values["code_sdl"]] - true[0] == pytest.approx(37.5e-12, abs=2e-12)
 
     # a span read 26 % short makes the half UI 85 ps long on the line
     short = calibrate.train_timing(wave, true, 0, deskew, 32, np.random.default_rng(7), 140e-12)
-    assert true[short.values["code_sdl"]] - true[0] == pytest.approx(184.8e-12, abs=3e-12)
+    assert true[short.values["code_sdl"]] - true[0] == pytest.approx(15.2e-12, abs=3e-12)
+
+
+def test_lone_edge_off_the_line_stops_the_timing_training():
+    # the same line with its span read as 100 ps puts the edge 52.6 ps up a 100 ps table,
+    # and half a UI either side of it falls off the table
+    true = 150e-12 + calibrate.line_estimate(190e-12)
+    time, value = square_0101(0.0)
+    wave = calibrate.PeriodicWave(time, value, 250e-12, 150e-12, 10.0)
+    deskew = np.linspace(20e-12, 90e-12, 64)
+    codes = calibrate.train_timing(wave, true, 0, deskew, 32, np.random.default_rng(7), 100e-12)
+    assert codes.flags == ["strobe_off_line"]
+    assert "code_sdl" not in codes.values and "code_deskew" not in codes.values

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bogrel import lane
+from bogrel import lane, stimulus
 from bogrel.spice import SpiceError
 
 VDD = 0.7
@@ -176,3 +176,70 @@ def test_timing_run_that_ends_early_fails(tmp_path, monkeypatch):
     timing = lane.SamplerTiming(10e-12, {"r": 0.0, "f": 0.0})
     with pytest.raises(SpiceError):
         lane.timing_wave(lane_corner(tmp_path, "tt"), tmp_path, lane.Setting(), {}, timing, 2e-9)
+
+
+# the released strobe
+
+def released_pair(bursts, time, residue=1e-3):
+    """DQS_t and DQS_c at the receiver: driven inside each burst, near zero with a small ripple outside."""
+    reads = [(len(burst.victim) // 2, burst.first_bit) for burst in bursts]
+    true, complement = stimulus.strobe_bursts_pwl(reads, 0.25)
+    enable = np.interp(time, *stimulus.pwl_points(stimulus.strobe_drive_pwl(reads)))
+    ripple = residue * np.sin(2 * np.pi * time / 37e-12)
+    dqs_t = enable * np.interp(time, *stimulus.pwl_points(true)) + ripple
+    dqs_c = enable * np.interp(time, *stimulus.pwl_points(complement)) - ripple
+    return dqs_t, dqs_c
+
+
+def rising_edges(bursts):
+    edges = []
+    for burst in bursts:
+        first = burst.first_bit + stimulus.DQS_SKEW - stimulus.TOGGLING_PREAMBLE_CYCLES * lane.PERIOD
+        count = stimulus.TOGGLING_PREAMBLE_CYCLES + len(burst.victim) // 2 + 1
+        edges.append(first + lane.PERIOD * np.arange(count))
+    return edges
+
+
+def test_strobe_edges_skip_the_residue_of_a_released_pair():
+    bursts = lane.read_bursts(start=2e-9)
+    time = np.arange(0, bursts[-1].last_edge + 2e-9, 0.5e-12)
+    dqs_t, dqs_c = released_pair(bursts, time)
+    found = lane.strobe_edges(time, dqs_t - dqs_c)
+    expected = np.concatenate(rising_edges(bursts))
+    assert found.size == expected.size
+    assert np.allclose(found, expected, atol=0.5e-12)
+    assert lane.measure.crossings(time, dqs_t - dqs_c, 0.0, "rising").size > 2 * expected.size
+
+
+def test_clk_edges_outside_the_bursts_are_counted():
+    bursts = lane.bench_bursts()
+    time = np.arange(0, bursts[-1].last_edge + 2e-9, 0.5e-12)
+    dqs_t, dqs_c = released_pair(bursts, time)
+    waves = {"time": time, "dqs_t": dqs_t, "dqs_c": dqs_c}
+    delay = 430e-12
+    own = [edges + delay for edges in rising_edges(bursts)]
+    # one rise at power-up, one 0.41 ns after the first burst's last own rise, and the
+    # second burst's first strobe edge lost
+    extra = [1.0e-9, own[0][-1] + 0.41e-9]
+    rises = np.sort(np.concatenate([own[0], own[1][1:], extra]))
+    waves["clk"] = np.zeros_like(time)
+    for rise in rises:
+        waves["clk"][(time >= rise) & (time < rise + lane.UI)] = VDD
+    found = lane.burst_clocks(waves, VDD, bursts, delay + 15e-12)
+    sent = [edges.size for edges in rising_edges(bursts)]
+    assert found["pad_edges"] == sent
+    assert found["clk_edges"] == [sent[0], sent[1] - 1]
+    assert found["outside"] == pytest.approx([extra[1]], abs=1e-12)
+    placed = lane.after_release(found["outside"], bursts)
+    assert placed[0][0] == 0
+    assert placed[0][1] == pytest.approx(own[0][-1] + 0.41e-9 - bursts[0].last_edge, abs=1e-12)
+    assert lane.after_release([0.5e-9], bursts) == [(None, 0.5e-9)]
+
+
+def test_released_drivers_follow_the_enable_and_held_ones_do_not():
+    bursts = lane.read_bursts()
+    released = lane.strobe_drivers(bursts, 0.5, release=True)
+    assert "Vsen sen 0 pwl(" in released
+    assert released.count("* v(sen) / 40.0") == 2 and "Rst " not in released
+    held = lane.strobe_drivers(bursts, 0.5)
+    assert "sen" not in held and held.count(f" {lane.DRIVER}\n") == 2

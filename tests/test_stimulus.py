@@ -142,3 +142,27 @@ def test_two_bursts_count_their_own_edges_and_idle_low():
         stimulus.bursts_pwl([(bits[0], 3e-9), (bits[1], 1e-9)], high)
     with pytest.raises(ValueError):
         stimulus.strobe_bursts_pwl([(8, firsts[0]), (8, firsts[0] + 1e-9)], high)
+
+
+def test_strobe_drivers_release_after_each_postamble():
+    high, period = 0.5, stimulus.STROBE_PERIOD
+    firsts = [stimulus.data_start(1e-9), stimulus.data_start(8e-9)]
+    times, enable = parse_pwl(stimulus.strobe_drive_pwl([(8, firsts[0]), (8, firsts[1])]))
+    true_times, true = parse_pwl(stimulus.strobe_bursts_pwl([(8, firsts[0]), (8, firsts[1])], high)[0])
+    assert set(enable) == {0.0, 1.0}
+    for first_bit, start in zip(firsts, (1e-9, 8e-9)):
+        # on at the static preamble's start, off the static postamble after the postamble's end
+        end = (first_bit + stimulus.DQS_SKEW + (16 + 2) * stimulus.UI
+               + stimulus.STATIC_POSTAMBLE_CYCLES * period)
+        assert crossing(times, enable, 0.5, start - period, rising=True) == pytest.approx(start, abs=0.1e-12)
+        assert crossing(times, enable, 0.5, start + period, rising=False) == pytest.approx(end, abs=0.1e-12)
+        last_fall = crossing(true_times, true, high / 2, end - 1.5 * stimulus.UI
+                             - stimulus.STATIC_POSTAMBLE_CYCLES * period, rising=False)
+        assert end - last_fall == pytest.approx(stimulus.UI + stimulus.STATIC_POSTAMBLE_CYCLES * period,
+                                                abs=0.1e-12)
+        # the driver turns off over one driver edge
+        off = crossing(times, enable, 0.99, start + period, rising=False)
+        assert crossing(times, enable, 0.01, off, rising=False) - off == pytest.approx(0.98 * stimulus.EDGE, abs=0.2e-12)
+    assert np.interp(6.5e-9, times, enable) == 0 and enable[0] == 0 and enable[-1] == 0
+    with pytest.raises(ValueError):
+        stimulus.strobe_drive_pwl([(8, firsts[0]), (8, firsts[0] + 2e-9)])
