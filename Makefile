@@ -4,7 +4,7 @@ CONFIG  := signoff/bogrel.toml
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all venv lane bench logic bursts drift unit demux signoff test plots clean
+.PHONY: all venv lane bench logic bursts drift sta unit demux signoff test plots clean
 
 all: test
 
@@ -34,6 +34,10 @@ drift: venv
 # the logic bench alone: cocotb cases, reset test, synthesis
 logic: venv
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# the logic mapped to ASAP7 at the slow corner and timed with OpenSTA, outside CI
+sta: venv
+	$(PYTHON) sta/run.py
 
 rtl/sdl_curve_pkg.sv: rtl/gen_sdl_curve.py
 	python3 rtl/gen_sdl_curve.py
