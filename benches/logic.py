@@ -14,9 +14,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT)]
 
 RTL = ["sdl_curve_pkg.sv", "sync_2ff.sv", "reset_sync.sv", "rx_fifo_wr.sv", "rx_fifo.sv",
-       "dac_loop.sv", "prbs_check.sv", "train_seq.sv", "rx_regs.sv", "bogrel_rx_ctrl.sv"]
+       "loop_timer.sv", "dac_loop.sv", "prbs_check.sv", "train_seq.sv", "rx_regs.sv", "bogrel_rx_ctrl.sv"]
 CASE_FILES = ["test_dac_loop", "test_prbs_check", "test_rx_fifo", "test_bogrel_rx_ctrl"]
 TOOLS = ["iverilog", "vvp", "yosys"]
+
+# the cases that write the training and re-centre times
+TRAINING_CASE = "test_bogrel_rx_ctrl.training_loops_dither_and_hold_their_means"
+RECENTRE_CASE = "test_bogrel_rx_ctrl.recentre_follows_drift_both_ways"
 
 
 class BenchError(RuntimeError):
@@ -39,15 +43,33 @@ def cases(results_xml: Path):
     return found
 
 
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_cases(work: Path):
+    """Every case file's cases, and the CPU seconds of each file's build and run."""
     import importlib
 
-    outcome = []
+    outcome, cpu = [], {}
     for name in CASE_FILES:
         module = importlib.import_module(name)
+        begin = child_cpu_s()
         results = module.run(work / name)
+        cpu[name] = child_cpu_s() - begin
         outcome += [(f"{name}.{case}", passed) for case, passed in cases(Path(results))]
-    return outcome
+    return outcome, cpu
+
+
+def read_record(path: Path, key):
+    """One figure from a json record that a case wrote, or None where the case wrote none."""
+    if not path.is_file():
+        return None
+    try:
+        return json.loads(path.read_text())[key]
+    except (ValueError, KeyError, TypeError):
+        raise BenchError(f"{path} holds no {key}") from None
 
 
 def reset_test(work: Path):
@@ -110,34 +132,54 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     os.environ["BOGREL_LOGIC_DIR"] = str(work)
+    records = {name: work / f"{name}.json" for name in ("training", "recentre", "case_cpu")}
+    for path in records.values():
+        path.unlink(missing_ok=True)
 
-    outcome = run_cases(work)
+    outcome, file_cpu = run_cases(work)
+    begin = child_cpu_s()
     reset = reset_test(work / "reset")
+    file_cpu["reset test"] = child_cpu_s() - begin
+    begin = child_cpu_s()
     synth = synthesis(work / "synth")
+    file_cpu["synthesis"] = child_cpu_s() - begin
     synth_failures = int(synth["synth_errors"] > 0 or synth["synth_problems"] > 0 or synth["synth_latches"] > 0)
     failed = [name for name, passed in outcome if not passed]
-
-    training = work / "training.json"
-    if not training.is_file():
-        raise BenchError("the training case wrote no training time")
-    cycles = json.loads(training.read_text())["cycles"]
+    cycles = read_record(records["training"], "cycles")
+    recentre = read_record(records["recentre"], "cycles")
+    case_cpu = json.loads(records["case_cpu"].read_text()) if records["case_cpu"].is_file() else {}
 
     for name, passed in outcome:
         print(f"case {'passed' if passed else 'FAILED'}: {name}")
+    for name, seconds in file_cpu.items():
+        print(f"part cpu: {name} {seconds:.1f} s")
+    for name, seconds in case_cpu.items():
+        print(f"case cpu: {name} {seconds:.1f} s")
     print(f"cases = {len(outcome)}")
     print(f"case_failures = {len(failed)}")
     for name, value in {**synth, **reset}.items():
         print(f"{name} = {value}")
+    print(f"cells = {synth['synth_cells']}")
     print(f"failures = {len(failed) + synth_failures}")
-    print(f"training_cycles = {cycles}")
-    print(f"training_us = {cycles * 2e-3:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    if cycles is not None:
+        print(f"training_cycles = {cycles}")
+        print(f"training_us = {cycles * 2e-3:.2f}")
+    if recentre is not None:
+        print(f"recentre_cycles = {recentre}")
+    print(f"cpu_min = {child_cpu_s() / 60:.2f}")
+
+    # a case that failed before writing its figure is already a failure; one that passed must have written it
+    passed = dict(outcome)
+    for figure, value, case in (("training time", cycles, TRAINING_CASE), ("re-centre time", recentre, RECENTRE_CASE)):
+        if case not in passed:
+            raise BenchError(f"no case {case} ran")
+        if value is None and passed[case]:
+            raise BenchError(f"{case} passed but wrote no {figure}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.CalledProcessError, OSError) as error:
+    except (BenchError, subprocess.CalledProcessError, OSError, RuntimeError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         sys.exit(1)

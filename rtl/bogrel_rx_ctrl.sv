@@ -19,10 +19,13 @@ module bogrel_rx_ctrl #(
   output logic [5:0]          dqs_trim,
   output logic                dqs_cal,
   input  logic                rx_mon,
+  output logic                ring_en,
+  input  logic                ring_div,
 
-  input  logic                gate,
+  input  logic                rd_open,
+  input  logic [2:0]          rd_bursts,
+  output logic                gate,
   output logic                gate_hold,
-  output logic                gate_open,
   output logic [1:0]          pattern_req,
   output logic                train_read,
   output logic [BITS*16-1:0]  rd_data,
@@ -39,39 +42,46 @@ module bogrel_rx_ctrl #(
   output logic                train_failed
 );
 
+  localparam int LOOPS = BITS / 2;
   localparam logic [7:0] REFDAC_START = 8'd64;
   localparam logic [5:0] MID_CODE     = 6'd32;
 
   logic rst_sync_n;
 
-  logic train_start, bl32, prbs_enable, prbs_clear;
+  logic train_start, recentre_start, bl32, prbs_enable, prbs_clear;
   logic [1:0] prbs_pattern;
   logic [3:0] wait_refdac, wait_trim, wait_sdl, wait_deskew;
-  logic [4:0] read_latency;
-  logic [12:0] ui_units;
-  logic [15:0] watchdog_cycles, step_timeout, align_pattern;
+  logic [3:0] read_latency;
+  logic [15:0] watchdog_cycles, train_timeout, align_pattern;
+  logic [7:0] recentre_drift;
   logic [7:0] load_value;
   logic [BITS-1:0] load_code_r, load_code_f, load_deskew, load_slip;
   logic load_sdl, load_trim;
 
-  logic written, overflow, late;
+  logic gate_want, rebase, gate_request;
+  logic [3:0] words;
+  logic [BITS-1:0] moved;
+  logic overflow, late;
   logic [BITS*4-1:0] slip;
+  logic ring_sync;
 
-  logic trim_start, trim_done, trim_timed_out;
-  logic refdac_start, refdac_from_current;
-  logic [2*BITS-1:0] refdac_done, refdac_timed_out;
-  logic deskew_reset, deskew_start, deskew_sign;
-  logic [BITS-1:0] deskew_done, deskew_timed_out;
+  logic loop_start, loop_upper, loop_resume, loop_stop, deskew_reset, deskew_sign;
+  logic [1:0] loop_kind;
+  logic [LOOPS-1:0] loop_busy, loop_done, loop_timed_out;
+  logic [LOOPS*6-1:0] loop_trim;
 
-  logic [2:0] step;
-  logic [8:0] step_flags;
+  logic [3:0] step;
+  logic [12:0] step_flags;
   logic [2*BITS-1:0] bit_flags;
+  logic [15:0] ui_units;
   logic [7:0] e1_code, e2_code;
-  logic e1_rising, e2_rising, e2_found;
-  logic [15:0] cycles;
+  logic e1_rising, e2_rising, e2_found, lone_below;
+  logic [15:0] cycles, recentre_cycles;
+  logic [11:0] ring_count_0, ring_count_255;
 
   logic [BITS*16-1:0] prbs_errors;
-  logic [BITS*32-1:0] prbs_bits;
+  logic [31:0] prbs_bits;
+  logic [BITS*32-1:0] prbs_bits_each;
   logic [BITS-1:0] prbs_locked;
 
   reset_sync u_reset_sync (
@@ -80,97 +90,28 @@ module bogrel_rx_ctrl #(
     .rst_sync_n (rst_sync_n)
   );
 
-  // the sequencer holds the gate open for the continuous training steps
+  // training owns the gate while it holds it; the controller's read timing otherwise
+  assign gate_request = gate_hold ? gate_want : rd_open;
+  assign words        = bl32 ? {rd_bursts, 1'b0} : {1'b0, rd_bursts};
+
   rx_fifo #(.BITS(BITS)) u_rx_fifo (
     .clk          (clk),
     .rst_n        (rst_sync_n),
-    .rst_pin_n    (rst_n),
+    .rebase       (rebase),
     .ck1          (ck1),
     .word         (dq_word),
-    .gate         (gate),
+    .gate_request (gate_request),
     .continuous   (gate_hold),
-    .bl32         (bl32),
+    .words        (words),
     .read_latency (read_latency),
     .slip         (slip),
+    .gate         (gate),
     .data         (rd_data),
     .valid        (rd_valid),
-    .written      (written),
+    .moved        (moved),
     .overflow     (overflow),
     .late         (late)
   );
-
-  // reference dac loops, slice R even samples and slice F odd ones at slip 0
-  for (genvar i = 0; i < BITS; i++) begin : g_bit
-    logic [7:0] samples_r, samples_f;
-    for (genvar k = 0; k < 8; k++) begin : g_sample
-      assign samples_r[k] = rd_data[16*i + 2*k];
-      assign samples_f[k] = rd_data[16*i + 2*k + 1];
-    end
-
-    dac_loop #(.WIDTH(8)) u_loop_r (
-      .clk        (clk),
-      .rst_n      (rst_sync_n),
-      .start      (refdac_start),
-      .start_code (refdac_from_current ? code_r[8*i +: 8] : REFDAC_START),
-      .load       (load_code_r[i]),
-      .load_code  (load_value),
-      .sign       (1'b0),
-      .wait_words (wait_refdac),
-      .word_valid (rd_valid),
-      .samples    (samples_r),
-      .code       (code_r[8*i +: 8]),
-      .busy       (),
-      .done       (refdac_done[i]),
-      .timed_out  (refdac_timed_out[i])
-    );
-
-    dac_loop #(.WIDTH(8)) u_loop_f (
-      .clk        (clk),
-      .rst_n      (rst_sync_n),
-      .start      (refdac_start),
-      .start_code (refdac_from_current ? code_f[8*i +: 8] : REFDAC_START),
-      .load       (load_code_f[i]),
-      .load_code  (load_value),
-      .sign       (1'b0),
-      .wait_words (wait_refdac),
-      .word_valid (rd_valid),
-      .samples    (samples_f),
-      .code       (code_f[8*i +: 8]),
-      .busy       (),
-      .done       (refdac_done[BITS + i]),
-      .timed_out  (refdac_timed_out[BITS + i])
-    );
-
-    // each deskew on its own bit's rising slice, reset to mid-range before every training
-    dac_loop #(.WIDTH(6)) u_loop_deskew (
-      .clk        (clk),
-      .rst_n      (rst_sync_n),
-      .start      (deskew_start),
-      .start_code (MID_CODE),
-      .load       (deskew_reset || load_deskew[i]),
-      .load_code  (deskew_reset ? MID_CODE : load_value[5:0]),
-      .sign       (deskew_sign),
-      .wait_words (wait_deskew),
-      .word_valid (rd_valid),
-      .samples    (samples_r),
-      .code       (deskew[6*i +: 6]),
-      .busy       (),
-      .done       (deskew_done[i]),
-      .timed_out  (deskew_timed_out[i])
-    );
-
-    prbs_check u_prbs_check (
-      .clk     (clk),
-      .rst_n   (rst_sync_n),
-      .pattern (prbs_pattern),
-      .clear   (prbs_clear),
-      .valid   (rd_valid && prbs_enable),
-      .data    (rd_data[16*i +: 16]),
-      .locked  (prbs_locked[i]),
-      .errors  (prbs_errors[16*i +: 16]),
-      .bits    (prbs_bits[32*i +: 32])
-    );
-  end
 
   // dqs_rx trim on its monitor output, one synchronised sample a cycle
   logic rx_mon_sync;
@@ -188,75 +129,163 @@ module bogrel_rx_ctrl #(
     else             rx_mon_samples <= {rx_mon_samples[6:0], rx_mon_sync};
   end
 
-  // a high monitor output means a trim code above the receiver's trip
-  dac_loop #(.WIDTH(6)) u_loop_trim (
+  // each loop serves two bits, i and i + LOOPS, and works on one of their slice-R, slice-F and
+  // deskew codes at a time, loop 0 on the dqs_rx trim first; the loops of a step start together
+  // and vote on the same words, so they share one timer
+  logic loop_vote, loop_moved, loop_step_cap, loop_word_cap, trimming;
+  logic [3:0] loop_wait;
+
+  assign trimming  = loop_kind == 2'd3;
+  assign loop_wait = trimming ? wait_trim : loop_kind == 2'd2 ? wait_deskew : wait_refdac;
+
+  loop_timer #(.WIDTH(8), .NARROW_WIDTH(6)) u_loop_timer (
     .clk        (clk),
     .rst_n      (rst_sync_n),
-    .start      (trim_start),
-    .start_code (MID_CODE),
-    .load       (load_trim),
-    .load_code  (load_value[5:0]),
-    .sign       (1'b1),
-    .wait_words (wait_trim),
-    .word_valid (1'b1),
-    .samples    (rx_mon_samples),
-    .code       (dqs_trim),
-    .busy       (),
-    .done       (trim_done),
-    .timed_out  (trim_timed_out)
+    .start      (loop_start),
+    .narrow     (loop_kind[1]),
+    .wait_words (loop_wait),
+    .word_valid (rd_valid || trimming),
+    .active     (|loop_busy),
+    .vote       (loop_vote),
+    .moved      (loop_moved),
+    .step_cap   (loop_step_cap),
+    .word_cap   (loop_word_cap)
   );
 
-  train_seq #(.BITS(BITS)) u_train_seq (
-    .clk                 (clk),
-    .rst_n               (rst_sync_n),
-    .start               (train_start),
-    .wait_sdl            (wait_sdl),
-    .ui_units            (ui_units),
-    .watchdog_cycles     (watchdog_cycles),
-    .step_timeout        (step_timeout),
-    .align_pattern       (align_pattern),
-    .data                (rd_data),
-    .valid               (rd_valid),
-    .written             (written),
-    .trim_start          (trim_start),
-    .trim_done           (trim_done),
-    .trim_timed_out      (trim_timed_out),
-    .refdac_start        (refdac_start),
-    .refdac_from_current (refdac_from_current),
-    .refdac_done         (refdac_done),
-    .refdac_timed_out    (refdac_timed_out),
-    .deskew_reset        (deskew_reset),
-    .deskew_start        (deskew_start),
-    .deskew_sign         (deskew_sign),
-    .deskew_done         (deskew_done),
-    .deskew_timed_out    (deskew_timed_out),
-    .sdl_load            (load_sdl),
-    .slip_load           (load_slip),
-    .load_value          (load_value),
-    .sdl_code            (sdl_code),
-    .slip                (slip),
-    .sel_dq              (sel_dq),
-    .sel_fix             (sel_fix),
-    .sel_avg             (sel_avg),
-    .vfix_en             (vfix_en),
-    .avg_en              (avg_en),
-    .dqs_cal             (dqs_cal),
-    .gate_hold           (gate_hold),
-    .gate_open           (gate_open),
-    .pattern_req         (pattern_req),
-    .train_read          (train_read),
-    .busy                (train_busy),
-    .done                (train_done),
-    .failed              (train_failed),
-    .step                (step),
-    .step_flags          (step_flags),
-    .bit_flags           (bit_flags),
-    .e1_code             (e1_code),
-    .e2_code             (e2_code),
-    .e1_rising           (e1_rising),
-    .e2_rising           (e2_rising),
-    .e2_found            (e2_found),
-    .cycles              (cycles)
+  // slice R on the even samples and slice F on the odd ones at slip 0
+  for (genvar i = 0; i < LOOPS; i++) begin : g_loop
+    localparam bit FIRST = i == 0;
+    localparam int UPPER = i + LOOPS;
+
+    logic [7:0] samples;
+    logic [7:0] samples_lower, samples_upper;
+    logic       sign;
+
+    for (genvar k = 0; k < 8; k++) begin : g_sample
+      assign samples_lower[k] = loop_kind[0] ? rd_data[16*i + 2*k + 1] : rd_data[16*i + 2*k];
+      assign samples_upper[k] = loop_kind[0] ? rd_data[16*UPPER + 2*k + 1] : rd_data[16*UPPER + 2*k];
+    end
+
+    // a high monitor output means a trim code above the receiver's trip, and a rising data edge
+    // at the parked strobe steps the deskew down on a vote of 1
+    assign samples = (FIRST && trimming) ? rx_mon_samples : loop_upper ? samples_upper : samples_lower;
+    assign sign    = trimming || (loop_kind == 2'd2 && deskew_sign);
+
+    dac_loop #(.WIDTH(8), .NARROW_WIDTH(6), .TRIM(FIRST)) u_loop (
+      .clk               (clk),
+      .rst_n             (rst_sync_n),
+      .start             (loop_start && (FIRST || !trimming)),
+      .kind              (loop_kind),
+      .upper             (loop_upper),
+      .resume            (loop_resume),
+      .start_code        (REFDAC_START),
+      .narrow_start_code (MID_CODE),
+      .stop              (loop_stop),
+      .deskew_reset      (deskew_reset),
+      .load              ({1'b0, load_deskew[UPPER], load_code_f[UPPER], load_code_r[UPPER],
+                           load_trim && FIRST, load_deskew[i], load_code_f[i], load_code_r[i]}),
+      .load_code         (load_value),
+      .sign              (sign),
+      .vote              (loop_vote),
+      .moved             (loop_moved),
+      .step_cap          (loop_step_cap),
+      .word_cap          (loop_word_cap),
+      .samples           (samples),
+      .code_r            ({code_r[8*UPPER +: 8], code_r[8*i +: 8]}),
+      .code_f            ({code_f[8*UPPER +: 8], code_f[8*i +: 8]}),
+      .deskew            ({deskew[6*UPPER +: 6], deskew[6*i +: 6]}),
+      .trim              (loop_trim[6*i +: 6]),
+      .busy              (loop_busy[i]),
+      .done              (loop_done[i]),
+      .timed_out         (loop_timed_out[i])
+    );
+  end
+
+  for (genvar i = 0; i < BITS; i++) begin : g_bit
+    localparam bit FIRST = i == 0;
+
+    // only bit 0's checker counts bits, which is what the registers read
+    prbs_check #(.COUNT_BITS(FIRST)) u_prbs_check (
+      .clk     (clk),
+      .rst_n   (rst_sync_n),
+      .pattern (prbs_pattern),
+      .clear   (prbs_clear),
+      .valid   (rd_valid && prbs_enable),
+      .data    (rd_data[16*i +: 16]),
+      .locked  (prbs_locked[i]),
+      .errors  (prbs_errors[16*i +: 16]),
+      .bits    (prbs_bits_each[32*i +: 32])
+    );
+  end
+
+  assign prbs_bits = prbs_bits_each[31:0];
+  assign dqs_trim  = loop_trim[5:0];
+
+  sync_2ff u_ring_sync (
+    .clk   (clk),
+    .rst_n (rst_sync_n),
+    .d     (ring_div),
+    .q     (ring_sync)
+  );
+
+  train_seq #(.BITS(BITS), .LOOPS(LOOPS)) u_train_seq (
+    .clk              (clk),
+    .rst_n            (rst_sync_n),
+    .start            (train_start),
+    .recentre_start   (recentre_start),
+    .wait_sdl         (wait_sdl),
+    .watchdog_cycles  (watchdog_cycles),
+    .train_timeout    (train_timeout),
+    .align_pattern    (align_pattern),
+    .recentre_drift   (recentre_drift),
+    .data             (rd_data),
+    .valid            (rd_valid),
+    .gate             (gate),
+    .moved            (moved),
+    .ring             (ring_sync),
+    .loop_start       (loop_start),
+    .loop_kind        (loop_kind),
+    .loop_upper       (loop_upper),
+    .loop_resume      (loop_resume),
+    .loop_stop        (loop_stop),
+    .deskew_reset     (deskew_reset),
+    .deskew_sign      (deskew_sign),
+    .loop_done        (loop_done),
+    .loop_timed_out   (loop_timed_out),
+    .sdl_load         (load_sdl),
+    .slip_load        (load_slip),
+    .load_value       (load_value),
+    .sdl_code         (sdl_code),
+    .slip             (slip),
+    .sel_dq           (sel_dq),
+    .sel_fix          (sel_fix),
+    .sel_avg          (sel_avg),
+    .vfix_en          (vfix_en),
+    .avg_en           (avg_en),
+    .dqs_cal          (dqs_cal),
+    .gate_hold        (gate_hold),
+    .gate_want        (gate_want),
+    .rebase           (rebase),
+    .ring_en          (ring_en),
+    .pattern_req      (pattern_req),
+    .train_read       (train_read),
+    .busy             (train_busy),
+    .done             (train_done),
+    .failed           (train_failed),
+    .step             (step),
+    .step_flags       (step_flags),
+    .bit_flags        (bit_flags),
+    .ui_units         (ui_units),
+    .e1_code          (e1_code),
+    .e2_code          (e2_code),
+    .e1_rising        (e1_rising),
+    .e2_rising        (e2_rising),
+    .e2_found         (e2_found),
+    .lone_below       (lone_below),
+    .cycles           (cycles),
+    .ring_count_0     (ring_count_0),
+    .ring_count_255   (ring_count_255),
+    .recentre_cycles  (recentre_cycles)
   );
 
   rx_regs #(.BITS(BITS)) u_rx_regs (
@@ -269,6 +298,7 @@ module bogrel_rx_ctrl #(
     .reg_rdata       (reg_rdata),
     .reg_rvalid      (reg_rvalid),
     .train_start     (train_start),
+    .recentre_start  (recentre_start),
     .bl32            (bl32),
     .prbs_enable     (prbs_enable),
     .prbs_clear      (prbs_clear),
@@ -278,10 +308,10 @@ module bogrel_rx_ctrl #(
     .wait_sdl        (wait_sdl),
     .wait_deskew     (wait_deskew),
     .read_latency    (read_latency),
-    .ui_units        (ui_units),
     .watchdog_cycles (watchdog_cycles),
-    .step_timeout    (step_timeout),
+    .train_timeout   (train_timeout),
     .align_pattern   (align_pattern),
+    .recentre_drift  (recentre_drift),
     .load_value      (load_value),
     .load_code_r     (load_code_r),
     .load_code_f     (load_code_f),
@@ -297,12 +327,17 @@ module bogrel_rx_ctrl #(
     .bit_flags       (bit_flags),
     .overflow        (overflow),
     .late            (late),
+    .ui_units        (ui_units),
     .e1_code         (e1_code),
     .e2_code         (e2_code),
     .e1_rising       (e1_rising),
     .e2_rising       (e2_rising),
     .e2_found        (e2_found),
+    .lone_below      (lone_below),
     .cycles          (cycles),
+    .ring_count_0    (ring_count_0),
+    .ring_count_255  (ring_count_255),
+    .recentre_cycles (recentre_cycles),
     .code_r          (code_r),
     .code_f          (code_f),
     .deskew          (deskew),
@@ -310,7 +345,7 @@ module bogrel_rx_ctrl #(
     .sdl_code        (sdl_code),
     .trim            (dqs_trim),
     .prbs_errors     (prbs_errors),
-    .prbs_bits       (prbs_bits[31:0]),
+    .prbs_bits       (prbs_bits),
     .prbs_locked     (prbs_locked)
   );
 

@@ -27,6 +27,8 @@ def package() -> str:
 package sdl_curve_pkg;
 
   localparam int FRACTION_BITS = {FRACTION_BITS};
+  localparam logic [12:0] NORM_FIRST = 13'd{normalised_delay(0)};
+  localparam logic [12:0] NORM_LAST = 13'd{normalised_delay(TOP_CODE)};
 
   function automatic logic [12:0] sdl_norm(input logic [7:0] code);
     case (code)

@@ -1,4 +1,4 @@
-module prbs_check (
+module prbs_check #(parameter bit COUNT_BITS = 1'b1) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [1:0]  pattern,
@@ -10,65 +10,54 @@ module prbs_check (
   output logic [31:0] bits
 );
 
-  localparam int LOCK_RUN = 32;
-
-  logic [30:0] history;
-  logic [46:0] stream;
-  logic [5:0]  received;
-  logic [5:0]  received_next;
-  logic [5:0]  run;
-  logic [5:0]  run_next;
-  logic [1:0]  pattern_seen;
-  logic        restart;
-  logic [5:0]  order;
-  logic [15:0] miss_prbs7;
-  logic [15:0] miss_prbs15;
-  logic [15:0] miss_prbs31;
-  logic [15:0] mismatch;
-  logic [15:0] checked;
-  logic [4:0]  word_errors;
-  logic [16:0] errors_sum;
-  logic [32:0] bits_sum;
+  logic [30:0]  history;
+  logic [46:0]  stream;
+  logic [1:0]   received;
+  logic [1:0]   pattern_seen;
+  logic         restart;
+  logic         checking;
+  logic         clean_word;
+  logic         clean_before;
+  logic [40:16] pair_next;
+  logic [15:0]  pair_three;
+  logic         long_taps;
+  logic         middle_taps;
+  logic [15:0]  taps;
+  logic [15:0]  mismatch;
+  logic [4:0]   word_errors;
+  logic [16:0]  errors_sum;
 
   // received bits in time order, the newest at the top
   assign stream = {data, history};
 
-  assign restart = clear || pattern != pattern_seen;
+  assign restart     = clear || pattern != pattern_seen;
+  assign long_taps   = pattern[1];
+  assign middle_taps = pattern[0];
 
-  // each bit against the xor of its two taps
-  always_comb begin
-    for (int i = 0; i < 16; i++) begin
-      miss_prbs7[i]  = stream[i + 31] ^ stream[i + 24] ^ stream[i + 25];
-      miss_prbs15[i] = stream[i + 31] ^ stream[i + 16] ^ stream[i + 17];
-      miss_prbs31[i] = stream[i + 31] ^ stream[i]      ^ stream[i + 3];
-    end
+  // each bit against the xor of its two taps, which lie next to each other for PRBS7 and PRBS15
+  for (genvar j = 16; j <= 40; j++) begin : g_pair_next
+    assign pair_next[j] = stream[j] ^ stream[j + 1];
   end
 
-  // pattern 3 is given an order that is never reached, so it never locks
+  for (genvar i = 0; i < 16; i++) begin : g_taps
+    assign pair_three[i] = stream[i] ^ stream[i + 3];
+    assign taps[i] = long_taps ? pair_three[i] : middle_taps ? pair_next[i + 16] : pair_next[i + 24];
+  end
+
+  assign mismatch = stream[46:31] ^ taps;
+
+  // a word is checked once every tap of it was received; pattern 3 checks nothing
   always_comb begin
     case (pattern)
-      2'd0:    begin order = 6'd7;  mismatch = miss_prbs7;  end
-      2'd1:    begin order = 6'd15; mismatch = miss_prbs15; end
-      2'd2:    begin order = 6'd31; mismatch = miss_prbs31; end
-      default: begin order = 6'd63; mismatch = '0;          end
+      2'd0, 2'd1: checking = received != 2'd0;
+      2'd2:       checking = received == 2'd2;
+      default:    checking = 1'b0;
     endcase
   end
 
-  // bits whose taps were both received
-  always_comb begin
-    for (int i = 0; i < 16; i++)
-      checked[i] = 7'(received) + 7'(i) >= 7'(order);
-  end
-
-  assign received_next = received >= 6'd16 ? 6'd32 : received + 6'd16;
-
-  // run of good bits up to lock
-  always_comb begin
-    run_next = run;
-    for (int i = 0; i < 16; i++)
-      if (checked[i])
-        run_next = mismatch[i] ? 6'd0 : run_next + 6'd1;
-  end
+  // a run of 32 good bits, counted at a word's end, always spans two clean words, so two clean
+  // words in a row are the lock
+  assign clean_word = checking && word_errors == '0;
 
   // a single flipped bit counts three errors, at itself and at the two later bits that take it as a tap
   always_comb begin
@@ -78,41 +67,54 @@ module prbs_check (
   end
 
   assign errors_sum = 17'(errors) + 17'(word_errors);
-  assign bits_sum   = 33'(bits) + 33'd16;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       history      <= '0;
       received     <= '0;
-      run          <= '0;
       pattern_seen <= '0;
+      clean_before <= 1'b0;
       locked       <= 1'b0;
       errors       <= '0;
-      bits         <= '0;
     end else begin
       pattern_seen <= pattern;
 
       // the word that arrives with a restart is dropped
       if (restart) begin
-        received <= '0;
-        run      <= '0;
-        locked   <= 1'b0;
-        errors   <= '0;
-        bits     <= '0;
+        received     <= '0;
+        clean_before <= 1'b0;
+        locked       <= 1'b0;
+        errors       <= '0;
       end else if (valid) begin
-        history  <= stream[46:16];
-        received <= received_next;
+        history <= stream[46:16];
+        if (received != 2'd2) received <= received + 2'd1;
 
         if (locked) begin
           errors <= errors_sum[16] ? '1 : errors_sum[15:0];
-          bits   <= bits_sum[32]   ? '1 : bits_sum[31:0];
         end else begin
-          run <= run_next;
-          if (run_next >= 6'(LOCK_RUN))
-            locked <= 1'b1;
+          clean_before <= clean_word;
+          if (clean_word && clean_before) locked <= 1'b1;
         end
       end
     end
+  end
+
+  // bits checked since the lock, saturating
+  if (COUNT_BITS) begin : g_bits
+    logic [27:0] words_sum;
+
+    assign words_sum = 28'(bits[31:4]) + 28'd1;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n)
+        bits <= '0;
+      else if (restart)
+        bits <= '0;
+      else if (valid && locked)
+        bits <= (&bits[31:4]) ? '1 : {words_sum, bits[3:0]};
+    end
+  end else begin : g_no_bits
+    assign bits = '0;
   end
 
 endmodule

@@ -1,346 +1,295 @@
-module rx_fifo #(parameter int BITS = 8, parameter int DEPTH = 16) (
-  input  logic                clk,
-  input  logic                rst_n,
-  input  logic                rst_pin_n,     // asynchronous, for the write sides
-  input  logic [BITS-1:0]     ck1,
-  input  logic [BITS*8-1:0]   word,          // bit i at [8*i +: 8]
-  input  logic                gate,
-  input  logic                continuous,
-  input  logic                bl32,
-  input  logic [4:0]          read_latency,
-  input  logic [BITS*4-1:0]   slip,          // bit i at [4*i +: 4]
-  output logic [BITS*16-1:0]  data,          // bit i at [16*i +: 16], bit 0 earliest
-  output logic                valid,
-  output logic                written,
-  output logic                overflow,
-  output logic                late
+module rx_fifo #(parameter int BITS = 8, parameter int DEPTH = 8) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               rebase,
+  input  logic [BITS-1:0]    ck1,
+  input  logic [BITS*8-1:0]  word,
+  input  logic               gate_request,
+  input  logic               continuous,
+  input  logic [3:0]         words,
+  input  logic [3:0]         read_latency,
+  input  logic [BITS*4-1:0]  slip,
+  output logic               gate,
+  output logic [BITS*16-1:0] data,
+  output logic               valid,
+  output logic [BITS-1:0]    moved,
+  output logic               overflow,
+  output logic               late
 );
 
-  localparam int ADDR   = $clog2(DEPTH);
-  localparam int BUFFER = 48;
-  localparam int COUNT  = $clog2(BUFFER + 1);
-  localparam int QUEUE  = 4;
+  localparam int ADDR = $clog2(DEPTH);
 
   function automatic logic [ADDR:0] gray_to_binary(input logic [ADDR:0] gray);
     for (int b = 0; b <= ADDR; b++)
       gray_to_binary[b] = ^(gray >> b);
   endfunction
 
-  // gate edge and burst tag
-  logic        gate_q;
-  logic        gate_rise;
-  logic        burst_tag;
-  logic [3:0]  opened_id;
-  logic [15:0] long_table;
+  // gate and opening number, changed on the same edge
+  logic              opens;
+  logic              shuts;
+  logic [2:0]        opening;
+  logic [3:0]        words_of [8];
+  logic [15:0]       pending;
+  logic              held_open;
+  logic              write_rst_n;
 
-  logic        continuous_q;
-  logic        leave;
+  assign opens = gate_request & ~gate;
+  assign shuts = ~gate_request & gate;
 
-  assign gate_rise = gate & ~gate_q;
-
-  // the rest of a held-open stream is dropped when the gate returns to the read timing
-  assign leave = continuous_q & ~continuous;
-
-  // the tag toggles on the first clk edge that samples gate high, and a burst's
-  // first ck1 edge must come after that edge. bl32 is taken with the opening and
-  // kept by burst number, because the gearbox and the due times reach a burst
-  // several openings later.
+  // the write sides leave reset only while the gate is shut, so ck1 is stopped
+  // when their reset is released
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      gate_q       <= 1'b0;
-      continuous_q <= 1'b0;
-      burst_tag    <= 1'b0;
-      opened_id  <= '0;
-      long_table <= '0;
-    end else begin
-      gate_q       <= gate;
-      continuous_q <= continuous;
-      burst_tag    <= burst_tag ^ gate_rise;
-      if (gate_rise) begin
-        opened_id             <= opened_id + 4'd1;
-        long_table[opened_id] <= bl32;
-      end
-    end
+    if (!rst_n) write_rst_n <= 1'b0;
+    else        write_rst_n <= ~rebase;
   end
 
   // write sides and pointer crossing
-  logic [BITS-1:0][ADDR:0]            wptr_gray;
-  logic [BITS-1:0][ADDR:0]            wptr_sync;
-  logic [BITS-1:0][ADDR:0]            wptr_seen;
-  logic [BITS-1:0]                    older_flag;
-  logic [BITS-1:0]                    newer_flag;
-  logic [BITS-1:0][7:0]               older_samples;
-  logic [BITS-1:0][7:0]               newer_samples;
-  logic                               older_first;
-  logic                               newer_first;
-  logic [ADDR:0]                      rptr;
+  logic [BITS-1:0][ADDR:0] wptr_gray;
+  logic [BITS-1:0][ADDR:0] wptr_sync;
+
+  // read state of each bit
+  logic [BITS-1:0][ADDR:0] rptr;
+  logic [BITS-1:0]         framed;
+  logic [BITS-1:0]         held;
+  logic [BITS-1:0][15:0]   earlier;
+  logic [BITS-1:0][3:0]    shift;
+
+  // release state
+  logic [2:0]              release_no;
+  logic                    releasing;
+  logic                    unbounded;
+  logic [3:0]              words_left;
+
+  logic                    due;
+  logic                    active;
+  logic [2:0]              current_no;
+  logic [3:0]              current_left;
+  logic                    current_unbounded;
+  logic [2:0]              expect_no;
+  logic                    slot;
+  logic                    ready_all;
+  logic                    release_word;
+  logic                    miss;
+  logic                    frame_end;
+
+  logic [BITS-1:0]         ready;
+  logic [BITS-1:0]         drop;
+  logic [BITS-1:0]         frame_now;
+  logic [BITS-1:0]         fill;
+  logic [BITS-1:0]         level_nonzero;
+  logic [BITS-1:0][15:0]   head_samples;
+  logic [BITS-1:0]         overrun;
+  logic [BITS-1:0][31:0]   window;
+  logic [BITS*16-1:0]      assembled;
+
+  assign due               = pending[0];
+  assign active            = releasing | due;
+  assign current_no        = due ? release_no + 3'd1 : release_no;
+  assign current_left      = due ? words_of[release_no + 3'd1] : words_left;
+  assign current_unbounded = ~due & unbounded;
+  assign expect_no         = releasing ? release_no : release_no + 3'd1;
 
   for (genvar i = 0; i < BITS; i++) begin : g_bit
-    logic [DEPTH-1:0][8:0] entries;
+    logic [DEPTH-1:0][19:0] pairs;
+    logic [ADDR:0]          level;
+    logic [19:0]            head;
+    logic [2:0]             distance;
+    logic [3:0]             bit_slip;
 
     rx_fifo_wr #(.DEPTH(DEPTH)) writer (
       .ck1       (ck1[i]),
-      .rst_n     (rst_pin_n),
+      .rst_n     (write_rst_n),
       .word      (word[8*i +: 8]),
-      .burst_tag (burst_tag),
+      .opening   (opening),
       .wptr_gray (wptr_gray[i]),
-      .entries   (entries)
+      .pairs     (pairs)
     );
 
     sync_2ff #(.WIDTH(ADDR + 1)) wptr_sync_ff (
       .clk   (clk),
-      .rst_n (rst_n),
+      .rst_n (write_rst_n),
       .d     (wptr_gray[i]),
       .q     (wptr_sync[i])
     );
 
-    // the two oldest entries
-    logic [8:0] older;
-    logic [8:0] newer;
+    assign bit_slip = slip[4*i +: 4];
+    assign level    = gray_to_binary(wptr_sync[i]) - rptr[i];
 
-    assign older            = entries[rptr[ADDR-1:0]];
-    assign newer            = entries[rptr[ADDR-1:0] + 1'b1];
-    assign older_flag[i]   = older[8];
-    assign newer_flag[i]   = newer[8];
-    assign older_samples[i] = older[7:0];
-    assign newer_samples[i] = newer[7:0];
+    // the head by rptr bit 0, then bit 2, then bit 1, which abc maps far smaller than the index
+    if (DEPTH == 8) begin : g_head
+      logic [19:0] by_low [4];
+      logic [19:0] by_high [2];
+
+      for (genvar k = 0; k < 4; k++) begin : g_low
+        assign by_low[k] = rptr[i][0] ? pairs[2*k + 1] : pairs[2*k];
+      end
+      for (genvar k = 0; k < 2; k++) begin : g_high
+        assign by_high[k] = rptr[i][2] ? by_low[k + 2] : by_low[k];
+      end
+      assign head = rptr[i][1] ? by_high[1] : by_high[0];
+    end else begin : g_head_index
+      assign head = pairs[rptr[i][ADDR-1:0]];
+    end
+
+    assign overrun[i] = level > (ADDR + 1)'(DEPTH);
+    assign level_nonzero[i] = level != '0;
+    assign head_samples[i]  = head[15:0];
+
+    // an entry of an opening before the expected one is stale, one of a later opening waits
+    assign distance     = head[18:16] - expect_no;
+    assign drop[i]      = ~framed[i] & (level != '0) & (distance[2] | (distance == 3'd0 & ~head[19]));
+    assign frame_now[i] = ~framed[i] & (level != '0) & distance == 3'd0 & head[19];
+    assign fill[i]      = framed[i] & ~held[i] & (level != '0);
+
+    // a word is samples [8 + slip, 24 + slip) of its opening: the pair held back and the head
+    assign ready[i]  = held[i] & (shift[i] == 4'd0 | level != '0);
+    assign window[i] = {head[15:0], earlier[i]};
+
+    // the shift in stages from the largest, each only as wide as the bits still needed
+    logic [23:0] by_8;
+    logic [19:0] by_4;
+    logic [17:0] by_2;
+
+    assign by_8 = shift[i][3] ? window[i][31:8] : window[i][23:0];
+    assign by_4 = shift[i][2] ? by_8[23:4] : by_8[19:0];
+    assign by_2 = shift[i][1] ? by_4[19:2] : by_4[17:0];
+    assign assembled[16*i +: 16] = shift[i][0] ? by_2[16:1] : by_2[15:0];
   end
 
-  assign older_first = |older_flag;
-  assign newer_first = |newer_flag;
+  // a timed opening must release every cycle from its due time, a held-open one
+  // whenever every bit holds a whole word
+  assign slot         = active & (current_unbounded | current_left != '0);
+  assign ready_all    = &ready;
+  assign release_word = slot & ready_all;
+  assign miss         = slot & ~current_unbounded & ~ready_all;
 
-  // read state
-  logic [BITS-1:0][BUFFER-1:0]  buffer;
-  logic [BITS-1:0][COUNT-1:0]   count;
-  logic [BITS-1:0][3:0]         skip;
-  logic                         active;
-  logic                         first_word;
-  logic                         long_burst;
-  logic [3:0]                   burst_id;
+  // every bit frames the next opening after the last word, a miss, or the end of a
+  // held-open stream
+  assign frame_end = miss | (release_word & ~current_unbounded & current_left == 4'd1)
+                   | (shuts & held_open) | (opens & continuous);
 
-  // release state
-  logic [30:0]                  pending;
-  logic                         second_due;
-  logic [3:0]                   due_id;
-  logic [4:0]                   last_due;
-  logic [QUEUE-1:0][BITS*16-1:0] queue_data;
-  logic [QUEUE-1:0][4:0]         queue_tag;
-  logic [$clog2(QUEUE):0]        queue_count;
-
-  // next state
-  logic [ADDR:0]                level [BITS];
-  logic [ADDR:0]                available;
-  logic                         overflow_now;
-  logic [BITS-1:0][15:0]        samples;
-  logic [BITS*16-1:0]           assembled;
-  logic                         ready;
-  logic                         extract;
-  logic                         active_after;
-  logic                         first_after;
-  logic                         ready_after;
-  logic                         room_one;
-  logic                         room_two;
-  logic [1:0]                   take;
-  logic                         start;
-  logic [BITS-1:0][BUFFER-1:0]  buffer_after;
-  logic [BITS-1:0][COUNT-1:0]   count_after;
-  logic [BITS-1:0][BUFFER-1:0]  buffer_next;
-  logic [BITS-1:0][COUNT-1:0]   count_next;
-
-  logic                         first_due;
-  logic                         due;
-  logic [4:0]                   due_tag;
-  logic [4:0]                   word_tag;
-  logic [4:0]                   reference;
-  logic [3:0]                   distance;
-  logic                         stale;
-  logic                         push;
-  logic                         release_word;
-
-  always_comb begin
-    // fill level of every bit
-    available    = '1;
-    overflow_now = 1'b0;
-    for (int i = 0; i < BITS; i++) begin
-      level[i] = gray_to_binary(wptr_sync[i]) - rptr;
-      if (level[i] < available)
-        available = level[i];
-      if (level[i] > (ADDR + 1)'(DEPTH))
-        overflow_now = 1'b1;
-    end
-
-    // word assembly
-    ready = 1'b1;
-    for (int i = 0; i < BITS; i++) begin
-      if (count[i] < COUNT'(16) + (first_word ? COUNT'(skip[i]) : COUNT'(0)))
-        ready = 1'b0;
-      assembled[16*i +: 16] = 16'(buffer[i] >> (first_word ? skip[i] : 4'd0));
-    end
-    extract      = active & ready & (queue_count < QUEUE);
-    active_after = active & ~(extract & ~continuous & (~first_word | ~long_burst));
-    first_after  = first_word & ~extract;
-
-    ready_after = 1'b1;
-    room_one    = 1'b1;
-    room_two    = 1'b1;
-    for (int i = 0; i < BITS; i++) begin
-      if (extract) begin
-        count_after[i]  = count[i] - COUNT'(16) - (first_word ? COUNT'(skip[i]) : COUNT'(0));
-        buffer_after[i] = buffer[i] >> (16 + (first_word ? skip[i] : 4'd0));
-      end else begin
-        count_after[i]  = count[i];
-        buffer_after[i] = buffer[i];
-      end
-      if (count_after[i] < COUNT'(16) + (first_after ? COUNT'(skip[i]) : COUNT'(0)))
-        ready_after = 1'b0;
-      if (count_after[i] > COUNT'(BUFFER - 8))
-        room_one = 1'b0;
-      if (count_after[i] > COUNT'(BUFFER - 16))
-        room_two = 1'b0;
-    end
-
-    // pops: a burst's first entry is taken only as the older of two, and only
-    // once the gearbox holds no complete word of the previous burst
-    start = 1'b0;
-    take  = 2'd0;
-    if (available != '0) begin
-      if (older_first) begin
-        start = ~active_after | ~ready_after;
-        if (start)
-          take = (available > 1 && !newer_first) ? 2'd2 : 2'd1;
-      end else if (!active_after) begin
-        take = (available > 1 && !newer_first) ? 2'd2 : 2'd1;
-      end else if (room_one) begin
-        take = (available > 1 && !newer_first && room_two) ? 2'd2 : 2'd1;
-      end
-    end
-
-    for (int i = 0; i < BITS; i++) begin
-      samples[i] = {take == 2'd2 ? newer_samples[i] : 8'd0, older_samples[i]};
-      // a read burst's first entry holds only stale and preamble samples at every
-      // divider start state, so it is dropped and the slip counts from the next one.
-      // a held-open stream keeps it, so its framing in training is unchanged
-      if (start && !continuous) begin
-        buffer_next[i] = BUFFER'(samples[i] >> 8);
-        count_next[i]  = COUNT'(8) * take - COUNT'(8);
-      end else if (start) begin
-        buffer_next[i] = BUFFER'(samples[i]);
-        count_next[i]  = COUNT'(8) * take;
-      end else if (active_after) begin
-        buffer_next[i] = buffer_after[i] | (BUFFER'(samples[i]) << count_after[i]);
-        count_next[i]  = count_after[i] + COUNT'(8) * take;
-      end else begin
-        buffer_next[i] = buffer[i];
-        count_next[i]  = '0;
-      end
-    end
-  end
-
-  // due words
-  assign first_due = pending[0] | (gate_rise & read_latency == 5'd0);
-  assign due       = first_due | second_due;
-  assign due_tag   = first_due ? {due_id, 1'b0} : {due_id - 4'd1, 1'b1};
-
-  // a word whose due time has passed is dropped, so that a late burst does
-  // not shift the bursts behind it
-  assign word_tag  = {burst_id, ~first_word};
-  assign reference = due ? due_tag : last_due;
-  assign distance  = burst_id - reference[4:1];
-  assign stale     = ~continuous & (distance[3] | (distance == 4'd0 & (first_word | reference[0])));
-  assign push      = extract & ~stale;
-
-  assign release_word = continuous ? queue_count != '0
-                                   : due && queue_count != '0 && queue_tag[0] == due_tag;
-
-  // read pointer and gearbox
+  // opening, due times and release
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      rptr       <= '0;
-      buffer     <= '0;
-      count      <= '0;
-      skip       <= '0;
-      active     <= 1'b0;
-      first_word <= 1'b0;
-      long_burst <= 1'b0;
-      burst_id   <= '1;  // numbers the first burst after reset 0
-    end else begin
-      rptr   <= rptr + take;
-      buffer <= buffer_next;
-      count  <= count_next;
-      if (leave) begin
-        active     <= 1'b0;
-        first_word <= 1'b0;
-      end else if (start) begin
-        skip       <= slip;
-        active     <= 1'b1;
-        first_word <= 1'b1;
-        long_burst <= long_table[burst_id + 4'd1];
-        burst_id   <= burst_id + 4'd1;
-      end else begin
-        active     <= active_after;
-        first_word <= first_after;
-      end
-    end
-  end
-
-  // due times
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+      gate       <= 1'b0;
+      opening    <= '0;
+      for (int n = 0; n < 8; n++) words_of[n] <= '0;
       pending    <= '0;
-      second_due <= 1'b0;
-      due_id     <= '0;
-      last_due   <= '1;
+      held_open  <= 1'b0;
+      release_no <= '0;
+      releasing  <= 1'b0;
+      unbounded  <= 1'b0;
+      words_left <= '0;
+    end else if (rebase) begin
+      gate       <= gate_request;
+      opening    <= '0;
+      pending    <= '0;
+      held_open  <= 1'b0;
+      release_no <= '0;
+      releasing  <= 1'b0;
+      unbounded  <= 1'b0;
+      words_left <= '0;
     end else begin
-      // read_latency is taken at each gate opening
+      gate    <= gate_request;
       pending <= pending >> 1;
-      if (gate_rise && read_latency != 5'd0)
-        pending[read_latency - 5'd1] <= 1'b1;
-      second_due <= first_due & long_table[due_id];
-      if (first_due)
-        due_id <= due_id + 4'd1;
-      if (due)
-        last_due <= due_tag;
-    end
-  end
 
-  // output queue
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      queue_data  <= '0;
-      queue_tag   <= '0;
-      queue_count <= '0;
-    end else begin
       if (release_word) begin
-        for (int q = 0; q < QUEUE - 1; q++) begin
-          queue_data[q] <= queue_data[q + 1];
-          queue_tag[q]  <= queue_tag[q + 1];
+        words_left <= current_left - 4'd1;
+        releasing  <= current_unbounded | (current_left != 4'd1);
+        unbounded  <= current_unbounded;
+        release_no <= current_no;
+      end else if (miss) begin
+        releasing  <= 1'b0;
+        release_no <= current_no;
+      end else if (due) begin
+        words_left <= current_left;
+        releasing  <= current_left != '0;
+        unbounded  <= 1'b0;
+        release_no <= current_no;
+      end
+
+      // a held-open stream ends when the gate shuts
+      if (shuts && held_open) begin
+        held_open <= 1'b0;
+        releasing <= 1'b0;
+      end
+
+      if (opens) begin
+        opening                  <= opening + 3'd1;
+        words_of[opening + 3'd1] <= words;
+        held_open                <= continuous;
+        if (continuous) begin
+          pending    <= '0;
+          release_no <= opening + 3'd1;
+          releasing  <= 1'b1;
+          unbounded  <= 1'b1;
+        end else begin
+          pending[read_latency == '0 ? 4'd0 : read_latency - 4'd1] <= 1'b1;
         end
       end
-      if (push) begin
-        queue_data[queue_count - release_word] <= assembled;
-        queue_tag[queue_count - release_word]  <= word_tag;
+    end
+  end
+
+  // read pointers and framing of every bit
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rptr    <= '0;
+      framed  <= '0;
+      held    <= '0;
+      earlier <= '0;
+      shift   <= '0;
+      moved   <= '0;
+    end else if (rebase) begin
+      rptr   <= '0;
+      framed <= '0;
+      held   <= '0;
+      moved  <= '0;
+    end else begin
+      for (int i = 0; i < BITS; i++) begin
+        if (wptr_sync[i] != '0)
+          moved[i] <= 1'b1;
+
+        if (release_word && level_nonzero[i]) begin
+          earlier[i] <= head_samples[i];
+          rptr[i]    <= rptr[i] + 1'b1;
+        end else if (release_word) begin
+          held[i] <= 1'b0;
+        end else if (drop[i]) begin
+          rptr[i] <= rptr[i] + 1'b1;
+        end else if (frame_now[i]) begin
+          // a slip of 8 or more leaves the opening's first pair out
+          rptr[i]    <= rptr[i] + 1'b1;
+          earlier[i] <= head_samples[i];
+          held[i]    <= ~slip[4*i + 3];
+          framed[i]  <= 1'b1;
+          shift[i]   <= slip[4*i +: 4] ^ 4'd8;
+        end else if (fill[i]) begin
+          rptr[i]    <= rptr[i] + 1'b1;
+          earlier[i] <= head_samples[i];
+          held[i]    <= 1'b1;
+        end
+
+        if (frame_end) begin
+          framed[i] <= 1'b0;
+          held[i]   <= 1'b0;
+        end
       end
-      queue_count <= leave ? '0 : queue_count + push - release_word;
     end
   end
 
   // outputs
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      data      <= '0;
-      valid     <= 1'b0;
-      late      <= 1'b0;
-      overflow  <= 1'b0;
-      written   <= 1'b0;
-      wptr_seen <= '0;
+      data     <= '0;
+      valid    <= 1'b0;
+      late     <= 1'b0;
+      overflow <= 1'b0;
     end else begin
       if (release_word)
-        data <= queue_data[0];
-      valid     <= release_word;
-      late      <= ~continuous & due & ~release_word;
-      overflow  <= overflow_now;
-      written   <= wptr_sync != wptr_seen;
-      wptr_seen <= wptr_sync;
+        data <= assembled;
+      valid    <= release_word;
+      late     <= miss;
+      overflow <= |overrun;
     end
   end
 

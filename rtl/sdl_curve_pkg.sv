@@ -2,6 +2,8 @@
 package sdl_curve_pkg;
 
   localparam int FRACTION_BITS = 12;
+  localparam logic [12:0] NORM_FIRST = 13'd1369;
+  localparam logic [12:0] NORM_LAST = 13'd4096;
 
   function automatic logic [12:0] sdl_norm(input logic [7:0] code);
     case (code)

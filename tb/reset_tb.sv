@@ -11,7 +11,9 @@ module reset_tb;
   logic [BITS-1:0]     ck1;
   logic [BITS*8-1:0]   dq_word;
   logic                rx_mon;
-  logic                gate;
+  logic                ring_div;
+  logic                rd_open;
+  logic [2:0]          rd_bursts;
   logic [7:0]          reg_addr;
   logic [15:0]         reg_wdata;
   logic                reg_we;
@@ -24,7 +26,8 @@ module reset_tb;
   logic [7:0]          sdl_code;
   logic [5:0]          dqs_trim;
   logic                dqs_cal;
-  logic                gate_hold, gate_open;
+  logic                ring_en;
+  logic                gate, gate_hold;
   logic [1:0]          pattern_req;
   logic                train_read;
   logic [BITS*16-1:0]  rd_data;
@@ -37,9 +40,9 @@ module reset_tb;
 
   always #1000 clk = ~clk;
 
-  logic [BITS*8*2 + BITS*6 + 5 + 8 + 6 + 1 + 2 + 2 + 1 + BITS*16 + 1 + 16 + 1 + 3 - 1:0] outputs;
+  logic [BITS*8*2 + BITS*6 + 5 + 8 + 6 + 1 + 1 + 2 + 2 + 1 + BITS*16 + 1 + 16 + 1 + 3 - 1:0] outputs;
   assign outputs = {code_r, code_f, deskew, sel_dq, sel_fix, sel_avg, vfix_en, avg_en, sdl_code,
-                    dqs_trim, dqs_cal, gate_hold, gate_open, pattern_req, train_read, rd_data,
+                    dqs_trim, dqs_cal, ring_en, gate, gate_hold, pattern_req, train_read, rd_data,
                     rd_valid, reg_rdata, reg_rvalid, train_busy, train_done, train_failed};
 
   function automatic int unknown_bits();
@@ -58,7 +61,9 @@ module reset_tb;
     ck1       = 'x;
     dq_word   = 'x;
     rx_mon    = 1'bx;
-    gate      = 1'bx;
+    ring_div  = 1'bx;
+    rd_open   = 1'bx;
+    rd_bursts = 'x;
     reg_addr  = 'x;
     reg_wdata = 'x;
     reg_we    = 1'bx;
@@ -66,12 +71,14 @@ module reset_tb;
     repeat (RESET_CYCLES) @(negedge clk);
     in_reset = unknown_bits();
 
-    ck1    = '0;
-    gate   = 1'b0;
-    reg_we = 1'b0;
-    reg_re = 1'b0;
-    rx_mon = 1'b0;
-    rst_n  = 1'b1;
+    ck1       = '0;
+    rd_open   = 1'b0;
+    rd_bursts = '0;
+    reg_we    = 1'b0;
+    reg_re    = 1'b0;
+    rx_mon    = 1'b0;
+    ring_div  = 1'b0;
+    rst_n     = 1'b1;
     repeat (RUN_CYCLES) @(negedge clk);
     after_release = unknown_bits();
 

@@ -324,21 +324,71 @@ def merge_results(paths, merged):
     return merged
 
 
+# one loop and the timer, as the logic uses them: the 8-bit cases run the loop on a slice-R code
+# and the 6-bit ones on a deskew code, behind the port list that the cases drive
+UNIT = """\
+module dac_loop_unit #(parameter int WIDTH = 8) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             start,
+  input  logic [WIDTH-1:0] start_code,
+  input  logic             load,
+  input  logic [WIDTH-1:0] load_code,
+  input  logic             sign,
+  input  logic [3:0]       wait_words,
+  input  logic             word_valid,
+  input  logic [7:0]       samples,
+  output logic [WIDTH-1:0] code,
+  output logic             busy,
+  output logic             done,
+  output logic             timed_out
+);
+
+  localparam bit NARROW = WIDTH != 8;
+
+  logic        vote, moved, step_cap, word_cap;
+  logic [15:0] code_r;
+  logic [15:0] code_f;
+  logic [11:0] deskew;
+  logic [5:0]  trim;
+
+  loop_timer #(.WIDTH(8), .NARROW_WIDTH(6)) timer (
+    .clk, .rst_n, .start, .narrow(NARROW), .wait_words, .word_valid, .active(busy),
+    .vote, .moved, .step_cap, .word_cap
+  );
+
+  dac_loop #(.WIDTH(8), .NARROW_WIDTH(6), .TRIM(1'b1)) loop (
+    .clk, .rst_n, .start, .kind(NARROW ? 2'd2 : 2'd0), .upper(1'b0), .resume(1'b0),
+    .start_code(8'(start_code)), .narrow_start_code(6'(start_code)), .stop(1'b0), .deskew_reset(1'b0),
+    .load({5'd0, load && NARROW, 1'b0, load && !NARROW}), .load_code(8'(load_code)),
+    .sign, .vote, .moved, .step_cap, .word_cap, .samples,
+    .code_r, .code_f, .deskew, .trim, .busy, .done, .timed_out
+  );
+
+  assign code = NARROW ? WIDTH'(deskew[5:0]) : WIDTH'(code_r[7:0]);
+
+endmodule
+"""
+
+
 def run(build_dir):
     from cocotb_tools.runner import get_runner
 
     build_dir = Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
     tb = str(Path(__file__).resolve().parent)
     if tb not in sys.path:
         sys.path.insert(0, tb)
+    unit = build_dir / "dac_loop_unit.sv"
+    unit.write_text(UNIT)
 
     results = []
     for width in (8, 6):
         runner = get_runner("icarus")
         width_dir = build_dir / f"width{width}"
         runner.build(
-            sources=[ROOT / "rtl" / "dac_loop.sv"],
-            hdl_toplevel="dac_loop",
+            sources=[ROOT / "rtl" / "loop_timer.sv", ROOT / "rtl" / "dac_loop.sv", unit],
+            hdl_toplevel="dac_loop_unit",
             parameters={"WIDTH": width},
             build_args=["-g2012"],
             build_dir=width_dir,
@@ -347,7 +397,7 @@ def run(build_dir):
         )
         xml = runner.test(
             test_module="test_dac_loop",
-            hdl_toplevel="dac_loop",
+            hdl_toplevel="dac_loop_unit",
             build_dir=width_dir,
             extra_env={"DAC_LOOP_WIDTH": str(width)},
             timescale=("1ps", "1ps"),

@@ -10,11 +10,10 @@ from cocotb.triggers import FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
 BITS = 8
-DEPTH = 16
-LATENCY = 12
+DEPTH = 8
+LATENCY = 7
 
-# the FIFO drops every read burst's first entry, so a slip of s takes the data s + 8 samples
-# in. a held-open stream keeps it
+# every opening's first 8 samples are dropped, so a slip of s takes the data s + 8 samples in
 DROPPED_SAMPLES = 8
 
 # times in ps
@@ -22,9 +21,9 @@ PERIOD = 2000
 WORD_PERIOD = 1000
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["sync_2ff.sv", "reset_sync.sv", "rx_fifo_wr.sv", "rx_fifo.sv"]
+SOURCES = ["sync_2ff.sv", "rx_fifo_wr.sv", "rx_fifo.sv"]
 
-Sample = namedtuple("Sample", "valid data late overflow written")
+Sample = namedtuple("Sample", "valid data late overflow moved gate")
 
 
 def pack(samples):
@@ -41,13 +40,19 @@ def prbs15(seed, length):
     return out
 
 
-class Burst:
-    def __init__(self, gate_edge, words, data, last_rise, next_gate):
-        self.opening = gate_edge + 1
+def slip_word(slips):
+    return sum(slip << (4 * bit) for bit, slip in enumerate(slips))
+
+
+class Opening:
+    """One gate opening of timed reads: its opening edge, words and each bit's data."""
+
+    def __init__(self, opening, words, data, last_rise, next_request):
+        self.opening = opening
         self.words = words
         self.data = data
         self.last_rise = last_rise
-        self.next_gate = next_gate
+        self.next_request = next_request
 
     def expected(self, index):
         return sum(pack(self.data[bit][16 * index:16 * index + 16]) << (16 * bit)
@@ -55,6 +60,9 @@ class Burst:
 
 
 class Bench:
+    """Drives the controller's gate request and each bit's ck1 and words, and samples the outputs
+    after every clk edge: seen[n] holds what edge n left."""
+
     def __init__(self, dut, seed):
         self.dut = dut
         self.rng = random.Random(seed)
@@ -84,12 +92,12 @@ class Bench:
     async def begin(self):
         dut = self.dut
         dut.rst_n.value = 0
-        dut.rst_pin_n.value = 0
-        dut.gate.value = 0
+        dut.rebase.value = 0
+        dut.gate_request.value = 0
         dut.ck1.value = 0
         dut.word.value = 0
         dut.continuous.value = 0
-        dut.bl32.value = 0
+        dut.words.value = 1
         dut.read_latency.value = LATENCY
         dut.slip.value = 0
 
@@ -98,9 +106,7 @@ class Bench:
         await Timer(self.start - now, "ps")
         Clock(dut.clk, 2, unit="ns").start()
         cocotb.start_soon(self.monitor())
-
-        self.drive(2, "rst_pin_n", 1)
-        self.drive(3, "rst_n", 1)
+        self.drive(2, "rst_n", 1)
 
     async def monitor(self):
         dut = self.dut
@@ -109,7 +115,7 @@ class Bench:
             valid = int(dut.valid.value)
             data = int(dut.data.value) if valid else None
             self.seen.append(Sample(valid, data, int(dut.late.value), int(dut.overflow.value),
-                                    int(dut.written.value)))
+                                    int(dut.moved.value), int(dut.gate.value)))
 
     async def play(self, last_edge):
         dut = self.dut
@@ -154,62 +160,64 @@ class Bench:
         preamble = [self.rng.getrandbits(1) for _ in range(max(0, lead - 4))]
         return (self.tail[bit] + preamble)[:lead]
 
-    def first_rise(self, gate_edge):
-        # the strobe starts after the edge that toggles the burst tag, at a
-        # random phase against clk, and ck1 rises on its third falling edge
-        return self.edge_time(gate_edge + 1) + 625 + self.rng.uniform(0.0, PERIOD)
+    def first_rise(self, opening):
+        # the gate rises on the opening edge, and the first ck1 edge follows it by 0.9 ns
+        # (a gate opened 0.1 ns before the first toggling strobe edge) to 2.4 ns
+        return self.edge_time(opening) + self.rng.uniform(900.0, 2400.0)
 
-    def close_gate(self, last_rise):
-        # shut after the postamble, open again 4 ns after it at the earliest
-        self.drive(self.edge_after(last_rise + 150), "gate", 0)
+    def close(self, last_rise):
+        # the request falls after the postamble, and rises again 4 ns after it at the earliest
+        self.drive(self.edge_after(last_rise + 150), "gate_request", 0)
         return self.edge_after(last_rise + 3900)
 
-    def burst(self, gate_edge, slips, words):
-        # the strobe brings 2 * words + 2 words, more if the lead needs them
+    def read(self, request_edge, slips, words, bl32=False, strobe=True):
+        """One timed opening of `words` 16-bit words, as seamless bursts: the stream has an even
+        number of entries, 2 * words + 2 or more where the lead needs them."""
         leads = [slip + DROPPED_SAMPLES for slip in slips]
         count = max(2 * words + 2, -(-(max(leads) + 16 * words) // 8))
-        self.drive(gate_edge, "gate", 1)
-        self.drive(gate_edge, "bl32", int(words == 2))
-        first_rise = self.first_rise(gate_edge)
+        count += count % 2
+        self.drive(request_edge, "gate_request", 1)
+        self.drive(request_edge, "words", words)
+        opening = request_edge + 1
+        first_rise = self.first_rise(opening)
         data = []
         last_rise = first_rise
         for bit in range(BITS):
             payload = [self.rng.getrandbits(1) for _ in range(16 * words)]
             stream = self.lead_in(bit, leads[bit]) + payload
             stream += [self.rng.getrandbits(1) for _ in range(8 * count - len(stream))]
-            self.tail[bit] = stream[-4:]
             data.append(payload)
-            last_rise = max([last_rise] + self.send(bit, stream, first_rise))
-        return Burst(gate_edge, words, data, last_rise, self.close_gate(last_rise))
+            if strobe:
+                self.tail[bit] = stream[-4:]
+                last_rise = max([last_rise] + self.send(bit, stream, first_rise))
+        return Opening(opening, words, data, last_rise, self.close(last_rise))
 
-    def stream(self, gate_edge, lead, sequences, words):
-        self.drive(gate_edge, "gate", 1)
-        first_rise = self.first_rise(gate_edge)
+    def reads(self, request_edge, slips, lengths):
+        openings = []
+        for words in lengths:
+            openings.append(self.read(request_edge, slips, words))
+            request_edge = openings[-1].next_request
+        return openings, request_edge
+
+    def stream(self, request_edge, lead, sequences, entries):
+        """A held-open opening: `entries` words of each bit's sequence after `lead` samples."""
+        self.drive(request_edge - 1, "continuous", 1)
+        self.drive(request_edge, "gate_request", 1)
+        first_rise = self.first_rise(request_edge + 1)
         rises = []
         for bit in range(BITS):
-            samples = self.lead_in(bit, lead) + sequences[bit][:8 * words - lead]
+            samples = self.lead_in(bit, lead) + sequences[bit][:8 * entries - lead]
             self.tail[bit] = samples[-4:]
             rises.append(self.send(bit, samples, first_rise))
         last_rise = max(max(r) for r in rises if r)
-        return rises, self.close_gate(last_rise)
-
-    def train(self, gate_edge, slips, lengths):
-        bursts = []
-        for words in lengths:
-            bursts.append(self.burst(gate_edge, slips, words))
-            gate_edge = bursts[-1].next_gate
-        return bursts, gate_edge
-
-    def warm_up(self):
-        # the write sides leave reset on their second ck1 edge, so the first
-        # burst after reset is incomplete and its word is late
-        self.drive(4, "slip", slip_word([4] * BITS))
-        return self.burst(6, [4] * BITS, 1).opening + LATENCY
+        next_request = self.close(last_rise)
+        self.drive(next_request - 1, "continuous", 0)
+        return rises, next_request
 
     def check_window(self, first_edge, last_edge, expected, late_edges=()):
         errors = []
         for edge in range(first_edge, last_edge + 1):
-            valid, data, late, overflow, _ = self.seen[edge]
+            valid, data, late, overflow, _, _ = self.seen[edge]
             want = expected.get(edge)
             if want is None and valid:
                 errors.append(f"edge {edge}: expected no word, saw valid with data {data:#034x}")
@@ -223,16 +231,12 @@ class Bench:
         return errors
 
 
-def due_words(bursts, latency):
+def due_words(openings, latency):
     expected = {}
-    for burst in bursts:
-        for index in range(burst.words):
-            expected[burst.opening + latency + index] = burst.expected(index)
+    for opening in openings:
+        for index in range(opening.words):
+            expected[opening.opening + latency + index] = opening.expected(index)
     return expected
-
-
-def slip_word(slips):
-    return sum(slip << (4 * bit) for bit, slip in enumerate(slips))
 
 
 def report(errors):
@@ -240,33 +244,30 @@ def report(errors):
 
 
 @cocotb.test()
-async def continuous_stream_keeps_every_bit_in_step(dut):
+async def held_open_stream_keeps_every_bit_in_step(dut):
     bench = Bench(dut, 11)
     await bench.begin()
-    warm_due = bench.warm_up()
-    gate_edge = warm_due + 4
+    request = 6
     seeds = [bench.rng.randrange(1, 1 << 15) for _ in range(BITS)]
     sequences = [prbs15(seed, 8 * 160) for seed in seeds]
     segments = []
     for slip in (0, 5, 11, 15, 8):
-        bench.drive(gate_edge - 2, "continuous", 1)
-        bench.drive(gate_edge - 2, "slip", slip_word([slip] * BITS))
-        # a slip written mid-stream must wait for the next restart
-        bench.drive(gate_edge + 30, "slip", slip_word([(slip + 7) % 16] * BITS))
-        rises, next_gate = bench.stream(gate_edge, slip, sequences, 160)
-        segments.append((slip, gate_edge, rises, next_gate + 6))
-        gate_edge = next_gate + 6
-    await bench.play(gate_edge + 8)
+        bench.drive(request - 2, "slip", slip_word([slip] * BITS))
+        # a slip written mid-stream must wait for the next opening
+        bench.drive(request + 30, "slip", slip_word([(slip + 7) % 16] * BITS))
+        rises, next_request = bench.stream(request, slip + DROPPED_SAMPLES, sequences, 160)
+        segments.append((slip, request + 1, rises, next_request + 6))
+        request = next_request + 6
+    await bench.play(request + 8)
 
-    errors = bench.check_window(0, warm_due, {}, {warm_due})
-    checked = 0
+    errors = []
     for slip, opening, rises, end in segments:
-        released = [(edge, bench.seen[edge].data) for edge in range(opening, end)
-                    if bench.seen[edge].valid]
-        count = (8 * 160 - slip) // 16
-        if len(released) != count:
-            errors.append(f"slip {slip}: expected {count} words, saw {len(released)}")
-        for index, (edge, data) in enumerate(released[:count]):
+        released = [(edge, bench.seen[edge].data) for edge in range(opening, end) if bench.seen[edge].valid]
+        count = (8 * 160 - slip - DROPPED_SAMPLES) // 16
+        # the words still crossing when the gate shuts are dropped with the stream
+        if not count - 3 <= len(released) <= count:
+            errors.append(f"slip {slip}: expected {count - 3} to {count} words, saw {len(released)}")
+        for index, (edge, data) in enumerate(released):
             for bit in range(BITS):
                 want = pack(sequences[bit][16 * index:16 * index + 16])
                 got = (data >> (16 * bit)) & 0xFFFF
@@ -276,79 +277,105 @@ async def continuous_stream_keeps_every_bit_in_step(dut):
         for edge in range(opening, end):
             if bench.seen[edge].late or bench.seen[edge].overflow:
                 errors.append(f"slip {slip}: expected no late or overflow, saw one at edge {edge}")
-        busy_from = bench.edge_after(max(r[0] for r in rises)) + 3
-        busy_to = bench.edge_after(min(r[-1] for r in rises))
-        quiet_from = bench.edge_after(max(r[-1] for r in rises)) + 4
-        idle = [edge for edge in range(busy_from, busy_to) if not bench.seen[edge].written]
-        noisy = [edge for edge in range(quiet_from, end) if bench.seen[edge].written]
-        if idle or noisy:
-            errors.append(f"slip {slip}: expected written in every cycle of the stream and none "
-                          f"after it, saw it missing at {idle[:3]} and present at {noisy[:3]}")
-        checked += 1
-    dut._log.info(f"{checked} continuous bursts of 160 words a bit checked, "
+    dut._log.info(f"{len(segments)} held-open streams of 160 words a bit checked, "
                   f"{sum(sample.valid for sample in bench.seen)} words released")
     report(errors)
 
 
 @cocotb.test()
-async def lone_bl16_burst_at_every_lead(dut):
+async def first_read_after_reset_arrives_whole(dut):
+    bench = Bench(dut, 19)
+    await bench.begin()
+    bench.drive(3, "slip", slip_word([5] * BITS))
+    openings, request = bench.reads(4, [5] * BITS, [1, 2])
+    await bench.play(request + LATENCY + 4)
+
+    errors = bench.check_window(0, request + LATENCY + 4, due_words(openings, LATENCY))
+    dut._log.info(f"{len(openings)} openings checked from the first after reset")
+    report(errors)
+
+
+@cocotb.test()
+async def lone_bl16_read_at_every_lead(dut):
     bench = Bench(dut, 12)
     await bench.begin()
-    warm_due = bench.warm_up()
-    gate_edge = warm_due + 4
-    bursts = []
+    request = 4
+    openings = []
     for slip in list(range(16)) * 3:
-        bench.drive(gate_edge - 2, "slip", slip_word([slip] * BITS))
-        burst = bench.burst(gate_edge, [slip] * BITS, 1)
-        bursts.append(burst)
-        gate_edge = burst.opening + LATENCY + 4
-    await bench.play(gate_edge)
+        bench.drive(request - 2, "slip", slip_word([slip] * BITS))
+        opening = bench.read(request, [slip] * BITS, 1)
+        openings.append(opening)
+        request = opening.opening + LATENCY + 4
+    await bench.play(request)
 
-    errors = bench.check_window(0, gate_edge, due_words(bursts, LATENCY), {warm_due})
-    dut._log.info(f"{len(bursts)} lone BL16 bursts checked, leads 8 to 23 three times")
+    errors = bench.check_window(0, request, due_words(openings, LATENCY))
+    dut._log.info(f"{len(openings)} lone BL16 reads checked, leads 8 to 23 three times")
     report(errors)
 
 
 @cocotb.test()
-async def back_to_back_bursts_at_every_lead(dut):
+async def seamless_reads_leave_at_a_fixed_latency(dut):
     bench = Bench(dut, 13)
     await bench.begin()
-    warm_due = bench.warm_up()
-    gate_edge = warm_due + 4
-    bursts = []
-    for slip in list(range(16)) * 2:
-        bench.drive(gate_edge - 2, "slip", slip_word([slip] * BITS))
-        train, _ = bench.train(gate_edge, [slip] * BITS, [1, 1, 2, 2, 1, 2])
-        bursts += train
-        gate_edge = train[-1].opening + LATENCY + 6
-    await bench.play(gate_edge)
+    request = 4
+    openings = []
+    for slip in list(range(9)) * 2:
+        bench.drive(request - 2, "slip", slip_word([slip] * BITS))
+        # three seamless BL16 reads, two seamless BL32 reads, then a lone BL16; a slip changes
+        # only once the reads before it have left
+        train, _ = bench.reads(request, [slip] * BITS, [3, 4, 1])
+        openings += train
+        request = train[-1].opening + LATENCY + 3
+    await bench.play(request + LATENCY + 6)
 
-    errors = bench.check_window(0, gate_edge, due_words(bursts, LATENCY), {warm_due})
+    errors = bench.check_window(0, request + LATENCY + 6, due_words(openings, LATENCY))
     closest = min((b.opening - 1) * PERIOD + 100 - (a.last_rise - bench.start)
-                  for a, b in zip(bursts, bursts[1:]) if b.opening < a.opening + 16)
-    dut._log.info(f"{len(bursts)} back-to-back bursts checked (BL16 and BL32 mixed, "
-                  f"leads 8 to 23), closest gate opening {closest / 1000:.2f} ns after a burst")
+                  for a, b in zip(openings, openings[1:]))
+    dut._log.info(f"{len(openings)} openings checked (3 BL16, 2 BL32 and 1 BL16 seamless, leads 8 to 16), "
+                  f"closest opening {closest / 1000:.2f} ns after the last ck1 edge")
     report(errors)
 
 
 @cocotb.test()
-async def back_to_back_bursts_at_longest_read_latency(dut):
+async def reads_at_the_longest_latency_that_fits(dut):
     bench = Bench(dut, 18)
     await bench.begin()
-    warm_due = bench.warm_up()
-    gate_edge = warm_due + 4
-    bench.drive(gate_edge - 2, "read_latency", 31)
-    bursts = []
-    trains = ((4, [1] * 10), (8, [2] * 8), (15, [2, 1] * 4), (0, [1, 2] * 4))
-    for slip, lengths in trains:
-        bench.drive(gate_edge - 2, "slip", slip_word([slip] * BITS))
-        train, _ = bench.train(gate_edge, [slip] * BITS, lengths)
-        bursts += train
-        gate_edge = train[-1].opening + 31 + 6
-    await bench.play(gate_edge)
+    latency = 8
+    bench.drive(2, "read_latency", latency)
+    request = 4
+    openings = []
+    for slip, lengths in ((4, [1] * 6), (8, [2] * 4), (0, [3, 1, 4])):
+        bench.drive(request - 2, "slip", slip_word([slip] * BITS))
+        train, _ = bench.reads(request, [slip] * BITS, lengths)
+        openings += train
+        request = train[-1].opening + latency + 6
+    await bench.play(request + latency + 6)
 
-    errors = bench.check_window(warm_due + 1, gate_edge, due_words(bursts, 31))
-    dut._log.info(f"{len(bursts)} back-to-back bursts checked at read latency 31")
+    errors = bench.check_window(0, request + latency + 6, due_words(openings, latency))
+    dut._log.info(f"{len(openings)} openings checked at read latency {latency}")
+    report(errors)
+
+
+@cocotb.test()
+async def read_without_strobe_is_dropped_and_flagged(dut):
+    bench = Bench(dut, 20)
+    await bench.begin()
+    request = 4
+    bench.drive(request - 2, "slip", slip_word([5] * BITS))
+    expected_openings = []
+    late_edges = set()
+    for round_number in range(3):
+        empty = bench.read(request, [5] * BITS, 1, strobe=False)
+        late_edges.add(empty.opening + LATENCY)
+        # the next read opens 6 ns after the empty one shut
+        shut = bench.edge_after(empty.last_rise + 150)
+        train, request = bench.reads(shut + 3, [5] * BITS, [1, 2, 1])
+        expected_openings += train
+    await bench.play(request + LATENCY + 6)
+
+    errors = bench.check_window(0, request + LATENCY + 6, due_words(expected_openings, LATENCY), late_edges)
+    dut._log.info(f"3 reads without strobe flagged at their due times, {len(expected_openings)} reads after "
+                  "them whole")
     report(errors)
 
 
@@ -356,66 +383,79 @@ async def back_to_back_bursts_at_longest_read_latency(dut):
 async def short_read_latency_pulses_late(dut):
     bench = Bench(dut, 14)
     await bench.begin()
-    warm_due = bench.warm_up()
-    gate_edge = warm_due + 4
-    bench.drive(gate_edge - 2, "slip", slip_word([6] * BITS))
+    request = 4
+    bench.drive(request - 2, "slip", slip_word([6] * BITS))
     phases = []
-    for latency, lengths in ((4, [1, 1, 1]), (5, [2, 2, 2]), (LATENCY, [1, 2, 1, 2])):
-        bench.drive(gate_edge - 2, "read_latency", latency)
-        train, _ = bench.train(gate_edge, [6] * BITS, lengths)
+    for latency, lengths in ((4, [1, 1]), (3, [2, 2]), (LATENCY, [1, 2, 3])):
+        bench.drive(request - 2, "read_latency", latency)
+        train, next_request = bench.reads(request, [6] * BITS, lengths)
         phases.append((latency, train))
-        gate_edge = train[-1].opening + LATENCY + 6
-    await bench.play(gate_edge)
+        request = next_request + LATENCY
+    await bench.play(request)
 
     expected = {}
-    late_edges = {warm_due}
+    late_edges = set()
     for latency, train in phases:
-        words = due_words(train, latency)
         if latency < LATENCY:
-            late_edges |= set(words)
+            late_edges |= {opening.opening + latency for opening in train}
         else:
-            expected |= words
-    errors = bench.check_window(0, gate_edge, expected, late_edges)
-    dut._log.info(f"{sum(len(t) for _, t in phases)} bursts checked, "
-                  f"{len(late_edges) - 1} late words expected and the bursts after them on time")
+            expected |= due_words(train, latency)
+    errors = bench.check_window(0, request, expected, late_edges)
+    dut._log.info(f"{sum(len(t) for _, t in phases)} openings checked, {len(late_edges)} late "
+                  "and the openings after them on time")
     report(errors)
 
 
 @cocotb.test()
-async def missing_ck1_on_one_bit_pulses_overflow(dut):
+async def missing_ck1_on_one_bit_then_restored(dut):
     bench = Bench(dut, 15)
     await bench.begin()
-    warm_due = bench.warm_up()
-    gate_edge = warm_due + 4
-    bench.drive(gate_edge - 2, "continuous", 1)
-    bench.drive(gate_edge - 2, "slip", 0)
-    sequences = [[bench.rng.getrandbits(1) for _ in range(8 * DEPTH)] for _ in range(BITS)]
+    request = 4
+    bench.drive(request - 2, "slip", slip_word([4] * BITS))
     bench.stopped = {5}
-    # the seven running bits fill their FIFOs exactly, then overrun them by one word
-    _, pause = bench.stream(gate_edge, 0, sequences, DEPTH)
-    over, end = bench.stream(pause + 10, 0, sequences, 4)
-    await bench.play(end + 6)
+    missing, request = bench.reads(request, [4] * BITS, [1, 2, 1])
+    await bench.play(request)
+    bench.stopped = set()
+    restored, request = bench.reads(request, [4] * BITS, [1, 2, 3])
+    await bench.play(request + LATENCY + 6)
 
-    errors = bench.check_window(0, warm_due, {}, {warm_due})
-    early = [edge for edge in range(gate_edge, pause + 10) if bench.seen[edge].overflow]
-    alarms = [edge for edge in range(pause + 10, end + 6) if bench.seen[edge].overflow]
-    released = [edge for edge in range(gate_edge, end + 6) if bench.seen[edge].valid]
-    writes = [edge for edge in range(gate_edge, end + 6) if bench.seen[edge].written]
-    earliest = min(bench.edge_after(rises[0]) for rises in over if rises) + 2
-    latest = min(bench.edge_after(rises[0] + 20) for rises in over if rises) + 2
-    if early:
-        errors.append(f"expected no overflow with {DEPTH} words held, saw it at edges {early[:3]}")
-    if not alarms:
-        errors.append(f"expected overflow with {DEPTH + 1} words held, saw none")
-    elif not earliest <= alarms[0] <= latest:
-        errors.append(f"expected the first overflow at edge {earliest}, saw it at edge {alarms[0]}")
-    if released:
-        errors.append(f"expected no word without bit 5, saw valid at edges {released[:3]}")
-    if not writes:
-        errors.append("expected written from the seven running bits, saw none")
-    dut._log.info(f"2 bursts checked: no overflow at {DEPTH} words, overflow from edge "
-                  f"{alarms[0] if alarms else None} at {DEPTH + 1} (expected {earliest}), "
-                  f"{len(alarms)} cycles flagged")
+    late_edges = {opening.opening + LATENCY for opening in missing}
+    errors = bench.check_window(0, request + LATENCY + 6, due_words(restored, LATENCY), late_edges)
+    unmoved = [edge for edge in range(missing[-1].opening, missing[-1].next_request)
+               if bench.seen[edge].moved != 0xFF & ~(1 << 5)]
+    if unmoved:
+        errors.append(f"expected every bit but 5 moved while bit 5's ck1 was off, saw {bench.seen[unmoved[0]].moved:#04x}")
+    if bench.seen[request].moved != 0xFF:
+        errors.append(f"expected every bit moved after ck1 returned, saw {bench.seen[request].moved:#04x}")
+    dut._log.info(f"{len(missing)} reads without bit 5 flagged late, {len(restored)} reads whole after its ck1 returned")
+    report(errors)
+
+
+@cocotb.test()
+async def rebase_clears_a_broken_stream(dut):
+    bench = Bench(dut, 21)
+    await bench.begin()
+    request = 4
+    bench.drive(request - 2, "slip", slip_word([3] * BITS))
+    # a held-open stream stopped on one bit overruns the others, then a rebase
+    sequences = [[bench.rng.getrandbits(1) for _ in range(8 * 40)] for _ in range(BITS)]
+    bench.stopped = {2}
+    _, request = bench.stream(request, 3 + DROPPED_SAMPLES, sequences, 40)
+    await bench.play(request + 2)
+    overflowed = any(sample.overflow for sample in bench.seen)
+    bench.stopped = set()
+    bench.drive(request + 4, "rebase", 1)
+    bench.drive(request + 6, "rebase", 0)
+    openings, request = bench.reads(request + 8, [3] * BITS, [1, 2])
+    await bench.play(request + LATENCY + 6)
+
+    start = openings[0].opening - 2
+    errors = bench.check_window(start, request + LATENCY + 6, due_words(openings, LATENCY))
+    if not overflowed:
+        errors.append("expected overflow from the bits that ran on, saw none")
+    if bench.seen[openings[0].opening - 3].moved != 0:
+        errors.append(f"expected moved cleared by the rebase, saw {bench.seen[openings[0].opening - 3].moved:#04x}")
+    dut._log.info(f"overflow {'seen' if overflowed else 'missing'}, {len(openings)} reads whole after the rebase")
     report(errors)
 
 
@@ -423,40 +463,31 @@ async def missing_ck1_on_one_bit_pulses_overflow(dut):
 async def different_slips_leave_in_one_word(dut):
     bench = Bench(dut, 16)
     await bench.begin()
-    warm_due = bench.warm_up()
-    gate_edge = warm_due + 4
-    bursts = []
+    request = 4
+    openings = []
     for slips in ([4, 5, 6, 7, 8, 6, 5, 8], [0, 15, 3, 12, 7, 9, 1, 14], [8, 4, 8, 4, 8, 4, 8, 4]):
-        bench.drive(gate_edge - 2, "slip", slip_word(slips))
-        train, _ = bench.train(gate_edge, slips, [1, 2, 1, 1, 2, 2])
-        bursts += train
-        gate_edge = train[-1].opening + LATENCY + 6
-    await bench.play(gate_edge)
+        bench.drive(request - 2, "slip", slip_word(slips))
+        train, _ = bench.reads(request, slips, [1, 2, 1, 1, 2, 2])
+        openings += train
+        request = train[-1].opening + LATENCY + 3
+    await bench.play(request + LATENCY + 6)
 
-    errors = bench.check_window(0, gate_edge, due_words(bursts, LATENCY), {warm_due})
-    dut._log.info(f"{len(bursts)} bursts checked with a different slip on every bit")
+    errors = bench.check_window(0, request + LATENCY + 6, due_words(openings, LATENCY))
+    dut._log.info(f"{len(openings)} openings checked with a different slip on every bit")
     report(errors)
 
 
 @cocotb.test()
-async def first_two_words_after_reset_are_not_stored(dut):
+async def gate_follows_its_request_a_cycle_later(dut):
     bench = Bench(dut, 17)
     await bench.begin()
-    bench.drive(4, "continuous", 1)
-    bench.drive(4, "slip", slip_word([3] * BITS))
-    sequences = [[bench.rng.getrandbits(1) for _ in range(8 * 12)] for _ in range(BITS)]
-    _, next_gate = bench.stream(6, 0, sequences, 12)
-    await bench.play(next_gate + 6)
+    bench.drive(4, "gate_request", 1)
+    bench.drive(9, "gate_request", 0)
+    await bench.play(14)
 
-    released = [bench.seen[edge].data for edge in range(next_gate + 6) if bench.seen[edge].valid]
-    expected = [sum(pack(sequences[bit][16 + 3 + 16 * index:16 + 3 + 16 * index + 16]) << (16 * bit)
-                    for bit in range(BITS)) for index in range((8 * 10 - 3) // 16)]
-    errors = []
-    if released != expected:
-        errors.append(f"expected {len(expected)} words starting at sample 19 of the stream, "
-                      f"saw {len(released)} words, first {released[:1]}")
-    dut._log.info(f"1 burst checked: {len(released)} words released after reset")
-    report(errors)
+    gates = [sample.gate for sample in bench.seen[:14]]
+    expected = [int(5 <= edge <= 9) for edge in range(14)]
+    report([] if gates == expected else [f"expected gate {expected}, saw {gates}"])
 
 
 def run(build_dir):
