@@ -281,7 +281,8 @@ RTL, with short single-block runs at the trained codes, cocotb runs of the logic
 stand-in, and a Yosys and OpenSTA mapping of the logic to ASAP7. The CPU time of the finished CI was
 recomputed from the benches' own figures. The plan's amendments for these findings were read once more
 (A1 to A5), and each is folded into the row that it amends. L1 to L4 and P1, and the logic's parts of C1
-and C3, belong to the logic and are not yet covered.
+and C3, are covered by the logic bench's cases named below; the model's parts of C1 and C3 are not yet
+covered.
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +305,10 @@ and C3, belong to the logic and are not yet covered.
        is (T255 - T0)/(2D). The lane bench's training takes the line's scale only from that ring, and
        from E2 - E1 where the sweep finds E2, through the line's normalised curve.
      - delay bench: ``delay.ring_span_error_pct`` against the delay curve at every corner (the project's
-       row ``ring_span``); the lane's rows, trained this way; the logic's part (the count in train_seq,
-       a lone-edge case with no register written) is not yet covered
+       row ``ring_span``); the lane's rows, trained this way; logic bench:
+       ``lone_edge_centred_on_156_and_180_ps_lines`` (the ring count in train_seq, no register written,
+       every bit within 5 ps) and ``training_loops_dither_and_hold_their_means`` (the gate shut while the
+       ring runs). The model's part is not yet covered
    * - C2
      - The first strobe cycle after the static preamble leaves the line 14 to 16 ps early on its falling
        edge and 4 to 5 ps late on its rising edge at the slow corners, so bit 1 of a burst was sampled 15
@@ -334,7 +337,9 @@ and C3, belong to the logic and are not yet covered.
        line's range or its delay at code 0. The row stands open with its best figures.
      - delay bench: ``delay.supply_sens_max_ps_per_mv`` at every corner (the project's row
        ``strobe_supply_sensitivity``, open at ss_105c and ss_m20c_rlo); ``make drift`` (outside CI)
-       records the drift at every corner; the logic's re-centre is not yet covered
+       records the drift at every corner; logic bench: ``recentre_follows_drift_both_ways`` (the re-centre
+       command, 10 ps of drift either way near the top of the line and at mid-line). The model's part is not
+       yet covered
    * - C4
      - The dqs_rx trim span at ss_m20c_rlo was -82 to +60 mV, and +60 mV is 3.5 sigma of the pair's
        17 mV, about 2e-4 of receivers untrimmable. The 32-seed row reaches about 2.1 sigma only.
@@ -345,26 +350,33 @@ and C3, belong to the logic and are not yet covered.
      - After a training that ran with no strobe, no read arrives and a retrain fails, because rx_fifo's
        due count advances at every gate opening and its burst count only when a burst starts.
      - high
-     - rx_fifo is re-based in the trim step, while the gate is shut and ck1 is stopped.
-     - not yet covered (logic)
+     - Every opening of the gate gets a number that steps on the same edge as the gate, stored with the
+       opening's first entry, and rx_fifo frames each opening by it and releases it at its own due time,
+       so a read that brought no strobe is dropped and flagged and the next read arrives whole (A8).
+       Training starts by re-basing every FIFO while the gate is shut and ck1 is stopped.
+     - logic bench: ``read_without_strobe_then_reads_arrive_whole``, ``no_strobe_after_trim_is_flagged``
+       followed by training; rx_fifo's ``read_without_strobe_is_dropped_and_flagged`` and
+       ``rebase_clears_a_broken_stream``
    * - L2
      - A retrain after a failed offset, VREF, strobe, deskew or centre step opens the gate for one cycle
        and times out with every code at 64.
      - high
      - The step is reset to the trim step when a start is taken.
-     - not yet covered (logic)
+     - logic bench: ``retrain_after_each_failed_step`` (offset, VREF, strobe, deskew and centre, the gate
+       shut through each retrain's re-base and trim)
    * - L3
      - After a failed trim and a successful retrain, STATUS reads done and failed together.
      - medium
-     - A start clears the failed flag.
-     - not yet covered (logic)
+     - A start clears the failed flag and every flag.
+     - logic bench: ``retrain_after_each_failed_step`` reads STATUS and the flags after each retrain
    * - L4
      - With one bit's ck1 missing, training fails only after 16.5 µs with no bit flagged, and the byte
        stays broken after ck1 returns.
      - high
      - The L1 re-base, and a watchdog on the read side's words that flags each bit whose pointer did not
        move.
-     - not yet covered (logic)
+     - logic bench: ``missing_ck1_flagged_with_its_bit_then_recovers``; rx_fifo's
+       ``missing_ck1_on_one_bit_then_restored``
    * - P1
      - The logic is 36 365 cells and misses 500 MHz by 509 ps at the slow corner with a 5 % derate.
      - high
@@ -388,3 +400,116 @@ and C3, belong to the logic and are not yet covered.
      - ``.ci/run`` prints its CPU time, which must stay within 150 CPU minutes at this stage. The CI run
        on 13721f4 took 169.8 (201.7 on f6a7b07, 254.6 on 60ab4c9), so after three rounds of cuts the row
        stays open in ``signoff/pending`` with that figure
+
+Review of the strobe path's repairs
+-----------------------------------
+
+The strobe path with its ring, the 6-cycle toggling preamble and the trim repairs was read with the logic
+and the plan for the model, the wire loads and the flow, by one reader hunting faults across the whole
+design by reading and arithmetic. Two findings were run on copies of the design: the logic bench with the
+lane's own static preamble, and the deskew bench with every wire load doubled. The amendments were read
+once more by a reader who had no part in them (A6 to A10), and each is folded into the row that it amends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - rx_fifo toggled the burst tag on the first clk edge that sampled the gate open, about 2 ns after the
+       controller's edge opened it, while the lane's first ck1 edge comes 1.3 to 1.9 ns after the opening
+       (0.5 ns static preamble, a 0.26 to 0.55 ns strobe path). The first word was stored unmarked and the
+       slip counted from the wrong entry: with the stand-in's static preamble at 0.5 ns, align failed on
+       every bit in 7 of 46 cases. A one-bit tag could not tell a following read from one that brought no
+       strobe, and up to three openings are in flight within the read latency (A8).
+     - high
+     - The gate is a register of the logic, and a 3-bit opening number steps on the same clock edge, so it
+       is settled before any ck1 edge. Each write side stores pairs of words with the number and marks the
+       opening's first pair; the read side frames each opening by its number and releases it at its own due
+       time, and a number that never arrives is dropped and flagged. The stand-in takes the lane's 0.5 ns
+       static preamble, and the logic needs no time between the gate's opening and the first toggling edge
+       (doc/logic.md, Reads).
+     - logic bench: ``training_and_reads_with_the_lanes_static_preamble`` (the gate opened 0.1 ns before
+       the first toggling edge), every case of bogrel_rx_ctrl at 0.5 ns; rx_fifo's cases with the first
+       ck1 edge 0.9 to 2.4 ns after the opening
+   * - D2
+     - With one edge in range, the centre was E1 + UI/2 wherever that lay on the line, so the trained code
+       was 254 at ss_m20c_rlo and 249 at ff_m20c with 1.8 ps of line above it. Only a rise can follow
+       training at ss_m20c_rlo, and a 10 mV rise needs about 8.8 ps; a re-centre by the same rule would jump
+       a whole UI.
+     - high
+     - Of E1 + UI/2 and E1 - UI/2, the one that leaves more of the line above and below the held code, in
+       the logic and in the lane bench's first-cut calibration; the re-centre keeps that side and flags
+       rather than flips where the line runs out.
+     - logic bench: ``lone_edge_near_the_top_centred_on_the_side_with_room``; the lane's trained codes at
+       every corner (108 at ss_m20c_rlo and 123 at ff_m20c in the run that the README names);
+       ``tests/test_calibrate.py``
+   * - D3
+     - The planned re-centre swept from the held code to the nearer stored edge, 3.2 to 4.5 µs, and then
+       moved half a UI on the ring's scale, which at ss_105c is 6.7 % long (about 6 ps late). A window of
+       the drift budget's 6.5 ps is only 4 codes a side near code 255 and followed 1.7 ps upward (A3, A6).
+     - medium
+     - The re-centre tracks the stored edge: it sweeps a window of the largest measured drift (12 ps in
+       ``make drift``) read through the table at the edge, plus 3 codes for the vote's persistence and 2
+       for jitter, tracks the other edge where the window would run past code 255, strides several codes a
+       vote where a code is under 0.75 ps, and moves the held code by the edge's change in delay. It needs
+       no ring count and ends within 1 µs.
+     - logic bench: ``recentre_follows_drift_both_ways`` (10 ps earlier and later, near the top of the line
+       and at mid-line, within 5 ps and 500 cycles). The model's re-centre at every corner is not yet covered
+   * - D4
+     - c3 of the deskew bank is 0.0465 fF on a plate that carries 0.15 fF x wscale of estimated wire, so the
+       binary weights rest on the wire estimate: with every wire load doubled the largest step was 9.1 ps at
+       tt, and at ss_105c clk stopped toggling from code 40 on.
+     - high
+     - Weights that don't rest on a plate's wire, and bank drivers with margin for doubled loads at the slow
+       corner, with the wire-load report.
+     - not yet covered (the wire-load report)
+   * - D5
+     - rx_fifo took one burst from each gate opening, and div4's clear follows the gate, so seamless reads
+       longer than one burst were lost, and each read needed its own preamble and postamble.
+     - medium
+     - The controller gives the number of bursts in each opening (rd_bursts), and rx_fifo releases them in
+       turn at a fixed latency from the opening, word w at READ_LATENCY + w. The FIFO is 8 pairs (16 ck1
+       words) deep with one shift a bit and no output queue, because an entry reaches the read side 4 to
+       6 ns after its write (A7).
+     - logic bench: ``seamless_reads_arrive_at_a_fixed_latency`` (three seamless BL16 reads, two seamless
+       BL32 reads); rx_fifo's ``seamless_reads_leave_at_a_fixed_latency``
+   * - D6
+     - refdac8's 40 kΩ output follows the data through the pre-amp's input coupling: in the lane at tt it
+       moved -28 to +24 mV during data and sat 9.3 mV higher under sampled 1s than under 0s. The eye figures
+       include it, so no row is wrong, but a model that leaves it out would miss it. A capacitor that holds
+       the node within 3 mV would slow the offset bench's stepped run past its step hold (A9).
+     - medium
+     - The model takes the pre-amp's transfer measured with refdac8 in place; a stiffer reference waits
+       until the specification stands.
+     - not yet covered (the model)
+   * - D7
+     - benches/bursts.py kept its own list of the lane's cells without deskew_replica, so ``make bursts``
+       stopped in its first ring deck and the end-code row's evidence could not be rerun.
+     - low
+     - Every make target takes the lane's cells from the configuration (one function in bogrel/corners.py).
+     - ``tests/test_targets.py`` assembles every target's decks without simulating them and fails on an
+       undefined subcircuit; ``make bursts CORNER=ss_105c`` rerun (README, Bursts at the end codes; the
+       pending row ``burst_end_codes``)
+   * - D8
+     - The bench DRAM never released DQS, so the gate's close was never tested. Released right after the
+       postamble cycle, the pair settles at -10 to -14 mV, which dqs_rx reads as high, and dqs_gate, which
+       shuts only while its strobe is low, then stayed open until the next burst, so div4 was not cleared
+       between bursts (the trained reads framed only because 16 edges are a multiple of 4).
+     - low
+     - The bench DRAM drives a static postamble of 4 strobe cycles and then releases the pair, both lines
+       falling to VSSQ through the ODT, and the gate shuts inside the static postamble. Placing the gate's
+       edges within the static preamble and postamble needs a gate delay trained against the strobe, which
+       is an open item.
+     - lane bench: the read run with the strobe released between bursts, ``clk_edges_outside_bursts`` at
+       every corner; ``make bursts``. The gate delay is not yet covered
+
+A10, the bound on the strobe path (the edge that samples bit 0 comes from the 4th toggling cycle or later,
+so the pad-to-sampler delay stays under about 810 ps), is the README's rule on read bursts. The reader who
+read the amendments also noted two risks that arithmetic can't settle: a receiver that chatters at zero
+differential, which the released strobe now shows as a steady high rather than chatter, and a runt divider
+clear if the gate opens within about 0.1 ns of the static preamble's start, which no run has shown.

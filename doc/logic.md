@@ -2,17 +2,18 @@
 
 The logic serves one byte lane: eight DQ bits and the strobe path that they share. It is synthesisable
 SystemVerilog in `rtl/`, one module a file, and runs in two clock domains. Each bit's ck1 (1 GHz, from
-its div4) writes that bit's 8-bit demux words into its FIFO. Everything else runs on the controller's
+its div4) writes that bit's demux words into its FIFO. Everything else runs on the controller's
 free-running 500 MHz clock `clk`, which reads 16-bit words from the FIFOs (the 1:2 stage). Reset is
-asserted asynchronously and released synchronously in each domain.
+asserted asynchronously and released synchronously on clk.
 
 | module | function |
 |---|---|
-| bogrel_rx_ctrl | top: eight bits, the shared strobe delay code and dqs_rx trim |
-| rx_fifo | clk side of the eight FIFOs: one shared read pointer, the gearbox, word slip, read latency |
-| rx_fifo_wr | ck1 side of one bit's FIFO: Gray write pointer and the first word of each burst |
-| dac_loop | one trim loop: majority vote, wait, reversals, mean of the last two, caps |
-| train_seq | the training steps, the strobe sweep and centre, align, watchdog and time-outs |
+| bogrel_rx_ctrl | top: eight bits, the shared strobe delay code, dqs_rx trim and ring count |
+| rx_fifo | the gate register, the opening numbers, the read side of the eight FIFOs, due times and release |
+| rx_fifo_wr | ck1 side of one bit's FIFO: pairs of words with their opening number, Gray write pointer |
+| train_seq | the training steps, the ring count, the strobe sweep and centre, align, re-centre, watchdog and time-outs |
+| dac_loop | one trim loop engine, serving two bits one code at a time: majority vote, reversals, mean of the last two, flags |
+| loop_timer | the wait, step and cycle counts that the loops of one phase share |
 | prbs_check | self-synchronising PRBS7, PRBS15 and PRBS31 checker, 16 bits a cycle |
 | rx_regs | register block on a simple synchronous bus |
 | reset_sync, sync_2ff | reset and signal synchronisers |
@@ -27,7 +28,7 @@ order, bit 0 the earliest.
 |---|---|---|---|
 | clk | in | 1 | controller clock, 500 MHz, free-running |
 | rst_n | in | 1 | reset, active low, asynchronous |
-| ck1 | in | 8 | each bit's word clock from its div4; runs only while the strobe does |
+| ck1 | in | 8 | each bit's word clock from its div4, running only while the gate is open and the strobe toggles |
 | dq_word | in | 64 | each bit's demux word on ck1 rising: r0 f0 r1 f1 r2 f2 r3 f3 |
 | code_r, code_f | out | 64, 64 | each bit's refdac8 codes, slice R and slice F |
 | deskew | out | 48 | each bit's deskew code |
@@ -37,120 +38,176 @@ order, bit 0 the earliest.
 | dqs_trim | out | 6 | dqs_rx offset trim |
 | dqs_cal | out | 1 | dqs_rx inputs on vfix |
 | rx_mon | in | 1 | dqs_rx monitor output, asynchronous |
-| gate | in | 1 | dqs_gate enable as the controller drives it |
-| gate_hold, gate_open | out | 1 each | training holds the gate (open or shut); low: the controller's read timing |
+| ring_en | out | 1 | closes the replica line into a ring, only while the gate is shut |
+| ring_div | in | 1 | the ring divided by 16, asynchronous |
+| rd_open | in | 1 | the controller's read timing: high while it wants the gate open |
+| rd_bursts | in | 3 | BL16 or BL32 bursts in this opening, 1 to 7, taken on the edge that opens the gate |
+| gate | out | 1 | dqs_gate enable, a register |
+| gate_hold | out | 1 | training owns the gate and rd_open is ignored |
 | pattern_req | out | 2 | DRAM pattern that training needs: 0 none, 1 clock pattern 0101, 2 align bursts |
-| train_read | out | 1 | a one-cycle request for one read of the known align burst |
+| train_read | out | 1 | a one-cycle request for one BL16 read of the known align burst |
 | rd_data, rd_valid | out | 128, 1 | each bit's 16 samples a word, all eight bits in one word |
 | reg_addr, reg_wdata, reg_we, reg_re | in | 8, 16, 1, 1 | register bus |
 | reg_rdata, reg_rvalid | out | 16, 1 | read data, a cycle after reg_re |
-| train_busy, train_done, train_failed | out | 1 each | training status |
+| train_busy, train_done, train_failed | out | 1 each | training status (busy also while a re-centre runs) |
+
+## Reads
+
+A read burst has a static preamble (DQS low for 0.5 ns), 6 toggling preamble cycles, 8 data cycles for
+each BL16 or 16 for each BL32 and 1 postamble cycle. The controller raises rd_open in the static preamble
+with the number of bursts that the opening carries (rd_bursts), keeps it high across seamless bursts and
+lowers it after the postamble. The gate follows rd_open on the next clk edge. On that same edge the
+opening number (3 bits) steps, so it is settled long before the opening's first ck1 edge, which comes no
+sooner than 2.5 strobe cycles and the strobe path's delay after the first toggling edge. The logic
+therefore needs no time between the gate's opening and the first toggling strobe edge. The bound comes
+from dqs_gate, which opens only while the strobe is low, so the gate must open within the static
+preamble. The logic bench runs its reads and training with the gate opened 0.5 ns and 0.1 ns before the
+first toggling edge.
+
+Each bit's write side pairs its ck1 words into 16-sample entries and stores each pair with the opening
+number. An opening's first word always starts a pair and marks it, so an opening's stream is framed by
+its own mark, whatever came before it. A bit's first 8 samples of an opening (the previous burst's last
+samples and preamble samples) are dropped, and its output word w of the opening is samples
+[8 + slip + 16 w, 24 + slip + 16 w) of its stream. The data starts 12 to 14 samples into a burst's
+stream in the transistor lane, set by the trained strobe delay, and the align step finds the slip (0 to
+15). A slip must change only while no read is in flight, because each bit takes it when it frames the
+next opening.
+
+An opening of n BL16 bursts releases n words, and one of n BL32 bursts 2n words, on consecutive cycles
+from READ_LATENCY cycles after the edge that opened the gate: word w raises rd_valid on the edge
+READ_LATENCY + w after it. A word leaves only when every bit holds it whole, so one byte's bits always
+leave in one rd_data word. The FIFO is 8 pairs (16 ck1 words) deep, and READ_LATENCY must be 7 (its
+reset value) or 8: an entry reaches the read side 4 to 6 ns after its write, the first word of an opening
+is whole 9 to 11 ns after the first ck1 edge, and a longer latency lets a long opening overrun the FIFO.
+
+The read side works on one opening at a time, in the order of the openings. Pairs of an earlier opening
+are dropped as they arrive. A word that is due and not whole in every bit sets the late flag, and the
+rest of that opening is dropped, so a read that brought no strobe, or a bit whose ck1 was missing, costs
+that read only and the next read arrives whole. While training holds the gate open (gate_hold high)
+the opening has no due time, and words leave as soon as every bit holds them. When such an opening's
+gate shuts, its words still crossing are dropped.
+
+After its postamble the DRAM releases the strobe and both lines fall to VSSQ through the ODT, while the
+gate stays open until the controller shuts it. A clk edge that the released strobe makes in that time
+reaches div4 after the burst's last word, so it starts no word of the opening (see the README's section
+on read bursts for what the transistor lane shows).
 
 ## Registers
 
 Writes take effect on the clock edge where reg_we is high. Reads return data a cycle after reg_re. A
-write to a code register overrides that code while training is not running, and is ignored while it runs.
+write to a code register overrides that code while neither training nor a re-centre runs, and is
+ignored otherwise.
 
 | address | name | access | fields (reset value) |
 |---|---|---|---|
-| 0x00 | CTRL | rw | 0 train_start (write 1), 1 bl32 (0), 2 prbs_enable (0), 3 prbs_clear (write 1), 5:4 prbs_pattern: 0 PRBS7, 1 PRBS15, 2 PRBS31 (0) |
-| 0x01 | STATUS | ro | 0 busy, 1 done, 2 failed, 6:4 step: 1 trim, 2 offset, 3 VREF, 4 strobe, 5 deskew, 6 centre, 7 align |
-| 0x02 | STEP_FLAGS | ro | 0 trim, 1 no strobe, 2 offset, 3 VREF, 4 strobe, 5 deskew, 6 centre, 7 align, 8 lone edge; cleared at every start |
-| 0x03 | BIT_FLAGS | ro | 7:0 a loop of bit i timed out (slice R, or the deskew), 15:8 slice F of bit i timed out, or bit i found no slip in align |
-| 0x04 | WAIT_WORDS | rw | 3:0 refdac8 W (5), 7:4 trim W (10), 11:8 sdl W (11), 15:12 deskew W (3) |
-| 0x05 | READ_LATENCY | rw | 4:0 clk cycles from the first edge that samples the gate open to the edge that raises rd_valid with the burst's first word (14) |
-| 0x06 | UI_UNITS | rw | 12:0 one UI in units of the delay table (1741) |
-| 0x07 | WATCHDOG | rw | cycles without a strobe word before training stops (64) |
-| 0x08 | STEP_TIMEOUT | rw | cycles a step may take (8191) |
+| 0x00 | CTRL | rw | 0 train_start (write 1), 1 bl32 (0), 2 prbs_enable (0), 3 prbs_clear (write 1), 5:4 prbs_pattern: 0 PRBS7, 1 PRBS15, 2 PRBS31 (0), 6 recentre_start (write 1) |
+| 0x01 | STATUS | ro | 0 busy, 1 done, 2 failed, 7:4 step: 1 trim, 2 scale, 3 offset, 4 VREF, 5 strobe, 6 deskew, 7 centre, 8 align, 9 re-centre |
+| 0x02 | STEP_FLAGS | ro | 0 trim, 1 no strobe, 2 scale, 3 offset, 4 VREF, 5 strobe, 6 deskew, 7 centre, 8 align, 9 lone edge, 10 re-centre found no edge, 11 re-centre reached the line's end, 12 training time-out |
+| 0x03 | BIT_FLAGS | ro | 7:0 bit i: a loop of slice R or the deskew timed out, or, with the no-strobe flag, bit i's FIFO was never written; 15:8 bit i: slice F timed out, or no slip matched in align |
+| 0x04 | WAIT_WORDS | rw | 3:0 refdac8 W (5), 7:4 trim W (10), 11:8 sdl W (13), 15:12 deskew W (3) |
+| 0x05 | READ_LATENCY | rw | 3:0 clk cycles from the edge that opens the gate to the edge that raises rd_valid with the opening's first word (7) |
+| 0x06 | UI_UNITS | ro | one UI in units of the delay table, from the ring count or from E2 - E1 |
+| 0x07 | WATCHDOG | rw | cycles without a read-side word before a held-open step stops (64) |
+| 0x08 | TRAIN_TIMEOUT | rw | cycles that a training may take (7800) |
 | 0x09 | ALIGN_PATTERN | rw | the 16 bits of the known align burst, bit 0 first (0x344f) |
 | 0x0a | TRAIN_CYCLES | ro | clk cycles of the last training, saturating |
 | 0x0b | EDGE_CODES | ro | 7:0 E1 code, 15:8 E2 code |
-| 0x0c | EDGE_KINDS | ro | 0 E1 rising, 1 E2 rising, 2 E2 found |
+| 0x0c | EDGE_KINDS | ro | 0 E1 rising, 1 E2 rising, 2 E2 found, 3 a lone edge's centre lies below it |
 | 0x0d | FIFO_FLAGS | rw1c | 0 overflow, 1 late word |
+| 0x0e | RING_COUNT_0 | ro | clk cycles over 32 periods of ring_div at code 0 |
+| 0x0f | RING_COUNT_255 | ro | the same at code 255 |
 | 0x10 + i | CODE_R | rw | refdac8 code of slice R, bit i |
 | 0x18 + i | CODE_F | rw | refdac8 code of slice F, bit i |
 | 0x20 + i | DESKEW | rw | deskew code of bit i |
-| 0x28 + i | SLIP | rw | word slip of bit i, 0 to 15 samples after the first 8 of a read burst |
+| 0x28 + i | SLIP | rw | word slip of bit i, 0 to 15 |
 | 0x30 | SDL | rw | strobe delay code |
 | 0x31 | TRIM | rw | dqs_rx trim code |
+| 0x32 | RECENTRE_DRIFT | rw | 7:0 largest drift of the strobe path between re-centres, in ps (12) |
+| 0x33 | RECENTRE_CYCLES | ro | clk cycles of the last re-centre, saturating at 1023 |
 | 0x40 + i | PRBS_ERRORS | ro | PRBS errors of bit i, saturating |
 | 0x48, 0x49 | PRBS_BITS | ro | bits checked on bit 0, low and high halves, saturating |
 | 0x4a | PRBS_LOCKED | ro | 7:0 checker of bit i locked |
 
-The trim's W is 10 words, not 5 like the reference DACs, because its votes are the last 8 samples of
-rx_mon taken one a cycle behind a two-flop synchroniser. After a step they must all be fresh.
-
-UI_UNITS sets how far E2 must lie from E1 (3/4 of it) and how far the centre lies from a lone edge
-(half of it). Its reset value, 1741, is one UI on the tt delay line, where a table change of 1.0 (4096
-counts) is 294 ps of delay. The line's span at the other corners (from its delays at codes 0 and 255 in the CI run on
-7a36e1c) puts the 3/4 UI rule between 0.60 UI (ss_m20c_rlo) and 0.75 UI (tt and ss_105c), and a lone
-edge's centre 0.46 UI from it at ff_m20c.
+No register holds a value that depends on the corner. The trim's W is 10 words, not 5 like the reference
+DACs, because its votes are the last 8 samples of rx_mon taken one a cycle behind a two-flop
+synchroniser, and after a step they must all be fresh. The delay line's W is 13 words: biasdac8 settles
+in 16 ns, and a word leaves the FIFO 5 to 7 ns after its samples were taken.
 
 ## Training
 
-Writing 1 to CTRL bit 0 starts training. It clears every flag and every word slip, and loads every
-deskew with code 32, so a retrain never votes one slice's loops on the other slice's samples. The
-steps then run in this order, and training stops at the end of the first step in which a loop times out,
-with that step's flag and the bit's flag set.
+Writing 1 to CTRL bit 0 starts training. The start clears done, failed, every flag and every word slip,
+loads every deskew with code 32 and the delay line with code 0, and sets the step to trim at once, so
+the lane settings never decode the step of an earlier training. The steps then run in this order, and
+training stops at the end of the first step that fails, with that step's flag and the bits' flags set.
 
 | step | what moves | lane settings |
 |---|---|---|
-| trim | dqs_rx trim from code 32, on rx_mon through a synchroniser | dqs_cal high, gate held shut, no ck1 |
-| offset | 16 refdac8 loops from code 64 | inmux on vfix, gate held open, clock pattern |
+| re-base | every FIFO's write side, the read side and the opening numbers, reset together | gate held shut for 4 cycles first, so ck1 is stopped |
+| trim | dqs_rx trim from code 32, on rx_mon through a synchroniser | dqs_cal high, gate held shut |
+| scale | ring counts at delay codes 0 and 255 | gate held shut, ring_en high |
+| offset | 16 refdac8 loops from code 64, in four phases of four loops | inmux on vfix, gate held open, clock pattern |
 | VREF | the same loops from their offset codes, after 25 cycles for avg_tap to settle | inmux on vavg |
 | strobe | delay code from 0 up, one vote of bit 0's slice R a code after W words | inmux on dq |
-| deskew | the eight deskew loops from code 32, the line parked at E2 | |
-| centre | delay code at the midpoint of E1 and E2 in delay | |
+| deskew | the eight deskew loops from code 32, in two phases, the line parked at E2 (or E1) | |
+| centre | delay code at the midpoint of E1 and E2, or half a UI from a lone edge | |
 | align | each bit's slip from 0 up, one known burst a trial | gate at the controller's read timing |
 
-The watchdog is armed once the trim ends and the gate is held open. If no word reaches the FIFOs for
-WATCHDOG cycles, training stops with the no-strobe flag. The align step's reads run at the controller's
-timing instead, and each trial waits 64 cycles at most for its word. Every step also has its time-out of
-STEP_TIMEOUT cycles, and every loop its step cap (twice its range) and cycle cap.
+The scale step measures the line's scale, because a lone edge's centre lies half a UI away and the
+controller can't know its corner. With the gate shut and ring_en high, scale_ring closes the replica line
+into a ring and divides it by 16. After 16 cycles for biasdac8 to settle at code 0, train_seq counts clk
+cycles from a rising edge of the synchronised ring_div over the next 32 rising edges (RING_COUNT_0), and
+then the same at code 255. A divided period is 32 loop delays, so the line's span is
+(RING_COUNT_255 - RING_COUNT_0) x 2 ns / 1024, and one UI is 174528 / (RING_COUNT_255 - RING_COUNT_0)
+units of the table, within 1 % for a count of 100 or more. ring_en falls two cycles before the gate may
+open. Where the sweep finds E2, E2 - E1 gives the UI instead.
 
-The strobe sweep counts a flip of the vote only when it has held for 4 codes, and takes each edge at the
+Four loop engines serve the 25 codes: engine i serves bits i and i + 4, one code at a time. The offset
+and VREF steps therefore run slice R of bits 0 to 3, of bits 4 to 7, then slice F of each half, and the
+deskew step bits 0 to 3 and then 4 to 7, the loops of a phase sharing one timer. A phase in which a loop
+times out ends its step, and the later phases don't start.
+
+The strobe sweep votes on bit 0's rising slice (even places of a word at an even slip, odd places at an
+odd one), and its first code is voted after 2W words, because the line has just jumped from code 255. It
+counts a flip of the vote only when it has held for 4 codes, and takes each edge at the
 mean of the table's delays around its first and last vote change. E1 is the first edge and E2 the next
-one at least 3/4 UI later. The deskew loops step in the direction that E2's kind sets (a rising data
-edge steps the code down on a vote of 1). The centre is the code whose table delay is nearest the
-midpoint of E1 and E2, found by a binary search of the table. Where the line holds only E1, the centre
-lies half a UI past it, or before it where the table ends first, and the lone-edge flag is set.
+one at least 3/4 UI later. The deskew loops step in the direction that the parked edge's kind sets (a
+rising data edge steps the code down on a vote of 1). The centre is the code whose table delay is nearest
+the midpoint of E1 and E2. Where the line holds only E1, the centre is E1 + UI/2 or E1 - UI/2, whichever
+leaves more of the line above and below it, so that drift after training can be followed both ways, and
+the lone-edge flag is set. A line on which neither lies fails the centre step. Before the centre is taken,
+both stored edges move by the parked code's table delay less the parked edge, because the deskew loops
+bring bit 0's edge to the parked code.
 
 The table is the line's normalised delay, 1/(1 + (255 - n)/128), which follows from biasdac8's 128
-base units and 255 binary units. Its scale and the line's fixed delay drop out of a midpoint, so one
-table serves every corner.
+base units and 255 binary units. Its scale and the line's fixed delay drop out of a midpoint, and the
+ring gives the scale where a half UI is needed, so one table serves every corner.
 
-## Reads
+The watchdog is armed while training holds the gate open. If no word leaves the FIFOs for WATCHDOG cycles,
+training stops with the no-strobe flag, and every bit whose FIFO was never written since the re-base is
+flagged in BIT_FLAGS. The align step's reads run at the controller's timing instead, and each trial waits
+64 cycles at most for its word. Every loop has its step cap (twice its range), and a training that runs
+TRAIN_TIMEOUT cycles (15.6 µs) stops with its flag, so a failed training is always flagged within 16 µs
+of its start.
 
-A read burst has 6 toggling preamble cycles, 8 data cycles for BL16 or 16 for BL32 and 1 postamble
-cycle, so it gives each bit 4k - 1 strobe cycles and k words (4 words for BL16, 6 for BL32). The
-controller opens the gate in the static preamble, which toggles a burst tag that every bit's write side
-compares on its next ck1 edge, so the first word of every burst is marked. The tag changes only while the
-gate is shut and div4 holds ck1 stopped, so it crosses without a synchroniser. On the clk side, a marked
-word empties the bit's sample buffer, so the gearbox restarts at every burst and an odd word of the last
-burst can't shift the next.
+## Re-centre
 
-A bit's stream starts with 4 stale samples (the previous burst's last two of each slice) and then 8 to
-10 preamble samples, their number set by the trained strobe delay, so its data starts 12 to 14 samples
-in. Another div4 start state would move the data by whole strobe cycles, to 10 to 18 samples in. The
-first word of a read burst therefore never holds data and is dropped. Each bit's first output word is
-samples [8 + slip, 24 + slip) of its burst's stream, so the slips 0 to 15 cover data that starts 8 to
-23 samples in, and the align step finds the slip. The rest of the burst after its last output word is
-dropped. A held-open stream keeps its first word, and its first output word is samples [slip,
-slip + 16).
+After training the strobe path drifts with supply and temperature while the data path does not. Writing
+1 to CTRL bit 6 after a done training starts a re-centre, which the controller schedules between reads. It
+holds the gate open with the clock pattern and tracks a stored edge: the one nearer to the held code, or the
+other where the nearer one's window would run past code 255. Its first vote is at the edge's stored code;
+where that shows the level before the edge the sweep runs up from there, and otherwise it starts again
+from the window's low end. The window reaches RECENTRE_DRIFT either side of the edge, read through the
+table at the edge (RECENTRE_DRIFT x UI_UNITS / 125 units), widened by 3 codes for the vote's persistence
+and 2 for jitter below and by 5 votes above. Near code 255 a code is 1.6 to 1.9 ps, so the window is about
+12 codes a side there. Where a code is under 0.75 ps the sweep strides several codes a vote. The edge is
+taken by the training sweep's persistence rule, and the held code moves by the edge's change in delay
+through the table, so the re-centre needs no ring count and keeps the side that training chose. Both
+stored edges move with it. An edge that is not found within the window is flagged, the held code stays,
+and the controller retrains. Where the moved centre would leave the line, the code stops at the line's
+end and a flag is set, rather than moving a whole UI. A strobe lost during a re-centre sets the no-strobe
+flag with flag 10 and restores the held code. A re-centre takes under 1 µs.
 
-The eight FIFOs share one read pointer, advanced only when every bit has the next word, and a word
-leaves only when every bit holds it whole, so one byte's bits always leave in one rd_data word. Words are
-released READ_LATENCY cycles after the clk edge on which the gate was first seen open, and BL32's
-second word a cycle later, whatever the ck1 skews and the synchronisers' delays. A word that is due and
-not yet whole sets the late flag and is dropped when it arrives, so it can't shift the bursts behind it.
-The reset value of 14 covers the logic bench's stand-in, whose static preamble is 3 ns and whose strobe
-path takes up to 0.6 ns. While training holds the gate open, words leave as soon as they are whole, and
-when the gate returns to the read timing the rest of that stream is dropped.
-
-The burst tag toggles on the first clk edge that samples the gate open, so the controller must open the
-gate at least one clk cycle before the burst's first ck1 edge can arrive, which the static preamble
-allows.
-
-The first two ck1 edges after reset release the write side's reset synchroniser, because ck1 may be
-stopped when reset is released, so those two words are not stored. Training starts with a held-open
-gate, where they are not missed.
+`make drift` measures the strobe path's drift at the trained codes. The timing budget's drift line
+(6.5 ps a side) holds for 10 mV of supply and 20 °C at 0.3 ps/mV and 0.17 ps/°C, so the controller
+re-centres at every 10 mV supply step or 20 °C, or more often at the corners where the drift row stands
+open (see the README's section on drift).
