@@ -51,7 +51,7 @@ demux: venv
 signoff: venv
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit demux signoff
+test: unit signoff
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 

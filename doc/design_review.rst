@@ -30,8 +30,8 @@ The logic bench's cases are named as they appear in its output (``make logic``).
      - high
      - rlatch, transparent while clk is low, after the rising sampler, so both slices' bits move after the
        falling edge and are captured half a strobe period later.
-     - demux bench (``make demux``, in CI): ff_m20c with a large input, ss_105c with 25 mV at the sampler;
-       the lane's PRBS rows
+     - demux bench (``make demux``, outside CI since 43a2e4e, recorded in the README): ff_m20c with a large
+       input, ss_105c with 25 mV at the sampler; the lane's PRBS and burst rows at every corner, in CI
    * - R3
      - Centring in codes on a 1/(1 + s·n) delay curve lands 15 to 20 ps off, and E2 falls beyond the range
        in 40 % of strobe phases at tt.
@@ -183,7 +183,7 @@ marked as not yet covered.
        for BL16, 19 for BL32) gives k words a bit, the last taken on the burst's own last falling edge.
        The deskew's clk stretch is eight gate delays ending in a nor, so that a burst's short first pulse
        still clocks div4 at deskew code 63, and the clear's replica deskew sits at its longest code.
-     - demux bench (``make demux``, in CI): a lone BL16 and two BL16 bursts with 4 ns of idle, every
+     - demux bench (``make demux``, outside CI, recorded): a lone BL16 and two BL16 bursts with 4 ns of idle, every
        sample at a fixed word and place; the lane's burst rows at every corner; ``make bursts`` at
        ss_105c (outside CI) at the line's and the deskew's end codes, whole at line code 0 with deskew
        codes 0 and 63, while at line code 255 the line loses a burst's first strobe pulse (open, the
@@ -380,9 +380,12 @@ covered.
    * - P1
      - The logic is 36 365 cells and misses 500 MHz by 509 ps at the slow corner with a 5 % derate.
      - high
-     - A FIFO 4 deep with one shift a bit, one delay table, no output queue, leaner checkers and loops,
-       for 15 000 cells or fewer.
-     - not yet covered (logic)
+     - A FIFO of 8 pairs (16 ck1 words, A7) with one shift a bit and no output queue, one delay table port,
+       four loop engines serving two bits each, leaner checkers, for 15 000 cells or fewer.
+     - logic bench: ``logic.cells`` (the project's row ``logic_cells``), 14 977 cells in the run on 8695dd1;
+       ``make sta`` on 8695dd1 (outside CI): +25.7 ps setup and +63.1 ps hold slack at 500 MHz and
+       +407.6 / +74.2 ps on the 1 GHz ck1 at the slow corner with a 5 % derate, before placement. The
+       stock flow's slack is not yet covered
    * - P2
      - The finished CI would need 340 to 490 CPU minutes: the model bench, a model-row fault at every
        corner and the OpenROAD flow on top of 161 to 201 CPU minutes.
@@ -398,8 +401,9 @@ covered.
        bench's sdl runs keep a 4 ps step at ff_m20c on split driver ramps, and the lane's 0101 timing run
        is 3 UI shorter.
      - ``.ci/run`` prints its CPU time, which must stay within 150 CPU minutes at this stage. The CI run
-       on 13721f4 took 169.8 (201.7 on f6a7b07, 254.6 on 60ab4c9), so after three rounds of cuts the row
-       stays open in ``signoff/pending`` with that figure
+       on 13721f4 took 169.8 (201.7 on f6a7b07, 254.6 on 60ab4c9), and the run on 43a2e4e 195.7 on a
+       machine that counts about 30 % more for the same ngspice runs, after which the demux bench left CI;
+       after three rounds of cuts the row stays open in ``signoff/pending``
 
 Review of the strobe path's repairs
 -----------------------------------

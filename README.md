@@ -8,16 +8,15 @@ reference DAC, the strobe receiver has its own 6-bit offset trim, and every trim
 by its own sampler's output until it dithers. The same rule finds the reference level, the strobe delay and
 the per-bit deskew.
 
-This release carries the lane on transistors with read bursts, and the logic that trains it: every block of
-the data and strobe paths, a bench channel, bursts that arrive whole from their first bit, and the
-SystemVerilog logic for eight bits with its own bench. The delay line's replica can close into a ring, so
-that the controller measures the line's scale on chip, and read bursts carry a toggling preamble of 6 strobe
-cycles, so that their first bits are not sampled by the first, narrowed strobe pulse. The Python model, the IBIS-AMI model
-and the datasheet are not built yet (see Open items). The logic trains itself in its bench against a
-behavioural stand-in of the lane. Until the model exists, the transistor lane's codes still come from the
-calibration loops in the lane bench, which follow the logic's rule on this corner's transistor-measured
-block curves and take the line's scale only from what the chip measures. They do not yet come from the
-logic running on the model.
+This release carries every block of the data and strobe paths on transistors, a bench channel, read bursts
+that arrive whole from their first bit, and the SystemVerilog logic for eight bits with its own bench. The
+logic frames each read by the gate opening that it belongs to, carries seamless reads, recovers from a
+missing strobe or ck1 without a reset, measures the delay line's scale on chip through a ring, and can
+re-centre the strobe between reads. The Python model, the IBIS-AMI model, the OpenROAD flow and the
+datasheet are not built yet (see Open items). Until the model exists, the transistor lane's codes come from
+the calibration loops in the lane bench, which follow the logic's rules on this corner's transistor-measured
+block curves and take the line's scale only from what the chip measures, not yet from the logic running on
+the model.
 
 ## Block diagram
 
@@ -37,7 +36,8 @@ logic running on the model.
 ```
 
 Each leaf block is one subcircuit in `cells/`, named after it, with the reason for each device's size beside
-it. The levels above the cells are in `levels/`: `dq_slice` (refdac8, preamp, strongarm), `dq_bit` (odt40,
+it. Where a cell repeats a stage (sdl's 14 starved stages, scale_ring's toggle stages), a stage subcircuit in
+the same file gives the stage's sizes and reasons once. The levels above the cells are in `levels/`: `dq_slice` (refdac8, preamp, strongarm), `dq_bit` (odt40,
 avg_tap, vfix, inmux, two slices, rlatch, deskew, div4, two demux4) and `strobe_path` (two odt40, dqs_rx,
 dqs_gate, biasdac8, sdl, the replica line and deskew replica that clear div4 and close into a ring through
 scale_ring, rx_mon, a buffered copy of the receiver's output for the trim loop, and ring_div). The channel, the pads, the driver and the strobe fan-out load (the wire across
@@ -68,34 +68,47 @@ takes a threshold offset (`delvtrand`) drawn with a 12 mV sigma from a fixed see
 
 ## Read bursts
 
-A read burst is DQS held low for a static preamble, 6 toggling preamble cycles, 8 data cycles for BL16 or
-16 for BL32, 1 postamble cycle and DQS low again. The controller opens the gate in the static preamble and
-shuts it after the postamble. div4 is held cleared while the gate is shut, through a replica of the delay
-line and of a deskew's clkb path at its longest code (deskew_replica), so the clear is released before the first delayed edge and
-asserted after the last one at any deskew code, and every burst starts its words on the same edge.
+A read burst is DQS held low for a static preamble of 0.5 ns, 6 toggling preamble cycles, 8 data cycles for
+each BL16 or 16 for each BL32, 1 postamble cycle and a static postamble of 4 cycles with DQS_t held low,
+after which the DRAM releases the strobe. Seamless bursts follow each other in one gate opening with no
+preamble between them. The logic opens the gate in the static preamble, steps the opening's number on the
+same clock edge, and shuts the gate in the static postamble. div4 is held cleared while the gate is shut,
+through a replica of the delay line and of a deskew's clkb path at its longest code (deskew_replica), so the
+clear is released before the first delayed edge and asserted after the last one at any deskew code, and
+every opening starts its words on the same edge.
 
-A burst needs 4k - 1 strobe cycles (15 for BL16, 23 for BL32). Every sample reaches demux4's outputs one clk
-rise after its decision, and ck1 rises on the 3rd, 7th, 11th and every fourth clk falling edge after the
-clear, so the last word leaves on the burst's own last falling edge. Each bit gives 4 words for a BL16 and 6
-for a BL32, each holding r0 f0 r1 f1 r2 f2 r3 f3 on dr0 df0 dr1 df1 dr2 df2 dr3 df3. The first word holds
-dr0 df0 dr1 df1 (the previous burst's last two samples of each slice) and four preamble samples, and the
-FIFO drops it whole. The data then starts 4 to 6 samples into the second word in the transistor lane (12 to
-14 from the burst's first sample), set by the trained strobe delay and found by the align step. After the
-data, the FIFO drops the postamble samples to the end of the last word. The samples taken on the burst's
-last strobe edge never leave demux4.
+An opening needs 4k - 1 strobe cycles (15 for a BL16, 23 for a BL32, and 8 more for each seamless BL16).
+Every sample reaches demux4's outputs one clk rise after its decision, and ck1 rises on the 3rd, 7th, 11th
+and every fourth clk falling edge after the clear, so the last word leaves on the opening's own last falling
+edge. Each bit gives 4 words for a BL16 and 6 for a BL32, each holding r0 f0 r1 f1 r2 f2 r3 f3 on dr0 df0 dr1
+df1 dr2 df2 dr3 df3. The first word holds dr0 df0 dr1 df1 (the previous burst's last two samples of each
+slice) and four preamble samples, and the FIFO drops it. The data then starts 4 to 6 samples into the second
+word in the transistor lane (12 to 14 from the opening's first sample), set by the trained strobe delay and
+found by the align step. After the data, the FIFO drops the postamble samples. The samples taken on the
+opening's last strobe edge never leave demux4.
+
+After the static postamble both strobe lines fall to VSSQ through the ODT. The released pair settles at a
+differential of -10 to -14 mV, which dqs_rx, trimmed at vfix's common mode, reads as high about 0.4 ns after
+the release. dqs_gate shuts only while its strobe is low, so the gate must shut while the DRAM still drives
+the pair. The lane bench's controller shuts it 0.5 ns after the last strobe edge, inside the static
+postamble, and the released strobe never reaches div4: the lane prints the clk edges that fall outside the
+bursts' own strobe edges (`clk_edges_outside_bursts`), none at any corner in the run that Results names.
+Without the static postamble the gate stayed open on the released pair until the next burst (see the failure
+note on the gate and a released strobe). The controller must place the gate's edges within the static
+preamble and postamble at the receiver, which its 500 MHz gate register can't do alone (see Open items).
 
 The strobe path is about 4 UI long and the data path is not delayed, so a burst's first data bits are
 sampled by preamble edges. After the static preamble the first strobe pulse comes out of the channel 17 to
-25 ps narrow, and the slow starved stages narrow it further, so with 2 toggling cycles a burst's second bit
-was sampled 15 to 21 ps early at the slow corners. With 6, the edges that sample the first bits come from
-the fourth cycle on. The cost is 4 strobe cycles (1 ns) for every burst that does not follow another one
-seamlessly. div4 frames words on bursts of 4k - 1 cycles, so the preamble grows in steps of 4 cycles; a
-divider cleared two counts ahead would let 4 cycles serve, and is not built. The lane bench prints where each
-burst's first two bits are sampled against their own eye centres, beside the settled bits, and the
-project's row ``first_bits`` holds the difference within 3 ps.
+25 ps narrow, and the slow starved stages narrow it further, so the preamble has 6 toggling cycles and the
+edges that sample the first bits come from the fourth cycle on. The preamble costs 1 ns for every burst that
+does not follow another one seamlessly. div4 frames words on openings of 4k - 1 cycles, so the preamble grows
+in steps of 4 cycles; a divider cleared two counts ahead would let 4 cycles serve, and is not built. The lane
+bench prints where each burst's first two bits are sampled against their own eye centres, beside the settled
+bits, and the project's row ``first_bits`` holds the difference within 3 ps.
 
-The strobe path's delay from the receiver pad to clk must be short enough for the first delayed preamble
-edge to reach the samplers no later than the first data bit. Code 0 of the delay line is its shortest
+The strobe path's delay from the receiver pad to clk must be short enough for a settled preamble edge to
+sample the first data bit: the edge that samples bit 0 must come from the 4th toggling cycle or later, so
+the delay must stay under about 6.5 UI (810 ps) at the trained code at every corner. Code 0 of the delay line is its shortest
 delay, and the strobe training sweeps from code 0 up, so it centres on the first data eye above the path's
 shortest delay. The lane bench prints this delay at the shortest and at the trained code. Its drift with
 the supply and the temperature after training is recorded by `make drift` (see Drift).
@@ -117,66 +130,91 @@ controller therefore raises ring_en only while the gate is shut, so that the rin
 is enabled, and lowers it before the gate opens. While ring_en is low every stage's output is held high and
 ring_div is low, and the first ring edge after the enable takes all four stages to zero, so it is counted.
 
-The lane bench's first-cut calibration takes the line's shape from 1/(1 + (255 - code)/128), as the logic
-does, and its scale from the ring (codes 0 and 255) or from E2 - E1 where the sweep finds E2. It never reads
-the corner's measured curve for the centre, so its codes are those that the logic can reach.
+Where the line holds only one data edge, the centre is whichever of E1 + UI/2 and E1 - UI/2 leaves more of
+the line above and below it, so that drift after training can be followed both ways. The lane bench's
+first-cut calibration takes the line's shape from 1/(1 + (255 - code)/128), as the logic does, its scale
+from the ring (codes 0 and 255) or from E2 - E1 where the sweep finds E2, and the lone edge's side by the
+same rule. It never reads the corner's measured curve for the centre, so its codes are those that the logic
+can reach.
 
 ## Logic
 
 The logic in `rtl/` serves eight DQ bits and their shared strobe path on the controller's 500 MHz clock.
-Each bit's ck1 writes its demux words into an asynchronous FIFO, and one read pointer shared by the eight
-FIFOs makes 16-bit words of every bit in the same cycle, at a fixed latency after the gate opens. Trim
-loops (dac_loop) step every refdac8, the deskews and the dqs_rx trim by their own samplers' votes, and
-train_seq runs the steps in order: the dqs_rx trim alone with ck1 stopped, the offset and VREF of the
-16 reference DACs, the strobe sweep, the per-bit deskew at the second data edge, the centre in delay
-through the delay line's normalised curve, and the word alignment on a known PRBS7 burst. A
-self-synchronising PRBS checker and a register block complete it. [doc/logic.md](doc/logic.md) gives
-the ports of bogrel_rx_ctrl, the register map and the training sequence in tables.
+It drives the gate from a register and numbers every opening on the same clock edge. Each bit's ck1 writes
+its demux words, in pairs with the opening's number, into an asynchronous FIFO, and the read side frames
+every opening by its number and releases its words, one BL16 or half a BL32 a cycle, at a fixed latency
+after the gate opened, every bit in the same cycle. A read that brought no strobe, or a bit whose ck1 was
+missing, costs that read only. Trim loops (dac_loop, one engine for two bits) step every refdac8, the
+deskews and the dqs_rx trim by their own samplers' votes, and train_seq runs the steps in order: a re-base
+of every FIFO, the dqs_rx trim alone with ck1 stopped, the ring count that gives the line's scale, the
+offset and VREF of the 16 reference DACs, the strobe sweep, the per-bit deskew at the parked edge, the
+centre in delay through the line's normalised curve, and the word alignment on a known PRBS7 burst. A
+re-centre command follows the strobe path's drift between reads. A self-synchronising PRBS checker and a
+register block complete it. [doc/logic.md](doc/logic.md) gives the ports of bogrel_rx_ctrl, the read
+timing, the register map, the training sequence and the re-centre.
 
-The logic bench (`make logic`, the command bench `logic` in signoff) runs 46 self-checking cocotb cases
-on Icarus, a reset test and a Yosys synthesis of bogrel_rx_ctrl. The cases of dac_loop, prbs_check and
-rx_fifo drive each module alone. Those of bogrel_rx_ctrl close every loop around a behavioural stand-in
-of the lane in `tb/lane_standin.py`: each sampler decides from its reference code, its own offset and
-3 mV rms of seeded noise, the strobe reaches it through a 1/(1 + s·n) delay line and a linear deskew with
-2 ps rms of jitter, codes settle as the block benches measured (4 ns for refdac8, 16 ns for biasdac8), and
-the words take the demux's, the FIFO's and the synchronisers' latency. The stand-in is the interface that
-the model will take over.
+The logic bench (`make logic`, the command bench `logic` in signoff) runs 56 self-checking cocotb
+cases on Icarus, a reset test and a Yosys synthesis of bogrel_rx_ctrl. The cases of dac_loop, prbs_check and
+rx_fifo drive each module alone. Those of bogrel_rx_ctrl close every loop around a behavioural stand-in of
+the lane in `tb/lane_standin.py`, which is also the controller and the DRAM: each sampler decides from its
+reference code, its own offset and 3 mV rms of seeded noise, the strobe reaches it through a 1/(1 + s·n)
+delay line and a linear deskew with 2 ps rms of jitter, codes settle as the block benches measured (4 ns for
+refdac8, 16 ns for biasdac8), the ring's divided output follows the line's delay at the settled code, reads
+start 0.5 ns after the gate opens (0.1 ns where a case says so), and the words take the demux's, the FIFO's
+and the synchronisers' latency. The stand-in is the interface that the model will take over.
 
 | case of bogrel_rx_ctrl | what it shows |
 |---|---|
-| training_loops_dither_and_hold_their_means | all 25 loops done, each holding the rounded mean of its last two reversals; codes near each sampler's trip; every bit sampled within 20 ps of its eye's middle |
+| training_loops_dither_and_hold_their_means | every loop done and held at the rounded mean of its last two reversals, codes near each sampler's trip, the ring's scale, the gate shut while the ring runs |
 | offset_beyond_dac_range_times_out_with_its_flag | an offset that no reference code cancels: the offset step times out, with its flag and the bit's |
-| no_strobe_after_trim_is_flagged | no strobe once the trim ends: the watchdog stops training with its flag |
-| trim_runs_while_ck1_is_stopped | the trim converges with dqs_rx on vfix and no ck1 edge |
-| strobe_edges_near_both_ends_of_the_line | E1 near code 4 and E2 near code 255 both found, centre between them |
-| lone_edge_centres_half_a_ui_away | a line whose range holds one data edge: the lone-edge flag, centre half a UI from it |
-| clock_pattern_1010_turns_the_deskew_sign | 0101 and 1010: E2's kind flips and the deskew loops converge both ways |
+| no_strobe_after_trim_is_flagged | no strobe once the trim ends: the watchdog stops training with its flag and every bit's |
+| trim_runs_while_ck1_is_stopped | the trim converges with dqs_rx on vfix, the gate shut and no ck1 edge |
+| strobe_edges_near_both_ends_of_the_line | E1 near code 4 and E2 near code 255 found within 3 ps of the lane's data edges, centre between them |
+| lone_edge_centred_on_156_and_180_ps_lines | lines of 156 and 180 ps holding one data edge, no register written: the ring's scale puts every bit within 5 ps of its eye's middle |
+| lone_edge_near_the_top_centred_on_the_side_with_room | a lone edge near the top of a 156 ps line: the centre is E1 - UI/2, every bit within 5 ps |
+| recentre_follows_drift_both_ways | the strobe path moved 10 ps earlier and later with the held code near the top of the line and at mid-line: every re-centre within 500 cycles, every bit within 5 ps |
+| training_and_reads_with_the_lanes_static_preamble | the gate opened 0.1 ns before the first toggling edge: training done, every bit of BL16 and BL32 reads in its word at the fixed latency |
+| seamless_reads_arrive_at_a_fixed_latency | three seamless BL16 reads and two seamless BL32 reads, each in one opening: word w of an opening at READ_LATENCY + w |
+| read_without_strobe_then_reads_arrive_whole | a read with no strobe, then reads 6 ns later: the empty one flagged late, every later read whole, no retrain |
+| retrain_after_each_failed_step | trainings that fail in offset, VREF, strobe, deskew and centre, each followed by a retrain without reset: done and not failed, flags clear, the gate shut through re-base, trim and scale |
+| missing_ck1_flagged_with_its_bit_then_recovers | one bit's ck1 missing: the no-strobe flag and that bit's flag well within 16 µs; with ck1 back a retrain and reads work |
+| clock_pattern_1010_turns_the_deskew_sign | on 1010 the stored edges' kinds are the lane's, and the deskew loops converge on the parked edge |
 | retrain_after_an_odd_slip_gives_the_same_codes | every slip forced odd, training again without reset gives the same codes |
 | bursts_at_every_lead_arrive_whole_at_a_fixed_latency | lone and back-to-back BL16 and BL32 reads with 8 to 23 samples before the data (every slip and divider start state): every bit in the right word at a fixed latency |
-| trained_lane_reads_prbs7_bursts_and_counts_errors | 64 PRBS7 bursts after training without error, then one flipped bit counted three times a bit |
-| registers_write_read_and_override | every setting reads back, code overrides reach the lane's ports |
+| lane_reads_prbs7_bursts_and_counts_errors | 64 PRBS7 bursts at eye-centred codes without error, then one flipped bit counted three times a bit |
+| registers_write_read_and_override | every setting reads back, read-only registers ignore writes, code overrides reach the lane's ports |
 
 The reset test asserts reset with every input unknown and counts output bits that are unknown while reset
 is asserted and 16 cycles after its release. Synthesis counts latches, `check` problems (multiple drivers
-among them) and errors, each a failure of the bench.
+among them) and errors, each a failure of the bench, and prints the cell count, which the project's row
+``logic_cells`` holds to 15 000 so that the stock flow fits CI.
 
-In the CI run on commit 83418a9 (2026-12-20, 15:56 to 16:28) all 46 cases passed, no output bit was
-unknown in the reset test, and synthesis gave 36403 cells with no latch, problem or error. The full
-training of eight bits on the stand-in took 3819 controller cycles (7.64 µs). This is the logic on a
-behavioural lane, not the model, so it is not the specification's training time row, which stays open
-until the logic trains the model. The logic was not run through the OpenROAD flow, so its timing at
-500 MHz is not known yet. With the 6-cycle preamble, a read burst's first FIFO entry is dropped whole and the
-slips 0 to 15 count from the next one. The logic bench on commit e2a7fd6 (`make logic`, run alone) passed
-all 46 cases with no unknown output after reset, and synthesis gave 36620 cells with no latch, problem or
-error. Training took 3819 cycles as before, and the CI runs on f6a7b07 and 13721f4 gave the same figures.
+In the CI run on 43a2e4e (2026-12-21, 16:42 to 17:19) all 56 cases passed, no output bit was unknown in
+the reset test, and synthesis gave 14 977 cells with no latch, problem or error. The full training of eight
+bits on the stand-in took 5436 controller cycles (10.87 µs), the ring count included, and the longest
+re-centre 407 cycles (0.81 µs). This is the logic on a behavioural lane, not the model, so it is not the
+specification's training time row, which stays open until the logic trains the model.
+
+`make sta` on 8695dd1 (outside CI, alone but for the logic bench) mapped the logic to the ASAP7 RVT cells at
+the slow corner (24 963 cells) and timed it with OpenSTA, ideal clocks and a 5 % derate, before placement:
+
+| clock | worst setup slack | worst hold slack |
+|---|---|---|
+| clk, 500 MHz | +25.7 ps | +63.1 ps |
+| ck1, 1 GHz | +407.6 ps | +74.2 ps |
+| clk run at 1 GHz | -974.3 ps | +63.1 ps |
+
+The worst setup path runs from the PRBS pattern register to a checker's error counter, behind a chain of
+fan-out buffers. The synchronised reset reaches about 4 600 flip-flops through one net that is buffered
+only in placement, so its recovery check (-9.7 ns before placement) is left to the flow, which is not run
+yet.
 
 ## Results
 
-The figures below come from the CI run on 13721f4 (2026-12-21, 09:22 to 09:54, `.ci/run` on a clean
-clone, every bench at every corner): schematic netlists with estimated wire loads. Every figure is from
-transistors in ngspice. None is from the model, which is not built yet, and none from an extracted layout.
-The PRBS and burst runs are short: they show that 256 and 272 bits were received without error, not an
-error rate.
+The figures below come from the CI run on 43a2e4e (2026-12-21, 16:42 to 17:19, `.ci/run` on a clean clone,
+every bench at every corner): schematic netlists with estimated wire loads. Every figure is from transistors
+in ngspice. None is from the model, which is not built yet, and none from an extracted layout. The PRBS and
+burst runs are short: they show that 256 and 272 bits were received without error, not an error rate.
 
 | row (limit) | tt | ss_105c | ss_m20c_rlo | ff_m20c |
 |---|---|---|---|---|
@@ -184,17 +222,18 @@ error rate.
 | PRBS7 bits compared, from the burst's first (254 or more) | 256 | 256 | 256 | 256 |
 | errors in a BL16 read burst and the PRBS7 burst 2 ns after it, every bit from the first (0, the project's row) | 0 | 0 | 0 | 0 |
 | bits compared in them (48 or more, the project's row) | 272 | 272 | 272 | 272 |
-| samples before the first data bit in a burst's stream, 8 of them in the dropped first word (printed) | 13 | 12 | 12 | 13 |
-| first bit against its own eye centre, less the settled bits' offset (3 ps, the project's row) | -9.9 ps | -5.8 ps | -5.8 ps | -9.8 ps |
-| second bit, the same (3 ps, the project's row) | -0.6 ps | -4.8 ps | -5.9 ps | -0.3 ps |
-| first bits' smallest distance to their bits' nominal boundaries (printed) | 57.7 ps | 55.5 ps | 58.4 ps | 60.2 ps |
-| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 174.9 mV | 119.0 mV | 154.4 mV | 212.7 mV |
-| eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.75 UI | 0.71 UI | 0.74 UI | 0.75 UI |
-| pad eye height, worse slice (printed) | 90.4 mV | 80.8 mV | 84.7 mV | 99.0 mV |
-| pad eye width, worse slice (printed) | 0.51 UI | 0.47 UI | 0.52 UI | 0.52 UI |
-| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.8 fJ/bit | 24.0 fJ/bit | 25.2 fJ/bit | 36.0 fJ/bit |
-| strobe path delay, pad to clk, shortest code (printed) | 335 ps | 442 ps | 387 ps | 262 ps |
-| strobe path delay, pad to clk, trained code (printed) | 424 ps | 548 ps | 544 ps | 428 ps |
+| clk edges outside the bursts' own strobe edges, strobe released between bursts (printed) | 0 | 0 | 0 | 0 |
+| samples before the first data bit in a burst's stream, 8 of them in the dropped first word (printed) | 13 | 12 | 13 | 14 |
+| first bit against its own eye centre, less the settled bits' offset (3 ps, the project's row) | -8.7 ps | -7.7 ps | -9.3 ps | -7.2 ps |
+| second bit, the same (3 ps, the project's row) | -1.7 ps | -3.4 ps | -2.3 ps | -2.9 ps |
+| first bits' smallest distance to their bits' nominal boundaries (printed) | 58.0 ps | 56.9 ps | 56.9 ps | 60.2 ps |
+| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 173.4 mV | 119.0 mV | 151.7 mV | 202.6 mV |
+| eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.74 UI | 0.71 UI | 0.75 UI | 0.75 UI |
+| pad eye height, worse slice (printed) | 88.9 mV | 80.8 mV | 81.5 mV | 95.8 mV |
+| pad eye width, worse slice (printed) | 0.51 UI | 0.46 UI | 0.52 UI | 0.51 UI |
+| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.7 fJ/bit | 24.0 fJ/bit | 25.2 fJ/bit | 35.8 fJ/bit |
+| strobe path delay, pad to clk, shortest code (printed) | 334 ps | 441 ps | 386 ps | 261 ps |
+| strobe path delay, pad to clk, trained code (printed) | 422 ps | 547 ps | 415 ps | 300 ps |
 | line span from the ring, lane (printed) | 199.3 ps | 208.2 ps | 158.1 ps | 179.1 ps |
 | sampler aperture delay after the clock crossing (printed) | 9.6 ps | 13.1 ps | 11.7 ps | 7.2 ps |
 | sampler thresholds, lane seed, rising and falling (printed) | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.2 mV |
@@ -216,47 +255,45 @@ error rate.
 | per-bit deskew range (40 ps or more) | 61.6 ps | 87.4 ps | 82.5 ps | 42.2 ps |
 | largest per-bit deskew step (4 ps or less) | 2.64 ps | 2.98 ps | 2.59 ps | 2.44 ps |
 | largest gap between clkb's and clk's delay over codes (3 ps, the project's row) | 0.75 ps | 2.22 ps | 1.28 ps | 0.47 ps |
+| logic: cases failed of 56, unknown outputs after reset, cells (0, 0, 15 000 or fewer; once) | 0, 0, 14 977 | | | |
 
 The trained codes were 39, 37, 37 and 41 for the dqs_rx trim (tt, ss_105c, ss_m20c_rlo, ff_m20c), 56/49,
-58/52, 51/43 and 53/44 for the two reference DACs, 181, 198, 254 and 249 for the strobe delay and 36, 32,
-32 and 32 for the deskew. At ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the
-strobe code sits half a UI from it, moved by the ring's span. The lane's runs take a 2.5 ps time-step cap
-(2 ps at ff_m20c), which leaves the strobe path about 0.4 ps later than the 2 ps cap of earlier runs. The
-rows that stand open (the first bits, the ring's span at ss_105c, the supply sensitivity at the slow
+58/52, 51/43 and 53/44 for the two reference DACs, 182, 198, 108 and 123 for the strobe delay and 34, 32,
+32 and 30 for the deskew. At ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the
+strobe code sits half a UI below it, on the side that leaves more of the line, moved by the ring's span.
+The rows that stand open (the first bits, the ring's span at ss_105c, the supply sensitivity at the slow
 corners, the range at ff_m20c) are in `signoff/pending` with their reasons.
 
 A burst's first bits are still sampled off their own eye centres, and the offset is already on the receiver
-pad (within 0.6 ps of the figure at the pre-amp output). Against a grid at the settled strobe phase, about
-7 ps of bit 0's offset is far-end crosstalk: both aggressors also rise from the idle low with the burst's
-first bit, and that even-mode step reaches the receiver about 5 ps later than a lone edge on the coupled
-line. About 2 ps is the victim's own tail, and the burst's first clk and clkb edges still lie 1.7 to 4.6 ps
-off the settled grid. An equaliser in the pre-amp, tried as a cure, widened the eye by about 0.1 UI but
-left the row unmet and was not kept. The first bits' instants lie 55 to 60 ps from the nearer nominal
-boundary of their bits.
+pad. Against a grid at the settled strobe phase, about 7 ps of bit 0's offset is far-end crosstalk: both
+aggressors also rise from the idle low with the burst's first bit, and that even-mode step reaches the
+receiver about 5 ps later than a lone edge on the coupled line. About 2 ps is the victim's own tail, and a
+burst's first clk and clkb edges lie a few ps off the settled grid (see the failure notes on the first
+bits).
 
-![eye at the sampler inputs, tt, from the CI run on 13721f4](plots/eye_tt.png)
+![eye at the sampler inputs, tt, from the CI run on 43a2e4e](plots/eye_tt.png)
 
 ![channel loss](plots/channel_loss.png)
 
 ### Bursts at the end codes
 
-`make bursts CORNER=ss_105c` (outside CI, run on commit 7a36e1c, with 2 toggling preamble cycles and
-before the ring existed, and not run again since) ran the lane's three BL16 bursts at the delay line's and the deskew's end codes, with the DQ lines moved
-against the strobe by the path's change in delay, so that every strobe edge samples the bit that it samples
-at the trained codes.
+`make bursts CORNER=ss_105c` (outside CI, run on the tree of commit cffa745, 2026-12-21, 14:41 to 15:12, beside other
+runs) ran the lane's two BL16 bursts, 2 ns apart, at the delay line's and the deskew's end codes, with the
+DQ lines moved against the strobe by the path's change in delay, so that every strobe edge samples the bit
+that it samples at the trained codes. Every case sent 30 strobe edges, and no clk edge fell outside the
+bursts.
 
 | line code | deskew code | strobe edges reaching clk | words a burst | errors / bits |
 |---|---|---|---|---|
-| 200 (trained) | 32 (trained) | 35 of 35 | 3 | 0 / 48 |
-| 0 | 0 | 35 of 35 | 3 | 0 / 48 |
-| 0 | 63 | 35 of 35 | 3 | 0 / 48 |
-| 255 | 0 | 32 of 35 | no lock | 21 / 48 at the best slip |
-| 255 | 63 | 31 of 35 | 2 | 3 / 48 |
+| 198 (trained) | 32 (trained) | 30 of 30 | 4 and 4 | 0 / 32 |
+| 0 | 0 | 30 of 30 | 4 and 4 | 0 / 32 |
+| 0 | 63 | 30 of 30 | 4 and 4 | 0 / 32 |
+| 255 | 0 | 28 of 30 | no lock | 13 / 32 at the best slip |
+| 255 | 63 | 28 of 30 | no lock | 13 / 32 at the best slip |
 
 At its slowest code at ss_105c the line loses the first strobe pulse of every burst, because a starved stage
 does not reach the rail within a half period there, and the first pulse after the static preamble is the
-shortest. This is an open item. At line code 0 both deskew end codes gave three whole words a burst. The
-target now runs two BL16 bursts 2 ns apart with the 6-cycle preamble.
+shortest. This is an open item. At line code 0 both deskew end codes gave whole bursts.
 
 ## Drift
 
@@ -267,21 +304,23 @@ the temperature moved to -20 and 105 °C. It prints the change of the settled pa
 against clk, and holds the sum of the change for 10 mV and for 20 °C against the timing budget's drift line
 of 6.5 ps a side.
 
-The run on commit 13721f4 (2026-12-21, 10:01 to 10:13, alone on the machine), on transistors, gave these changes
-from the trained codes' settled delays (clk, and clkb less clk).
+The run on the tree of commit cffa745 (2026-12-21, 15:14 to 15:35, beside the logic's simulations), on transistors, gave
+these changes from the trained codes' settled delays (clk, and clkb less clk). The trained delay codes were
+182, 198, 108 and 123.
 
 | corner | pad to clk | 10 mV lower | 35 mV lower | at -20 °C | at 105 °C | 10 mV and 20 °C against 6.5 ps, clk / clkb |
 |---|---|---|---|---|---|---|
-| tt | 421.6 ps | +2.76 / +0.41 ps | +11.53 / +1.38 ps | -12.01 / +0.62 ps | +9.05 / -1.33 ps | 8.10 / 8.24 ps, missed |
+| tt | 420.6 ps | +2.78 / +0.38 ps | +11.45 / +1.40 ps | -11.97 / +0.64 ps | +8.98 / -1.35 ps | 8.10 / 8.20 ps, missed |
 | ss_105c | 542.6 ps | +4.78 / +0.80 ps | +18.85 / +3.11 ps | -18.84 / +1.12 ps | (the corner) | 7.80 / 8.42 ps, missed |
-| ss_m20c_rlo | 540.3 ps | +8.84 / +0.39 ps | +34.23 / +1.19 ps | (the corner) | +13.11 / +5.55 ps | 10.94 / 12.22 ps, missed |
-| ff_m20c | 427.9 ps | +0.92 / +0.34 ps | +3.93 / +1.02 ps | (the corner) | +15.55 / -1.57 ps | 3.41 / 3.49 ps, met |
+| ss_m20c_rlo | 413.7 ps | +7.74 / +0.30 ps | +29.70 / +1.13 ps | (the corner) | +23.91 / +3.95 ps | 11.57 / 12.50 ps, missed |
+| ff_m20c | 299.0 ps | +1.77 / +0.32 ps | +6.92 / +0.99 ps | (the corner) | +16.94 / -1.79 ps | 4.48 / 4.51 ps, met |
 
 The 20 °C term is the change over the run's temperature step scaled to 20 °C, from -20 °C at tt and
 ss_105c. The drift line is missed at tt, ss_105c and ss_m20c_rlo. At the slow corners the supply term is
 the larger (the supply sensitivity row is open), and at tt the cold side moves 0.27 ps/°C against the
 budget's 0.17, so the re-centre interval that the budget implies (every 20 °C or 10 mV) is too long there
-until the strobe path's drift is reduced.
+until the strobe path's drift is reduced. The re-centre's window takes the largest drift of this run (12 ps
+for clk, RECENTRE_DRIFT's reset value).
 
 ## Running it
 
@@ -291,18 +330,19 @@ sign-off tool of this workplace, which runs the benches at every corner and judg
 specification's limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing row is an open item in `signoff/pending`.
 
-Set up and run the lane at tt (about 19 CPU minutes):
+Set up and run the lane at tt (about 22 CPU minutes):
 
     make lane
 
-Set up and run the tests, the demux bench and the whole sign-off (this is what CI runs):
+Set up and run the tests and the whole sign-off (this is what CI runs):
 
     make test
 
 `make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner, and `make logic` the logic
-bench (about 5 CPU minutes). `make bursts CORNER=tt` runs the
-lane's bursts at the delay line's and the deskew's end codes and `make drift` the strobe path's drift at
-every corner (both outside CI, see Results and Drift). `make plots`
+bench (about 5 CPU minutes). `make sta` maps the logic to the ASAP7 cells at the slow corner and times it
+with OpenSTA (about 2 CPU minutes), `make bursts CORNER=ss_105c` runs the lane's bursts at the delay line's
+and the deskew's end codes and `make drift` the strobe path's drift at every corner (all three outside CI,
+see Logic, Bursts at the end codes and Drift). `make plots`
 redraws the two plots, the eye from the last `make lane`. The locked limits are
 `signoff/bogrel.limits.toml`, an exact copy that the project never edits. Its own rows and benches are in
 `signoff/bogrel.toml`.
@@ -311,7 +351,7 @@ redraws the two plots, the eye from the last `make lane`. The locked limits are
 
 `.ci/run` builds the project's Python venv from `requirements.txt` (pinned versions, cocotb among them),
 installs Debian's ngspice, python3-venv, make, rsync, iverilog and yosys only where they are missing,
-stops if Yosys has no `read_slang`, and runs `make test`: the unit tests, the demux bench and `signoff run
+stops if Yosys has no `read_slang`, and runs `make test`: the unit tests and `signoff run
 signoff/bogrel.toml`. The sign-off also plants two faults, each in a copy of the project. The circuit fault
 of `tests/cases/deskew_msb_on_c4.patch` (the deskew bank's largest capacitor switched by c4) must fail the
 project's row `deskew_step_fault_corner`, the deskew step at tt alone, so that it costs one corner's run.
@@ -320,50 +360,45 @@ reversal instead of the mean of its last two) must fail the logic bench's row. I
 prints `signoff/pending` at the end and then the wall and CPU time that it used, CPU time counted by the
 kernel for every process that it waited for. CI has 120 minutes and a machine may have only 2 cores, so the
 whole run must stay under 200 CPU minutes, and under 150 until the model and the flow are built, so that
-they fit. CPU time counted on this machine grows with the load beyond its cores, so every bench runs its
+they fit. CPU time counted on a machine grows with the load beyond its cores, so every bench runs its
 simulations one at a time on the one core that signoff gives it.
 
-The CI run on 13721f4 (2026-12-21, 09:22 to 09:54, nothing beside it) ended in SIGNOFF OPEN with both
-faults caught, and took 1904 s of wall time on 8 cores and 169.8 CPU minutes: within the 200, but over the
-150 of this stage. The lane took 18.2 to 22.1 CPU minutes a corner, the delay bench 8.2 to 9.0, the deskew
-bench 4.9 to 5.3, the offset bench 3.7 to 4.7, the deskew fault 5.8, the logic bench 4.2 and its fault 4.5,
-and the demux bench 3.9. The runs on 60ab4c9 and f6a7b07 had taken 254.6 and 201.7. The benches that this
-round left alone read about 10 % less than in the run on f6a7b07, so part of that drop is the machine's own
-count. The budget of 150 is an open item after three rounds of cuts.
+The CI run on 43a2e4e (2026-12-21, 16:42 to 17:19, nothing beside it) ended in SIGNOFF OPEN with both
+faults caught, and took 2213 s of wall time on 8 cores and 195.7 CPU minutes: within the 200, but over the
+150 of this stage. The lane took 20.7 to 25.8 CPU minutes a corner, the delay bench 11.2 to 11.7, the
+deskew bench 5.5 to 6.2, the offset bench 3.7 to 4.6, the deskew fault 5.5, the logic bench 4.8 and its
+fault 4.6, and the demux bench 3.8, which then left CI. This machine counts about 30 % more for the same
+ngspice runs than the one that gave 169.8 minutes on 13721f4 (the delay bench at tt took 11.9 CPU minutes
+on both sides of a change that left its circuit alone), so the budget is held on it.
 
-To fit, a fault reruns its row only at that row's corners, the strobe-only supply runs left the lane for
-`make drift`, the lane's read run is a lone BL16 burst and the PRBS7 burst 2 ns after it (the PRBS7 burst
-serves as the burst after idle), its bias start is 4 ns, its deskew curve comes from one stepped-code run,
-and the demux bench runs its pair of bursts, whose first is a lone burst. The lane's runs take a 2.5 ps
-time-step cap (2 ps at ff_m20c, and after any run that stops on the longer cap), the offset bench reads
-each decision on the first edge from a latch that starts at 0 and takes the loop's far codes from one
-stepped run, the deskew sweep holds a code two periods where it steps by one below c3, and the delay
-bench sizes the ring's windows from each corner's own periods. The divider clear and the ring pass through
-deskew_replica rather than a whole deskew, scale_ring divides on single-phase toggle stages, the delay
-bench's sdl runs keep a 4 ps step at ff_m20c on split driver ramps, and the 0101 timing run ends 3 UI
-after its last bit. The notes on CI's second and third rounds of cuts (doc/failures) give what was tried
-besides.
+The cuts that brought CI within the 200 (faults aimed at rows held at one corner, the lane's short read
+run and time-step cap, the offset bench's held decisions, the deskew sweep's holds, the light deskew
+replica and the single-phase divider) are described in the notes on CI's rounds of cuts in doc/failures,
+with what was tried besides.
 
 ## Benches
 
-The CPU minutes a corner are those that each bench printed (`cpu_min`) in the CI run on 13721f4.
+The CPU minutes a corner are those that each bench printed (`cpu_min`) in the CI run that Results names.
 
 | bench | runs | CPU a corner |
 |---|---|---|
-| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away (the far codes in one stepped run), the residual by bisection of the input, every held decision read on the first edge from a latch that starts at 0 | 3.7 to 4.7 min |
-| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 in runs of their own; the dqs_rx trim on the lane's seed, its span and the duty-cycle error; the strobe path's supply sensitivity at codes 0, 128 and 255; the ring in the logic's order; the dqs_rx offset of 32 seeds against its trim range | 8.2 to 9.0 min |
-| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run, two periods a code and three after a change of c3 or above | 4.9 to 5.3 min, and 5.8 for the planted fault (one corner) |
+| offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away (the far codes in one stepped run), the residual by bisection of the input, every held decision read on the first edge from a latch that starts at 0 | 3.7 to 4.6 min |
+| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 in runs of their own; the dqs_rx trim on the lane's seed, its span and the duty-cycle error; the strobe path's supply sensitivity at codes 0, 128 and 255; the ring in the logic's order; the dqs_rx offset of 32 seeds against its trim range | 11.2 to 11.7 min |
+| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run, two periods a code and three after a change of c3 or above | 5.5 to 6.2 min, and 5.5 for the planted fault (one corner) |
 | sampler | one strongarm behind pre-amp-like sources with a deskew-like clock: the aperture delay by bisection of a ±20 mV step's time, the threshold by bisection of a held input, at no mismatch and for the lane's two samplers | under 1 min (run alone; `signoff run` skips it, because no row reads it) |
-| lane | block curves, the ring at codes 0 and 255 and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, and one run of a BL16 burst and a 256-bit PRBS7 burst with aggressors through the channel, on a 2.5 ps cap (2 ps at ff_m20c) | 18.2 to 22.1 min |
-| logic | the logic bench, once (no corners): 46 cocotb cases on Icarus, the reset test, Yosys synthesis | 4.2 min, and 4.5 for the planted fault |
+| lane | block curves, the ring at codes 0 and 255 and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, and one run of a BL16 burst and a 256-bit PRBS7 burst with aggressors through the channel, the strobe released between them, on a 2.5 ps cap (2 ps at ff_m20c) | 20.7 to 25.8 min |
+| logic | the logic bench, once (no corners): 56 cocotb cases on Icarus, the reset test, Yosys synthesis | 4.8 min, and 4.6 for the planted fault |
 
-The demux bench (`make demux`, in CI but not in signoff) runs read bursts through both slices' samplers,
-rlatch, demux4 and div4: two BL16 bursts with 4 ns of idle between them, the first of them a lone burst,
-with the clear released in each static preamble and asserted after the last edge, at ff_m20c with 200 mV
-and at ss_105c with 25 mV at the samplers. Every sample is compared at its fixed word and place, and a ck1
-rise outside a word fails the run. Unit tests in `tests/` check the measurement code (crossings, the burst
-compare, eye, energy, curve figures, the loop rule, the sweeps, the ring's periods, the bit centres) on
-signals with known answers.
+The demux bench (`make demux`, outside CI) runs read bursts through both slices' samplers, rlatch, demux4
+and div4: two BL16 bursts with 4 ns of idle between them, the first of them a lone burst, with the clear
+released in each static preamble and asserted after the last edge, at ff_m20c with 200 mV and at ss_105c
+with 25 mV at the samplers. Every sample is compared at its fixed word and place, and a ck1 rise outside a
+word fails the run. In the CI run on 43a2e4e, its last in CI, it compared 60 bits at each corner without
+error, with a word margin of 116.5 ps at ff_m20c and 105.4 ps at ss_105c, in 3.8 CPU minutes. It left CI
+after that run, because the lane's burst rows hold its checks at every corner and CI needed the minutes.
+Unit tests in `tests/` check the measurement code (crossings, the burst compare, eye, energy, curve
+figures, the loop rule, the sweeps, the ring's periods, the bit centres, the deck assembly of every make
+target) on signals with known answers.
 
 ## Open items
 
@@ -375,17 +410,19 @@ wire-load report and two of the four faults are not built, and the rows that nee
 training time row is the model's, so it stays open although the logic trains its stand-in lane well inside
 it. Of the lane's own figures these are open:
 
-- The delay line's range at ff_m20c is 178.9 ps, short of 2 UI, so training centres half a UI from a lone
-  data edge where the line holds only one.
-- At the line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Results), and for the
-  same cause, stages that do not settle within a half period, the ring reads the line's span 6.7 % long at
-  ss_105c against 3 %.
-- The strobe path moves 0.35 and 0.64 ps/mV at ss_105c and ss_m20c_rlo against 0.3, and biasdac8 could not
-  be made to follow the supply less without losing the range or the delay at code 0.
-- A burst's first bits are sampled 5.8 to 9.9 ps off their own eye centres, against 3 ps, mostly from the
-  crosstalk of the burst's first edge and the first strobe edges' own offset (three attempts recorded).
-- CI's CPU time, 169.8 minutes against the 150 of this stage (three rounds of cuts recorded), which leaves
-  no room in the 200 for the model and the flow without further cuts (see CI).
+- The delay line's range at ff_m20c is 178.9 ps, short of 2 UI, so training centres half a UI from a
+  lone data edge where the line holds only one.
+- At the line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Bursts at the end
+  codes), and for the same cause, stages that do not settle within a half period, the ring reads the line's
+  span 6.7 % long at ss_105c against 3 %.
+- The strobe path moves 0.35 and 0.64 ps/mV at ss_105c and ss_m20c_rlo against 0.3, and
+  biasdac8 could not be made to follow the supply less without losing the range or the delay at code 0. The
+  drift line is missed at three corners for the same reason (see Drift).
+- A burst's first bits are sampled 7.2 to 9.3 ps off their own eye centres, against 3 ps, mostly from
+  the crosstalk of the burst's first edge and the first strobe edges' own offset (three attempts recorded).
+- The gate's edges must fall within the DRAM's static preamble and postamble at the receiver, which the
+  logic's 500 MHz gate register can't place alone; a gate delay trained against the strobe is not built.
+- CI's CPU time, 195.7 minutes in the run on 43a2e4e against the 150 of this stage (see CI).
 
 Until the model exists, the lane's codes come from the loops in the lane bench rather than from the logic
 on the model.
@@ -398,10 +435,11 @@ on the model.
 | levels | dq_slice, dq_bit, strobe_path |
 | channel | coupled channel, strobe lines and pads (generated by make_channel.py), the strobe fan-out load |
 | bogrel | Python: ngspice runs, stimulus, measurements, block benches, calibration, the lane |
-| benches | the command benches that signoff runs, the demux bench and the end-code burst run |
+| benches | the command benches that signoff runs, the demux bench, the end-code burst run and the drift run |
 | rtl | the logic, one SystemVerilog module a file, and the generator of the delay line's curve |
 | tb | the logic bench's cocotb cases, the lane's behavioural stand-in and the reset test |
 | signoff | configuration, locked limits, pending list |
 | tests | unit tests; tests/cases holds the planted circuit and logic faults |
+| sta | the logic's mapping to the ASAP7 cells and its OpenSTA timing (`make sta`) |
 | plots | the plots and the scripts that draw them |
 | doc | the logic's reference, design review table and design failure notes |
