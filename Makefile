@@ -4,7 +4,7 @@ CONFIG  := signoff/bogrel.toml
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all venv lane bench logic bursts drift sta unit demux signoff test plots clean
+.PHONY: all venv lane bench logic bursts drift crossed anchor_check fixture sta unit demux signoff test plots clean
 
 all: test
 
@@ -31,6 +31,19 @@ bursts: venv
 drift: venv
 	$(PYTHON) benches/drift.py $(if $(filter command line,$(origin CORNER)),--corner $(CORNER))
 
+# every leaf block's shortest bench at the crossed corners, outside CI: make crossed, or make crossed CORNER=ss_m20c
+crossed: venv
+	$(PYTHON) benches/crossed.py $(if $(filter command line,$(origin CORNER)),--corner $(CORNER))
+
+# the lane's 0101 deck two codes either side of each strobe edge that the logic found on the model,
+# outside CI: every corner, or make anchor_check CORNER=tt
+anchor_check: venv
+	$(PYTHON) benches/anchor_check.py $(if $(filter command line,$(origin CORNER)),--corner $(CORNER))
+
+# the logic bench's fixture curves, from the curves of the last `make bench BENCH=model CORNER=tt`
+fixture: venv
+	$(PYTHON) tests/cases/fixture_curves.py
+
 # the logic bench alone: cocotb cases, reset test, synthesis
 logic: venv
 	$(SIGNOFF) sim $(CONFIG) logic
@@ -55,11 +68,17 @@ test: unit signoff
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 
-# the eye comes from the last `make lane`
+# the eye comes from the last `make lane`, the bathtub and the training trace from the last
+# `make bench BENCH=model CORNER=tt`
+MODEL_TT := build/signoff/bogrel.sim.model/spec/model/tt
 plots: venv
 	$(PYTHON) plots/channel_loss.py
 	$(PYTHON) plots/eye.py build/signoff/bogrel.sim.lane/spec/lane/tt/eye.npz plots/eye_tt.png \
-		--title "signoff sim lane, tt: PRBS7 with aggressors, trained codes, seed 2027"
+		--title "signoff sim lane, tt: PRBS7 with aggressors, the logic's codes, seed 2027"
+	$(PYTHON) plots/bathtub.py $(MODEL_TT)/bathtub.json plots/bathtub_tt.png \
+		--title "signoff sim model, tt: bathtub at the logic's codes, estimate (2 ps rms jitter, 3 mV rms noise)"
+	$(PYTHON) plots/training_trace.py $(MODEL_TT)/training/training.json plots/training_trace.png \
+		--title "signoff sim model, tt: the logic's training on the model"
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bogrel import drift, lane
+from bogrel import drift, lane, training
 from bogrel.corners import corner_names, lane_corner
 from bogrel.spice import ROOT, SpiceError, cpu_minutes, note
 
@@ -20,10 +20,11 @@ def one_corner(name: str, workdir: Path, workers: int) -> tuple:
     dvt = lane.mismatch()
     lines = [f"corner {name} ({corner.vdd:.3f} V, {corner.temp:g} C)"]
     try:
-        training = lane.train(corner, corner.workdir, dvt)
+        codes = training.train(corner, corner.workdir).codes
     except FAILURES as failure:
         return lines + [f"training failed: {failure}"], False
-    setting = training.setting
+    setting = lane.Setting(codes["code_ref_r"], codes["code_ref_f"], codes["code_trim"], codes["code_sdl"],
+                           codes["code_deskew"])
     lines.append(f"trained codes: trim {setting.trim}, reference DACs {setting.ref_r}/{setting.ref_f}, "
                  f"line {setting.sdl}, deskew {setting.deskew}")
 

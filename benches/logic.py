@@ -1,4 +1,5 @@
-"""Logic bench: the cocotb cases on Icarus, the reset test and a Yosys synthesis of bogrel_rx_ctrl."""
+"""Logic bench: the cocotb cases on Icarus around the stand-in and around the lane model on the tt
+fixture curves, the reset test and a Yosys synthesis of bogrel_rx_ctrl."""
 
 import json
 import os
@@ -15,11 +16,12 @@ sys.path[:0] = [str(ROOT / "tb"), str(ROOT)]
 
 RTL = ["sdl_curve_pkg.sv", "sync_2ff.sv", "reset_sync.sv", "rx_fifo_wr.sv", "rx_fifo.sv",
        "loop_timer.sv", "dac_loop.sv", "prbs_check.sv", "train_seq.sv", "rx_regs.sv", "bogrel_rx_ctrl.sv"]
-CASE_FILES = ["test_dac_loop", "test_prbs_check", "test_rx_fifo", "test_bogrel_rx_ctrl"]
+CASE_FILES = ["test_dac_loop", "test_prbs_check", "test_rx_fifo", "test_bogrel_rx_ctrl", "test_model_training"]
+FIXTURE = ROOT / "tests" / "cases" / "curves_tt.json"
 TOOLS = ["iverilog", "vvp", "yosys"]
 
 # the cases that write the training and re-centre times
-TRAINING_CASE = "test_bogrel_rx_ctrl.training_loops_dither_and_hold_their_means"
+TRAINING_CASE = "test_model_training.model_training_centres_every_bit_and_reads_arrive_whole"
 RECENTRE_CASE = "test_bogrel_rx_ctrl.recentre_follows_drift_both_ways"
 
 
@@ -129,6 +131,8 @@ def main():
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         raise BenchError(f"missing tools: {', '.join(missing)}")
+    if not FIXTURE.is_file():
+        raise BenchError(f"no fixture curves {FIXTURE}")
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     os.environ["BOGREL_LOGIC_DIR"] = str(work)

@@ -36,7 +36,12 @@ def local_corner(name: str, workdir: Path, cells, cell_dir: Path = ROOT / "cells
         corners = {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
     if name not in corners:
         raise SpiceError(f"no corner {name} in {LIMITS}")
-    entry = corners[name]
+    return write_corner(corners[name], workdir, cells, cell_dir)
+
+
+def write_corner(entry: dict, workdir: Path, cells, cell_dir: Path = ROOT / "cells") -> Corner:
+    """Header and netlist for a corner given as the limits write one (name, process, vdd, temp, params)."""
+    name = entry["name"]
     params = entry["params"]
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:

@@ -1,11 +1,11 @@
-"""The transistor lane: its decks, block measurements, first-cut training, bursts and the PRBS run."""
+"""The transistor lane: its decks, the read run of a BL16 burst and a PRBS7 burst, and their measurements."""
 
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, delay, deskew, measure, offset, receiver, ring, sampler, stimulus
+from . import deskew, measure, stimulus
 from .spice import ROOT, Corner, SpiceError, deck_prelude, note, read_wrdata, run
 
 LEVELS = ("dq_slice", "dq_bit", "strobe_path")
@@ -30,16 +30,12 @@ DRIVER = 40.0
 GATE_R = 200.0
 GATE_AFTER = 0.5e-9
 GATE_SHIFT = 1.234e-12
-AVG_SETTLE = 50e-9
-TIMING_BITS = 24
 STEP = 2e-12
 # The strobe path's edges sit 0.6 ps later at 2 ps than at 1 ps, and 0.4 ps later again at
 # 2.5 ps. A run that stops on the longer cap with "Timestep too small" is run again on the
 # shorter one, as are the corner's later runs. ff_m20c's timing run stops there every time.
 STEPS = (2.5e-12, STEP)
 SHORT_STEP_CORNERS = {"ff_m20c"}
-SDL_STRIDE = 16
-DESKEW_STRIDE = 8
 # a released strobe pair sits within millivolts of zero, where the solver's residue crosses
 # zero at random, so a strobe edge must take the differential from below -STROBE_SWING to
 # above it (the driven pair swings about vddq/2 either side)
@@ -284,116 +280,6 @@ def run_lane(corner: Corner, folder: Path, setting: Setting, dvt: dict, bursts: 
     return named
 
 
-@dataclass
-class SamplerTiming:
-    """The StrongARM's aperture delay after its clock crossing (s) and each slice's threshold (V)."""
-    aperture: float
-    threshold: dict
-
-
-def sampler_timing(corner: Corner, folder: Path, dvt: dict) -> SamplerTiming:
-    aperture = sampler.aperture(corner, folder / "aperture")["mean"]
-    threshold = {side: sampler.threshold(corner, folder / f"threshold_{side}", dvt[f"{side}s_p"],
-                                         dvt[f"{side}s_n"]) for side in "rf"}
-    return SamplerTiming(aperture, threshold)
-
-
-@dataclass
-class LaneCurves:
-    levels: calibrate.LevelCurves
-    sdl: np.ndarray
-    deskew: np.ndarray
-    sampler: SamplerTiming
-    line_span: float
-
-
-def refdac_curve(corner: Corner, folder: Path) -> np.ndarray:
-    """refdac8 output against code, loaded by a pre-amp input, from operating points."""
-    vdd = corner.vdd
-    text = deck_prelude(corner, "refdac8 output against code")
-    text += f"Vdd vdd 0 {vdd}\nVddq vddq 0 {corner.vddq}\n"
-    text += "".join(f"Vb{k} b{k} 0 0\n" for k in range(8))
-    text += ("Xdac b0 b1 b2 b3 b4 b5 b6 b7 ref vddq vdd 0 refdac8\n"
-             f"Vin in 0 {corner.vddq / 4}\nXpre in ref outp outn vdd vdd 0 preamp\n")
-    text += ".control\nset noaskquit\n"
-    for code in range(256):
-        text += "".join(f"alter vb{k} dc = {bit * vdd}\n" for k, bit in enumerate(bits_of(code, 8)))
-        text += f"op\nlet ref_{code} = v(ref)\nprint ref_{code}\n"
-    text += "quit\n.endc\n.end\n"
-    values = run(text, folder, "refdac", measures=[f"ref_{code}" for code in range(256)])
-    curve = np.array([values[f"ref_{code}"] for code in range(256)])
-    if not np.all(np.diff(curve) > -0.5 * corner.vddq / 256):
-        raise SpiceError("refdac8 curve is not monotonic within half an LSB")
-    return curve
-
-
-def average_level(corner: Corner, folder: Path, dvt: dict) -> float:
-    """vavg after the RC settling time on 0101, from the pad network, the tap and the mux."""
-    vdd, vddq = corner.vdd, corner.vddq
-    bits = int(AVG_SETTLE / UI) + 48
-    burst = pattern_burst(bits)
-    stop = burst.first_bit + bits * UI
-    text = deck_prelude(corner, "lane pad network on 0101, averaging tap")
-    text += "".join(f".include {ROOT / 'channel' / (name + '.sp')}\n" for name in CHANNEL)
-    text += f"Vdd vdd 0 {vdd}\nVddq vddq 0 {vddq}\nVon on 0 {vdd}\n"
-    for k, bits_k in ((1, burst.aggressors[0]), (2, burst.victim), (3, burst.aggressors[1])):
-        text += f"Vd{k} src{k} 0 {stimulus.nrz_pwl(bits_k, vddq, burst.first_bit)}\n"
-        text += f"Rd{k} src{k} n{k} {DRIVER}\nXdp{k} n{k} 0 dram_pad\n"
-    text += "Xch n1 n2 n3 far1 pad far3 0 dq_channel\nXrp2 pad 0 rx_pad\n"
-    for k in (1, 3):
-        text += f"Xrp{k} far{k} 0 rx_pad\nRodt{k} far{k} 0 {{40*rscale}}\n"
-    text += ("Xodt pad on vdd 0 odt40\nXavg pad on vavg vdd 0 avg_tap\n"
-             "Xfix 0 vfix vddq vdd 0 vfix\nXmux pad vfix vavg 0 0 on in vdd 0 inmux\n"
-             "Xdac 0 0 0 0 0 0 on 0 ref vddq vdd 0 refdac8\n")
-    for side in "rf":
-        text += (f"Xpre_{side} in ref outp_{side} outn_{side} on vdd 0 preamp "
-                 f"dvt_inp={dvt[side + 'p_p']:.5f} dvt_inn={dvt[side + 'p_n']:.5f}\n")
-    text += (f".control\ntran 2.5p {stop:.4e} 0 5p\n"
-             f"meas tran vavg_level avg v(vavg) from={stop - 4 * WORD:.4e} to={stop:.4e}\n"
-             f"meas tran vavg_ripple pp v(vavg) from={stop - 4 * WORD:.4e} to={stop:.4e}\n"
-             "quit\n.endc\n.end\n")
-    values = run(text, folder, "average", measures=("vavg_level", "vavg_ripple"))
-    level = values["vavg_level"]
-    if not 0.1 * vddq < level < 0.5 * vddq:
-        raise SpiceError(f"vavg {level * 1e3:.1f} mV is not near the pad's mid level")
-    return level
-
-
-def timing_wave(corner: Corner, folder: Path, setting: Setting, dvt: dict, sampler: "SamplerTiming",
-                start: float = START) -> tuple:
-    """Rising sampler input on 0101 folded over a strobe period, the clk edge in it, and the waves."""
-    burst = pattern_burst(TIMING_BITS, start)
-    # the fold ends a strobe period after the last clk edge read, and one UI more covers
-    # run_lane's tolerance on the run's end
-    stop = burst.first_bit + (TIMING_BITS + 3) * UI
-    waves = run_lane(corner, folder, setting, dvt, [burst], stop,
-                     ["outp_r", "outn_r", "clk", "in", "ref_r", "dqs_t", "dqs_c"], "lane on 0101, timing")
-    time = waves["time"]
-    diff = waves["outp_r"] - waves["outn_r"]
-    edges = measure.crossings(time, waves["clk"], corner.vdd / 2, "rising")
-    late = edges[edges > burst.first_bit + (TIMING_BITS - 10) * UI]
-    late = late[late < burst.first_bit + TIMING_BITS * UI]
-    if late.size < 3:
-        raise SpiceError(f"timing run: {late.size} clk edges in the settled 0101")
-    window = (time >= late[0] - PERIOD) & (time <= late[-1] + PERIOD)
-    grid = np.linspace(0, PERIOD, 501)[:-1]
-    folded = np.zeros_like(grid)
-    periods = np.arange(np.floor(late[0] / PERIOD) - 1, np.floor(late[-1] / PERIOD) + 1)
-    if (periods[-1] + 1) * PERIOD > time[-1]:
-        raise SpiceError(f"timing run ends at {time[-1] * 1e9:.3f} ns, inside the folded periods")
-    for k in periods:
-        folded += np.interp(k * PERIOD + grid, time, diff)
-    folded /= periods.size
-    angle = 2 * np.pi * np.mod(late, PERIOD) / PERIOD
-    edge = float(np.mod(np.angle(np.mean(np.exp(1j * angle))), 2 * np.pi) / (2 * np.pi) * PERIOD)
-    swing_in = np.ptp((waves["in"] - waves["ref_r"])[window])
-    gain = float(np.ptp(diff[window]) / swing_in) if swing_in > 0 else float("nan")
-    if not np.isfinite(gain) or gain <= 0:
-        raise SpiceError("timing run: no pre-amp gain on 0101")
-    wave = calibrate.PeriodicWave(grid, folded, PERIOD, edge, gain, sampler.aperture, sampler.threshold["r"])
-    return wave, waves, burst
-
-
 def strobe_edges(time, differential, swing: float = STROBE_SWING) -> np.ndarray:
     """Rising zero crossings of the strobe pair's differential, each from below -swing to above
     +swing; the last zero crossing between the two counts."""
@@ -425,12 +311,23 @@ def strobe_delay(waves: dict, vdd: float, burst: Burst) -> float:
     return float(after[0] - pad[0])
 
 
-def expected_delay(training: "Training", sdl_code: int, deskew_code: int) -> float:
-    """Pad to clk delay at these codes: the timing run's, moved by the block curves."""
-    curves = training.curves
-    fastest = int(np.argmin(curves.sdl))
-    return float(training.shortest + curves.sdl[sdl_code] - curves.sdl[fastest]
-                 + curves.deskew[deskew_code] - curves.deskew[DESKEW_PROBE])
+def expected_delay(curves: dict, sdl_code: int, deskew_code: int) -> float:
+    """Pad to clk delay at these codes: the anchor run's, moved by the block curves."""
+    anchor, sdl, skew = curves["anchor"], curves["sdl"], curves["deskew"]["clk"]
+    return float(anchor["strobe_delay"] + sdl[sdl_code] - sdl[anchor["sdl_code"]]
+                 + skew[deskew_code] - skew[anchor["deskew_code"]])
+
+
+@dataclass
+class SamplerTiming:
+    """The StrongARM's aperture delay after its clock crossing (s) and each slice's threshold (V)."""
+    aperture: float
+    threshold: dict
+
+
+def sampler_timing(curves: dict) -> SamplerTiming:
+    return SamplerTiming(float(curves["sampler"]["aperture"]),
+                         {side: float(value) for side, value in curves["sampler"]["threshold"].items()})
 
 
 def burst_clocks(waves: dict, vdd: float, bursts: list, delay: float) -> dict:
@@ -497,11 +394,11 @@ def burst_words(waves: dict, vdd: float, bursts: list, end: float | None = None)
 WORD_ORDER = ["dr0", "df0", "dr1", "df1", "dr2", "df2", "dr3", "df3"]
 
 
-def compare_bursts(waves: dict, vdd: float, bursts: list, end: float | None = None) -> dict:
-    """Every bit of every burst, from its first, against the words in fixed order at one slip.
-    Words read after `end` belong to none of these bursts."""
+def compare_bursts(waves: dict, vdd: float, bursts: list, end: float | None = None, slip: int | None = None) -> dict:
+    """Every bit of every burst, from its first, against the words in fixed order at one slip, the
+    given one or else the best. Words read after `end` belong to none of these bursts."""
     groups, margin = burst_words(waves, vdd, bursts, end)
-    errors, bits, slip = measure.compare_bursts(groups, [burst.victim for burst in bursts])
+    errors, bits, slip = measure.compare_bursts(groups, [burst.victim for burst in bursts], slip=slip)
     return {"errors": errors, "bits": bits, "slip": slip, "words": [len(group) for group in groups],
             "ck1_margin": margin}
 
@@ -543,7 +440,7 @@ def pad_eyes(waves: dict, vdd: float, burst: Burst, window: tuple) -> dict:
     return eyes
 
 
-def save_eye(path: Path, waves: dict, vdd: float, window: tuple, name: str, timing: SamplerTiming,
+def save_eye(path: Path, waves: dict, vdd: float, window: tuple, name: str, timing: "SamplerTiming",
              step: float = 1e-12) -> None:
     """Traces of both pre-amp outputs, less their thresholds, over two UI around their own
     sampling instants, for the plot."""
@@ -575,7 +472,6 @@ def energy_per_bit(waves: dict, corner: Corner, edges: np.ndarray, window: tuple
 
 
 DESKEW_PROBE = 32
-TRAIN_SEED = 11
 BURST_WAVES = ["clk", "dqs_t", "dqs_c", "ck1", "dr0", "dr1", "dr2", "dr3", "df0", "df1", "df2", "df3",
                "rx", "open"]
 PRBS_WAVES = ["dqs_t", "dqs_c", "pad", "ref_r", "ref_f", "outp_r", "outn_r", "outp_f", "outn_f", "qr", "qf",
@@ -583,120 +479,7 @@ PRBS_WAVES = ["dqs_t", "dqs_c", "pad", "ref_r", "ref_f", "outp_r", "outn_r", "ou
               "i_bit", "i_bitq", "i_strobe", "rx", "open", "gate"]
 
 
-def trip_codes(corner: Corner, folder: Path, dvt: dict) -> dict:
-    """Fractional trip codes of both samplers on vfix, by bisection at held codes."""
-    trips = {}
-    for side in "rf":
-        mismatch = offset.Mismatch(dvt[f"{side}p_p"], dvt[f"{side}p_n"], dvt[f"{side}s_p"], dvt[f"{side}s_n"])
-        chain = offset.Chain(corner, mismatch, folder / side)
-        trips[side] = offset.trip_code(chain.decide, offset.guess_code(mismatch), offset.TRIP_HALF) - 0.5
-    return trips
-
-
-def trim_trip(corner: Corner, folder: Path, dvt: dict) -> tuple:
-    """dqs_rx trip trim code on vfix and its step in volts."""
-    return receiver.lane_trim_trip(corner, folder, dvt)
-
-
-def sdl_curve(corner: Corner, folder: Path) -> np.ndarray:
-    """Mean sdl delay at every code, from both ends and every SDL_STRIDE-th code.
-
-    The line's delay goes as 1/(1 + s (255 - n)), so its inverse is interpolated
-    linearly between measured codes; the whole sweep is the delay bench's.
-    """
-    found = {}
-    for code in (0, delay.CODES - 1):
-        found.update(delay.sweep_codes(corner, folder / f"end{code}", [code],
-                                       [delay.ENDS_PERIODS * delay.PERIOD]))
-    first, last = np.mean(found[0]), np.mean(found[delay.CODES - 1])
-    codes = list(range(SDL_STRIDE, delay.CODES - 1, SDL_STRIDE))
-    found.update(delay.sweep_codes(corner, folder / "inner", codes,
-                                   [first + (last - first) * code / (delay.CODES - 1) for code in codes]))
-    measured = sorted(found)
-    inverse = [1 / np.mean(found[code]) for code in measured]
-    return 1 / np.interp(np.arange(delay.CODES), measured, inverse)
-
-
-def deskew_curve(corner: Corner, folder: Path) -> np.ndarray:
-    """clk delay of the deskew at every code, from every 8th code and the top in one sweep,
-    interpolated."""
-    codes = list(range(0, deskew.CODES, DESKEW_STRIDE)) + [deskew.CODES - 1]
-    found = deskew.delay_curve(corner, folder, codes)["clk_ps"] * 1e-12
-    return np.interp(np.arange(deskew.CODES), codes, found)
-
-
-def measure_blocks(corner: Corner, folder: Path, dvt: dict) -> LaneCurves:
-    note("lane: block measurements")
-    trips = trip_codes(corner, folder / "offset", dvt)
-    trim, trim_step = trim_trip(corner, folder / "trim", dvt)
-    refdac = refdac_curve(corner, folder / "refdac")
-    vfix = float(np.interp(64, np.arange(256), refdac))
-    vavg = average_level(corner, folder / "average", dvt)
-    sdl = np.asarray(sdl_curve(corner, folder / "sdl"), dtype=float)
-    deskew_delay = np.asarray(deskew_curve(corner, folder / "deskew"), dtype=float)
-    timing = sampler_timing(corner, folder / "sampler", dvt)
-    # the delay bench checks the divider, so the lane counts the ring at codes 0 and 255 alone
-    line_span = ring.ring_periods(corner, folder / "ring", [0, 255], check_divider=False).span
-    levels = calibrate.LevelCurves(refdac, vfix, vavg, trips, trim, trim_step)
-    return LaneCurves(levels, sdl, deskew_delay, timing, line_span)
-
-
-def write_log(path: Path, curves: LaneCurves, codes: calibrate.Codes, extra: dict) -> None:
-    lines = [f"trip codes on vfix: {curves.levels.trip_codes}",
-             f"dqs_rx trip trim code {curves.levels.trim_trip:.2f}, step {curves.levels.trim_step * 1e3:.2f} mV",
-             f"vfix {curves.levels.vfix * 1e3:.2f} mV, vavg {curves.levels.vavg * 1e3:.2f} mV",
-             f"sdl delay {curves.sdl[0] * 1e12:.1f} to {curves.sdl[-1] * 1e12:.1f} ps",
-             f"deskew delay {curves.deskew[0] * 1e12:.1f} to {curves.deskew[-1] * 1e12:.1f} ps",
-             f"line span from the ring {curves.line_span * 1e12:.1f} ps",
-             f"flags: {codes.flags or 'none'}", f"training words {codes.words}"]
-    lines += [f"{name}: {result}" for name, result in codes.log]
-    lines += [f"{key}: {value}" for key, value in extra.items()]
-    path.write_text("\n".join(lines) + "\n")
-
-
-@dataclass
-class Training:
-    """The lane's codes from the first-cut training, and what it measured on the way."""
-    curves: LaneCurves
-    codes: calibrate.Codes
-    setting: Setting
-    shortest: float
-    wave: calibrate.PeriodicWave
-
-
-def train(corner: Corner, folder: Path, dvt: dict) -> Training:
-    """Block measurements, then the levels and the timing trained on them with the logic's rule."""
-    rng = np.random.default_rng(TRAIN_SEED)
-    curves = measure_blocks(corner, folder, dvt)
-
-    note("lane: training the levels")
-    codes = calibrate.train_levels(curves.levels, rng)
-    if codes.flags:
-        write_log(folder / "training.txt", curves, codes, {})
-        raise SpiceError(f"training failed in {codes.flags}")
-
-    # the timing run sits at the line's shortest delay, which it also measures
-    fastest = int(np.argmin(curves.sdl))
-    probe = Setting(codes.values["code_ref_r"], codes.values["code_ref_f"], codes.values["code_trim"],
-                    fastest, DESKEW_PROBE)
-    note("lane: timing run on 0101")
-    wave, timing_waves, timing_burst = timing_wave(corner, folder / "timing", probe, dvt, curves.sampler)
-    shortest = strobe_delay(timing_waves, corner.vdd, timing_burst)
-    codes = calibrate.train_timing(wave, curves.sdl, fastest, curves.deskew, DESKEW_PROBE, rng,
-                                   curves.line_span, codes)
-    write_log(folder / "training.txt", curves, codes, {"pre-amp gain on 0101": wave.gain,
-                                                       "clk edge in period (ps)": wave.edge * 1e12})
-    np.savez(folder / "timing_wave.npz", time=wave.time, value=wave.value, edge=wave.edge)
-    if codes.flags:
-        raise SpiceError(f"training failed in {codes.flags}")
-    values = codes.values
-    (folder / "codes.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
-    setting = Setting(values["code_ref_r"], values["code_ref_f"], values["code_trim"],
-                      values["code_sdl"], values["code_deskew"])
-    return Training(curves, codes, setting, shortest, wave)
-
-
-def first_bits(waves: dict, vdd: float, bursts: list, settled: Burst, timing: SamplerTiming) -> dict:
+def first_bits(waves: dict, vdd: float, bursts: list, settled: Burst, timing: "SamplerTiming") -> dict:
     """Where each burst's first two bits are sampled against their own eye centres, beside the
     settled bits of a long burst.
 
@@ -752,45 +535,50 @@ def first_bits(waves: dict, vdd: float, bursts: list, settled: Burst, timing: Sa
             "settled": reference, "margin": min(margins), "shifts": shifts}
 
 
-def bench(corner: Corner) -> dict:
-    """Block measurements, first-cut training, and one run of a read burst and the PRBS burst."""
-    folder = corner.workdir
-    dvt = mismatch()
-    trained = train(corner, folder, dvt)
-    curves, codes = trained.curves, trained.codes
+@dataclass
+class ReadRun:
+    """The read run's figures, its bursts and the window of its eyes."""
+    figures: dict
+    bursts: list
+    prbs: Burst
+    window: tuple
 
-    note("lane: a BL16 read burst and the PRBS7 burst")
+
+def read_run(corner: Corner, folder: Path, setting: Setting, curves: dict, slip: int) -> ReadRun:
+    """A lone BL16 read and the PRBS7 burst at the given codes, every bit compared at the given slip."""
+    dvt = curves["mismatch"]
+    timing = sampler_timing(curves)
     *bursts, burst = bench_bursts()
-    waves = run_lane(corner, folder / "read", trained.setting, dvt, bursts + [burst],
-                     burst.last_edge + 1.5e-9, PRBS_WAVES,
+    waves = run_lane(corner, folder / "read", setting, dvt, bursts + [burst], burst.last_edge + 1.5e-9, PRBS_WAVES,
                      "lane on a BL16 read burst and a PRBS7 burst, with aggressors")
-    burst_result = compare_bursts(waves, corner.vdd, bursts + [burst])
-    result = compare_bursts(waves, corner.vdd, [burst])
-    setting = trained.setting
-    clocks = burst_clocks(waves, corner.vdd, bursts + [burst], expected_delay(trained, setting.sdl, setting.deskew))
-    first = first_bits(waves, corner.vdd, bursts, burst, curves.sampler)
+    burst_result = compare_bursts(waves, corner.vdd, bursts + [burst], slip=slip)
+    result = compare_bursts(waves, corner.vdd, [burst], slip=slip)
+    try:
+        searched = compare_bursts(waves, corner.vdd, bursts + [burst])["slip"]
+    except ValueError:
+        searched = -1
+    clocks = burst_clocks(waves, corner.vdd, bursts + [burst], expected_delay(curves, setting.sdl, setting.deskew))
+    first = first_bits(waves, corner.vdd, bursts, burst, timing)
 
     window = (burst.first_bit + 1.5e-9, burst.first_bit + len(burst.victim) * UI)
-    eyes = sampler_eyes(waves, corner.vdd, burst, window, curves.sampler)
+    eyes = sampler_eyes(waves, corner.vdd, burst, window, timing)
     pads = pad_eyes(waves, corner.vdd, burst, window)
     energy, parts = energy_per_bit(
         waves, corner, measure.crossings(waves["time"], waves["ck1"], corner.vdd / 2, "rising"), window)
-    save_eye(folder / "eye.npz", waves, corner.vdd, window, corner.name, curves.sampler)
-    write_log(folder / "lane.txt", curves, codes,
-              {"bursts": burst_result, "prbs": result, "first bits": first,
-               "sampler eyes (V, UI)": eyes, "pad eyes (V, UI)": pads,
-               "aperture ps": curves.sampler.aperture * 1e12,
-               "thresholds mV": {side: value * 1e3 for side, value in curves.sampler.threshold.items()},
-               "pad lag ps": pad_lag(waves, window) * 1e12, "energy parts fJ/bit": parts,
-               "strobe edges at the pad, clk rises they make": (clocks["pad_edges"], clocks["clk_edges"]),
-               "clk rises outside the bursts (burst, s after its release)":
-                   after_release(clocks["outside"], bursts + [burst])})
+    save_eye(folder / "eye.npz", waves, corner.vdd, window, corner.name, timing)
+    log = {"setting": setting, "slip": slip, "searched slip": searched, "bursts": burst_result, "prbs": result,
+           "first bits": first, "sampler eyes (V, UI)": eyes, "pad eyes (V, UI)": pads,
+           "pad lag ps": pad_lag(waves, window) * 1e12, "energy parts fJ/bit": parts,
+           "strobe edges at the pad, clk rises they make": (clocks["pad_edges"], clocks["clk_edges"]),
+           "clk rises outside the bursts (burst, s after its release)":
+               after_release(clocks["outside"], bursts + [burst])}
+    (folder / "lane.txt").write_text("".join(f"{key}: {value}\n" for key, value in log.items()))
     sampler_eye = measure.worst(eyes.values(), key=lambda eye: eye[0])
     pad = measure.worst(pads.values(), key=lambda eye: eye[0])
 
     figures = {"prbs7_errors": result["errors"], "prbs7_bits": result["bits"],
                "burst_errors": burst_result["errors"], "burst_bits": burst_result["bits"],
-               "burst_slip": burst_result["slip"], "prbs7_slip": result["slip"],
+               "burst_slip": slip, "searched_slip": searched,
                "clk_edges_outside_bursts": clocks["outside"].size,
                "ck1_margin_ps": burst_result["ck1_margin"] * 1e12,
                "first_bits_shift_max_ps": first["worst"] * 1e12,
@@ -801,46 +589,43 @@ def bench(corner: Corner) -> dict:
                "eye_height_mv": sampler_eye[0] * 1e3, "eye_width_ui": min(e[1] for e in eyes.values()),
                "energy_fj_per_bit": energy,
                "pad_eye_height_mv": pad[0] * 1e3, "pad_eye_width_ui": min(e[1] for e in pads.values()),
-               "strobe_delay_shortest_ps": trained.shortest * 1e12,
                "strobe_delay_ps": strobe_delay(waves, corner.vdd, bursts[0]) * 1e12,
-               "line_span_ring_ps": curves.line_span * 1e12,
-               "aperture_ps": curves.sampler.aperture * 1e12,
-               "threshold_r_mv": curves.sampler.threshold["r"] * 1e3,
-               "threshold_f_mv": curves.sampler.threshold["f"] * 1e3}
-    figures.update(codes.values)
-    figures["training_words"] = codes.words
-    return figures
+               "strobe_delay_model_ps": expected_delay(curves, setting.sdl, setting.deskew) * 1e12,
+               "aperture_ps": timing.aperture * 1e12,
+               "threshold_r_mv": timing.threshold["r"] * 1e3, "threshold_f_mv": timing.threshold["f"] * 1e3}
+    return ReadRun(figures, bursts, burst, window)
 
 
 def extreme_bursts(corner: Corner, workers: int = 4) -> list:
     """The burst run at the line's and the deskew's end codes, for the divider's delayed clear.
 
-    The levels and the strobe code are trained as in the bench. Each run then moves
+    The codes are the logic's, trained on the model as in the lane bench. Each run then moves
     the DQ lines against the strobe by the change of the path's delay (from the
     block curves), so every strobe edge still samples the bit that it samples at
     the trained codes and only the strobe side's timing moves.
     """
     from concurrent.futures import ThreadPoolExecutor
 
+    from . import training
+
     folder = corner.workdir
-    dvt = mismatch()
-    training = train(corner, folder, dvt)
-    curves, codes = training.curves, training.codes
-    fastest = int(np.argmin(curves.sdl))
-    values = codes.values
-    trained = curves.sdl[values["code_sdl"]] + curves.deskew[values["code_deskew"]]
-    slowest = int(np.argmax(curves.sdl))
+    trained = training.train(corner, folder)
+    curves, values = trained.curves, trained.codes
+    dvt = curves["mismatch"]
+    sdl, skew = np.asarray(curves["sdl"]), np.asarray(curves["deskew"]["clk"])
+    fastest, slowest = int(np.argmin(sdl)), int(np.argmax(sdl))
+    trained_delay = sdl[values["code_sdl"]] + skew[values["code_deskew"]]
 
     def one(case):
         sdl_code, deskew_code = case
-        shift = curves.sdl[sdl_code] + curves.deskew[deskew_code] - trained
+        shift = sdl[sdl_code] + skew[deskew_code] - trained_delay
         setting = Setting(values["code_ref_r"], values["code_ref_f"], values["code_trim"], sdl_code,
                           deskew_code)
         bursts = [Burst(burst.victim, burst.aggressors, burst.start, shift) for burst in read_bursts()]
         waves = run_lane(corner, folder / f"bursts_{sdl_code}_{deskew_code}", setting, dvt, bursts,
                          bursts[-1].last_edge + 1.5e-9, BURST_WAVES,
                          f"lane on two BL16 read bursts, sdl code {sdl_code}, deskew code {deskew_code}")
-        clocks = burst_clocks(waves, corner.vdd, bursts, expected_delay(training, sdl_code, deskew_code))
+        clocks = burst_clocks(waves, corner.vdd, bursts, expected_delay(curves, sdl_code, deskew_code))
         result = {"sdl": sdl_code, "deskew": deskew_code, "shift_ps": shift * 1e12,
                   "sent": sum(stimulus.TOGGLING_PREAMBLE_CYCLES + len(burst.victim) // 2 + 1 for burst in bursts),
                   "strobe_edges": sum(clocks["pad_edges"]), "clk_edges": sum(clocks["clk_edges"]),

@@ -91,15 +91,15 @@ def prbs(order, count, seed=1):
     return out
 
 
-def compare_bursts(received, sent, word=8):
+def compare_bursts(received, sent, word=8, slip=None):
     """Errors, bits compared and slip of received bursts against the bits sent, in fixed order.
 
     received holds one table of words (rows of `word` bits, as read) for each burst
     and sent one bit list for each burst. Bit k of a burst is compared with bit
     slip + k of that burst's received stream, its words one after another, with
-    one slip for every burst: the slip with the fewest errors in all. Raises when
-    no slip fits every burst, or when the best slip still has more than a quarter
-    of the bits wrong (no lock).
+    one slip for every burst: the given slip, or else the slip with the fewest
+    errors in all. Raises when no slip fits every burst, or when a searched slip
+    still has more than a quarter of the bits wrong (no lock).
     """
     received = [_bits(words, "received") for words in received]
     sent = [_bits(bits, "sent") for bits in sent]
@@ -117,6 +117,11 @@ def compare_bursts(received, sent, word=8):
         raise ValueError("a received burst is shorter than the bits sent in it")
 
     total = sum(bits.size for bits in sent)
+    if slip is not None:
+        if not 0 <= slip < slips:
+            raise ValueError(f"slip {slip} leaves a burst short: slips 0 to {slips - 1} fit")
+        return sum(int(np.count_nonzero(stream[slip:slip + bits.size] != bits))
+                   for stream, bits in zip(streams, sent)), total, slip
     errors = [sum(int(np.count_nonzero(stream[slip:slip + bits.size] != bits))
                   for stream, bits in zip(streams, sent)) for slip in range(slips)]
     slip = int(np.argmin(errors))

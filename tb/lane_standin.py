@@ -126,6 +126,7 @@ class LaneParameters:
     bits: int = 8
     offset_r_v: list = field(default_factory=lambda: [0.0] * 8)
     offset_f_v: list = field(default_factory=lambda: [0.0] * 8)
+    vfix_v: float = VFIX
     vavg_v: float = VFIX + 0.003
     noise_v: float = 0.003
     jitter_ps: float = 2.0
@@ -633,7 +634,7 @@ class LaneDriver:
 
     def clock_source(self, sel, start):
         if sel == "fix":
-            return ("level", VFIX)
+            return ("level", self.lane.p.vfix_v)
         if sel == "avg":
             return ("level", self.lane.p.vavg_v)
         pattern = CLOCK_PATTERNS[self.lane.p.clock_pattern]
@@ -665,7 +666,8 @@ class LaneDriver:
             codes = self.codes(t)
             sel = history["sel"].at(t)
             source = self.clock_source(sel, start)
-            state = (id(lane.p), lane.p.path_ps, lane.p.clock_pattern, lane.p.vavg_v, lane.p.sdl_span_ps)
+            state = (id(lane.p), lane.p.path_ps, lane.p.clock_pattern, lane.p.vfix_v, lane.p.vavg_v,
+                     lane.p.sdl_span_ps)
             if state != lane_state[0]:
                 chances.clear()
                 lane_state[0] = state

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(ROOT)]
 
 from bogrel.stimulus import prbs  # noqa: E402
-from lane_standin import (ALIGN_BURST, CLK_PS, CLOCK_PATTERNS, LATE_GATE_PS, LSB, UI_PS, VFIX,  # noqa: E402
+from lane_standin import (ALIGN_BURST, CLK_PS, CLOCK_PATTERNS, LATE_GATE_PS, LSB, UI_PS,  # noqa: E402
                           Lane, LaneDriver, LaneParameters, Read, as_list, sdl_delay_ps)
 
 BITS = 8
@@ -52,9 +52,8 @@ RECENTRE_LIMIT_CYCLES = 500
 CENTRE_PS = 5.0
 LOOSE_CENTRE_PS = 20.0
 
-# the table spans 2727 units between codes 0 and 255, and a divided ring period is 32 loop delays
+# the table spans 2727 units between codes 0 and 255
 TABLE_SPAN = 2727
-RING_COUNT_LOOPS = 32 * 32
 
 # every opening's first 8 samples are dropped, so a slip of s takes the data s + 8 samples in
 DROPPED_SAMPLES = 8
@@ -81,13 +80,17 @@ def timed(case):
 
 
 async def start(dut, parameters):
+    return await start_lane(dut, Lane(parameters))
+
+
+async def start_lane(dut, lane):
     Clock(dut.clk, CLK_PS, unit="ps", impl="gpi").start()
     dut.rst_n.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0
     dut.reg_re.value = 0
-    driver = LaneDriver(dut, Lane(parameters))
+    driver = LaneDriver(dut, lane)
     driver.start()
     for _ in range(4):
         await FallingEdge(dut.clk)
@@ -314,84 +317,6 @@ async def wait_recentre(dut):
         "edges": await read(dut, EDGE_CODES),
         "codes": await codes(dut),
     }
-
-
-@cocotb.test()
-@timed
-async def training_loops_dither_and_hold_their_means(dut):
-    """Full training of eight bits: every loop done and held at the mean of its last reversals, the
-    ring's scale, the gate shut while the ring runs."""
-    parameters = LaneParameters.scattered(11)
-    driver = await start(dut, parameters)
-    result = await train(dut, driver)
-    log_training(dut, result)
-    record("training", {"cycles": result["cycles"], "done": result["done"]})
-    check_done(result)
-    trained = result["codes"]
-    history = driver.history
-
-    # every loop's codes as the lane saw them
-    avg_from = history["sel"].changes(result["begin"], "avg")
-    assert avg_from, "the inmux never selected vavg"
-    vref_begin = avg_from[0]
-    for bit in range(BITS):
-        for key in ("code_r", "code_f"):
-            values = [v[bit] for v in history[key].between(result["begin"], vref_begin)]
-            check_mean_of_last_reversals(loop_trace(values, REFDAC_START), f"{key}[{bit}] offset")
-            values = [v[bit] for v in history[key].between(vref_begin, result["end"])]
-            check_mean_of_last_reversals(loop_trace(values), f"{key}[{bit}] VREF")
-        values = [v[bit] for v in history["deskew"].between(result["begin"], result["end"])]
-        check_mean_of_last_reversals(loop_trace(values, LOOP_START), f"deskew[{bit}]")
-    values = history["trim"].between(result["begin"], result["end"])
-    check_mean_of_last_reversals(loop_trace(values, LOOP_START), "trim")
-
-    assert abs(trained["trim"] - parameters.trim_trip) <= 2, (
-        f"trim {trained['trim']} against the receiver's trip {parameters.trim_trip:.1f}")
-    for bit in range(BITS):
-        for key, offsets in (("code_r", parameters.offset_r_v), ("code_f", parameters.offset_f_v)):
-            ideal = trip_code(parameters.vavg_v, offsets[bit])
-            assert abs(trained[key][bit] - ideal) <= 2.5, (
-                f"{key}[{bit}] = {trained[key][bit]} against its trip {ideal:.1f} on vavg")
-            held = [v[bit] for v in history[key].between(result["begin"], vref_begin)][-1]
-            ideal = trip_code(VFIX, offsets[bit])
-            assert abs(held - ideal) <= 2.5, f"{key}[{bit}] = {held} after the offset step, its trip {ideal:.1f}"
-
-    # the ring's counts and the scale from them
-    lane = driver.lane
-    counts = [await read(dut, RING_COUNT_0), await read(dut, RING_COUNT_255)]
-    ideal = [RING_COUNT_LOOPS * (lane.line_ps(code) + parameters.ring_fixed_ps) / CLK_PS for code in (0, 255)]
-    dut._log.info("ring counts %s against %s, UI_UNITS %d against %.0f", counts,
-                  [round(c, 1) for c in ideal], result["ui_units"], ui_units_expected(parameters))
-    for count, expected in zip(counts, ideal):
-        assert abs(count - expected) <= 2, f"ring counts {counts}, {[round(c, 1) for c in ideal]} expected"
-    kinds = await read(dut, EDGE_KINDS)
-    if kinds >> 2 & 1:
-        # E2 - E1 sets the scale, and the threshold's offset from the levels' midpoint moves
-        # rising and falling edges apart by a few ps
-        assert abs(result["ui_units"] / ui_units_expected(parameters) - 1) <= 0.04, (
-            f"UI_UNITS {result['ui_units']} from E2 - E1, {ui_units_expected(parameters):.0f} expected")
-    else:
-        assert abs(result["ui_units"] - 174528 / (counts[1] - counts[0])) <= 1, (
-            f"UI_UNITS {result['ui_units']} from ring counts {counts}")
-    assert driver.ring_faults == 0, f"the gate opened {driver.ring_faults} times within 2 cycles of ring_en"
-    assert not driver.unasked, f"the gate opened at cycles {driver.unasked} with no read and no hold"
-    check_centred(driver, trained, LOOSE_CENTRE_PS)
-
-
-@cocotb.test()
-@timed
-async def offset_beyond_dac_range_times_out_with_its_flag(dut):
-    """A sampler offset that no reference code can cancel: the offset step times out, flagged."""
-    offsets = [0.0] * BITS
-    offsets[3] = 0.20
-    parameters = LaneParameters.scattered(12, offset_r_v=offsets)
-    driver = await start(dut, parameters)
-    result = await train(dut, driver)
-    log_training(dut, result)
-    assert result["failed"] and not result["done"], "training did not fail"
-    assert result["flags"] == ["offset"], f"flags {result['flags']}, offset alone expected"
-    assert result["bit_flags"] == 1 << 3, f"bit flags {result['bit_flags']:#06x}, bit 3's slice R expected"
-    assert result["codes"]["code_r"][3] == 0, f"code_r[3] = {result['codes']['code_r'][3]}, 0 expected"
 
 
 @cocotb.test()

@@ -141,43 +141,6 @@ def test_lane_run_keeps_other_failures(tmp_path, monkeypatch):
                       ["pad"], "t")
 
 
-# timing run
-
-def timing_waves(stop):
-    time = np.arange(0, stop, STEP)
-    clk = square(time, 1e-9, lane.PERIOD)
-    diff = 0.1 * np.sin(2 * np.pi * time / lane.PERIOD)
-    return {"time": time, "outp_r": diff, "outn_r": 0 * time, "clk": clk, "in": diff, "ref_r": 0 * time,
-            "dqs_t": 0 * time, "dqs_c": 0 * time}
-
-
-def test_timing_run_folds_the_settled_periods(tmp_path, monkeypatch):
-    stops = []
-
-    def run_lane(corner, folder, setting, dvt, bursts, stop, waves, title):
-        stops.append(stop)
-        return timing_waves(stop)
-
-    monkeypatch.setattr(lane, "run_lane", run_lane)
-    timing = lane.SamplerTiming(10e-12, {"r": 0.0, "f": 0.0})
-    wave, _, burst = lane.timing_wave(lane_corner(tmp_path, "tt"), tmp_path, lane.Setting(), {}, timing, 2e-9)
-    assert stops[0] == pytest.approx(burst.first_bit + (lane.TIMING_BITS + 3) * lane.UI)
-    # clk crosses its half level at every whole period from 1 ns on
-    assert min(wave.edge, lane.PERIOD - wave.edge) < 0.5e-12
-    assert np.max(wave.value) == pytest.approx(0.1, rel=1e-3)
-
-
-def test_timing_run_that_ends_early_fails(tmp_path, monkeypatch):
-    def run_lane(corner, folder, setting, dvt, bursts, stop, waves, title):
-        burst = bursts[0]
-        return timing_waves(burst.first_bit + lane.TIMING_BITS * lane.UI)
-
-    monkeypatch.setattr(lane, "run_lane", run_lane)
-    timing = lane.SamplerTiming(10e-12, {"r": 0.0, "f": 0.0})
-    with pytest.raises(SpiceError):
-        lane.timing_wave(lane_corner(tmp_path, "tt"), tmp_path, lane.Setting(), {}, timing, 2e-9)
-
-
 # the released strobe
 
 def released_pair(bursts, time, residue=1e-3):

@@ -366,3 +366,20 @@ def test_centre_offsets_reject_garbled_input():
         measure.centre_offsets(t, v, 0.0, [UI, 2 * UI], [[UI, 2 * UI]], UI / 2)
     with pytest.raises(ValueError):
         measure.centre_offsets(t, v, 0.0, [np.nan], [[UI, 2 * UI]], UI / 2)
+
+
+def test_compare_bursts_at_a_given_slip_counts_its_own_errors():
+    sent = [measure.prbs(7, 64, 3)]
+    received = bursts_received(sent, slip=5, extra=11)
+    assert measure.compare_bursts(received, sent, slip=5) == (0, 64, 5)
+    errors, bits, slip = measure.compare_bursts(received, sent, slip=4)
+    assert (bits, slip) == (64, 4) and errors > 8
+
+
+def test_compare_bursts_rejects_a_slip_past_the_stream():
+    sent = [measure.prbs(7, 16, 3)]
+    received = bursts_received(sent, slip=1, extra=2)
+    with pytest.raises(ValueError, match="slip"):
+        measure.compare_bursts(received, sent, slip=40)
+    with pytest.raises(ValueError, match="slip"):
+        measure.compare_bursts(received, sent, slip=-1)

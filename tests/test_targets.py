@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bogrel import corners, delay, deskew, drift, lane, offset, receiver, ring, sampler, spice
+from bogrel import blocks, corners, delay, deskew, drift, lane, offset, receiver, ring, sampler, spice
 
 CONFIG = spice.ROOT / "signoff" / "bogrel.toml"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
@@ -141,23 +141,31 @@ def test_scripts_build_their_corners_from_the_configuration(name):
 
 # every target's decks
 
+def probe_curves(dvt: dict) -> dict:
+    """Curves enough for the anchor run's probe codes."""
+    refdac = (0.5 / 256 * np.arange(256)).tolist()
+    return {"refdac": refdac, "vfix": refdac[64], "vavg": 0.120, "trip_codes": {"r": 58.5, "f": 51.5},
+            "trim": {"trip": 39.5, "step": 2e-3}, "sampler": {"aperture": 9.6e-12, "threshold": {"r": 0.0, "f": 0.0}},
+            "sdl": (200e-12 + np.arange(256) * 0.8e-12).tolist(), "mismatch": dvt}
+
+
 def lane_steps(corner: spice.Corner, folder: Path) -> dict:
-    """One step for every kind of deck that the lane bench runs, training included."""
+    """One step for every kind of deck that the lane bench runs, its block runs included."""
     dvt = lane.mismatch()
-    timing = lane.SamplerTiming(10e-12, {"r": 0.0, "f": 0.0})
     bursts = lane.bench_bursts()
     return {
-        "offset chain": lambda: lane.trip_codes(corner, folder / "offset", dvt),
-        "dqs_rx held code": lambda: lane.trim_trip(corner, folder / "trim", dvt),
+        "offset chain": lambda: blocks.trip_codes(corner, folder / "offset", dvt),
+        "dqs_rx held code": lambda: blocks.trim_trip(corner, folder / "trim", dvt),
         "dqs_rx trip": lambda: receiver.Receiver(corner, folder / "trip", dvt["rx_t"], dvt["rx_c"]).trip_voltage(32),
-        "refdac8 curve": lambda: lane.refdac_curve(corner, folder / "refdac"),
-        "averaging tap": lambda: lane.average_level(corner, folder / "average", dvt),
-        "sdl sweep": lambda: lane.sdl_curve(corner, folder / "sdl"),
-        "deskew sweep": lambda: lane.deskew_curve(corner, folder / "deskew"),
+        "refdac8 points": lambda: blocks.refdac_curve(corner, folder / "refdac"),
+        "pulses": lambda: blocks.pulses(corner, folder / "pulses", 64),
+        "pre-amp transfer": lambda: blocks.preamp_transfer(corner, folder / "preamp", dvt, 64, 0.125),
+        "sdl runs": lambda: blocks.sdl_curve(corner, folder / "sdl"),
+        "deskew sweep": lambda: blocks.deskew_curves(corner, folder / "deskew"),
         "aperture": lambda: sampler.aperture(corner, folder / "aperture"),
         "threshold": lambda: sampler.threshold(corner, folder / "threshold"),
-        "ring": lambda: ring.ring_periods(corner, folder / "ring", [0, 255], check_divider=False),
-        "timing run": lambda: lane.timing_wave(corner, folder / "timing", lane.Setting(), dvt, timing),
+        "ring": lambda: blocks.ring_curve(corner, folder / "ring"),
+        "anchor run": lambda: blocks.anchor(corner, folder / "anchor", probe_curves(dvt)),
         "read run": lambda: lane.run_lane(corner, folder / "read", lane.Setting(), dvt, bursts,
                                           bursts[-1].last_edge + 1.5e-9, lane.PRBS_WAVES, "read run"),
     }
