@@ -9,14 +9,14 @@ by its own sampler's output until it dithers. The same rule finds the reference 
 the per-bit deskew.
 
 This release carries every block of the data and strobe paths on transistors, a bench channel, read bursts
-that arrive whole from their first bit, and the SystemVerilog logic for eight bits with its own bench. The
-logic frames each read by the gate opening that it belongs to, carries seamless reads, recovers from a
-missing strobe or ck1 without a reset, measures the delay line's scale on chip through a ring, and can
-re-centre the strobe between reads. The Python model, the IBIS-AMI model, the OpenROAD flow and the
-datasheet are not built yet (see Open items). Until the model exists, the transistor lane's codes come from
-the calibration loops in the lane bench, which follow the logic's rules on this corner's transistor-measured
-block curves and take the line's scale only from what the chip measures, not yet from the logic running on
-the model.
+that arrive whole from their first bit, the SystemVerilog logic for eight bits with its own bench, and a
+Python model of the lane. The logic frames each read by the gate opening that it belongs to, carries
+seamless reads, recovers from a missing strobe or ck1 without a reset, measures the delay line's scale on
+chip through a ring, and can re-centre the strobe between reads. At every corner the model is built from
+that corner's block runs and a short transistor run of the whole lane, the logic trains on it in cocotb,
+told nothing about the corner, and the transistor lane then reads its bursts and PRBS at exactly the codes
+and word slip that the logic found. The IBIS-AMI model, the OpenROAD flow, the wire-load report and the
+datasheet are not built yet (see Open items).
 
 ## Block diagram
 
@@ -131,11 +131,9 @@ is enabled, and lowers it before the gate opens. While ring_en is low every stag
 ring_div is low, and the first ring edge after the enable takes all four stages to zero, so it is counted.
 
 Where the line holds only one data edge, the centre is whichever of E1 + UI/2 and E1 - UI/2 leaves more of
-the line above and below it, so that drift after training can be followed both ways. The lane bench's
-first-cut calibration takes the line's shape from 1/(1 + (255 - code)/128), as the logic does, its scale
-from the ring (codes 0 and 255) or from E2 - E1 where the sweep finds E2, and the lone edge's side by the
-same rule. It never reads the corner's measured curve for the centre, so its codes are those that the logic
-can reach.
+the line above and below it, so that drift after training can be followed both ways. The logic takes the
+line's shape from 1/(1 + (255 - code)/128), its scale from the ring (codes 0 and 255) or from E2 - E1 where
+the sweep finds E2, and never a value that depends on the corner.
 
 ## Logic
 
@@ -155,18 +153,22 @@ timing, the register map, the training sequence and the re-centre.
 
 The logic bench (`make logic`, the command bench `logic` in signoff) runs 56 self-checking cocotb
 cases on Icarus, a reset test and a Yosys synthesis of bogrel_rx_ctrl. The cases of dac_loop, prbs_check and
-rx_fifo drive each module alone. Those of bogrel_rx_ctrl close every loop around a behavioural stand-in of
-the lane in `tb/lane_standin.py`, which is also the controller and the DRAM: each sampler decides from its
-reference code, its own offset and 3 mV rms of seeded noise, the strobe reaches it through a 1/(1 + s·n)
-delay line and a linear deskew with 2 ps rms of jitter, codes settle as the block benches measured (4 ns for
-refdac8, 16 ns for biasdac8), the ring's divided output follows the line's delay at the settled code, reads
-start 0.5 ns after the gate opens (0.1 ns where a case says so), and the words take the demux's, the FIFO's
-and the synchronisers' latency. The stand-in is the interface that the model will take over.
+rx_fifo drive each module alone. Those of bogrel_rx_ctrl close every loop around a lane. Two of them run
+around the model (see Model) on the curves of a tt run, committed as `tests/cases/curves_tt.json` with the
+script that makes them (`make fixture`), so the logic bench runs no ngspice. The rest run around a
+behavioural stand-in in `tb/lane_standin.py`, which can make the cases that no corner makes (lines of a
+chosen range, drift, a missing ck1, a read with no strobe): each sampler decides from its reference code,
+its own offset and 3 mV rms of seeded noise, the strobe reaches it through a 1/(1 + s·n) delay line and a
+linear deskew with 2 ps rms of jitter, codes settle as the block benches measured (4 ns for refdac8, 16 ns
+for biasdac8), the ring's divided output follows the line's delay at the settled code, reads start 0.5 ns
+after the gate opens (0.1 ns where a case says so), and the words take the demux's, the FIFO's and the
+synchronisers' latency. The model and the stand-in take the same place behind one driver, which is also
+the controller and the DRAM.
 
 | case of bogrel_rx_ctrl | what it shows |
 |---|---|
-| training_loops_dither_and_hold_their_means | every loop done and held at the rounded mean of its last two reversals, codes near each sampler's trip, the ring's scale, the gate shut while the ring runs |
-| offset_beyond_dac_range_times_out_with_its_flag | an offset that no reference code cancels: the offset step times out, with its flag and the bit's |
+| model_training_centres_every_bit_and_reads_arrive_whole | around the model at tt: every loop held at the rounded mean of its last two reversals, every slice's codes within 2.5 codes of its measured trip, the trim and the ring counts as measured, every bit within 5 ps of its eye's middle, then BL16 and BL32 reads whole |
+| model_offset_beyond_dac_range_times_out_with_its_flag | around the model, one slice with 0.2 V more offset than any reference code cancels: the offset step times out with its flag and the bit's, the code at the DAC's end |
 | no_strobe_after_trim_is_flagged | no strobe once the trim ends: the watchdog stops training with its flag and every bit's |
 | trim_runs_while_ck1_is_stopped | the trim converges with dqs_rx on vfix, the gate shut and no ck1 edge |
 | strobe_edges_near_both_ends_of_the_line | E1 near code 4 and E2 near code 255 found within 3 ps of the lane's data edges, centre between them |
@@ -208,6 +210,40 @@ The worst setup path runs from the PRBS pattern register to a checker's error co
 fan-out buffers. The synchronised reset reaches about 4 600 flip-flops through one net that is buffered
 only in placement, so its recovery check (-9.7 ns before placement) is left to the flow, which is not run
 yet.
+
+## Model
+
+The model in `model/` takes one corner's block curves and gives the lane as the logic sees it, the
+eye that is held to the transistors' and the voltage and timing budgets. [doc/model.md](doc/model.md)
+gives its inputs, its equations and what it prints. Every corner is closed in four steps, which the model
+bench and the lane bench each run for themselves, because benches share no results:
+
+1. `bogrel/blocks.py` measures the blocks at this corner with short ngspice runs: refdac8 (by superposition
+   of its bit weights), each slice's trip code on vfix, the dqs_rx trim's trip and step, the sampler's
+   aperture and thresholds, the delay line and the deskew (clk and clkb), the ring's divided periods at
+   codes 0 and 255, the step responses of the victim and an aggressor at the receiver pad, and each
+   pre-amp's transfer with refdac8 in place.
+2. One short transistor run of the whole lane on 0101, at the line's fastest code and deskew code 32 (the
+   anchor), gives the strobe's phase against the data on clk and clkb, the duty-cycle error, the first strobe
+   cycle's edges and each slice's pre-amp output at its sampling instants. The block curves then only move
+   the anchor's phase by their differences between codes (design review B8).
+3. cocotb runs the logic on Icarus against `model.lane.LaneModel` of these curves and starts a full training
+   of eight bits, with no register written but the start. Bit 0 is the transistor lane's bit, with its
+   measured offsets, and bits 1 to 7 get seeded offsets and skews of the lane's sizes.
+4. The model bench prints the training's time and codes and the model's budgets at those codes. The lane
+   bench runs the transistor lane at exactly bit 0's codes and compares its words at the logic's slip, then
+   computes the model's eye on the same sequences and prints its error against the transistors'.
+
+The compared eye is the transistor eye's own definition (design review B7): the same bit and aggressor
+sequences, superposed from the measured step responses, through the pre-amp's measured transfer and the
+StrongARM's kickback, sampled at each slice's own instants from the trained codes around its threshold, the
+worse slice, no noise, read by the same eye function. The peak-distortion eye and the margins at 1e-12 are
+budget figures, printed apart. A rate at 1e-12 is an estimate from Gaussian tails that assumes 2 ps rms
+random jitter and 3 mV rms input-referred noise; no simulation here shows a low error rate.
+
+`make anchor_check` (outside CI) trains the logic on the model at every corner and runs the lane's 0101
+deck two codes below and above each strobe edge that it found, to see that slice R's decision flips
+between them (design review B8).
 
 ## Results
 
@@ -322,6 +358,41 @@ budget's 0.17, so the re-centre interval that the budget implies (every 20 °C o
 until the strobe path's drift is reduced. The re-centre's window takes the largest drift of this run (12 ps
 for clk, RECENTRE_DRIFT's reset value).
 
+## Crossed corners
+
+The four locked corners pair slow transistors with slow RC and the low supply, and fast transistors with
+fast RC, cold. `make crossed` (outside CI) runs each leaf block's shortest bench once at the crossings that
+the specification's ranges also allow: the delay bench (odt40, dqs_rx, dqs_gate, sdl, biasdac8,
+deskew_replica, scale_ring), the offset bench (inmux, vfix, refdac8, preamp, strongarm, rlatch), the deskew
+bench (deskew, div4), the demux bench's pair run (demux4) and the averaging tap's run with refdac8's curve
+(avg_tap). It holds each figure to its row. The run on the cells of 9b9fde2 (2026-12-21, 18:50 to 19:17,
+beside other simulations) gave:
+
+| row (limit) | ss_m20c | ff_105c_lv | ss_105c_rclo | ff_m20c_rchi |
+|---|---|---|---|---|
+| corner | SS, 0.665 V, -20 °C, R and C +15 % | FF, 0.665 V, 105 °C, R and C -15 % | SS, 0.665 V, 105 °C, R and C -15 % | FF, 0.735 V, -20 °C, R and C +15 % |
+| strobe delay range (150 ps or more) | 205.3 ps | 164.4 ps | 129.4 ps, missed | the bench stops |
+| largest strobe delay step (3 ps or less) | 2.66 ps | 2.26 ps | 1.84 ps | the bench stops |
+| delay line's duty-cycle error, worst code (3 ps) | 1.35 ps | 0.73 ps | 0.64 ps | the bench stops |
+| strobe path's supply sensitivity (0.3 ps/mV) | 0.516, missed | 0.164 | 0.358, missed | the bench stops |
+| ring span against the delay curve's (3 %) | 6.0 %, missed | 0.16 % | 0.09 % | the bench stops |
+| dqs_rx trim span's shorter side (68 mV), seeds outside it (0) | 71.1 mV, 0 | 86.7 mV, 0 | 78.6 mV, 0 | the bench stops |
+| residual sampler offset, worst of 32 seeds (8 mV) | 1.90 mV | 1.44 mV | 1.24 mV | the bench stops |
+| deskew range (40 ps), largest step (4 ps) | 82.5 / 2.59 ps | 49.0 / 2.74 ps | 71.0 / 3.04 ps | 53.2 / 2.44 ps |
+| clkb against clk over deskew codes (3 ps) | 1.28 ps | 0.69 ps | 2.03 ps | 0.47 ps |
+| demux errors of 60 bits (0), word margin | 0, 109.6 ps | 0, 110.9 ps | 0, 105.4 ps | 0, 117.4 ps |
+
+At ff_m20c_rchi the delay bench stops in its code-255 run: the line delays a 4 GHz strobe 722 ps at code 255
+against 447 ps at code 240, with a 43 ps gap between rise and fall, because its starved stages no longer
+settle within a half strobe period there (the same cause as the end-code bursts and the ring's span, much
+larger here). The offset bench stops on its own settling guard at that corner: refdac8 is 1.17 to 1.38 mV
+off its step from code 63 to 64 after the bench's 190 ps hold on 8 of 32 seeds, while the logic waits
+10 ns after every step; the other 24 seeds give at most 2.19 mV. At ss_105c_rclo the line's range is
+129.4 ps, because biasdac8's reference current follows the resistor spread while the stages follow C. The
+supply sensitivity and the ring's span miss as at the locked slow corners. Every other block works at every
+crossing. The misses wait with the delay line's open items (see Open items): a reference current that
+tracks PVT and a line whose stages settle within a half period.
+
 ## Running it
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Icarus Verilog,
@@ -338,12 +409,15 @@ Set up and run the tests and the whole sign-off (this is what CI runs):
 
     make test
 
-`make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner, and `make logic` the logic
-bench (about 5 CPU minutes). `make sta` maps the logic to the ASAP7 cells at the slow corner and times it
-with OpenSTA (about 2 CPU minutes), `make bursts CORNER=ss_105c` runs the lane's bursts at the delay line's
-and the deskew's end codes and `make drift` the strobe path's drift at every corner (all three outside CI,
-see Logic, Bursts at the end codes and Drift). `make plots`
-redraws the two plots, the eye from the last `make lane`. The locked limits are
+`make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner (`make bench BENCH=model CORNER=tt`
+the model bench, about 7 CPU minutes), and `make logic` the logic bench (about 5 CPU minutes). Outside CI,
+`make sta` maps the logic to the ASAP7 cells at the slow corner and times it with OpenSTA (about 2 CPU
+minutes), `make bursts CORNER=ss_105c` runs the lane's bursts at the delay line's and the deskew's end codes,
+`make drift` the strobe path's drift at every corner, `make crossed` every leaf block's shortest bench at
+the crossed corners and `make anchor_check` the model's strobe edges on transistors (see Logic, Model,
+Bursts at the end codes, Drift and Crossed corners). `make fixture` remakes the logic bench's tt curves
+from the last model bench at tt, and `make plots` redraws the plots, the eye from the last `make lane` and
+the bathtub and the training trace from the last model bench at tt. The locked limits are
 `signoff/bogrel.limits.toml`, an exact copy that the project never edits. Its own rows and benches are in
 `signoff/bogrel.toml`.
 
@@ -434,12 +508,13 @@ on the model.
 | cells | one leaf block a file |
 | levels | dq_slice, dq_bit, strobe_path |
 | channel | coupled channel, strobe lines and pads (generated by make_channel.py), the strobe fan-out load |
-| bogrel | Python: ngspice runs, stimulus, measurements, block benches, calibration, the lane |
-| benches | the command benches that signoff runs, the demux bench, the end-code burst run and the drift run |
+| bogrel | Python: ngspice runs, stimulus, measurements, block benches, the block runs of the model (`blocks.py`), the logic's training on the model (`training.py`), the lane |
+| model | the lane's model: curves, pad wave, pre-amp, sampling instants, the lane as the logic sees it, the compared eye, peak distortion and budgets |
+| benches | the command benches that signoff runs, the demux bench, the end-code burst run, the drift run, the crossed corners and the anchor check |
 | rtl | the logic, one SystemVerilog module a file, and the generator of the delay line's curve |
-| tb | the logic bench's cocotb cases, the lane's behavioural stand-in and the reset test |
+| tb | the logic bench's cocotb cases, the lane's behavioural stand-in, the training on the model and the reset test |
 | signoff | configuration, locked limits, pending list |
-| tests | unit tests; tests/cases holds the planted circuit and logic faults |
+| tests | unit tests; tests/cases holds the planted faults and the tt curves of the logic bench with their script |
 | sta | the logic's mapping to the ASAP7 cells and its OpenSTA timing (`make sta`) |
 | plots | the plots and the scripts that draw them |
-| doc | the logic's reference, design review table and design failure notes |
+| doc | the logic's and the model's references, design review table and design failure notes |
