@@ -1,4 +1,5 @@
-"""Deskew steps at every carry of the 6-bit bank, from one short sweep: the short bench of the planted deskew fault."""
+"""Deskew steps at the carries of the bank's three large bits, from one short sweep: the short bench of the
+planted deskew fault."""
 
 import sys
 
@@ -7,8 +8,9 @@ import numpy as np
 from bogrel import deskew
 from bogrel.spice import corner_from_env, cpu_minutes, figure
 
-# each carry's two codes, in one rising sweep
-CARRIES = [(2 ** k - 1, 2 ** k) for k in range(6)]
+# each carry's two codes, in one rising sweep: the carries into c3, c4 and c5, where the bank's large
+# capacitors switch
+CARRIES = [(2 ** k - 1, 2 ** k) for k in range(3, 6)]
 CODES = sorted({code for pair in CARRIES for code in pair})
 
 

@@ -88,9 +88,7 @@ PREAMP_LENGTH = 1e-9
 
 # timing run of the first-cut training, and the anchor run
 ANCHOR_BITS = 16
-# the bias loop from all nodes at zero: a 3 ns start moves the first clk edge by 0.5 ps against 4 ns,
-# 2 ns by 3.5 ps
-ANCHOR_START = 3e-9
+ANCHOR_START = lane.START
 ANCHOR_SETTLED = 10
 ANCHOR_SPREAD = 1e-12
 FIRST_EDGES = 3

@@ -24,8 +24,9 @@ IDLE = 2e-9
 # PRBS7 seeds whose first bits are 1 0 1
 BURST_SEEDS = (49, 54)
 PRBS_SEED = 51
-# the bias loop settles within 1 % by 3.4 ns after every node starts at zero, at every corner
-START = 4.0e-9
+# the bias loop starts with every node at zero: a 3 ns start moves a burst's first clk edge by 0.5 ps
+# against 4 ns and the settled ones by 0.02 ps (0101 runs at tt and ss_105c), 2 ns by 3.5 ps
+START = 3.0e-9
 DRIVER = 40.0
 GATE_R = 200.0
 GATE_AFTER = 0.5e-9

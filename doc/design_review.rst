@@ -4,7 +4,8 @@ Design review
 The lane plan was read against the specification before any circuit existed, by readers who had no part in
 it, and each fault was shown with a failing case. A second reading of the plan added five cases (S1 to S5).
 The table keeps each case, its fix and the test or run that covers it. "Not yet covered" means that the part
-which would carry the test (the model, the AMI model) is not built, and the case stands in signoff/pending.
+which would carry the test (the AMI model, the wire-load report) is not built, and the case stands in
+signoff/pending. The model's figures named below come from the CI run on RUNID.
 The logic bench's cases are named as they appear in its output (``make logic``).
 
 .. list-table::
@@ -22,8 +23,9 @@ The logic bench's cases are named as they appear in its output (``make logic``).
      - high
      - Every loop waits W words after a step and holds the rounded mean of the codes at its last two
        reversals. The offset loop starts at code 64.
-     - offset bench (loop on transistors with that rule, ``offset.residual_mv`` at every corner); the lane
-       bench's calibration uses the same rule
+     - offset bench (loop on transistors with that rule, ``offset.residual_mv`` at every corner); the
+       model bench prints the residual of the offset codes that the logic found on the model
+       (``model.residual_offset_mv``) at every corner
    * - R2
      - div4 moves ck2 and ck1 25 to 45 ps after clk rises while the rising sampler's output moves 20 to
        50 ps after it, so the demux takes the old or the new bit depending on the pattern.
@@ -38,8 +40,9 @@ The logic bench's cases are named as they appear in its output (``make logic``).
      - high
      - sdl range of 2 UI or more at ff_m20c, and the centre taken as the midpoint of E1 and E2 in delay
        through the measured curve.
-     - delay bench (``delay.range_ps`` at every corner); the lane bench's calibration. The model's centring
-       error is not yet covered.
+     - delay bench (``delay.range_ps`` at every corner); the model bench's centring error of the logic's
+       codes at every corner (``model.centring_error_r_ps``, the project's row ``model_centring``), and the
+       lane's rows at those codes
    * - R4
      - Logic clocked by the gated strobe stops with the strobe: no time-out, no register access, the last
        word of a lone burst stays inside.
@@ -73,8 +76,8 @@ The logic bench's cases are named as they appear in its output (``make logic``).
      - high
      - dac_loop takes a sign set from the edge kind at E2.
      - logic bench: ``clock_pattern_1010_turns_the_deskew_sign`` (0101 and 1010),
-       ``strobe_edges_near_both_ends_of_the_line``; dac_loop's ``sign_one_converges_from_above``; the lane
-       bench calibration and ``tests/test_calibrate.py``
+       ``strobe_edges_near_both_ends_of_the_line``; dac_loop's ``sign_one_converges_from_above``; the
+       logic's deskew loops on the model at every corner (model bench)
    * - R9
      - With 2 ps rms jitter and 0.3 to 0.6 ps a code, a single vote flips back within the same edge in 35 to
        80 % of sweeps, so the second flip is taken on the first edge.
@@ -83,12 +86,14 @@ The logic bench's cases are named as they appear in its output (``make logic``).
        its first and last vote change.
      - logic bench: every training case draws 2 ps rms of jitter in the strobe sweep, and
        ``strobe_edges_near_both_ends_of_the_line`` finds E2 a line's range from E1;
-       ``tests/test_calibrate.py`` and the lane bench calibration; the model is not yet covered
+       the model draws 2 ps rms of jitter on every sample of the logic's training at every corner (model
+       bench)
    * - R10
      - The width budget counted each sampling-point error once, in half steps, and left out noise.
      - medium
      - The model keeps setup and hold margins apart and counts whole steps and noise through the slope.
-     - not yet covered (model)
+     - model bench at every corner: ``setup_margin_ps``, ``hold_margin_ps`` and ``timing_margin_ui`` (the
+       stretch row ``timing_margin``), with the budget's lines in its ``budget.txt``
    * - R11
      - The trim loop on transistors from code 128 costs about 790 CPU minutes for 32 seeds at 4 corners.
      - medium
@@ -107,7 +112,7 @@ The logic bench's cases are named as they appear in its output (``make logic``).
      - The dqs_rx trim runs first and alone, with the gate shut; DQS returns and the gate reopens before the
        reference DAC loops start.
      - logic bench: ``trim_runs_while_ck1_is_stopped`` (the stand-in stops ck1 whenever dqs_rx is on vfix);
-       the lane bench calibration order
+       the logic's training on the model at every corner (model bench)
    * - S2
      - div4 is cleared as soon as the gate shuts, while the burst's last strobe edges are still 130 to
        390 ps deep in the delay line, so the last word is lost or ck1 is cut to a runt.
@@ -147,8 +152,7 @@ Review of the built lane
 The first lane (every cell on transistors, the channel, the block benches and the first-cut calibration)
 was read against its netlists, its benches and the waveforms of one clean-clone CI run, with short
 single-block runs where a question needed one. Each finding below has its failing case, its fix and the
-run that covers it. B7 and B8 (the model's phase) belong to the model, which is not built yet, so they are
-marked as not yet covered.
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -215,10 +219,11 @@ marked as not yet covered.
      - medium
      - The sampler bench measures the aperture delay (a ±20 mV step's time, by bisection) and each
        sampler's threshold (by bisection of a held input). The lane bench measures both for its own seed,
-       reads the eye at clk crossing plus the aperture around each sampler's threshold, and its training
+       reads the eye at clk crossing plus the aperture around each sampler's threshold, and the model
        decides at the same instant and threshold.
-     - sampler bench (``sampler.aperture_ps``, ``sampler.threshold_r_mv``, ``sampler.threshold_f_mv``) at
-       every corner; the lane's eye rows
+     - sampler bench (``sampler.aperture_ps``, ``sampler.threshold_r_mv``, ``sampler.threshold_f_mv``,
+       run alone); the block runs of the model and lane benches at every corner (``lane.aperture_ps``,
+       ``lane.threshold_r_mv``); the lane's eye rows and the model's eye against them
    * - B6
      - The plan's trim step in the offset step stopped every clock; strobe_path had no port for dqs_rx's
        output, the watchdog would fire during the trim, the logic could not request the gate, and the trim
@@ -236,14 +241,18 @@ marked as not yet covered.
      - high
      - The compared figure is defined as the same sequences superposed from the measured pulses, through
        the measured pre-amp, at each slice's instants, worse slice, no noise.
-     - not yet covered (model and AMI model)
+     - lane bench at every corner: ``model_eye_height_err_pct`` and ``model_eye_width_err_pct`` (the
+       specification's rows); the AMI model's part is not yet covered
    * - B8
      - Block benches give delay differences between codes but not the strobe's phase against the data, and
        the delay bench loaded the line with less than half the lane's fan-out.
      - high
      - One fan-out load (``channel/fanout.sp``, the wire and the seven other deskew inputs) serves the
-       delay and the lane benches. The model's phase, anchored to a transistor 0101 run, is for the model.
-     - the fan-out part by the delay and lane benches; the model part is not yet covered
+       delay and the lane benches. The model's phase is anchored to a transistor 0101 run of the whole lane
+       at a probe code, and the block curves give only differences between codes.
+     - the fan-out part by the delay and lane benches; the anchor in the model and lane benches at every
+       corner, with the lane's ``strobe_delay_ps`` against the model's ``strobe_delay_model_ps`` and the
+       lane's rows at the logic's codes; ``make anchor_check`` (outside CI)
    * - B9
      - Align ends on an odd slip for about half of all strobe phases, and a retrain without reset then votes
        each slice's loops on the other slice's samples.
@@ -307,8 +316,9 @@ covered.
      - delay bench: ``delay.ring_span_error_pct`` against the delay curve at every corner (the project's
        row ``ring_span``); the lane's rows, trained this way; logic bench:
        ``lone_edge_centred_on_156_and_180_ps_lines`` (the ring count in train_seq, no register written,
-       every bit within 5 ps) and ``training_loops_dither_and_hold_their_means`` (the gate shut while the
-       ring runs). The model's part is not yet covered
+       every bit within 5 ps), and around the model ``model_training_centres_every_bit_and_reads_arrive_whole``
+       (the ring counts as measured); the model bench at every corner, whose logic takes its scale from the
+       model's ring (the project's rows ``model_training_failures`` and ``model_centring``)
    * - C2
      - The first strobe cycle after the static preamble leaves the line 14 to 16 ps early on its falling
        edge and 4 to 5 ps late on its rising edge at the slow corners, so bit 1 of a burst was sampled 15
@@ -338,8 +348,8 @@ covered.
      - delay bench: ``delay.supply_sens_max_ps_per_mv`` at every corner (the project's row
        ``strobe_supply_sensitivity``, open at ss_105c and ss_m20c_rlo); ``make drift`` (outside CI)
        records the drift at every corner; logic bench: ``recentre_follows_drift_both_ways`` (the re-centre
-       command, 10 ps of drift either way near the top of the line and at mid-line). The model's part is not
-       yet covered
+       command, 10 ps of drift either way near the top of the line and at mid-line); the timing budget's
+       drift line in the model bench at every corner. The model's re-centre at every corner is not run
    * - C4
      - The dqs_rx trim span at ss_m20c_rlo was -82 to +60 mV, and +60 mV is 3.5 sigma of the pair's
        17 mV, about 2e-4 of receivers untrimmable. The 32-seed row reaches about 2.1 sigma only.
@@ -447,7 +457,7 @@ once more by a reader who had no part in them (A6 to A10), and each is folded in
        a whole UI.
      - high
      - Of E1 + UI/2 and E1 - UI/2, the one that leaves more of the line above and below the held code, in
-       the logic and in the lane bench's first-cut calibration; the re-centre keeps that side and flags
+       the logic; the re-centre keeps that side and flags
        rather than flips where the line runs out.
      - logic bench: ``lone_edge_near_the_top_centred_on_the_side_with_room``; the lane's trained codes at
        every corner (108 at ss_m20c_rlo and 123 at ff_m20c in the run that the README names);
@@ -490,7 +500,7 @@ once more by a reader who had no part in them (A6 to A10), and each is folded in
      - medium
      - The model takes the pre-amp's transfer measured with refdac8 in place; a stiffer reference waits
        until the specification stands.
-     - not yet covered (the model)
+     - the model's eye against the transistors' at every corner (lane bench, ``model_eye_height_err_pct``)
    * - D7
      - benches/bursts.py kept its own list of the lane's cells without deskew_replica, so ``make bursts``
        stopped in its first ring deck and the end-code row's evidence could not be rerun.

@@ -17,21 +17,21 @@ def curve(clk, clkb=None):
 
 
 def test_sweep_holds_both_codes_of_every_carry():
-    assert carries.CODES == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32]
+    assert carries.CODES == [7, 8, 15, 16, 31, 32]
 
 
 def test_steps_at_carries_only():
     delays = 10.0 + 1.0 * np.array(carries.CODES, dtype=float)
     steps = carries.carry_steps(curve(delays))
-    assert steps == pytest.approx([1.0] * 6)
+    assert steps == pytest.approx([1.0] * 3)
 
 
 def test_the_larger_of_clk_and_clkb_in_either_order():
     clk = 1.0 * np.array(carries.CODES, dtype=float)
     clkb = clk.copy()
     clkb[carries.CODES.index(16)] += 5.0
-    assert carries.carry_steps(curve(clk, clkb))[4] == pytest.approx(6.0)
-    assert carries.carry_steps(curve(clkb, clk))[4] == pytest.approx(6.0)
+    assert carries.carry_steps(curve(clk, clkb))[1] == pytest.approx(6.0)
+    assert carries.carry_steps(curve(clkb, clk))[1] == pytest.approx(6.0)
 
 
 def test_a_backward_carry_counts_by_its_size():

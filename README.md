@@ -426,16 +426,20 @@ the bathtub and the training trace from the last model bench at tt. The locked l
 `.ci/run` builds the project's Python venv from `requirements.txt` (pinned versions, cocotb among them),
 installs Debian's ngspice, python3-venv, make, rsync, iverilog and yosys only where they are missing,
 stops if Yosys has no `read_slang`, and runs `make test`: the unit tests and `signoff run
-signoff/bogrel.toml`. The sign-off also plants two faults, each in a copy of the project. The circuit fault
-of `tests/cases/deskew_msb_on_c4.patch` (the deskew bank's largest capacitor switched by c4) must fail the
-project's row `deskew_step_fault_corner`, the deskew step at tt alone, so that it costs one corner's run.
-The logic fault of `tests/cases/loop_holds_last_code.patch` (every trim loop holds the code of its 4th
-reversal instead of the mean of its last two) must fail the logic bench's row. It passes with an empty HOME,
-prints `signoff/pending` at the end and then the wall and CPU time that it used, CPU time counted by the
-kernel for every process that it waited for. CI has 120 minutes and a machine may have only 2 cores, so the
-whole run must stay under 200 CPU minutes, and under 150 until the model and the flow are built, so that
-they fit. CPU time counted on a machine grows with the load beyond its cores, so every bench runs its
-simulations one at a time on the one core that signoff gives it.
+signoff/bogrel.toml`. The sign-off also plants three faults, each in a copy of the project, and each aimed
+at a short bench or a row held at one corner, so that it costs one short run:
+
+| fault | slip | row that must fail |
+|---|---|---|
+| `tests/cases/deskew_msb_on_c4.patch` | the deskew bank's largest capacitor switched by c4 | `deskew_carry_step`: the steps at the carries into c3, c4 and c5 at tt, from a 6-code sweep |
+| `tests/cases/loop_holds_last_code.patch` | every trim loop holds the code of its 4th reversal instead of the mean of its last two | `dac_loop_failures`: dac_loop's own cocotb cases |
+| `tests/cases/biasdac8_msb_half.patch` | biasdac8's largest step keeps the 64 units of the row above it | `model_centring_fault_corner`: the model's centring of the logic's codes at ss_105c |
+
+CI passes with an empty HOME, prints `signoff/pending` at the end and then the wall and CPU time that it
+used, CPU time counted by the kernel for every process that it waited for. CI has 120 minutes and a machine may have only 2 cores, so the
+whole run must stay under 200 CPU minutes, and under 185 with the model built. CPU time counted on a machine
+grows with the load beyond its cores, so every bench runs its simulations one at a time on the one core that
+signoff gives it.
 
 The CI run on 43a2e4e (2026-12-21, 16:42 to 17:19, nothing beside it) ended in SIGNOFF OPEN with both
 faults caught, and took 2213 s of wall time on 8 cores and 195.7 CPU minutes: within the 200, but over the
