@@ -71,14 +71,16 @@ test: unit signoff
 # the eye comes from the last `make lane`, the bathtub and the training trace from the last
 # `make bench BENCH=model CORNER=tt`
 MODEL_TT := build/signoff/bogrel.sim.model/spec/model/tt
+# the titles name the commit checked out when plotting, which must be the one that the runs were made on
+REV = $(shell git rev-parse --short HEAD)
 plots: venv
 	$(PYTHON) plots/channel_loss.py
 	$(PYTHON) plots/eye.py build/signoff/bogrel.sim.lane/spec/lane/tt/eye.npz plots/eye_tt.png \
-		--title "signoff sim lane, tt: PRBS7 with aggressors, the logic's codes, seed 2027"
+		--title "signoff sim lane, tt, on $(REV): PRBS7 with aggressors, the logic's codes, seed 2027"
 	$(PYTHON) plots/bathtub.py $(MODEL_TT)/bathtub.json plots/bathtub_tt.png \
-		--title "signoff sim model, tt: bathtub at the logic's codes, estimate (2 ps rms jitter, 3 mV rms noise)"
+		--title "signoff sim model, tt, on $(REV): bathtub at the logic's codes, estimate (2 ps rms jitter, 3 mV rms noise)"
 	$(PYTHON) plots/training_trace.py $(MODEL_TT)/training/training.json plots/training_trace.png \
-		--title "signoff sim model, tt: the logic's training on the model"
+		--title "signoff sim model, tt, on $(REV): the logic's training on the model"
 
 clean:
 	rm -rf build

@@ -68,6 +68,8 @@ def main(argv=None) -> int:
     parser.add_argument("--corner", choices=corner_names())
     parser.add_argument("--workdir", type=Path, default=ROOT / "build" / "anchor_check")
     args = parser.parse_args(argv)
+    # the decks include their corner and cells by this path from their own folders
+    args.workdir = args.workdir.resolve()
     names = [args.corner] if args.corner else corner_names()
     lines = [f"corner edge code decisions_at_code-{MARGIN} decisions_at_code+{MARGIN} verdict"]
     missed = 0

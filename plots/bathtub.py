@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -31,7 +32,7 @@ def load(source: Path) -> dict:
 
 def plot(source: Path, target: Path, title: str) -> None:
     record = load(source)
-    fig, axis = plt.subplots(figsize=(4.6, 3.0))
+    fig, axis = plt.subplots(figsize=(6.4, 4.2))
     for (side, label), colour in zip(SLICES, ("tab:blue", "tab:orange")):
         data = record["slices"][side]
         rate = np.clip(np.asarray(data["rate"], dtype=float), FLOOR, 1.0)
@@ -45,10 +46,11 @@ def plot(source: Path, target: Path, title: str) -> None:
     axis.set_xlabel("sampling point from the trained instant (ps)", fontsize=8)
     axis.set_ylabel("bit error rate (estimate)", fontsize=8)
     axis.tick_params(labelsize=7)
-    axis.legend(fontsize=6, loc="lower center")
-    axis.set_title(f"{title}\n{record['note']}", fontsize=6)
+    axis.legend(fontsize=6, loc="lower right")
+    heading = textwrap.fill(title, 90) + "\n" + textwrap.fill(record["note"], 110)
+    axis.set_title(heading, fontsize=7)
     fig.tight_layout()
-    fig.savefig(target, dpi=80)
+    fig.savefig(target, dpi=90)
 
 
 def main() -> None:
