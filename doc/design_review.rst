@@ -5,7 +5,7 @@ The lane plan was read against the specification before any circuit existed, by 
 it, and each fault was shown with a failing case. A second reading of the plan added five cases (S1 to S5).
 The table keeps each case, its fix and the test or run that covers it. "Not yet covered" means that the part
 which would carry the test (the AMI model, the wire-load report) is not built, and the case stands in
-signoff/pending. The model's figures named below come from the CI run on RUNID.
+signoff/pending. The model's figures named below come from the model and lane bench runs on 3cd9ec4 and 6608aeb that the README names under Results.
 The logic bench's cases are named as they appear in its output (``make logic``).
 
 .. list-table::
@@ -251,8 +251,11 @@ run that covers it.
        delay and the lane benches. The model's phase is anchored to a transistor 0101 run of the whole lane
        at a probe code, and the block curves give only differences between codes.
      - the fan-out part by the delay and lane benches; the anchor in the model and lane benches at every
-       corner, with the lane's ``strobe_delay_ps`` against the model's ``strobe_delay_model_ps`` and the
-       lane's rows at the logic's codes; ``make anchor_check`` (outside CI)
+       corner, with the lane's ``strobe_delay_ps`` against the model's ``strobe_delay_model_ps`` (within
+       0.3 ps at three corners, 3.2 ps at ss_105c) and the lane's rows at the logic's codes; ``make
+       anchor_check`` on 6608aeb (outside CI, recorded in the README): slice R flips within 2 codes of 2
+       of the 6 edges and 2.3 to 5.4 ps of line delay earlier at the other 4, so the test is missed and
+       stands in signoff/pending
    * - B9
      - Align ends on an odd slip for about half of all strobe phases, and a retrain without reset then votes
        each slice's loops on the other slice's samples.
@@ -290,8 +293,8 @@ RTL, with short single-block runs at the trained codes, cocotb runs of the logic
 stand-in, and a Yosys and OpenSTA mapping of the logic to ASAP7. The CPU time of the finished CI was
 recomputed from the benches' own figures. The plan's amendments for these findings were read once more
 (A1 to A5), and each is folded into the row that it amends. L1 to L4 and P1, and the logic's parts of C1
-and C3, are covered by the logic bench's cases named below; the model's parts of C1 and C3 are not yet
-covered.
+and C3, are covered by the logic bench's cases named below; the model's parts of C1 and C3 by the model
+bench at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -331,10 +334,11 @@ covered.
        cycles (4 words a bit for BL16, 6 for BL32), at a cost of 1 ns a lone burst.
      - lane bench: ``lane.first_bits_shift_max_ps`` at every corner (the project's row ``first_bits``),
        each burst opening 1 0 1 so that its first two bits have eye edges of their own; the demux bench
-       and the logic bench on the 15-cycle burst. The row stands open at 5.8 to 9.9 ps after three
-       attempts (the longer preamble, and an equaliser in the pre-amp, not kept): about 7 ps is the
-       crosstalk of a burst's first edge, when the aggressors rise from the idle low with it, and the
-       first clk and clkb edges still lie 1.7 to 4.6 ps off the settled grid
+       and the logic bench on the 15-cycle burst. The row stands open at 7.2 to 9.1 ps (the lane runs
+       that the README names) after three attempts (the longer preamble, and an equaliser in the
+       pre-amp, not kept): about 7 ps is the crosstalk of a burst's first edge, when the aggressors rise
+       from the idle low with it, and the first clk and clkb edges still lie 1.7 to 4.6 ps off the
+       settled grid
    * - C3
      - The pad-to-clk delay at the trained code moved 0.88 ps/mV at ss_m20c_rlo (31 ps for the supply's
        5 %), and 15.9 ps over the temperature range there, while the data path does not move and nothing

@@ -110,7 +110,7 @@ The strobe path's delay from the receiver pad to clk must be short enough for a 
 sample the first data bit: the edge that samples bit 0 must come from the 4th toggling cycle or later, so
 the delay must stay under about 6.5 UI (810 ps) at the trained code at every corner. Code 0 of the delay line is its shortest
 delay, and the strobe training sweeps from code 0 up, so it centres on the first data eye above the path's
-shortest delay. The lane bench prints this delay at the shortest and at the trained code. Its drift with
+shortest delay. The lane bench prints this delay at the trained code, on transistors and in the model. Its drift with
 the supply and the temperature after training is recorded by `make drift` (see Drift).
 
 ## The line's scale
@@ -191,11 +191,11 @@ is asserted and 16 cycles after its release. Synthesis counts latches, `check` p
 among them) and errors, each a failure of the bench, and prints the cell count, which the project's row
 ``logic_cells`` holds to 15 000 so that the stock flow fits CI.
 
-In the CI run on 43a2e4e (2026-12-21, 16:42 to 17:19) all 56 cases passed, no output bit was unknown in
-the reset test, and synthesis gave 14 977 cells with no latch, problem or error. The full training of eight
-bits on the stand-in took 5436 controller cycles (10.87 µs), the ring count included, and the longest
-re-centre 407 cycles (0.81 µs). This is the logic on a behavioural lane, not the model, so it is not the
-specification's training time row, which stays open until the logic trains the model.
+`make logic` on 6608aeb (2026-12-21, beside other runs, 4.7 CPU minutes) passed all 56 cases, the two
+around the model on that commit's fixture curves among them; no output bit was unknown in the reset test,
+and synthesis gave 14 977 cells with no latch, problem or error. On the stand-in the full training of eight
+bits took 5436 controller cycles (10.87 µs), the ring count included, and the longest re-centre 407 cycles
+(0.81 µs). The specification's training time row is the model bench's, at every corner (see Results).
 
 `make sta` on 8695dd1 (outside CI, alone but for the logic bench) mapped the logic to the ASAP7 RVT cells at
 the slow corner (24 963 cells) and timed it with OpenSTA, ideal clocks and a 5 % derate, before placement:
@@ -242,63 +242,114 @@ budget figures, printed apart. A rate at 1e-12 is an estimate from Gaussian tail
 random jitter and 3 mV rms input-referred noise; no simulation here shows a low error rate.
 
 `make anchor_check` (outside CI) trains the logic on the model at every corner and runs the lane's 0101
-deck two codes below and above each strobe edge that it found, to see that slice R's decision flips
-between them (design review B8).
+deck, 48 bits long, two codes below and above each strobe edge that it found, to see that slice R's
+settled decision flips between them (design review B8). Where it does not, the deck steps on outward two
+codes a run and records where slice R flips on transistors. Its run on 6608aeb (2026-12-21, 23:12 to 00:05,
+beside other runs) gave:
+
+| corner | edge | the model's code | on transistors | in line delay |
+|---|---|---|---|---|
+| tt | E1 | 87 | 1 at 85 and 89; the decisions change within the run at 81 | 2.3 ps below |
+| tt | E2 | 234 | flips between 232 and 236 | within 2 codes |
+| ss_105c | E1 | 121 | 0 at 119 and 123; the decisions change within the run at 115 | 3.0 ps below |
+| ss_105c | E2 | 241 | 1 at 239 and 243; flips between 237 and 239 | 5.4 ps below |
+| ss_m20c_rlo | E1 | 211 | 0 at 209 and 213; flips between 207 and 209 | 3.0 ps below |
+| ff_m20c | E1 | 204 | flips between 202 and 206 | within 2 codes |
+
+The line holds no E2 at ss_m20c_rlo and ff_m20c. At four of six edges the transistors' slice R flips 2.3 to
+5.4 ps of line delay earlier than the model's edge, more than the 2 codes that B8 allows, so B8's test is
+missed there and stands in `signoff/pending`. The strobe side is not the cause: in those runs clk lay within
+0.4 ps of the model's instants, and the line's differences between codes within 1 ps of the model's curve.
+The model takes a sampler's decision instant as clk's crossing plus the aperture that a ±20 mV step gives,
+while slice R here decides on a 0101 wave of about ±70 mV; the lane's eye figures read the transistor eye at
+that same instant, so they can't show the difference. That this is the cause was not tested. A 16-bit run,
+as in the first version of the check, reads its decisions while the sampler's input still wanders after the
+idle-low preamble (see the failure note on the anchor check's short runs).
 
 ## Results
 
-The figures below come from the CI run on 43a2e4e (2026-12-21, 16:42 to 17:19, `.ci/run` on a clean clone,
-every bench at every corner): schematic netlists with estimated wire loads. Every figure is from transistors
-in ngspice. None is from the model, which is not built yet, and none from an extracted layout. The PRBS and
-burst runs are short: they show that 256 and 272 bits were received without error, not an error rate.
+Every figure below is from ngspice on schematic netlists with estimated wire loads, or from the model built
+from such runs at the same corner; none is from an extracted layout. The source column says which, and
+which bench printed it. The runs, each one bench at one corner on a tree with no uncommitted change
+(2026-12-21, 22:20 to 23:12, beside other runs):
 
-| row (limit) | tt | ss_105c | ss_m20c_rlo | ff_m20c |
-|---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s, trained codes, aggressors (0) | 0 | 0 | 0 | 0 |
-| PRBS7 bits compared, from the burst's first (254 or more) | 256 | 256 | 256 | 256 |
-| errors in a BL16 read burst and the PRBS7 burst 2 ns after it, every bit from the first (0, the project's row) | 0 | 0 | 0 | 0 |
-| bits compared in them (48 or more, the project's row) | 272 | 272 | 272 | 272 |
-| clk edges outside the bursts' own strobe edges, strobe released between bursts (printed) | 0 | 0 | 0 | 0 |
-| samples before the first data bit in a burst's stream, 8 of them in the dropped first word (printed) | 13 | 12 | 13 | 14 |
-| first bit against its own eye centre, less the settled bits' offset (3 ps, the project's row) | -8.7 ps | -7.7 ps | -9.3 ps | -7.2 ps |
-| second bit, the same (3 ps, the project's row) | -1.7 ps | -3.4 ps | -2.3 ps | -2.9 ps |
-| first bits' smallest distance to their bits' nominal boundaries (printed) | 58.0 ps | 56.9 ps | 56.9 ps | 60.2 ps |
-| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | 173.4 mV | 119.0 mV | 151.7 mV | 202.6 mV |
-| eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | 0.74 UI | 0.71 UI | 0.75 UI | 0.75 UI |
-| pad eye height, worse slice (printed) | 88.9 mV | 80.8 mV | 81.5 mV | 95.8 mV |
-| pad eye width, worse slice (printed) | 0.51 UI | 0.46 UI | 0.52 UI | 0.51 UI |
-| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | 28.7 fJ/bit | 24.0 fJ/bit | 25.2 fJ/bit | 35.8 fJ/bit |
-| strobe path delay, pad to clk, shortest code (printed) | 334 ps | 441 ps | 386 ps | 261 ps |
-| strobe path delay, pad to clk, trained code (printed) | 422 ps | 547 ps | 415 ps | 300 ps |
-| line span from the ring, lane (printed) | 199.3 ps | 208.2 ps | 158.1 ps | 179.1 ps |
-| sampler aperture delay after the clock crossing (printed) | 9.6 ps | 13.1 ps | 11.7 ps | 7.2 ps |
-| sampler thresholds, lane seed, rising and falling (printed) | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.3 mV | 16.2 / 8.2 mV |
-| residual sampler offset after trim, worst of 32 seeds (8 mV or less) | 2.00 mV | 1.89 mV | 1.89 mV | 2.14 mV |
-| sampler offset before trim, worst of 32 seeds (printed) | 64.0 mV | 65.7 mV | 64.3 mV | 63.2 mV |
-| strobe delay range (150 ps or more; 250 ps at ff_m20c, the project's row) | 196.0 ps | 195.1 ps | 156.1 ps | 178.9 ps |
-| largest strobe delay step (3 ps or less) | 2.69 ps | 2.90 ps | 1.96 ps | 2.37 ps |
-| delay line alone at codes 0 and 255, lane load (printed) | 199.9 / 395.9 ps | 254.7 / 449.8 ps | 221.3 / 377.4 ps | 162.5 / 341.4 ps |
-| delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | 0.72 ps | 0.86 ps | 0.63 ps | 0.68 ps |
-| strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | 0.71 ps | 0.13 ps | 1.40 ps | 0.99 ps |
-| strobe duty-cycle error at the delay line's output, code 128 (3 ps, the project's row) | 0.64 ps | 0.08 ps | 2.10 ps | 0.76 ps |
-| seeds of 32 outside the dqs_rx trim (0, the project's row) | 0 | 0 | 0 | 0 |
-| dqs_rx trim span (printed) | -78 to +94 mV | -96 to +85 mV | -74 to +73 mV | -75 to +111 mV |
-| its shorter side (68 mV or more, the project's row) | 78.1 mV | 85.3 mV | 73.0 mV | 75.2 mV |
-| strobe path's supply sensitivity at codes 0 / 128 / 255, lane fan-out (0.3 ps/mV, the project's row) | 0.20 / 0.18 / 0.04 ps/mV | 0.35 / 0.32 / 0.20 ps/mV | 0.49 / 0.53 / 0.64 ps/mV | 0.13 / 0.11 / 0.00 ps/mV |
-| ring's divided periods at codes 0 and 255 (printed) | 9.75 / 16.13 ns | 12.97 / 19.63 ns | 11.38 / 16.44 ns | 7.63 / 13.36 ns |
-| ring span against the delay curve's (3 %, the project's row) | 1.7 % | 6.7 % | 1.3 % | 0.1 % |
-| shortest level of the divided output (3 ns or more, printed) | 4.87 ns | 6.48 ns | 5.69 ns | 3.81 ns |
-| per-bit deskew range (40 ps or more) | 61.6 ps | 87.4 ps | 82.5 ps | 42.2 ps |
-| largest per-bit deskew step (4 ps or less) | 2.64 ps | 2.98 ps | 2.59 ps | 2.44 ps |
-| largest gap between clkb's and clk's delay over codes (3 ps, the project's row) | 0.75 ps | 2.22 ps | 1.28 ps | 0.47 ps |
-| logic: cases failed of 56, unknown outputs after reset, cells (0, 0, 15 000 or fewer; once) | 0, 0, 14 977 | | | |
+- lane bench (`signoff sim signoff/bogrel.toml lane --corner C`): ss_105c and ss_m20c_rlo on 3cd9ec4, tt and
+  ff_m20c on 6608aeb, whose benches, blocks and model are those of 3cd9ec4;
+- model bench (`signoff sim ... model --corner C`): tt on 3cd9ec4, the other corners on 6608aeb;
+- offset, delay and deskew benches: the CI run on 43a2e4e (2026-12-21, 16:42 to 17:19), whose cells, benches
+  and measurement code these commits keep unchanged; the delay bench at tt on 6608aeb gave the same
+  figures.
 
-The trained codes were 39, 37, 37 and 41 for the dqs_rx trim (tt, ss_105c, ss_m20c_rlo, ff_m20c), 56/49,
-58/52, 51/43 and 53/44 for the two reference DACs, 182, 198, 108 and 123 for the strobe delay and 34, 32,
-32 and 30 for the deskew. At ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the
-strobe code sits half a UI below it, on the side that leaves more of the line, moved by the ring's span.
-The rows that stand open (the first bits, the ring's span at ss_105c, the supply sensitivity at the slow
-corners, the range at ff_m20c) are in `signoff/pending` with their reasons.
+The codes are those that the logic found on the model of each corner, with nothing told to it about the
+corner, and the transistor lane's words are compared at the slip that the logic found. The PRBS and burst
+runs are short: they show that 256 and 272 bits were received without error, not an error rate. Figures at
+1e-12 are estimates from Gaussian tails that assume 2 ps rms random jitter and 3 mV rms input-referred
+noise.
+
+| row (limit) | source | tt | ss_105c | ss_m20c_rlo | ff_m20c |
+|---|---|---|---|---|---|
+| PRBS7 errors at 8 Gb/s, the logic's codes, aggressors (0) | transistors, lane | 0 | 0 | 0 | 0 |
+| PRBS7 bits compared, from the burst's first (254 or more) | transistors, lane | 256 | 256 | 256 | 256 |
+| errors in a BL16 read burst and the PRBS7 burst 2 ns after it, every bit from the first (0, the project's row) | transistors, lane | 0 | 0 | 0 | 0 |
+| bits compared in them (48 or more, the project's row) | transistors, lane | 272 | 272 | 272 | 272 |
+| samples before the first data bit: the logic's slip and the 8 of its dropped first word (printed; the slip search on the transistor words finds the same) | transistors, lane | 5 + 8 | 4 + 8 | 5 + 8 | 6 + 8 |
+| clk edges outside the bursts' own strobe edges, strobe released between bursts (printed) | transistors, lane | 0 | 0 | 0 | 0 |
+| ck1's margin to the demux words' changes (printed) | transistors, lane | 110.4 ps | 101.2 ps | 100.5 ps | 113.1 ps |
+| first bit against its own eye centre, less the settled bits' offset (3 ps, the project's row) | transistors, lane | -8.78 ps | -7.56 ps | -9.11 ps | -7.20 ps |
+| second bit, the same (3 ps, the project's row) | transistors, lane | -1.53 ps | -3.40 ps | -2.31 ps | -2.94 ps |
+| first bits' smallest distance to their bits' nominal boundaries (printed) | transistors, lane | 60.3 ps | 56.5 ps | 59.2 ps | 59.7 ps |
+| settled bits' sampling instant from their eye centres, slice R / F (printed) | transistors, lane | 0.52 / 1.85 ps | 0.30 / -1.18 ps | 0.60 / 6.13 ps | -0.77 / 0.21 ps |
+| eye height at the sampler inputs, worse slice (50 mV or more, slow corners) | transistors, lane | 176.0 mV | 119.1 mV | 155.6 mV | 208.6 mV |
+| eye width at the sampler inputs, worse slice (0.5 UI or more, slow corners) | transistors, lane | 0.733 UI | 0.713 UI | 0.751 UI | 0.749 UI |
+| the model's eye on the same sequences and codes, height and width (printed) | model, lane | 166.9 mV, 0.734 UI | 112.6 mV, 0.709 UI | 153.3 mV, 0.743 UI | 209.4 mV, 0.744 UI |
+| model eye height against the transistors' (20 % or less) | model, lane | 5.2 % | 5.5 % | 1.5 % | 0.4 % |
+| model eye width against the transistors' (20 % or less) | model, lane | 0.2 % | 0.5 % | 1.0 % | 0.8 % |
+| pad eye height and width, worse slice (printed) | transistors, lane | 91.0 mV, 0.51 UI | 81.3 mV, 0.49 UI | 86.6 mV, 0.54 UI | 95.3 mV, 0.53 UI |
+| read-path energy, termination excluded (120 fJ/bit at tt, stretch 80) | transistors, lane | 28.9 fJ/bit | 24.0 fJ/bit | 24.9 fJ/bit | 36.0 fJ/bit |
+| strobe path delay, pad to clk, at the logic's codes, transistors / model (printed) | transistors and model, lane | 424.2 / 423.9 ps | 548.0 / 544.8 ps | 419.2 / 419.5 ps | 299.3 / 299.1 ps |
+| sampler aperture delay after the clock crossing (printed) | transistors, block runs | 9.7 ps | 13.2 ps | 11.8 ps | 7.1 ps |
+| sampler thresholds, lane seed, rising and falling (printed) | transistors, block runs | 16.3 / 8.4 mV | 16.3 / 8.4 mV | 16.1 / 8.2 mV | 16.3 / 8.2 mV |
+| full training of eight bits, every step (16 µs or less) | model, model | 10.87 µs | 11.20 µs | 11.77 µs | 11.74 µs |
+| the same in controller cycles (printed) | model, model | 5436 | 5598 | 5886 | 5868 |
+| training steps that failed (0, the project's row) | model, model | 0 | 0 | 0 | 0 |
+| the line held one data edge, centred half a UI from it (printed) | model, model | no | no | yes | yes |
+| dqs_rx trim, refdac8 R / F, strobe delay, deskew codes of bit 0 (printed) | model, model | 40, 55 / 49, 185, 35 | 37, 58 / 53, 199, 31 | 38, 51 / 44, 119, 31 | 41, 52 / 45, 118, 33 |
+| the offset step's refdac8 codes R / F (printed) | model, model | 59 / 51 | 55 / 49 | 58 / 51 | 61 / 53 |
+| centring error of the logic's strobe code in the model, slice R (5 ps either way, the project's row) | model, model | 0.09 ps | -1.84 ps | 0.69 ps | -1.34 ps |
+| the same, slice F (printed) | model, model | 1.25 ps | -3.55 ps | 5.68 ps | -2.11 ps |
+| residual offset of the logic's offset codes (printed) | model, model | 0.98 mV | 0.93 mV | 0.93 mV | 1.02 mV |
+| peak-distortion eye at the pad and at the sampler inputs (printed) | model, model | 100.8, 105.3 mV | 101.3, 77.5 mV | 88.8, 103.4 mV | 97.2, 130.6 mV |
+| voltage margin at 1e-12, estimate (printed) | model, model | 15.1 mV | 17.2 mV | 19.9 mV | 15.3 mV |
+| setup and hold margins at 1e-12, estimate (printed) | model, model | 8.77, -0.31 ps | 0.13, -0.19 ps | 12.23, 0.21 ps | 6.25, 3.59 ps |
+| timing margin at 1e-12, estimate (stretch, 0.25 UI) | model, model | -0.005 UI | -0.003 UI | 0.003 UI | 0.057 UI |
+| residual sampler offset after trim, worst of 32 seeds (8 mV or less) | transistors, offset | 2.00 mV | 1.89 mV | 1.89 mV | 2.14 mV |
+| sampler offset before trim, worst of 32 seeds (printed) | transistors, offset | 64.0 mV | 65.7 mV | 64.3 mV | 63.2 mV |
+| strobe delay range (150 ps or more; 250 ps at ff_m20c, the project's row) | transistors, delay | 196.0 ps | 195.1 ps | 156.1 ps | 178.9 ps |
+| largest strobe delay step (3 ps or less) | transistors, delay | 2.69 ps | 2.90 ps | 1.96 ps | 2.37 ps |
+| delay line alone at codes 0 and 255, lane load (printed) | transistors, delay | 199.9 / 395.9 ps | 254.7 / 449.8 ps | 221.3 / 377.4 ps | 162.5 / 341.4 ps |
+| delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | transistors, delay | 0.72 ps | 0.86 ps | 0.63 ps | 0.68 ps |
+| strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | transistors, delay | 0.71 ps | 0.13 ps | 1.40 ps | 0.99 ps |
+| strobe duty-cycle error at the delay line's output, code 128 (3 ps, the project's row) | transistors, delay | 0.64 ps | 0.08 ps | 2.10 ps | 0.76 ps |
+| seeds of 32 outside the dqs_rx trim (0, the project's row) | transistors, delay | 0 | 0 | 0 | 0 |
+| dqs_rx trim span (printed) | transistors, delay | -78 to +94 mV | -96 to +85 mV | -74 to +73 mV | -75 to +111 mV |
+| its shorter side (68 mV or more, the project's row) | transistors, delay | 78.1 mV | 85.3 mV | 73.0 mV | 75.2 mV |
+| strobe path's supply sensitivity at codes 0 / 128 / 255, lane fan-out (0.3 ps/mV, the project's row) | transistors, delay | 0.20 / 0.18 / 0.04 ps/mV | 0.35 / 0.32 / 0.20 ps/mV | 0.49 / 0.53 / 0.64 ps/mV | 0.13 / 0.11 / 0.00 ps/mV |
+| ring's divided periods at codes 0 and 255 (printed) | transistors, delay | 9.75 / 16.13 ns | 12.97 / 19.63 ns | 11.38 / 16.44 ns | 7.63 / 13.36 ns |
+| ring span against the delay curve's (3 %, the project's row) | transistors, delay | 1.7 % | 6.7 % | 1.3 % | 0.1 % |
+| shortest level of the divided output (3 ns or more, printed) | transistors, delay | 4.87 ns | 6.48 ns | 5.69 ns | 3.81 ns |
+| per-bit deskew range (40 ps or more) | transistors, deskew | 61.6 ps | 87.4 ps | 82.5 ps | 42.2 ps |
+| largest per-bit deskew step (4 ps or less) | transistors, deskew | 2.64 ps | 2.98 ps | 2.59 ps | 2.44 ps |
+| largest gap between clkb's and clk's delay over codes (3 ps, the project's row) | transistors, deskew | 0.75 ps | 2.22 ps | 1.28 ps | 0.47 ps |
+| logic: cases failed of 56, unknown outputs after reset, cells (0, 0, 15 000 or fewer; once) | RTL, logic on 6608aeb | 0, 0, 14 977 | | | |
+
+At ss_m20c_rlo and ff_m20c the line's range held a single data edge, and the logic put the strobe half a UI
+from it, on the side that leaves more of the line, scaled by the ring's count. The strobe code is centred on
+slice R's edges, and slice F follows it through clkb: at ss_m20c_rlo it samples its settled bits 6.1 ps from
+their centres on transistors, and the model gives 5.7 ps at the same codes. The model's eye lies
+within 5.5 % of the transistors' in height and 1.0 % in width at every corner, and its strobe delay at the
+trained codes within 0.3 ps, except at ss_105c (3.2 ps). The rows that stand open (the first bits, the ring's
+span at ss_105c, the supply sensitivity at the slow corners, the range at ff_m20c, the timing margin's
+stretch) are in `signoff/pending` with their reasons.
 
 A burst's first bits are still sampled off their own eye centres, and the offset is already on the receiver
 pad. Against a grid at the settled strobe phase, about 7 ps of bit 0's offset is far-end crosstalk: both
@@ -307,7 +358,11 @@ receiver about 5 ps later than a lone edge on the coupled line. About 2 ps is th
 burst's first clk and clkb edges lie a few ps off the settled grid (see the failure notes on the first
 bits).
 
-![eye at the sampler inputs, tt, from the CI run on 43a2e4e](plots/eye_tt.png)
+![eye at the sampler inputs, tt, from the lane bench on 6608aeb](plots/eye_tt.png)
+
+![bathtub at the logic's codes, tt, from the model bench on 3cd9ec4](plots/bathtub_tt.png)
+
+![the logic's training on the model, tt, from the model bench on 3cd9ec4](plots/training_trace.png)
 
 ![channel loss](plots/channel_loss.png)
 
@@ -401,7 +456,7 @@ sign-off tool of this workplace, which runs the benches at every corner and judg
 specification's limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing row is an open item in `signoff/pending`.
 
-Set up and run the lane at tt (about 22 CPU minutes):
+Set up and run the lane at tt (about 15 CPU minutes):
 
     make lane
 
@@ -410,7 +465,7 @@ Set up and run the tests and the whole sign-off (this is what CI runs):
     make test
 
 `make bench BENCH=delay CORNER=ss_105c` runs one bench at one corner (`make bench BENCH=model CORNER=tt`
-the model bench, about 7 CPU minutes), and `make logic` the logic bench (about 5 CPU minutes). Outside CI,
+the model bench, about 4 CPU minutes), and `make logic` the logic bench (about 5 CPU minutes). Outside CI,
 `make sta` maps the logic to the ASAP7 cells at the slow corner and times it with OpenSTA (about 2 CPU
 minutes), `make bursts CORNER=ss_105c` runs the lane's bursts at the delay line's and the deskew's end codes,
 `make drift` the strobe path's drift at every corner, `make crossed` every leaf block's shortest bench at
@@ -436,36 +491,46 @@ at a short bench or a row held at one corner, so that it costs one short run:
 | `tests/cases/biasdac8_msb_half.patch` | biasdac8's largest step keeps the 64 units of the row above it | `model_centring_fault_corner`: the model's centring of the logic's codes at ss_105c |
 
 CI passes with an empty HOME, prints `signoff/pending` at the end and then the wall and CPU time that it
-used, CPU time counted by the kernel for every process that it waited for. CI has 120 minutes and a machine may have only 2 cores, so the
-whole run must stay under 200 CPU minutes, and under 185 with the model built. CPU time counted on a machine
-grows with the load beyond its cores, so every bench runs its simulations one at a time on the one core that
-signoff gives it.
+used, CPU time counted by the kernel for every process that it waited for. CI has 120 minutes and a machine
+may have only 2 cores, so the whole run must stay under 200 CPU minutes, and under 185 with the model built.
+CPU time counted on a machine grows with the load beyond its cores, so every bench runs its simulations one
+at a time on the one core that signoff gives it.
+
+The benches' own CPU figures on the machine at hand (the runs that Results names, and the offset and deskew
+benches' in the CI run on 43a2e4e, on a machine that counted about 30 % more: the delay bench at tt took 8.1
+CPU minutes here on 6608aeb against 11.9 there) add up to about 160 CPU minutes for the whole CI: the lane
+15.2 to 18.7 a corner, the model bench 3.7 to 4.5, the delay bench about 8, the deskew bench about 4 and the
+offset bench about 3 (their figures on 43a2e4e scaled by the delay bench's 8.1 / 11.9), the logic bench 4.7,
+the three faults 5.3 (the deskew fault 0.7, the loop fault about 0.1, the biasdac8 fault one model bench at
+ss_105c, 4.5) and the two short benches 0.7. The runs that gave them ran beside others, which counts high.
+`.ci/run` prints the whole run's figure.
 
 The CI run on 43a2e4e (2026-12-21, 16:42 to 17:19, nothing beside it) ended in SIGNOFF OPEN with both
-faults caught, and took 2213 s of wall time on 8 cores and 195.7 CPU minutes: within the 200, but over the
-150 of this stage. The lane took 20.7 to 25.8 CPU minutes a corner, the delay bench 11.2 to 11.7, the
-deskew bench 5.5 to 6.2, the offset bench 3.7 to 4.6, the deskew fault 5.5, the logic bench 4.8 and its
-fault 4.6, and the demux bench 3.8, which then left CI. This machine counts about 30 % more for the same
-ngspice runs than the one that gave 169.8 minutes on 13721f4 (the delay bench at tt took 11.9 CPU minutes
-on both sides of a change that left its circuit alone), so the budget is held on it.
-
+faults of that stage caught, and took 2213 s of wall time on 8 cores and 195.7 CPU minutes on its machine.
 The cuts that brought CI within the 200 (faults aimed at rows held at one corner, the lane's short read
 run and time-step cap, the offset bench's held decisions, the deskew sweep's holds, the light deskew
 replica and the single-phase divider) are described in the notes on CI's rounds of cuts in doc/failures,
-with what was tried besides.
+with what was tried besides. With the model built, the lane's first-cut loops and its timing run were
+retired, the lane and the anchor start 3 ns after every node at zero rather than 4, the deskew fault runs on
+a 6-code sweep and the logic fault on dac_loop's own cases.
 
 ## Benches
 
-The CPU minutes a corner are those that each bench printed (`cpu_min`) in the CI run that Results names.
+The CPU minutes a corner are those that each bench printed (`cpu_min`) in the runs that Results names; the
+offset, delay and deskew benches' are from the CI run on 43a2e4e, on a machine that counted about 30 % more
+than the one that made the lane and model runs.
 
 | bench | runs | CPU a corner |
 |---|---|---|
 | offset | inmux, vfix, refdac8, preamp, strongarm, rlatch on 32 seeds: trip code by bisection, the trim loop on transistors from 8 codes away (the far codes in one stepped run), the residual by bisection of the input, every held decision read on the first edge from a latch that starts at 0 | 3.7 to 4.6 min |
-| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 in runs of their own; the dqs_rx trim on the lane's seed, its span and the duty-cycle error; the strobe path's supply sensitivity at codes 0, 128 and 255; the ring in the logic's order; the dqs_rx offset of 32 seeds against its trim range | 11.2 to 11.7 min |
-| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run, two periods a code and three after a change of c3 or above | 5.5 to 6.2 min, and 5.5 for the planted fault (one corner) |
+| delay | sdl and biasdac8 at all 256 codes in two stepped-code runs under the lane's fan-out load, codes 0 and 255 in runs of their own; the dqs_rx trim on the lane's seed, its span and the duty-cycle error; the strobe path's supply sensitivity at codes 0, 128 and 255; the ring in the logic's order; the dqs_rx offset of 32 seeds against its trim range | 11.2 to 11.7 min (8.1 at tt on 6608aeb) |
+| deskew | deskew loaded by two strongarms, rlatch and div4, all 64 codes in one stepped-code run, two periods a code and three after a change of c3 or above | 5.5 to 6.2 min |
+| deskew_carries | the same load, codes 7, 8, 15, 16, 31 and 32 in one stepped-code run, at tt only: the short bench of the planted deskew fault | 0.6 min (tt only) |
 | sampler | one strongarm behind pre-amp-like sources with a deskew-like clock: the aperture delay by bisection of a ±20 mV step's time, the threshold by bisection of a held input, at no mismatch and for the lane's two samplers | under 1 min (run alone; `signoff run` skips it, because no row reads it) |
-| lane | block curves, the ring at codes 0 and 255 and the sampler's timing for the lane's seed, the first-cut calibration, a 0101 timing run at the shortest delay, and one run of a BL16 burst and a 256-bit PRBS7 burst with aggressors through the channel, the strobe released between them, on a 2.5 ps cap (2 ps at ff_m20c) | 20.7 to 25.8 min |
-| logic | the logic bench, once (no corners): 56 cocotb cases on Icarus, the reset test, Yosys synthesis | 4.8 min, and 4.6 for the planted fault |
+| model | the block runs of `bogrel/blocks.py` (refdac8 by superposition, each slice's trip code, the dqs_rx trim, the sampler's aperture and thresholds, the pre-amps' transfer, the victim's and an aggressor's step at the pad, the line at 11 codes, the deskew at 16, the ring at codes 0 and 255), the 16-bit 0101 anchor run of the whole lane, then the logic's full training on the model in cocotb and the model's budgets at its codes | 3.7 to 4.5 min |
+| lane | the model bench's work, then one run of a BL16 burst and a 256-bit PRBS7 burst with aggressors through the channel at the logic's codes, the strobe released between them, on a 2.5 ps cap (2 ps at ff_m20c), and the model's eye on the same sequences | 15.2 to 18.7 min |
+| logic | the logic bench, once (no corners): 56 cocotb cases on Icarus, two of them around the model, the reset test, Yosys synthesis | 4.7 min |
+| dac_loop | dac_loop's own cocotb cases, once (no corners): the short bench of the planted loop fault | 0.1 min |
 
 The demux bench (`make demux`, outside CI) runs read bursts through both slices' samplers, rlatch, demux4
 and div4: two BL16 bursts with 4 ns of idle between them, the first of them a lone burst, with the clear
@@ -483,27 +548,27 @@ target) on signals with known answers.
 `signoff/pending` lists every row that is not met and every part of the specification that is not built
 yet, each with its reason. CI prints it at the end of every run.
 
-At this release the model, cocotb around it, the OpenROAD flow, IBIS, the AMI model, the datasheet, the
-wire-load report and two of the four faults are not built, and the rows that need them are open. The
-training time row is the model's, so it stays open although the logic trains its stand-in lane well inside
-it. Of the lane's own figures these are open:
+At this release the OpenROAD flow, IBIS, the AMI model, the datasheet, the wire-load report and the layout
+fault are not built, and the rows that need them are open. Of the lane's own figures these are open:
 
 - The delay line's range at ff_m20c is 178.9 ps, short of 2 UI, so training centres half a UI from a
-  lone data edge where the line holds only one.
+  lone data edge where the line holds only one (ss_m20c_rlo and ff_m20c), and slice F then lies 6.1 ps
+  from its eye centre at ss_m20c_rlo.
 - At the line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Bursts at the end
   codes), and for the same cause, stages that do not settle within a half period, the ring reads the line's
   span 6.7 % long at ss_105c against 3 %.
 - The strobe path moves 0.35 and 0.64 ps/mV at ss_105c and ss_m20c_rlo against 0.3, and
   biasdac8 could not be made to follow the supply less without losing the range or the delay at code 0. The
   drift line is missed at three corners for the same reason (see Drift).
-- A burst's first bits are sampled 7.2 to 9.3 ps off their own eye centres, against 3 ps, mostly from
+- A burst's first bits are sampled 7.2 to 9.1 ps off their own eye centres, against 3 ps, mostly from
   the crosstalk of the burst's first edge and the first strobe edges' own offset (three attempts recorded).
 - The gate's edges must fall within the DRAM's static preamble and postamble at the receiver, which the
   logic's 500 MHz gate register can't place alone; a gate delay trained against the strobe is not built.
-- CI's CPU time, 195.7 minutes in the run on 43a2e4e against the 150 of this stage (see CI).
-
-Until the model exists, the lane's codes come from the loops in the lane bench rather than from the logic
-on the model.
+- The model's timing margin at 1e-12 is -0.005 to 0.057 UI against the stretch goal of 0.25 UI.
+- At the crossed corners the line's range and settling, the supply sensitivity and the ring's span miss
+  (see Crossed corners).
+- The model's strobe edges lie 2.3 to 5.4 ps of line delay later than where slice R flips on
+  transistors at four of six edges (`make anchor_check`, see Model), against B8's 2 codes.
 
 ## Layout of the repository
 

@@ -22,7 +22,7 @@ finite number, and names it.
 | trim.trip, trim.step | dqs_rx with both inputs on vfix: its trip code, and one code's step in volts | trim monitor |
 | sampler.aperture | the StrongARM's mean decision delay after its clock's half-supply crossing | added to every sampling instant |
 | sampler.threshold.r, .f | each StrongARM's threshold at its inputs (outp - outn) | decision level of each slice |
-| sdl | the delay line under the lane's load at 17 codes, each from its operating point, interpolated in 1/delay | line delay against the anchor's code |
+| sdl | the delay line under the lane's load at 11 codes, each from its operating point, interpolated in 1/delay | line delay against the anchor's code |
 | deskew.clk, .clkb | one sweep through both ends of every 8-code segment, interpolated within each segment | deskew delay of slice R (clk) and slice F (clkb) |
 | ring | the replica line closed into a ring and divided by 16, at codes 0 and then 255 in one transient | periods that the scale step counts |
 | pulses | three copies of the pad network, one driver stepping in each, read at the victim's pad | pad wave, PDA eyes |
@@ -109,8 +109,13 @@ where n and m are the line and deskew codes, n_a and m_a the anchor's, t_ap the 
 duty-cycle error. Curves are linear between codes, and a code off a curve is refused. Every bit of a burst
 is sampled at these settled instants, and the first cycle's offsets enter the timing budget only.
 
-The anchor check (`benches/anchor_check.py`, outside CI) runs the lane's 0101 deck 2 codes either side
-of each edge that the logic's sweep found on the model, where slice R of bit 0 must decide differently.
+The anchor check (`benches/anchor_check.py`, outside CI) runs the lane's 0101 deck, 48 bits long, 2 codes
+either side of each edge that the logic's sweep found on the model, where slice R of bit 0 must decide
+differently on the last 8 strobe cycles, and otherwise steps outward to where it flips. The anchor run's
+own sampled outputs fall within the first 10 strobe cycles after the idle-low preamble, while the
+sampler's input still wanders (see the failure note on the anchor check's short runs); how much of that
+wander the model's rebuilt burst reproduces, and so how much the kickback share takes in, was not
+measured.
 
 ## The lane behind the logic
 
