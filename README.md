@@ -244,7 +244,7 @@ random jitter and 3 mV rms input-referred noise; no simulation here shows a low 
 `make anchor_check` (outside CI) trains the logic on the model at every corner and runs the lane's 0101
 deck, 48 bits long, two codes below and above each strobe edge that it found, to see that slice R's
 settled decision flips between them (design review B8). Where it does not, the deck steps on outward two
-codes a run and records where slice R flips on transistors. Its run on 6608aeb (2026-12-21, 23:12 to 00:05,
+codes a run and records where slice R flips on transistors. Its run on 6608aeb (2026-12-21, 23:12 to 23:29,
 beside other runs) gave:
 
 | corner | edge | the model's code | on transistors | in line delay |
@@ -271,7 +271,7 @@ idle-low preamble (see the failure note on the anchor check's short runs).
 Every figure below is from ngspice on schematic netlists with estimated wire loads, or from the model built
 from such runs at the same corner; none is from an extracted layout. The source column says which, and
 which bench printed it. The runs, each one bench at one corner on a tree with no uncommitted change
-(2026-12-21, 22:20 to 23:12, beside other runs):
+(2026-12-21, 22:21 to 23:11, beside other runs):
 
 - lane bench (`signoff sim signoff/bogrel.toml lane --corner C`): ss_105c and ss_m20c_rlo on 3cd9ec4, tt and
   ff_m20c on 6608aeb, whose benches, blocks and model are those of 3cd9ec4;
