@@ -261,8 +261,14 @@ The line holds no E2 at ss_m20c_rlo and ff_m20c. At four of six edges the transi
 missed there and stands in `signoff/pending`. The strobe side is not the cause: in those runs clk lay within
 0.4 ps of the model's instants, and the line's differences between codes within 1 ps of the model's curve.
 The model takes a sampler's decision instant as clk's crossing plus the aperture that a ±20 mV step gives,
-while slice R here decides on a 0101 wave of about ±70 mV; the lane's eye figures read the transistor eye at
-that same instant, so they can't show the difference. That this is the cause was not tested. A 16-bit run,
+around the threshold of a held input, and the lane's eye figures read the transistor eye the same way, so
+they can't show a difference there. Two more 48-bit runs at tt, with slice R's pre-amp output recorded,
+split E1's 2.3 ps: at code 81, where slice R flips, its input at clk's crossing plus the aperture is still
+3.5 mV below its threshold, about 1.1 ps before the wave crosses it, so the sampler decides as if about
+1.1 ps later (or 3.5 mV lower) on this wave than its step aperture and held threshold say; at the model's
+code 87 that instant lies 1.5 ps after the transistor wave's crossing, where the model puts it at the
+crossing, so about 1.3 ps is the model's wave crossing later than the transistors'. The other corners'
+edges were not split this way. A 16-bit run,
 as in the first version of the check, reads its decisions while the sampler's input still wanders after the
 idle-low preamble (see the failure note on the anchor check's short runs).
 

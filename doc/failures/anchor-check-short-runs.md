@@ -30,3 +30,7 @@ With the fix the check ran at every corner on 6608aeb (the README gives the tabl
 2 codes of the model's E2 at tt and E1 at ff_m20c, and 2.3 to 5.4 ps of line delay earlier than the
 model's edge at the other four. That miss stands open in signoff/pending; the short runs were not its
 cause.
+
+Two more 48-bit runs at tt (codes 81 and 87, slice R's outp - outn recorded) split E1's 2.3 ps: at code 81,
+where slice R flips, its input at clk's crossing plus the aperture is 3.5 mV below its threshold, 1.1 ps
+before the wave crosses it; at code 87 that instant lies 1.5 ps after the crossing.
