@@ -1,6 +1,5 @@
 """Strobe path bench: sdl delay curve, dqs_rx trim on the lane seed, duty cycle, supply sensitivity, offset seeds."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -10,14 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bogrel import delay, receiver, ring  # noqa: E402
 from bogrel.lane import mismatch  # noqa: E402
-from bogrel.spice import corner_from_env, cpu_minutes, figure, note  # noqa: E402
+from bogrel.spice import child_cpu_seconds, corner_from_env, cpu_minutes, figure, note  # noqa: E402
 
 DUTY_SDL_CODE = 128
-
-
-def cpu_seconds() -> float:
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 def curve_figures(curve: dict, work: Path) -> dict:
@@ -49,17 +43,17 @@ def main() -> None:
     line_cpu = 0.0
 
     # delay curve
-    begin = cpu_seconds()
+    begin = child_cpu_seconds()
     curve = delay.sdl_curve(corner, work / "sdl")
     figures.update(curve_figures(curve, work))
-    line_cpu += cpu_seconds() - begin
+    line_cpu += child_cpu_seconds() - begin
 
     # receiver on the lane seed and the offset seeds
     receiver_figures = receiver.bench_figures(corner, work, dvt["rx_t"], dvt["rx_c"])
     trim = receiver_figures["trim_code"]
 
     # trimmed strobe path: duty cycle and supply sensitivity
-    begin = cpu_seconds()
+    begin = child_cpu_seconds()
     duty = delay.strobe_duty(corner, work / "duty", trim, DUTY_SDL_CODE, dvt["rx_t"], dvt["rx_c"])
     figures.update({"duty_error_ps": duty["rx"] * 1e12, "duty_error_sdl_ps": duty["strobe"] * 1e12,
                     "strobe_power_uw": duty["current"] * corner.vdd * 1e6})
@@ -70,14 +64,14 @@ def main() -> None:
     # the line's span from its replica in ring mode
     span = float(curve["mean"][-1] - curve["mean"][0])
     figures.update(ring.bench_figures(corner, work / "ring", span))
-    line_cpu += cpu_seconds() - begin
+    line_cpu += child_cpu_seconds() - begin
 
     figures.update(receiver_figures)
     figures["sdl_cpu_s"] = line_cpu
     for name, value in figures.items():
         figure(name, value)
     figure("cpu_min", cpu_minutes())
-    note(f"ngspice cpu {cpu_seconds():.0f} s, {line_cpu:.0f} s of it for the line, the trimmed path and the ring")
+    note(f"ngspice cpu {child_cpu_seconds():.0f} s, {line_cpu:.0f} s of it for the line, the trimmed path and the ring")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import resource
 import sys
 from contextlib import contextmanager
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ import numpy as np
 
 from . import delay, deskew, lane, offset, receiver, ring, sampler, stimulus
 from .measure import crossings
-from .spice import ROOT, Corner, SpiceError, deck_prelude, note, read_wrdata, run
+from .spice import ROOT, Corner, SpiceError, child_cpu_seconds, deck_prelude, note, read_wrdata, run
 
 UI = stimulus.UI
 PERIOD = stimulus.STROBE_PERIOD
@@ -86,18 +85,13 @@ PREAMP_STEP_AT = 50e-12
 PREAMP_SAMPLE = 0.5e-12
 PREAMP_LENGTH = 1e-9
 
-# timing run of the first-cut training, and the anchor run
+# the anchor run
 ANCHOR_BITS = 16
 ANCHOR_START = lane.START
 ANCHOR_SETTLED = 10
 ANCHOR_SPREAD = 1e-12
 FIRST_EDGES = 3
 ANCHOR_WAVES = ["clk", "clkb", "outp_r", "outn_r", "outp_f", "outn_f", "in", "ref_r", "ref_f", "dqs_t", "dqs_c"]
-
-
-def cpu_seconds() -> float:
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 class Meter:
@@ -108,11 +102,11 @@ class Meter:
 
     @contextmanager
     def __call__(self, name: str):
-        before = cpu_seconds()
+        before = child_cpu_seconds()
         try:
             yield
         finally:
-            self.spent[name] = self.spent.get(name, 0.0) + cpu_seconds() - before
+            self.spent[name] = self.spent.get(name, 0.0) + child_cpu_seconds() - before
             note(f"cpu {name} {self.spent[name]:.1f} s")
 
     def total(self) -> float:

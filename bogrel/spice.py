@@ -134,3 +134,9 @@ def cpu_minutes() -> float:
     """CPU time of this process and of every child it has waited for (ngspice runs), in minutes."""
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
+
+
+def child_cpu_seconds() -> float:
+    """CPU time of every child this process has waited for (its ngspice runs), in seconds."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -319,6 +319,29 @@ async def wait_recentre(dut):
     }
 
 
+async def check_bl16_and_bl32_reads(dut, driver):
+    """Eight BL16 reads, then four BL32 reads, of one PRBS7 sequence after the FIFO's flags are cleared:
+    every bit in its word at the fixed latency, and no FIFO flag raised."""
+    await write(dut, FIFO_FLAGS, 3)
+    latency = await read(dut, READ_LATENCY)
+    sequence = prbs(7, 6, 0x7F, 16 * 20)
+    driver.received.clear()
+    reads = [Read(sequence[16 * n:16 * n + 16]) for n in range(8)]
+    for one in reads:
+        driver.read(one)
+    await driver.drain()
+    checked = check_reads(driver, reads, latency, 1)
+    await write(dut, CTRL, BL32)
+    long_reads = [Read(sequence[160 + 32 * n:192 + 32 * n]) for n in range(4)]
+    for one in long_reads:
+        driver.read(one)
+    await driver.drain()
+    checked += check_reads(driver, long_reads, latency, 2)
+    flags = await read(dut, FIFO_FLAGS)
+    assert flags == 0, f"fifo flags {flags:#x} (overflow, late) after the reads"
+    dut._log.info("%d words of 8 bits checked", checked)
+
+
 @cocotb.test()
 @timed
 async def no_strobe_after_trim_is_flagged(dut):
@@ -470,24 +493,7 @@ async def training_and_reads_with_the_lanes_static_preamble(dut):
     log_training(dut, result)
     check_done(result)
     dut._log.info("fifo flags %#x after training", await read(dut, FIFO_FLAGS))
-    await write(dut, FIFO_FLAGS, 3)
-    latency = await read(dut, READ_LATENCY)
-    sequence = prbs(7, 6, 0x7F, 16 * 20)
-    driver.received.clear()
-    reads = [Read(sequence[16 * n:16 * n + 16]) for n in range(8)]
-    for one in reads:
-        driver.read(one)
-    await driver.drain()
-    checked = check_reads(driver, reads, latency, 1)
-    await write(dut, CTRL, BL32)
-    long_reads = [Read(sequence[160 + 32 * n:192 + 32 * n]) for n in range(4)]
-    for one in long_reads:
-        driver.read(one)
-    await driver.drain()
-    checked += check_reads(driver, long_reads, latency, 2)
-    flags = await read(dut, FIFO_FLAGS)
-    assert flags == 0, f"fifo flags {flags:#x} (overflow, late) after the reads"
-    dut._log.info("%d words of 8 bits checked", checked)
+    await check_bl16_and_bl32_reads(dut, driver)
 
 
 @cocotb.test()

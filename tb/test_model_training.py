@@ -9,14 +9,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(ROOT)]
 
-from bogrel.stimulus import prbs  # noqa: E402
-from lane_standin import CLK_PS, History, Read  # noqa: E402
+from lane_standin import CLK_PS, History  # noqa: E402
 from model.curves import load  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
-from test_bogrel_rx_ctrl import (BITS, BL32, CENTRE_PS, CTRL, EDGE_CODES, EDGE_KINDS, FIFO_FLAGS, KINDS,  # noqa: E402
-                                 LOOP_START, READ_LATENCY, REFDAC_START, RING_COUNT_0, RING_COUNT_255, STEPS,
-                                 TABLE_SPAN, check_centred, check_done, check_mean_of_last_reversals, check_reads,
-                                 eye_errors, log_training, loop_trace, read, record, start_lane, timed, train, write)
+from test_bogrel_rx_ctrl import (BITS, CENTRE_PS, EDGE_CODES, EDGE_KINDS, KINDS, LOOP_START,  # noqa: E402
+                                 READ_LATENCY, REFDAC_START, RING_COUNT_0, RING_COUNT_255, STEPS, TABLE_SPAN,
+                                 check_bl16_and_bl32_reads, check_centred, check_done,
+                                 check_mean_of_last_reversals, eye_errors, log_training, loop_trace, read, record,
+                                 start_lane, timed, train)
 
 FIXTURE = ROOT / "tests" / "cases" / "curves_tt.json"
 SEED = 2027
@@ -178,24 +178,7 @@ async def model_training_centres_every_bit_and_reads_arrive_whole(dut):
     dut._log.info("eye errors %s ps", [round(float(e), 1) for e in errors])
 
     # reads at the trained codes
-    await write(dut, FIFO_FLAGS, 3)
-    latency = await read(dut, READ_LATENCY)
-    sequence = prbs(7, 6, 0x7F, 16 * 20)
-    driver.received.clear()
-    reads = [Read(sequence[16 * n:16 * n + 16]) for n in range(8)]
-    for one in reads:
-        driver.read(one)
-    await driver.drain()
-    checked = check_reads(driver, reads, latency, 1)
-    await write(dut, CTRL, BL32)
-    long_reads = [Read(sequence[160 + 32 * n:192 + 32 * n]) for n in range(4)]
-    for one in long_reads:
-        driver.read(one)
-    await driver.drain()
-    checked += check_reads(driver, long_reads, latency, 2)
-    flags = await read(dut, FIFO_FLAGS)
-    assert flags == 0, f"fifo flags {flags:#x} (overflow, late) after the reads"
-    dut._log.info("%d words of 8 bits checked", checked)
+    await check_bl16_and_bl32_reads(dut, driver)
 
 
 @cocotb.test()

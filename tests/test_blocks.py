@@ -348,7 +348,7 @@ def test_gain_0101():
 
 def test_meter_counts_each_name(monkeypatch):
     clock_now = iter([1.0, 3.5, 3.5, 4.0])
-    monkeypatch.setattr(blocks, "cpu_seconds", lambda: next(clock_now))
+    monkeypatch.setattr(blocks, "child_cpu_seconds", lambda: next(clock_now))
     meter = blocks.Meter()
     with meter("refdac"):
         pass
