@@ -278,12 +278,18 @@ run that covers it.
      - medium
      - The line's last stage has 2-fin starve devices, its output buffer is an inverter of 4 PMOS and 4
        NMOS fins and then one of 21 and 17 that rises as fast as it falls into the lane's fan-out, and the
-       gate's NAND has a third fin on its strobe device so that it falls as fast as it rises. The line's
-       own error stays under 1 ps over all codes and the trimmed strobe's under 1 ps at code 128, at every
-       corner.
+       gate's NAND has a third fin on its strobe device so that it falls as fast as it rises. From a 50 %
+       input the line's own error stays under 1 ps over all codes at every corner, and the trimmed
+       strobe's at code 128 is under 1 ps at three corners and 2.10 ps at ss_m20c_rlo (README, Results).
      - delay bench (``delay.duty_error_sdl_max_ps``, the worst over all 256 codes, and
        ``delay.duty_error_sdl_ps``) at every corner, the project's rows ``delay_duty_line`` and
        ``strobe_duty``
+   * - B12
+     - Driven from dqs_rx and the gate, the line's own duty-cycle error misses 3 ps at code 255 at
+       ss_105c.
+     - low
+     - None yet: the cause of ``burst_end_codes``, open.
+     - not yet covered; strobe-path runs outside CI (failure notes)
 
 Review of the bursts and the logic
 ----------------------------------

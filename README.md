@@ -333,7 +333,7 @@ noise.
 | strobe delay range (150 ps or more; 250 ps at ff_m20c, the project's row) | transistors, delay | 196.0 ps | 195.1 ps | 156.1 ps | 178.9 ps |
 | largest strobe delay step (3 ps or less) | transistors, delay | 2.69 ps | 2.90 ps | 1.96 ps | 2.37 ps |
 | delay line alone at codes 0 and 255, lane load (printed) | transistors, delay | 199.9 / 395.9 ps | 254.7 / 449.8 ps | 221.3 / 377.4 ps | 162.5 / 341.4 ps |
-| delay line's own duty-cycle error, worst of 256 codes (3 ps, the project's row) | transistors, delay | 0.72 ps | 0.86 ps | 0.63 ps | 0.68 ps |
+| delay line's own duty-cycle error, worst of 256 codes, from a 50 % input (3 ps, the project's row) | transistors, delay | 0.72 ps | 0.86 ps | 0.63 ps | 0.68 ps |
 | strobe duty-cycle error at dqs_rx out after its trim, lane seed (printed) | transistors, delay | 0.71 ps | 0.13 ps | 1.40 ps | 0.99 ps |
 | strobe duty-cycle error at the delay line's output, code 128 (3 ps, the project's row) | transistors, delay | 0.64 ps | 0.08 ps | 2.10 ps | 0.76 ps |
 | seeds of 32 outside the dqs_rx trim (0, the project's row) | transistors, delay | 0 | 0 | 0 | 0 |
@@ -388,9 +388,11 @@ bursts.
 | 255 | 0 | 28 of 30 | no lock | 13 / 32 at the best slip |
 | 255 | 63 | 28 of 30 | no lock | 13 / 32 at the best slip |
 
-At its slowest code at ss_105c the line loses the first strobe pulse of every burst, because a starved stage
-does not reach the rail within a half period there, and the first pulse after the static preamble is the
-shortest. This is an open item. At line code 0 both deskew end codes gave whole bursts.
+At its slowest code, at ss_105c and at tt, the line loses the first strobe pulse of a burst, because a
+starved stage does not reach the rail within a half period there, and the first pulse after the static
+preamble is the shortest. `make bursts` was run at ss_105c only; at tt the loss is from transistor runs of
+the strobe path alone (see the failure note on the sdl stages that do not settle at code 255). This is an
+open item. At line code 0 both deskew end codes gave whole bursts.
 
 ## Drift
 
@@ -434,7 +436,7 @@ beside other simulations) gave:
 | corner | SS, 0.665 V, -20 °C, R and C +15 % | FF, 0.665 V, 105 °C, R and C -15 % | SS, 0.665 V, 105 °C, R and C -15 % | FF, 0.735 V, -20 °C, R and C +15 % |
 | strobe delay range (150 ps or more) | 205.3 ps | 164.4 ps | 129.4 ps, missed | the bench stops |
 | largest strobe delay step (3 ps or less) | 2.66 ps | 2.26 ps | 1.84 ps | the bench stops |
-| delay line's duty-cycle error, worst code (3 ps) | 1.35 ps | 0.73 ps | 0.64 ps | the bench stops |
+| delay line's own duty-cycle error, worst code, from a 50 % input (3 ps) | 1.35 ps | 0.73 ps | 0.64 ps | the bench stops |
 | strobe path's supply sensitivity (0.3 ps/mV) | 0.516, missed | 0.164 | 0.358, missed | the bench stops |
 | ring span against the delay curve's (3 %) | 6.0 %, missed | 0.16 % | 0.09 % | the bench stops |
 | dqs_rx trim span's shorter side (68 mV), seeds outside it (0) | 71.1 mV, 0 | 86.7 mV, 0 | 78.6 mV, 0 | the bench stops |
@@ -444,15 +446,17 @@ beside other simulations) gave:
 | demux errors of 60 bits (0), word margin | 0, 109.6 ps | 0, 110.9 ps | 0, 105.4 ps | 0, 117.4 ps |
 
 At ff_m20c_rchi the delay bench stops in its code-255 run: the line delays a 4 GHz strobe 722 ps at code 255
-against 447 ps at code 240, with a 43 ps gap between rise and fall, because its starved stages no longer
-settle within a half strobe period there (the same cause as the end-code bursts and the ring's span, much
-larger here). The offset bench stops on its own settling guard at that corner: refdac8 is 1.17 to 1.38 mV
-off its step from code 63 to 64 after the bench's 190 ps hold on 8 of 32 seeds, while the logic waits
-10 ns after every step; the other 24 seeds give at most 2.19 mV. At ss_105c_rclo the line's range is
-129.4 ps, because biasdac8's reference current follows the resistor spread while the stages follow C. The
-supply sensitivity and the ring's span miss as at the locked slow corners. Every other block works at every
-crossing. The misses wait with the delay line's open items (see Open items): a reference current that
-tracks PVT and a line whose stages settle within a half period.
+with a 50 % input, against 447 ps at code 240, with a 43 ps gap between rise and fall, because its starved
+stages no longer settle within a half strobe period there (the same cause as the end-code bursts and the
+ring's span, much larger here). In the strobe path, driven from dqs_rx and the gate, no strobe edge leaves
+the line at its slowest codes there (transistor runs of the strobe path alone, in the failure note on the
+sdl stages that do not settle at code 255). The offset bench stops on its own settling guard at that
+corner: refdac8 is 1.17 to 1.38 mV off its step from code 63 to 64 after the bench's 190 ps hold on 8 of
+32 seeds, while the logic waits 10 ns after every step; the other 24 seeds give at most 2.19 mV. At
+ss_105c_rclo the line's range is 129.4 ps, because biasdac8's reference current follows the resistor
+spread while the stages follow C. The supply sensitivity and the ring's span miss as at the locked slow
+corners. Every other block works at every crossing. The misses wait with the delay line's open items (see
+Open items): a reference current that tracks PVT and a line whose stages settle within a half period.
 
 ## Running it
 
@@ -560,9 +564,12 @@ fault are not built, and the rows that need them are open. Of the lane's own fig
 - The delay line's range at ff_m20c is 178.9 ps, short of 2 UI, so training centres half a UI from a
   lone data edge where the line holds only one (ss_m20c_rlo and ff_m20c), and slice F then lies 6.1 ps
   from its eye centre at ss_m20c_rlo.
-- At the line's slowest code at ss_105c the first strobe pulse of a burst is lost (see Bursts at the end
-  codes), and for the same cause, stages that do not settle within a half period, the ring reads the line's
-  span 6.7 % long at ss_105c against 3 %.
+- At the line's slowest code at ss_105c and at tt the first strobe pulse of a burst is lost (see Bursts at
+  the end codes), and for the same cause, stages that do not settle within a half period, the ring reads
+  the line's span 6.7 % long at ss_105c against 3 %.
+- Near its slowest code at ss_105c, and less at tt, the delay line enlarges the duty-cycle error of its
+  input, so in the strobe path, driven from dqs_rx and the gate, its own duty-cycle error misses the
+  project's 3 ps row at code 255 at ss_105c, and the falling edges' delay stops growing over the last codes.
 - The strobe path moves 0.35 and 0.64 ps/mV at ss_105c and ss_m20c_rlo against 0.3, and
   biasdac8 could not be made to follow the supply less without losing the range or the delay at code 0. The
   drift line is missed at three corners for the same reason (see Drift).

@@ -9,4 +9,21 @@ The ramp slows well before the rail. At s4, the starve PMOS has only 0.12 V acro
 
 A stage that settles within a half period at code 255 needs more current for its capacitance, and with the bias DAC's 3:1 span the same range then needs roughly a third more stages. At the fixed delay of each stage that would add roughly 40 ps at code 0 at ss_105c.
 
-The figures here are from ngspice runs of the delay bench's duty deck and stepped-code deck with the line's nodes saved, at ss_105c, in design folders that the project does not keep.
+The figures above are from ngspice runs of the delay bench's duty deck and stepped-code deck with the line's nodes saved, at ss_105c, in design folders that the project does not keep.
+
+## Driven from dqs_rx and the gate
+
+The delay bench takes the line's own duty-cycle error (the project's 3 ps row) from its stepped-code runs, where an inverter pair drives the line at exactly 50 % duty. At code 255 at ss_105c, with that drive, the line adds 1.7 ps to the high time. With an input high time 3 ps short it takes 7.6 ps off the high time, and with 6 ps short it takes 17.8 ps off: the line enlarges the duty-cycle error of its input near its slowest code.
+
+In the strobe path the line's input is dqs_gate behind dqs_rx, and these two shorten the high time by 1.6 ps at ss_105c and 2.2 ps at tt. Driven that way, with the strobe from the 40 ohm bench DRAM driver (30 ps edges) through the strobe lines and pads, dqs_rx at its own trim code with no mismatch (35 at ss_105c, 37 at tt), the gate held open, a 14-cycle burst read on its settled edges, and the line loaded by the strobe fan-out and the bit's deskew input, the line's own error, half the change of high time from the gate output to the far end of the fan-out, is:
+
+| corner | code 0 | code 128 | code 212 | code 255 |
+|---|---|---|---|---|
+| ss_105c | 0.11 ps | 0.36 ps | 1.10 ps | 6.04 ps |
+| tt | 0.34 ps | 0.00 ps | not measured | 1.52 ps |
+
+At code 255 at ss_105c this misses the 3 ps row, while the delay bench gives 0.86 ps there as the worst of 256 codes. The falling edges' delay also stops growing near code 255, and from code 254 to 255 at ss_105c it steps back by 0.28 ps, so slice F's instant moves against slice R's at the slow end. The trained codes of the four corners (at most 199 in the runs that the README's Results names) are not affected.
+
+At code 255 in the same strobe path, with dqs_rx at trim code 32, a 0.5 ns static preamble and a 7-cycle strobe burst, the line loses 1 of 7 edges at tt and 2 of 7 at ss_105c, and none at ss_m20c_rlo or ff_m20c. At the crossed corner ff_m20c_rchi (FF, 0.735 V, -20 °C, R and C +15 %), driven from the pads through dqs_rx and the gate, no edge of a 7-cycle burst leaves the line at codes 248 and 255, and 2 of 7 are lost at code 224; the 722 ps that the delay bench reads at code 255 there is with its 50 % input.
+
+These share the cause above, and no cure beyond the two tried above was attempted for them; a line whose stages settle within a half period would remove it. The figures in this section are from ngspice runs, on transistors, of the strobe path alone with the cells as built (the netlists under cells/ unchanged since cc8ac88), in design folders that the project does not keep.
