@@ -289,7 +289,7 @@ run that covers it.
        ss_105c.
      - low
      - None yet: the cause of ``burst_end_codes``, open.
-     - not yet covered; strobe-path runs outside CI (failure notes)
+     - not yet covered; failure note on sdl stages at code 255
 
 Review of the bursts and the logic
 ----------------------------------

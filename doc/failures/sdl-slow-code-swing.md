@@ -22,8 +22,8 @@ In the strobe path the line's input is dqs_gate behind dqs_rx, and these two sho
 | ss_105c | 0.11 ps | 0.36 ps | 1.10 ps | 6.04 ps |
 | tt | 0.34 ps | 0.00 ps | not measured | 1.52 ps |
 
-At code 255 at ss_105c this misses the 3 ps row, while the delay bench gives 0.86 ps there as the worst of 256 codes. The falling edges' delay also stops growing near code 255, and from code 254 to 255 at ss_105c it steps back by 0.28 ps, so slice F's instant moves against slice R's at the slow end. The trained codes of the four corners (at most 199 in the runs that the README's Results names) are not affected.
+At code 255 at ss_105c this misses the 3 ps row, while the delay bench gives 0.86 ps there as the worst of 256 codes (its CI run on 43a2e4e, which the README's Results names). The falling edges' delay also stops growing near code 255, and from code 254 to 255 at ss_105c it steps back by 0.28 ps, so slice F's instant moves against slice R's at the slow end. The trained codes of the four corners (at most 199 in the runs that the README's Results names) are not affected.
 
-At code 255 in the same strobe path, with dqs_rx at trim code 32, a 0.5 ns static preamble and a 7-cycle strobe burst, the line loses 1 of 7 edges at tt and 2 of 7 at ss_105c, and none at ss_m20c_rlo or ff_m20c. At the crossed corner ff_m20c_rchi (FF, 0.735 V, -20 °C, R and C +15 %), driven from the pads through dqs_rx and the gate, no edge of a 7-cycle burst leaves the line at codes 248 and 255, and 2 of 7 are lost at code 224; the 722 ps that the delay bench reads at code 255 there is with its 50 % input.
+At code 255 in the same strobe path, with dqs_rx at trim code 32, a 0.5 ns static preamble and a 7-cycle strobe burst, the line loses 1 of 7 edges at tt and 2 of 7 at ss_105c, and none at ss_m20c_rlo or ff_m20c. At the crossed corner ff_m20c_rchi (FF, 0.735 V, -20 °C, R and C +15 %), driven from the pads through dqs_rx and the gate, no edge of a 7-cycle burst leaves the line at codes 248 and 255, and 2 of 7 are lost at code 224; the 722 ps that the delay bench read at code 255 there (`make crossed` on the cells of 9b9fde2) is with its 50 % input.
 
 These share the cause above, and no cure beyond the two tried above was attempted for them; a line whose stages settle within a half period would remove it. The figures in this section are from ngspice runs, on transistors, of the strobe path alone with the cells as built (the netlists under cells/ unchanged since cc8ac88), in design folders that the project does not keep.
